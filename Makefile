@@ -1,0 +1,51 @@
+LEAVES := reedrail_refbuf reedrail_bias reedrail_erramp reedrail_abias reedrail_pass
+CELLS := reedrail_refbuf reedrail_bias reedrail_core reedrail_pass
+XHOME := $(CURDIR)/build/xhome
+XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
+
+.PHONY: all netlists schematics sim test check clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+# SCHEMATICS FROM DEVICE TABLES
+build/sch/%.sch: xschem/tables/%.tcl xschem/draw.tcl
+	@mkdir -p build/sch
+	tclsh xschem/draw.tcl $< $@
+
+# refresh the committed schematics after a table changes
+schematics: $(LEAVES:%=build/sch/%.sch)
+	cp $^ xschem/
+
+# LEAF NETLISTS
+build/leaf/%.spice: build/sch/%.sch xschem/xschemrc
+	@mkdir -p build/leaf $(XHOME)/.xschem
+	$(XSCHEM) -o build/leaf --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$*: a symbol is missing"; exit 1; }
+
+build/netlist/reedrail_core.spice: spice/reedrail_core.spice build/leaf/reedrail_erramp.spice build/leaf/reedrail_abias.spice
+	@mkdir -p build/netlist
+	cat $^ > $@
+
+build/netlist/%.spice: build/leaf/%.spice
+	@mkdir -p build/netlist
+	cp $< $@
+
+# RUNS
+sim: netlists
+	signoff sim signoff/reedrail.toml regulation --corner tt
+
+test:
+	tclsh tests/all.tcl
+
+check: netlists test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases by hand from the kit's model cards and ran no simulation. A second review of the plan added
+R10. Each finding below changed the plan, and no limit was eased. The last column names the row,
+bench or run that covers the case today, and the later work where the cover is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 50 uA to 10 mA in 200 ns at 100 pF, tt and hot. The rail droops 150 mV within 24.5 ns,
+       when VG must already have fallen about 135 mV (0.2 pC on the pass gate). The common-gate
+       cells start from 100 nA and draw their current through VREFB, which sags, and the adaptive
+       bias needs about 200 ns.
+     - severe
+     - Droop pull-down M16 on VG, driven from VOUT through a coupling capacitor and an inversion,
+       off at rest. The loadstep bench prints the VREFB sag and the VG swing.
+     - load_step at every corner; loadstep.vrefb_sag_mv and loadstep.vg_swing_mv are printed
+       without a bound
+   * - R2
+     - ss_cold, 1.5 V. With pfet_01v8 mirror loads the buffer's input drains have no saturation
+       margin, and nfet_01v8_lvt inputs make it worse.
+     - severe
+     - nfet_01v8 input pair with pfet_01v8_lvt mirror and output device. The first-stage output
+       must stay 0.1 V above the tail while the output device sources the common-gate cells.
+     - buffer_headroom (refbuf.headroom_mv of at least 100 mV, every corner, 10 mA),
+       buffer_phase_margin, function at ss_cold
+   * - R3
+     - ss_cold, 1.5 V and 1.95 V, 10 mA. With pfet_01v8 common-gate devices the diode gates fall
+       100 to 240 mV once the adaptive current flows, and the sinks under them leave saturation.
+     - severe
+     - pfet_01v8_lvt common-gate pairs, adaptive share capped near ten times the static current,
+       headroom shown with 10 mA at both ends of the input range.
+     - sink_headroom (regulation.sink_vds_min_mv of at least 100 mV at 1.5 and 1.95 V, every
+       corner), dropout, mismatch, function
+   * - R4
+     - 50 uA, 100 pF, 85 C. Equation 8 of the paper assumes the pass device in strong inversion.
+       At an inversion coefficient near 0.1 its gm is I/(n UT), about a quarter of the square-law
+       value, so the minimum stable load is several times what the equation gives.
+     - severe
+     - Equations 7 and 8 recomputed with gmp from a kit DC sweep (benches/kit_gm.sp), in their
+       weak-inversion form, in doc/compensation.rst.
+     - phase_margin at 50 uA; the load sweep from 10 uA to 10 mA at tt and ff_cold
+       (make loadsweep, recorded in doc/loadsweep.rst)
+   * - R5
+     - 10 mA, 100 kHz. The buffer's path and the core's own path to VOUT both rise near
+       +90 degrees, so their magnitudes add. A Miller buffer whose Cbuffer couples VIN gives
+       about -15 dB alone.
+     - severe
+     - Each path budgeted at -33 dB. The buffer is compensated through a current buffer.
+       The psr bench prints VREFB's ripple beside VOUT's.
+     - psr_100k at every corner, vrefb_psr_100k (psr.vrefb_100k_db of at most -33 dB)
+   * - R6
+     - ss_cold, 10 us VIN ramp. An ideal current-source load pulls the unpowered rail volts
+       below ground.
+     - severe
+     - Every transient bench powers up into a resistive load and switches any current source on
+       only after VIN and VOUT are up.
+     - startup_output, startup_bias and the power-up of every transient bench
+   * - R7
+     - ff_hot. A start-up branch that never turns off doubles the bias and still reads settled, and a
+       bias stuck at zero reads 0 us.
+     - severe
+     - The startup bench prints the start-up branch current at the end and the bias current against
+       its design value, and reports 1000 us when the final bias is under 10 nA.
+     - startup_bias; startup_off and bias_window at every corner
+   * - R8
+     - 50 uA, 0 pF. The bare rail is about 0.35 pF, where equation 6 would ask for 16 pF of CQ and
+       its assumption that CL is much larger than C2 fails.
+     - moderate
+     - CQ sized at 100 pF. The 0 pF case judged from the full denominator of equation 1 and by
+       simulation.
+     - phase_margin at cload = 0
+   * - R9
+     - tt, 1.8 V, 50 uA. An uncascoded Ma1 sits at 1.35 V of VSD against 0.6 V on the pass device,
+       and DIBL raises its share five to fourteen times. At 10 mA its own branch was left out of
+       the current budget.
+     - moderate
+     - Ma1's drain cascoded to VOUT, N of about 2000, both ground currents recounted.
+     - ground_current_light, ground_current_heavy
+   * - R10
+     - 50 uA, -20 C, 100 pF. A single 1/N finger of 0.06 um^2 has a threshold sigma near 30 mV. In
+       weak inversion a 2-sigma die copies about 190 nA instead of 25 nA, gm1 rises, and the
+       minimum stable load of equation 8 passes 50 uA. Phase margin was only run without mismatch.
+     - severe
+     - Ma1 built from wider, series-stacked fingers with more than ten times the gate area at the
+       same current ratio.
+     - phase_margin_mismatch (30 samples at 50 uA and 100 pF, ss_cold and ff_cold)
