@@ -3,7 +3,7 @@ CELLS := reedrail_refbuf reedrail_bias reedrail_core reedrail_pass
 XHOME := $(CURDIR)/build/xhome
 XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 
-.PHONY: all netlists schematics sim test check clean
+.PHONY: all netlists schematics sim test check loadsweep clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -39,7 +39,14 @@ sim: netlists
 	signoff sim signoff/reedrail.toml regulation --corner tt
 
 test:
+	@mkdir -p build
+	ngspice -b tests/cases/tian_twopole.sp > build/tian_twopole.log 2>&1 || { cat build/tian_twopole.log; exit 1; }
+	grep '^case' build/tian_twopole.log
 	tclsh tests/all.tcl
+
+# RECORDS, NOT IN CI
+loadsweep: netlists
+	tclsh tools/loadsweep.tcl
 
 check: netlists test
 	@status=0; for config in signoff/*.toml; do \

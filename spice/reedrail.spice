@@ -1,12 +1,12 @@
 * reedrail: the whole regulator
 
 * LOOP WITH A SEPARATE SENSE PIN
-* VSENSE is where the error amplifier reads the output. The stability bench breaks the loop there,
+* VSENSE is where the common-gate cells read the output. The stability bench breaks the loop there,
 * and VREFB is brought out so that the buffer's loop can be probed from the same bench.
 .subckt reedrail_open VIN VSS VREF VOUT VSENSE VREFB
 xbias VIN VSS NBIAS PBIAS NCAS PCAS reedrail_bias
 xbuf VIN VSS VREF VREFB NBIAS PBIAS reedrail_refbuf
-xcore VIN VSS VSENSE VREFB VG NBIAS PBIAS NCAS PCAS reedrail_core
+xcore VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS VSENSE reedrail_core
 xpass VIN VG VOUT reedrail_pass
 
 * wire load estimates

@@ -1,0 +1,136 @@
+reedrail loop stability: Tian double injection at VOUT
+.include spice/reedrail.spice
+
+.param vdd=1.8 iload=50u cload=100p
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 dc {vdd}
+rsupply supply vin 1
+vrefsrc refsrc 0 dc 1.2
+rref refsrc vref 10k
+
+* LOAD AND BREAK
+* The break sits between the rail (pass drain, cload, load) and the error amplifier's sense input.
+iload vout 0 dc {iload}
+cload vout 0 {cload}
+vloop vout vsense dc 0 ac 1
+iloop 0 vout dc 0 ac 0
+
+xdut vin 0 vref vout vsense vrefb reedrail_open
+
+.control
+set num_threads=1
+save v(vout) v(vsense) i(vloop)
+
+* OPERATING POINT
+* This is a DC solution and not a power-up, so a wrong state of the bias loop shows up here as VOUT.
+op
+let vout_op_v = v(vout)
+echo "vout_op_v = $&vout_op_v"
+let outside = (vout_op_v lt 1.17) + (vout_op_v gt 1.23)
+if outside gt 0
+  echo "Error: the operating VOUT lies outside 1.17 to 1.23 V, so no figure is printed"
+  quit 1
+end
+
+* LOOP GAIN BY DOUBLE INJECTION
+* Tian's formula takes v at the plus terminal of the break source, where the current is injected,
+* and i through that source, from a run with the voltage injected (ac1) and one with the current (ac2).
+* destroy all restarts the plot count, so the voltage run is always ac1.
+destroy all
+alter @vloop[acmag]=1
+alter @iloop[acmag]=0
+ac dec 200 0.1 10g
+let inject_v = v(vout)
+let inject_i = i(vloop)
+let across = real(v(vout) - v(vsense))
+alter @vloop[acmag]=0
+alter @iloop[acmag]=1
+ac dec 200 0.1 10g
+let loop = -1/(1 - 1/(2*(ac1.inject_i*v(vout) - ac1.inject_v*i(vloop)) + ac1.inject_v + i(vloop)))
+let loop_db = db(loop)
+
+* BRANCH OF THE PHASE
+* Tian's phase is put on the branch of the plain voltage ratio, whose phase starts from DC. Below the
+* adaptive bias's own corner the sense input draws less current as it rises, so Tian's loop reads
+* negative there although the loop is negative feedback, and its own unwrapped phase starts 180
+* degrees off.
+let ratio = -ac1.inject_v/(ac1.inject_v - 1)
+let anchor = 180/pi*cph(ratio)
+let principal = 180/pi*ph(loop)
+let loop_deg = principal + 360*floor((anchor - principal)/360 + 0.5)
+
+* GUARDS
+let missing = -1e30
+let refused = 0
+if abs(ac1.across[0] - 1) gt 1e-3
+  echo "Error: the current is not injected at the plus terminal of the break source"
+  let refused = 1
+end
+if real(ratio[0]) le 1
+  let ratio_low = real(ratio[0])
+  echo "Error: the loop is no negative feedback above unity gain at its lowest frequency ($&ratio_low)"
+  let refused = 1
+end
+
+* MARGIN AT EVERY UNITY CROSSING
+* The margin at a crossing is the angle between the locus and -1 there, so a lead near 180 degrees
+* counts as much as the same lag.
+let crossings = 0
+let worst = 1e30
+let crossing_first = missing
+if refused eq 0
+  foreach count 1 2 3 4 5 6 7 8
+    let crossing = missing
+    meas ac crossing when loop_db=0 cross=$count
+    if crossing ne missing
+      let phase = missing
+      meas ac phase find loop_deg at=$&crossing
+      if phase eq missing
+        let refused = 1
+      end
+      let crossings = crossings + 1
+      if crossings eq 1
+        let crossing_first = crossing
+      end
+      let margin = 180 - abs(phase - 360*floor((phase + 180)/360))
+      if margin lt worst
+        let worst = margin
+      end
+    end
+  end
+end
+let refused = (refused + (crossings eq 0)) gt 0
+
+* ENCIRCLEMENT OF -1
+* A loop that passes the negative real axis outside -1 more often one way than the other encircles
+* it, and is unstable whatever its margins read. Only points where Tian's phase agrees with the
+* voltage ratio's are counted, which leaves out the low-frequency stretch described above.
+let turns = floor((loop_deg + 180)/360)
+let counted = (abs(loop_deg - anchor) lt 90)*(loop_db gt 0)
+let encircled = 0
+let point = 1
+while point lt length(turns)
+  if counted[point]*counted[point - 1] gt 0
+    let encircled = encircled + turns[point] - turns[point - 1]
+  end
+  let point = point + 1
+end
+let pm = worst
+if encircled ne 0
+  echo "the locus encircles -1 ($&encircled), so the margin is printed negative"
+  let pm = -abs(worst)
+end
+let gbw = crossing_first/1e6
+
+* FIGURES
+if refused gt 0
+  echo "Error: no phase margin was measured, so no figure is printed"
+  quit 1
+end
+echo "pm_deg = $&pm"
+echo "gbw_mhz = $&gbw"
+quit 0
+.endc
+
+.end
