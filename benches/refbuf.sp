@@ -55,26 +55,36 @@ let loop = -1/(1 - 1/(2*(ac1.inject_i*v(vrefb) - ac1.inject_v*i(v.xdut.xbuf.vfb)
 let loop_db = db(loop)
 
 * BRANCH OF THE PHASE
-* Tian's phase is put on the branch of the plain voltage ratio, whose phase starts from DC. Below the
-* adaptive bias's own corner the sense input draws less current as it rises, so Tian's loop reads
-* negative there although the loop is negative feedback, and its own unwrapped phase starts 180
-* degrees off.
-let ratio = -ac1.inject_v/(ac1.inject_v - 1)
-let anchor = 180/pi*cph(ratio)
-let principal = 180/pi*ph(loop)
-let loop_deg = principal + 360*floor((anchor - principal)/360 + 0.5)
-
-* GUARDS
+* The phase is referred to a point a decade and a half below the first unity crossing, where the
+* loop is an integrator and must read between 0 and -180 degrees. Lower down, the adaptive bias makes
+* the sense input draw less current as it rises, and Tian's loop turns negative there although the
+* loop itself is negative feedback.
 let missing = -1e30
 let refused = 0
+let crossing_first = missing
+meas ac crossing_first when loop_db=0 cross=1
 if abs(ac1.across[0] - 1) gt 1e-3
   echo "Error: the current is not injected at the plus terminal of the break source"
   let refused = 1
 end
-if real(ratio[0]) le 1
-  let ratio_low = real(ratio[0])
-  echo "Error: the loop is no negative feedback above unity gain at its lowest frequency ($&ratio_low)"
+if crossing_first eq missing
+  echo "Error: the loop gain never crosses unity"
   let refused = 1
+end
+let unwrapped = 180/pi*cph(loop)
+let loop_deg = unwrapped
+let reference = missing
+let reference_db = missing
+if refused eq 0
+  let reference_hz = crossing_first/30
+  meas ac reference find unwrapped at=$&reference_hz
+  meas ac reference_db find loop_db at=$&reference_hz
+  let loop_deg = unwrapped - 360*floor((reference + 180)/360)
+  let reference = reference - 360*floor((reference + 180)/360)
+  if (reference ge 0) + (reference le -180) + (reference_db le 0) gt 0
+    echo "Error: the loop is no negative feedback below its unity crossing ($&reference degrees)"
+    let refused = 1
+  end
 end
 
 * MARGIN AT EVERY UNITY CROSSING
@@ -82,7 +92,6 @@ end
 * counts as much as the same lag.
 let crossings = 0
 let worst = 1e30
-let crossing_first = missing
 if refused eq 0
   foreach count 1 2 3 4 5 6 7 8
     let crossing = missing
@@ -94,9 +103,6 @@ if refused eq 0
         let refused = 1
       end
       let crossings = crossings + 1
-      if crossings eq 1
-        let crossing_first = crossing
-      end
       let margin = 180 - abs(phase - 360*floor((phase + 180)/360))
       if margin lt worst
         let worst = margin
@@ -107,11 +113,10 @@ end
 let refused = (refused + (crossings eq 0)) gt 0
 
 * ENCIRCLEMENT OF -1
-* A loop that passes the negative real axis outside -1 more often one way than the other encircles
-* it, and is unstable whatever its margins read. Only points where Tian's phase agrees with the
-* voltage ratio's are counted, which leaves out the low-frequency stretch described above.
+* Above the reference point, a locus that passes the negative real axis outside -1 more often one way
+* than the other encircles it, and the loop is unstable whatever its margins read.
 let turns = floor((loop_deg + 180)/360)
-let counted = (abs(loop_deg - anchor) lt 90)*(loop_db gt 0)
+let counted = (frequency ge crossing_first/30)*(loop_db gt 0)
 let encircled = 0
 let point = 1
 while point lt length(turns)
