@@ -3,7 +3,7 @@ CELLS := reedrail_refbuf reedrail_bias reedrail_core reedrail_pass
 XHOME := $(CURDIR)/build/xhome
 XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 
-.PHONY: all netlists schematics sim test check loadsweep clean
+.PHONY: all netlists schematics sim test check loadsweep mismatch300 clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -47,6 +47,11 @@ test:
 # RECORDS, NOT IN CI
 loadsweep: netlists
 	tclsh tools/loadsweep.tcl
+
+# 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; the table is signoff's own
+mismatch300: netlists
+	signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 6 --out build/mismatch300
+	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the schematic at ss_cold, 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
 
 check: netlists test
 	@status=0; for config in signoff/*.toml; do \

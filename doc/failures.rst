@@ -38,3 +38,81 @@ AC analysis after a transient read a 0 V operating point
 --------------------------------------------------------
 This was a bench fault. Supplies given only as PWL sources have no DC value, so an AC analysis run
 after the power-up saw a dead circuit. Every such source now carries a dc value as well.
+
+Error amplifier oscillating near 8 MHz
+--------------------------------------
+The class-AB stacks of the summing stage first took their current from the GmH signal path, so the
+loop signal reached the floating pair's gates. A separate, signal-free copy of MHa (MHC) now feeds
+the stacks.
+
+Adaptive bias stuck at zero at power-up
+---------------------------------------
+With no current in the replica diode MA4, its gate node floated up to VIN and held the drain
+cascode MA2 off, which is a stable zero state of the copy loop. A long leak device (MAK) keeps a few
+nA in MA4. An L=20 leak gave singular matrices at ss, so it is L=8.
+
+Loop ringing near 10 MHz at 0 pF
+--------------------------------
+The damping term of equation 1, CQ CL/((2Ca + CM) gmp), vanishes as CL shrinks, and the SKY130
+pass device has only about 15 fF of gate-drain capacitance, where the 90 nm device of the paper
+had far more. An inner Miller capacitor CGD from VG to VOUT was added. It sits in reedrail_erramp
+with the other compensation capacitors.
+
+Signal mirrors at L=4 put poles at 2 to 3 MHz
+---------------------------------------------
+The folded-cascode and summing-stage mirrors at 50 nA and L=4 placed poles close to the crossover.
+They were shortened to L=0.5 to 1.
+
+Instability at 50 uA with 100 pF
+--------------------------------
+The first core was unstable at 50 uA and 100 pF at every corner, with a 0.35 V limit cycle. Near
+1.6 MHz the local Miller loop through V1, VG and VOUT acted as a double integrator. The cascode
+capacitors CA and CB sit on current buffers that run at 50 nA, so above 0.33 MHz they added lag,
+and CQ's own loop through M7, the M5/M6 mirror and M8 rang near 4 MHz. An extra 200 nA through
+the buffers starved the class-AB floating pair and inverted the loop's DC sign, so it was dropped.
+The fix takes the damping from CGD (1.2 pF, inner Miller), with CM at 1 pF and CA, CB and CQ cut to
+0.1, 0.1 and 0.05 pF. The loop then shows 70 to 99 degrees at every corner in small signal.
+
+Pass device short of 10 mA at ss_cold
+-------------------------------------
+At W=400 um the pass device gave only 10.4 mA at 0.25 V of VSD with VG at 0.15 V at ss_cold.
+W=500 um gives 13 mA.
+
+Copy ratio of the series-stacked replica
+----------------------------------------
+Ma1 is four series L=0.15 fingers with twelve times the gate area of a single 1/N finger, which
+keeps its threshold mismatch small. Its copy ratio moves from 1/1160 to 1/3450 over corners and
+load, because the stack does not follow the short-channel pass device in strong inversion. The
+ratio is not corrected, since the adaptive share only sets gm1 and the loop keeps its margin over
+that range.
+
+Loop gain unreadable with the break at the error amplifier's VOUT pin
+---------------------------------------------------------------------
+The stability testbench first broke the loop between the rail and the error amplifier's VOUT pin.
+Tian's loop gain then read negative at low frequency at every point. The common-gate cells and
+the adaptive bias draw from the sense side a current that follows the pass current, so a sense
+voltage that rises lowers VG's drive and the current drawn, and the sense side shows a negative
+conductance scaled by the amplifier's gain. The compensation capacitors also hung on the sense side,
+so the break opened the Miller loops as well and the loop gain carried right-half-plane poles. The
+common-gate cells and the adaptive bias now read the rail on their own pin, VSENSE, joined to VOUT
+at the pass device like a Kelvin sense, while the capacitors stay on VOUT. The testbench breaks
+between the two, refers the phase to a point below the first crossing where the loop integrates,
+takes the worst angle to -1 over every unity crossing, and prints the margin negative when the
+locus encircles -1. This reading agrees with the transients.
+
+Phase read through a jump of the principal value
+------------------------------------------------
+A margin read from the principal phase at a crossing near -180 degrees interpolated between +180
+and -180 and gave 73 degrees for a loop with none. The phase at a crossing is now read from the
+unwrapped curve and only then folded into plus or minus 180 degrees.
+
+Loop-gain sweep too coarse for a sharp resonance
+------------------------------------------------
+At 40 points a decade the loop measure misread a resonance with a Q of 10 by 12 degrees. The AC
+sweeps of the loop benches run at 200 points a decade.
+
+Margin of a loop with phase lead
+--------------------------------
+A margin taken as 180 degrees plus the phase read 353 degrees for a point with 173 degrees of lead.
+The margin is the angle between the locus and -1, so a lead near 180 degrees counts as much as
+the same lag. The test deck of the measure keeps that case.
