@@ -12,9 +12,13 @@ Tian double injection on two-pole loops with known phase margins
 *   open loop is unstable and so is the closed loop, which Bode margins cannot show: the routine
 *   assumes a stable open loop and reads 117.83. The expected answer is a refusal, and the case is a
 *   listed miss (known_miss) that does not fail the deck.
+* case 7 baseline with a sense input whose current follows the first stage's output (kad 5 uS),
+*   so the loop gain reads -250 at DC and turns positive above 10 kHz, as the regulator's adaptive
+*   bias makes it: pm_deg 51.54, gbw_mhz 0.7861 (from the same two injections solved by hand in
+*   nodal form)
 * Run it with ngspice -b. It exits non-zero when any case misses by more than 0.5 degree or 1 percent.
 
-.param stage1=-1 stage2=1 gm2=2m c2=15.9155p f0=1e12 q=0.5 damping=1
+.param stage1=-1 stage2=1 gm2=2m c2=15.9155p f0=1e12 q=0.5 damping=1 kad=0
 .param rtank=1k ltank={q*rtank/(6.283185307*f0)} ctank={1/(q*rtank*6.283185307*f0)}
 
 * FIRST STAGE, POLE AT 1 KHZ
@@ -42,25 +46,27 @@ rout n6 vout 20k
 vloop vout vsense dc 0 ac 1
 iloop 0 vout dc 0 ac 0
 rin vsense 0 20k
+gadapt vsense 0 n1 0 {kad}
 
 .control
 set num_threads=1
 
 * CASES
-compose stage1_case values (-1) (-1) (-1) 1 (-1) 1 (-1)
-compose stage2_case values 1 1 1 (-1) 1 1 1
-compose gm2_case values 2m 2m 4m 2m 2m 2m 2m
-compose c2_case values 15.9155p 7.95775p 15.9155p 15.9155p 15.9155p 15.9155p 15.9155p
-compose f0_case values 1e12 1e12 1e12 1e12 2e6 1e12 100e3
-compose q_case values 0.5 0.5 0.5 0.5 6 0.5 2
-compose damping_case values 1 1 1 1 1 1 (-1)
-compose pm_expected values 51.90 65.59 38.71 51.90 0.05 0 0
-compose gbw_expected values 0.7862 0.9102 1.2496 0.7862 0.9297 1 0.2269
-compose refusal_expected values 0 0 0 0 0 1 1
-compose known_miss values 0 0 0 0 0 0 1
+compose stage1_case values (-1) (-1) (-1) 1 (-1) 1 (-1) (-1)
+compose stage2_case values 1 1 1 (-1) 1 1 1 1
+compose gm2_case values 2m 2m 4m 2m 2m 2m 2m 2m
+compose c2_case values 15.9155p 7.95775p 15.9155p 15.9155p 15.9155p 15.9155p 15.9155p 15.9155p
+compose f0_case values 1e12 1e12 1e12 1e12 2e6 1e12 100e3 1e12
+compose q_case values 0.5 0.5 0.5 0.5 6 0.5 2 0.5
+compose damping_case values 1 1 1 1 1 1 (-1) 1
+compose kad_case values 0 0 0 0 0 0 0 5u
+compose pm_expected values 51.90 65.59 38.71 51.90 0.05 0 0 51.54
+compose gbw_expected values 0.7862 0.9102 1.2496 0.7862 0.9297 1 0.2269 0.7861
+compose refusal_expected values 0 0 0 0 0 1 1 0
+compose known_miss values 0 0 0 0 0 0 1 0
 let misses = 0
 
-foreach case 0 1 2 3 4 5 6
+foreach case 0 1 2 3 4 5 6 7
   let stage1_now = const.stage1_case[$case]
   let stage2_now = const.stage2_case[$case]
   let gm2_now = const.gm2_case[$case]
@@ -68,6 +74,7 @@ foreach case 0 1 2 3 4 5 6
   let f0_now = const.f0_case[$case]
   let q_now = const.q_case[$case]
   let damping_now = const.damping_case[$case]
+  let kad_now = const.kad_case[$case]
   alterparam stage1=$&stage1_now
   alterparam stage2=$&stage2_now
   alterparam gm2=$&gm2_now
@@ -75,6 +82,7 @@ foreach case 0 1 2 3 4 5 6
   alterparam f0=$&f0_now
   alterparam q=$&q_now
   alterparam damping=$&damping_now
+  alterparam kad=$&kad_now
   reset
 
   * LOOP GAIN BY DOUBLE INJECTION
