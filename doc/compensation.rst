@@ -15,10 +15,14 @@ cap_mim_m3_1, so reedrail_pass holds only the pass device and its wire loads.
      - from, to
      - value
      - role
-   * - CM
-     - VOUT, V1
-     - 1.00 pF
-     - outer Miller
+   * - CMP
+     - VOUT, V1 (gate of M13)
+     - 0.50 pF
+     - outer Miller, pull-down half
+   * - CMN
+     - VOUT, V1N (gate of M14)
+     - 0.50 pF
+     - outer Miller, pull-up half
    * - CGD
      - VG, VOUT
      - 1.20 pF
@@ -40,9 +44,15 @@ The sum is 2.45 pF. With the reference buffer's 0.3 pF the total is 2.75 pF agai
 3 pF budget. The coupling capacitors of M15 and M16 (50 fF each) are not counted, and
 with them the sum is 2.85 pF.
 
-The second stage is non-inverting, so CM and the two cascode capacitors are negative
-feedback through V1 to VG to VOUT. CQ must reach V1 inverted, which is why it enters at the
-diode side of the M5/M6 mirror and not at a cascode source.
+The second stage is non-inverting, so the Miller pair and the two cascode capacitors are
+negative feedback through V1 and V1N to VG to VOUT. CQ must reach V1 inverted, which is why
+it enters at the diode side of the M5/M6 mirror and not at a cascode source. In the
+arithmetic below CM stands for CMP + CMN, 1.0 pF.
+
+The outer Miller capacitor is split over the two gates of the summing stage. V1 and V1N are
+joined by the floating pair MFP/MFN, so for small signals the split changes little. For
+large signals it decides the stage's current gain in each direction (see the section on the
+limit cycle below).
 
 Why the loop is a nested Miller loop
 ------------------------------------
@@ -76,9 +86,8 @@ Arithmetic at 50 uA and 100 pF
 The values are taken at tt, 50 uA, from the operating point of the stability deck
 (gm2 = gm11 + gm12 = 4.8 + 6.4 uS) and from benches/kit_gm.sp (gmp, gm1).
 
-* GBW = gm1/(2 pi (CM + 2Ca)) = 2.0 uS/(2 pi x 1.2 pF) = 0.27 MHz. The stability bench
-  reads the first crossing at 0.39 MHz, because V1 also sees the capacitive divider of
-  CM and its own parasitics.
+* GBW = gm1/(2 pi (CM + 2Ca)) = 2.0 uS/(2 pi x 1.2 pF) = 0.27 MHz, and the stability
+  bench reads the first crossing at 0.27 MHz. With all of CM on V1 it read 0.39 MHz.
 * The inner pair has w0 = sqrt(gm2 gmp/(CGD CL)) = sqrt(11.3 uS x 0.75 mS/(1.2 pF x
   100 pF)), or 1.3 MHz, five times the GBW.
 * Its damping is 0.5 sqrt(CGD gmp/(gm2 CL)) = 0.5 sqrt(1.2 pF x 0.75 mS/(11.3 uS x
@@ -170,41 +179,52 @@ single crossing.
      - ff_cold
      - ff_hot
    * - 50 uA, 0 pF
-     - 99 deg (0.34 MHz)
-     - 96 deg (0.23 MHz)
-     - 98 deg (0.28 MHz)
-     - 98 deg (0.45 MHz)
-     - 98 deg (0.54 MHz)
+     - 72 deg (0.26 MHz)
+     - 69 deg (0.19 MHz)
+     - 70 deg (0.21 MHz)
+     - 71 deg (0.33 MHz)
+     - 72 deg (0.35 MHz)
    * - 50 uA, 100 pF
-     - 95 deg (0.39 MHz)
-     - 94 deg (0.25 MHz)
-     - 94 deg (0.32 MHz)
-     - 91 deg (0.53 MHz)
-     - 70 deg (0.88 MHz)
+     - 70 deg (0.27 MHz)
+     - 67 deg (0.20 MHz)
+     - 68 deg (0.23 MHz)
+     - 69 deg (0.35 MHz)
+     - 69 deg (0.38 MHz)
    * - 10 mA, 0 pF
-     - 91 deg (0.91 MHz)
-     - 83 deg (0.67 MHz)
-     - 83 deg (0.65 MHz)
-     - 90 deg (1.13 MHz)
-     - 90 deg (1.07 MHz)
+     - 65 deg (1.32 MHz)
+     - 60 deg (1.07 MHz)
+     - 60 deg (0.98 MHz)
+     - 64 deg (1.56 MHz)
+     - 65 deg (1.39 MHz)
    * - 10 mA, 100 pF
-     - 91 deg (0.91 MHz)
-     - 83 deg (0.67 MHz)
-     - 83 deg (0.65 MHz)
-     - 90 deg (1.13 MHz)
-     - 90 deg (1.08 MHz)
+     - 65 deg (1.33 MHz)
+     - 60 deg (1.07 MHz)
+     - 59 deg (0.98 MHz)
+     - 64 deg (1.56 MHz)
+     - 65 deg (1.39 MHz)
 
-At tt with 1.5 V input (``--at vdd=1.5``) the margins are 96, 90, 81 and 81 degrees in
-the same order.
+The margins are lower than with all of CM on V1 (70 to 99 degrees), because the pull-up
+half of the summing stage now sees the Miller current directly. The 10 mA points also carry
+the larger adaptive share described under supply rejection, which raised GBW there from
+1.1 to 1.3 MHz at tt.
 
 Large-signal limit cycle at light load
 --------------------------------------
 
-The small-signal loop is stable, but at 50 uA with 100 pF a large disturbance starts a
-limit cycle of about 250 mV peak to peak near 1.2 MHz. From the DC point a 10 uA load kick
-settles, and a 200 uA kick of 2 us does not. The regulation bench reaches the cycle from
-power-up at some corners (vout_ripple_mv, run with
-``signoff sim signoff/reedrail.toml regulation --corner CORNER --samples 0 -j 2``).
+With all of CM on V1, the rail at 50 uA with 100 pF went into a limit cycle of about 250 mV
+peak to peak near 1.2 MHz after power-up or a 200 uA kick, although every small-signal
+margin was above 70 degrees. The cause was the summing stage's asymmetry. When VOUT rose,
+the Miller current into V1 passed through MFP into V1N, whose capacitance is small, so V1N
+jumped and M14 with the x4 mirror M11 drove VG to VIN within about 100 ns. The pass device
+was then off. When VOUT fell, V1 only followed VOUT one to one, so M13 and M12 gave a few
+microamps and VG came back from VIN at about 2 V/us while 50 uA discharged 100 pF at
+0.5 V/us. The cycle was sustained by the time the pass device spent off.
+
+With half of CM on each gate, both halves of the stage see the Miller current directly and
+the large-signal current gain is the same in both directions. The quiet_rail figure
+(vout_ripple_mv, peak-to-peak VOUT at a steady 50 uA and 10 mA) is now below 2 mV at every
+corner and supply, from
+``signoff sim signoff/reedrail.toml regulation --corner CORNER --samples 0 -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -214,42 +234,132 @@ power-up at some corners (vout_ripple_mv, run with
      - 1.8 V
      - 1.95 V
    * - tt
-     - 254 mV
-     - 0
-     - 0
+     - 0.0004 mV
+     - 0.0000 mV
+     - 0.0000 mV
    * - ss_cold
-     - 0
-     - 0
-     - 0
+     - 0.0000 mV
+     - 0.44 mV
+     - 0.0000 mV
    * - ss_hot
-     - 239 mV
-     - 0
-     - 0
+     - 0.0000 mV
+     - 0.0000 mV
+     - 0.0000 mV
    * - ff_cold
-     - 0
-     - 239 mV
-     - 229 mV
+     - 0.0001 mV
+     - 0.0000 mV
+     - 0.0000 mV
    * - ff_hot
-     - 188 mV
-     - 0
-     - 0
+     - 0.0003 mV
+     - 0.0000 mV
+     - 0.0000 mV
 
-In each cycle V1 follows VOUT through CM, so the summing stage needs a swing of about
-0.27 V on V1 to turn from pull-down to pull-up. VG stays near 1.12 V while VOUT rises
-from 1.06 to 1.31 V, is then driven to VIN, and comes back at only about 1.2 V/us while
-50 uA discharges 100 pF at 0.5 V/us. M15 and M16 play no part. The droop is too slow for
-the 50 fF coupling of M16 to lift its gate, and removing C15 leaves the cycle unchanged.
-Doubling M13 and M14 with 1:8 mirrors cut the swing only to 170 mV. This is the open point
-of this cut, and it also spoils the load step.
+Before the split the same runs gave 188 to 259 mV at tt (1.5 and 1.95 V), at ss_hot and
+ff_cold (every supply) and at ff_hot (1.5 V). The startup bench (100 pF,
+``signoff sim signoff/reedrail.toml startup --corner CORNER --samples 0 -j 2``) now
+settles within the 1.17 to 1.23 V window 2.3 us after the ramp at tt with 50 uA, where it
+rang for 70 us before. The slowest point is ss_cold with 50 uA at 4.9 us.
+
+Two other fixes were tried on the old circuit and not kept. Doubling M13 and M14 with 1:8
+mirrors cut the cycle only to 170 mV. Limiting M14's current with a 400 nA sink in its
+source removed the cycle at tt but left a 110 mV cycle at ff_hot and 1.95 V.
 
 Load step
 ---------
 
-The loadstep bench (100 pF, 50 uA to 10 mA and back in 200 ns) gives a peak deviation of
-340 mV at tt, 250 mV at ss_cold, 452 mV at ss_hot, 790 mV at ff_cold and 203 mV at ff_hot,
-against the 150 mV row. At tt the rail is already in the limit cycle before the step
-(1.19 V average), so these figures measure the cycle as much as the step. The sink current
-of M16 within 75 mV of droop at 85 C was not measured.
+The loadstep bench (100 pF, 50 uA to 10 mA and back in 200 ns,
+``signoff sim signoff/reedrail.toml loadstep --corner CORNER --samples 0 -j 2``) still
+misses the 150 mV row at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peak deviation
+     - VOUT low on the rise
+     - VOUT high, low on the release
+     - VREFB sag
+   * - tt
+     - 263 mV
+     - 0.937 V
+     - 1.307 V, 1.055 V
+     - 21 mV
+   * - ss_cold
+     - 242 mV
+     - 0.959 V
+     - 1.301 V, 1.034 V
+     - 22 mV
+   * - ss_hot
+     - 313 mV
+     - 0.887 V
+     - 1.329 V, 1.044 V
+     - 22 mV
+   * - ff_cold
+     - 219 mV
+     - 0.981 V
+     - 1.290 V, 1.063 V
+     - 17 mV
+   * - ff_hot
+     - 292 mV
+     - 0.910 V
+     - 1.317 V, 1.091 V
+     - 22 mV
+
+The rail is now quiet before each edge, so these figures measure the step alone. The worst
+deviation is the droop on the rise. It peaks about 40 ns into the ramp, when the load is
+2 mA, and by then the pass device carries only 1.8 mA. At tt, VG must fall about 200 mV in
+the first 25 ns, because the pass device at 50 uA runs at I/gmp of 67 mV and not at n UT.
+CGD moves VG by about half the droop, and the summing stage adds under 2 uA in that time.
+
+M16 does not act. Its sink M16K (W=3, L=8) sits in triode at rest, so its channel puts about
+0.1 pF on N16, and the 50 fF coupling lifts N16 by only 0.18 V during the droop. The M16 row
+(11 uA within 75 mV of droop at 85 C) is therefore missed. Three findings from scratch runs
+at tt will shape its redesign:
+
+* A cascoded sink takes the triode load off N16, and M16 then fires, but about 30 ns into
+  the ramp, which is too late to change the droop by more than 15 mV.
+* A ratio between M16P and M16R must be built from equal fingers. A single W=4 finger
+  copied only 1.8 times a W=1 finger, because the kit's models are binned by width.
+* An unlimited M16 (nfet_01v8_lvt, W=1, L=0.15) sank 200 uA and drove VOUT to 1.6 V, where
+  M15 answered, so its current needs a bound near 20 uA and its gate a fast turn-off.
+
+On the release, VG overshoots to VIN while VOUT peaks at 1.31 V, and the pass device then
+stays off while 50 uA discharges the rail, so VOUT falls to 1.05 V at tt. M15 does not act
+either, because the rail rises at only about 0.5 V/us and 50 fF then couples 27 nA, below
+the 50 nA bias of G15.
+
+Supply rejection
+----------------
+
+The psr bench (``signoff sim signoff/reedrail.toml psr --corner CORNER --samples 0 -j 2``)
+gives the rejection at 100 kHz and 10 mA below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VOUT, 0 and 100 pF
+     - VREFB
+   * - tt
+     - -28.5 dB
+     - -58.7 dB
+   * - ss_cold
+     - -27.2 dB
+     - -55.0 dB
+   * - ss_hot
+     - -26.3 dB
+     - -58.7 dB
+   * - ff_cold
+     - -29.8 dB
+     - -57.9 dB
+   * - ff_hot
+     - -28.7 dB
+     - -55.5 dB
+
+Splitting CM alone took tt from -21.9 to -26.8 dB and left ss_hot at -24.5 dB. The adaptive
+share into each Gm cell was then raised from 2/10 to 3/10 of the copy (MAL and MAH, three
+W=1 fingers each), which raised GBW at 10 mA and gave the figures above. The rejection at
+1 kHz is -65.8 dB at tt and 10 mA, and -54.3 dB at 50 uA.
 
 Mismatch and headroom
 ---------------------
@@ -263,20 +373,21 @@ at ff_cold.
 
    * - corner
      - worst sample
-     - next worst
+     - sigma
      - VOUT at the operating point
    * - ss_cold
-     - 66 deg
-     - 72 deg
-     - 1.185 to 1.221 V, sigma 7.8 mV
+     - 46.5 deg (sample 4)
+     - 7.3 deg
+     - 1.185 to 1.221 V, sigma 7.7 mV
    * - ff_cold
-     - -3 deg (sample 28)
-     - 66 deg
-     - 1.184 to 1.221 V, sigma 8.0 mV
+     - 50.0 deg (sample 4)
+     - 6.6 deg
+     - 1.185 to 1.221 V, sigma 7.9 mV
 
-Sample 28 at ff_cold crosses unity three times (0.48, 1.89 and 2.21 MHz), so a
-resonance near 2 MHz rises above 0 dB and the locus encircles -1. The row therefore
-misses at ff_cold.
+Every sample now has a single crossing and the row is met at both corners, but the worst
+sample at ss_cold is only 1.5 degrees above it. Sample 4 has an ordinary GBW (0.30 MHz at
+ff_cold), so the spread does not come from the adaptive copy alone.
 
-The sink headroom row holds at ss_cold with 10 mA (430 mV at 1.5 V and 347 mV at
-1.95 V, regulation bench).
+The sink headroom row holds at ss_cold with 10 mA (358 mV at 1.5 V and 283 mV at 1.95 V,
+regulation bench). The ground current at tt and 1.8 V is 2.27 uA at 50 uA and 14.0 uA at
+10 mA.

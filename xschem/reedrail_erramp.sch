@@ -308,23 +308,27 @@ C {lab_pin.sym} 400 3090 0 0 {name=l187 lab=G16}
 C {lab_pin.sym} 400 3150 0 0 {name=l188 lab=VOUT}
 T {50 fF coupling} 340 3165 0 0 0.2 0.2 {}
 T {COMPENSATION} 360 3290 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3380 0 0 {name=CM model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3380 0 0 {name=CMP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 3350 0 0 {name=l189 lab=V1}
 C {lab_pin.sym} 400 3410 0 0 {name=l190 lab=VOUT}
-T {outer Miller, 1.0 pF} 340 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 3380 0 0 {name=CGD model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 820 3350 0 0 {name=l191 lab=VG}
+T {outer Miller into the M13 gate, 0.5 pF} 340 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 3380 0 0 {name=CMN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 820 3350 0 0 {name=l191 lab=V1N}
 C {lab_pin.sym} 820 3410 0 0 {name=l192 lab=VOUT}
-T {inner Miller across the pass device, 1.2 pF} 760 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 3380 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1240 3350 0 0 {name=l193 lab=FP}
+T {outer Miller into the M14 gate, 0.5 pF} 760 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 3380 0 0 {name=CGD model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 3350 0 0 {name=l193 lab=VG}
 C {lab_pin.sym} 1240 3410 0 0 {name=l194 lab=VOUT}
-T {0.1 pF into the PMOS cascode} 1180 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 3380 0 0 {name=CB model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1660 3350 0 0 {name=l195 lab=FN}
+T {inner Miller across the pass device, 1.2 pF} 1180 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 3380 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1660 3350 0 0 {name=l195 lab=FP}
 C {lab_pin.sym} 1660 3410 0 0 {name=l196 lab=VOUT}
-T {0.1 pF into the NMOS cascode} 1600 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 3380 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 3350 0 0 {name=l197 lab=VG}
-C {lab_pin.sym} 2080 3410 0 0 {name=l198 lab=Y5}
-T {Q reduction, 50 fF} 2020 3425 0 0 0.2 0.2 {}
+T {0.1 pF into the PMOS cascode} 1600 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 3380 0 0 {name=CB model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 3350 0 0 {name=l197 lab=FN}
+C {lab_pin.sym} 2080 3410 0 0 {name=l198 lab=VOUT}
+T {0.1 pF into the NMOS cascode} 2020 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3640 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 3610 0 0 {name=l199 lab=VG}
+C {lab_pin.sym} 400 3670 0 0 {name=l200 lab=Y5}
+T {Q reduction, 50 fF} 340 3685 0 0 0.2 0.2 {}

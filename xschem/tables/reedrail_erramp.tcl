@@ -68,7 +68,11 @@ fet M16 nfet_01v8 {VG N16 VSS VSS} -w 1 -l 0.15 -note "off at rest"
 cap C16 cap_mim_m3_1 {G16 VOUT} -w 5 -l 5 -note "50 fF coupling"
 
 group "COMPENSATION"
-cap CM cap_mim_m3_1 {V1 VOUT} -w 22.4 -l 22.4 -note "outer Miller, 1.0 pF"
+# The outer Miller capacitor is split over both summing-stage gates. With all of it on V1 the
+# floating pair passes the Miller current into V1N only, so the pull-up had a large-signal gain
+# many times that of the pull-down and the rail went into a 250 mV limit cycle at 50 uA.
+cap CMP cap_mim_m3_1 {V1 VOUT} -w 15.8 -l 15.8 -note "outer Miller into the M13 gate, 0.5 pF"
+cap CMN cap_mim_m3_1 {V1N VOUT} -w 15.8 -l 15.8 -note "outer Miller into the M14 gate, 0.5 pF"
 cap CGD cap_mim_m3_1 {VG VOUT} -w 24.5 -l 24.5 -note "inner Miller across the pass device, 1.2 pF"
 cap CA cap_mim_m3_1 {FP VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the PMOS cascode"
 cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
