@@ -50,6 +50,7 @@ let vg_rise_low = missing
 let vg_rise_high = missing
 let vg_fall_low = missing
 let vg_fall_high = missing
+let settled_pp = missing
 meas tran vout_rise_low min v(vout) from=60u to=80u
 meas tran vout_rise_high max v(vout) from=60u to=80u
 meas tran vout_fall_low min v(vout) from=80u to=100u
@@ -60,6 +61,7 @@ meas tran vg_rise_low min v(xdut.xreg.vg) from=60u to=80u
 meas tran vg_rise_high max v(xdut.xreg.vg) from=60u to=80u
 meas tran vg_fall_low min v(xdut.xreg.vg) from=80u to=100u
 meas tran vg_fall_high max v(xdut.xreg.vg) from=80u to=100u
+meas tran settled_pp pp v(vout) from=95u to=100u
 
 * GUARD
 let lost = (vout_rise_before eq missing) + (vout_fall_before eq missing) + (vrefb_rise_before eq missing)
@@ -67,7 +69,7 @@ let lost = lost + (vrefb_fall_before eq missing) + (vg_rise_before eq missing) +
 let lost = lost + (vout_rise_low eq missing) + (vout_rise_high eq missing) + (vout_fall_low eq missing)
 let lost = lost + (vout_fall_high eq missing) + (vrefb_rise_low eq missing) + (vrefb_fall_low eq missing)
 let lost = lost + (vg_rise_low eq missing) + (vg_rise_high eq missing) + (vg_fall_low eq missing)
-let lost = lost + (vg_fall_high eq missing)
+let lost = lost + (vg_fall_high eq missing) + (settled_pp eq missing)
 if lost gt 0
   echo "Error: a load-step measure found nothing, so no figure is printed"
   quit 1
@@ -83,7 +85,9 @@ let fall_swing = max(vg_fall_before - vg_fall_low, vg_fall_high - vg_fall_before
 let vg_swing_mv = 1000*max(rise_swing, fall_swing)
 echo "peak_dev_mv = $&peak_dev_mv"
 echo "vrefb_sag_mv = $&vrefb_sag_mv"
+let settled_pp_mv = 1000*settled_pp
 echo "vg_swing_mv = $&vg_swing_mv"
+echo "settled_pp_mv = $&settled_pp_mv"
 quit 0
 .endc
 

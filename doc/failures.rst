@@ -116,3 +116,27 @@ Margin of a loop with phase lead
 A margin taken as 180 degrees plus the phase read 353 degrees for a point with 173 degrees of lead.
 The margin is the angle between the locus and -1, so a lead near 180 degrees counts as much as
 the same lag. The test deck of the measure keeps that case.
+
+Limit cycle of 250 mV at 50 uA with 100 pF
+-------------------------------------------
+With the loop stable in small signal at every corner, the rail still fell into a 1.2 MHz cycle of
+about 250 mV from power-up at 50 uA and 100 pF (tt and ss_hot at 1.5 V, ff_cold at 1.8 and 1.95 V,
+ff_hot at 1.5 V). All of the outer Miller capacitor sat on V1, so its current passed through the
+floating pair into V1N, a small node. On a rise of VOUT the summing stage drove VG to VIN within
+about 100 ns and turned the pass device off, while on a fall V1 only followed VOUT one to one and VG
+came back at about 2 V/us. CM is now split into CMP (V1 to VOUT) and CMN (V1N to VOUT), 0.5 pF each,
+which gives the summing stage the same large-signal current gain both ways. A 400 nA limit on M14,
+smaller mirror ratios, a larger C16 or CGD, and all of CM on V1N were tried first and did not cure
+it. The regulation bench's quiet_rail row and the loadstep bench's quiet_after_step row now watch
+for it, since the small-signal margin cannot.
+
+The cycle showed only with the simulator settings of the sign-off command (its .spiceinit sets
+ngbehavior=hsa), so design runs go through signoff sim and not through plain ngspice decks.
+
+Supply rejection of -24.5 dB at ss_hot
+--------------------------------------
+After the Miller split the rejection at 100 kHz and 10 mA was -24.5 dB at ss_hot. The core's own
+path dominates, since the buffer's share is below -55 dB. Three tenths of the pass-current copy
+now go to each common-gate cell (about 1.5 uA at 10 mA, fifteen times their static current, above
+the plan's tenfold cap), which raises gm1 and the loop gain at 100 kHz. The sink headroom still holds
+at ss_cold.
