@@ -209,7 +209,7 @@ proc loadsweep::run_point {corner load} {
     variable cload
     # Mismatch rows read this bench too, and --samples 0 leaves them out, so a run prints one margin.
     set command [list signoff sim $config stability -j 1 --samples 0 --corner $corner \
-        --at iload=[spice_amps $load] --at cload=$cload]
+        --at iload=[spice_amps $load] --at cload=$cload --out build/loadsweep]
     # signoff sim exits non-zero when a row misses, which is a result here and no failure.
     catch {exec {*}$command 2>@1} output
     return $output
