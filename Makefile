@@ -3,7 +3,7 @@ CELLS := reedrail_refbuf reedrail_bias reedrail_core reedrail_pass
 XHOME := $(CURDIR)/build/xhome
 XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 
-.PHONY: all netlists schematics sim test check loadsweep mismatch300 clean
+.PHONY: all netlists schematics sim test check loadsweep mismatch300 crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -47,6 +47,11 @@ test:
 # RECORDS, NOT IN CI
 loadsweep: netlists
 	tclsh tools/loadsweep.tcl
+
+# the crossings of the ranges that CI does not run; the table is signoff's own
+crossings: netlists
+	signoff sim records/crossings.toml regulation stability loadstep psr startup refbuf --samples 0 -j 6 --out build/crossings
+	{ printf '# Crossings\n\nWritten by make crossings from the table that signoff sim leaves in build/crossings/spec/table.md.\nThe corners are those of records/crossings.toml, and every figure comes from the schematic.\n\n'; cat build/crossings/spec/table.md; } > doc/crossings.md
 
 # 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; the table is signoff's own
 mismatch300: netlists

@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
-cases by hand from the kit's model cards and ran no simulation. A second review of the plan added
-R10. Each finding below changed the plan, and no limit was eased. The last column names the row,
+cases by hand from the kit's model cards and ran no simulation. A second review of the plan, also
+made without simulation, added R10. Each finding below changed the plan, and no limit was eased. The last column names the row,
 bench or run that covers the case today, and the later work where the cover is not built yet.
 
 .. list-table::
@@ -23,8 +23,8 @@ bench or run that covers the case today, and the later work where the cover is n
      - severe
      - Droop pull-down M16 on VG, driven from VOUT through a coupling capacitor and an inversion,
        off at rest. The loadstep bench prints the VREFB sag and the VG swing.
-     - load_step at every corner; loadstep.vrefb_sag_mv and loadstep.vg_swing_mv are printed
-       without a bound
+     - load_step at every corner, still missed and listed in signoff/pending;
+       loadstep.vrefb_sag_mv and loadstep.vg_swing_mv are printed without a bound
    * - R2
      - ss_cold, 1.5 V. With pfet_01v8 mirror loads the buffer's input drains have no saturation
        margin, and nfet_01v8_lvt inputs make it worse.
