@@ -1,5 +1,3 @@
-* reedrail: the whole regulator
-
 * LOOP WITH A SEPARATE SENSE PIN
 * VSENSE is where the common-gate cells read the output. The stability bench breaks the loop there,
 * and VREFB is brought out so that the buffer's loop can be probed from the same bench.

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test file and closes on one line of totals.
 package require tcltest 2
 namespace import tcltest::*
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Types out an xschem schematic from a device table: tclsh xschem/draw.tcl TABLE OUT.sch
 
 set table [lindex $argv 0]
 set out [lindex $argv 1]
