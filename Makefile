@@ -6,7 +6,7 @@ XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 .PHONY: all netlists schematics sim test check loadsweep mismatch300 crossings clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists build/model/reedrail.osdi
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -34,6 +34,11 @@ build/netlist/%.spice: build/leaf/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
 
+# MODEL
+build/model/reedrail.osdi: model/reedrail.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # RUNS
 sim: netlists
 	signoff sim signoff/reedrail.toml regulation --corner tt
@@ -58,7 +63,7 @@ mismatch300: netlists
 	signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 6 --out build/mismatch300
 	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the schematic at ss_cold, 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
 
-check: netlists test
+check: netlists build/model/reedrail.osdi test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -140,3 +140,17 @@ path dominates, since the buffer's share is below -55 dB. Three tenths of the pa
 now go to each common-gate cell (about 1.5 uA at 10 mA, fifteen times their static current, above
 the plan's tenfold cap), which raises gm1 and the loop gain at 100 kHz. The sink headroom still holds
 at ss_cold.
+
+Model bench printed 100% from a dead run
+----------------------------------------
+The model's load-step transient stopped at 0.6 us, and the measures over 58 to 60 us returned 0
+instead of failing, so the fit printed an error of 100% from a run that never reached the step.
+model/fit.tcl now checks the transient's end time and the settled VOUT before the step, and exits
+non-zero when either is wrong.
+
+Model characterisation slow under the sign-off header
+-----------------------------------------------------
+The characterisation deck of model/fit.tcl ran in under a minute with the kit's .lib call, but with
+the sign-off command's header and settings its operating points went through repeated gmin stepping
+for more than ten minutes. The model bench is therefore not listed in the sign-off configuration yet,
+and model_agreement stays open.
