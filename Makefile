@@ -47,6 +47,7 @@ test:
 	@mkdir -p build
 	ngspice -b tests/cases/tian_twopole.sp > build/tian_twopole.log 2>&1 || { cat build/tian_twopole.log; exit 1; }
 	grep '^case' build/tian_twopole.log
+	tclsh tests/routine_copies.tcl
 	tclsh tests/all.tcl
 
 # RECORDS, NOT IN CI
