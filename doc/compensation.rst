@@ -41,8 +41,10 @@ cap_mim_m3_1, so reedrail_pass holds only the pass device and its wire loads.
      - Q reduction through the current buffer gmf and the M5/M6 mirror
 
 The sum is 2.45 pF. With the reference buffer's 0.3 pF the total is 2.75 pF against the
-3 pF budget. The coupling capacitors of M15 and M16 (50 fF each) are not counted, and
-with them the sum is 2.85 pF.
+3 pF budget. The step sense capacitors of M15 and M16 (CGP, 0.14 pF, and CGN, 0.10 pF) sit
+outside the loop, and with them the total is 2.99 pF. Every value here is the area figure of
+2 fF/um2. The kit model adds about 0.15 fF per micrometre of edge (105 fF for a 7.1 um
+square), and by the model the same total is about 3.04 pF.
 
 The second stage is non-inverting, so the Miller pair and the two cascode capacitors are
 negative feedback through V1 and V1N to VG to VOUT. CQ must reach V1 inverted, which is why
@@ -179,7 +181,7 @@ single crossing.
      - ff_cold
      - ff_hot
    * - 50 uA, 0 pF
-     - 72 deg (0.26 MHz)
+     - 71 deg (0.26 MHz)
      - 69 deg (0.19 MHz)
      - 70 deg (0.21 MHz)
      - 71 deg (0.33 MHz)
@@ -188,20 +190,23 @@ single crossing.
      - 70 deg (0.27 MHz)
      - 67 deg (0.20 MHz)
      - 68 deg (0.23 MHz)
-     - 69 deg (0.35 MHz)
+     - 68 deg (0.35 MHz)
      - 69 deg (0.38 MHz)
    * - 10 mA, 0 pF
      - 65 deg (1.32 MHz)
-     - 60 deg (1.07 MHz)
-     - 60 deg (0.98 MHz)
-     - 64 deg (1.56 MHz)
-     - 65 deg (1.39 MHz)
+     - 60 deg (1.06 MHz)
+     - 60 deg (0.97 MHz)
+     - 64 deg (1.55 MHz)
+     - 65 deg (1.38 MHz)
    * - 10 mA, 100 pF
-     - 65 deg (1.33 MHz)
-     - 60 deg (1.07 MHz)
-     - 59 deg (0.98 MHz)
-     - 64 deg (1.56 MHz)
-     - 65 deg (1.39 MHz)
+     - 65 deg (1.32 MHz)
+     - 59 deg (1.06 MHz)
+     - 59 deg (0.97 MHz)
+     - 64 deg (1.55 MHz)
+     - 64 deg (1.38 MHz)
+
+These figures include M15 and M16 as described under the load step. Both sit in a dead zone
+at rest, and the margins moved by less than 1 degree when they went in.
 
 The margins are lower than with all of CM on V1 (70 to 99 degrees), because the pull-up
 half of the summing stage now sees the Miller current directly. The 10 mA points also carry
@@ -234,31 +239,31 @@ corner and supply, from
      - 1.8 V
      - 1.95 V
    * - tt
-     - 0.0004 mV
+     - 0.0000 mV
      - 0.0000 mV
      - 0.0000 mV
    * - ss_cold
      - 0.0000 mV
-     - 0.44 mV
+     - 0.0000 mV
      - 0.0000 mV
    * - ss_hot
      - 0.0000 mV
      - 0.0000 mV
      - 0.0000 mV
    * - ff_cold
-     - 0.0001 mV
+     - 0.0003 mV
      - 0.0000 mV
      - 0.0000 mV
    * - ff_hot
-     - 0.0003 mV
+     - 0.0000 mV
      - 0.0000 mV
      - 0.0000 mV
 
 Before the split the same runs gave 188 to 259 mV at tt (1.5 and 1.95 V), at ss_hot and
 ff_cold (every supply) and at ff_hot (1.5 V). The startup bench (100 pF,
 ``signoff sim signoff/reedrail.toml startup --corner CORNER --samples 0 -j 2``) now
-settles within the 1.17 to 1.23 V window 2.3 us after the ramp at tt with 50 uA, where it
-rang for 70 us before. The slowest point is ss_cold with 50 uA at 4.9 us.
+settles within the 1.17 to 1.23 V window 0.74 us after the ramp at tt with 50 uA, where it
+rang for 70 us before the split. The slowest point is ss_cold with 50 uA at 4.3 us.
 
 Two other fixes were tried on the old circuit and not kept. Doubling M13 and M14 with 1:8
 mirrors cut the cycle only to 170 mV. Limiting M14's current with a 400 nA sink in its
@@ -268,8 +273,8 @@ Load step
 ---------
 
 The loadstep bench (100 pF, 50 uA to 10 mA and back in 200 ns,
-``signoff sim signoff/reedrail.toml loadstep --corner CORNER --samples 0 -j 2``) still
-misses the 150 mV row at every corner.
+``signoff sim signoff/reedrail.toml loadstep --corner CORNER --samples 0 -j 2``) gives the
+figures below with M15 and M16 as described in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -280,53 +285,132 @@ misses the 150 mV row at every corner.
      - VOUT high, low on the release
      - VREFB sag
    * - tt
-     - 263 mV
-     - 0.937 V
-     - 1.307 V, 1.055 V
-     - 21 mV
+     - 143 mV
+     - 1.061 V
+     - 1.307 V, 1.057 V
+     - 30 mV
    * - ss_cold
-     - 242 mV
-     - 0.959 V
-     - 1.301 V, 1.034 V
-     - 22 mV
+     - 140 mV
+     - 1.063 V
+     - 1.301 V, 1.060 V
+     - 26 mV
    * - ss_hot
-     - 313 mV
-     - 0.887 V
-     - 1.329 V, 1.044 V
-     - 22 mV
+     - 159 mV
+     - 1.041 V
+     - 1.329 V, 1.046 V
+     - 30 mV
    * - ff_cold
-     - 219 mV
-     - 0.981 V
-     - 1.290 V, 1.063 V
-     - 17 mV
+     - 137 mV
+     - 1.075 V
+     - 1.291 V, 1.063 V
+     - 23 mV
    * - ff_hot
-     - 292 mV
-     - 0.910 V
-     - 1.317 V, 1.091 V
-     - 22 mV
+     - 156 mV
+     - 1.045 V
+     - 1.318 V, 1.092 V
+     - 29 mV
 
-The rail is now quiet before each edge, so these figures measure the step alone. The worst
-deviation is the droop on the rise. It peaks about 40 ns into the ramp, when the load is
-2 mA, and by then the pass device carries only 1.8 mA. At tt, VG must fall about 200 mV in
-the first 25 ns, because the pass device at 50 uA runs at I/gmp of 67 mV and not at n UT.
-CGD moves VG by about half the droop, and the summing stage adds under 2 uA in that time.
+Without M15 and M16 the same runs gave 219 to 313 mV. The row (150 mV) is met at tt, ss_cold
+and ff_cold and missed by 9 mV at ss_hot and 6 mV at ff_hot. The worst deviation is the droop
+on the rise at ff_hot and the dip after the release at ss_hot, where VG overshoots to VIN and
+the rail sags while the pass device is off.
 
-M16 does not act. Its sink M16K (W=3, L=8) sits in triode at rest, so its channel puts about
-0.1 pF on N16, and the 50 fF coupling lifts N16 by only 0.18 V during the droop. The M16 row
-(11 uA within 75 mV of droop at 85 C) is therefore missed. Three findings from scratch runs
-at tt will shape its redesign:
+A version with M16K one finger smaller (ten fingers, a dead zone ratio of 2.0 instead of 2.2)
+met the row at every corner (135, 129, 147, 130 and 148 mV in the order of the table). It is not
+kept, because sample 15 of the mismatch run at ff_cold then had M16K weaker than M16P, M16
+sank 0.37 uA at rest and the phase margin fell to 42.6 degrees.
 
-* A cascoded sink takes the triode load off N16, and M16 then fires, but about 30 ns into
-  the ramp, which is too late to change the droop by more than 15 mV.
-* A ratio between M16P and M16R must be built from equal fingers. A single W=4 finger
-  copied only 1.8 times a W=1 finger, because the kit's models are binned by width.
-* An unlimited M16 (nfet_01v8_lvt, W=1, L=0.15) sank 200 uA and drove VOUT to 1.6 V, where
-  M15 answered, so its current needs a bound near 20 uA and its gate a fast turn-off.
+Step detectors M15 and M16
+--------------------------
 
-On the release, VG overshoots to VIN while VOUT peaks at 1.31 V, and the pass device then
-stays off while 50 uA discharges the rail, so VOUT falls to 1.05 V at tt. M15 does not act
-either, because the rail rises at only about 0.5 V/us and 50 fF then couples 27 nA, below
-the 50 nA bias of G15.
+M16 pulls VG down when the rail droops and M15 pulls it up when the rail jumps. Both are off
+at rest, and both read the rail through two coupling capacitors, CGP and CGN.
+
+* GP is held by the diode MGP at 200 nA and GN by the diode MGN at 200 nA. CGP and CGN
+  couple a fall of VOUT onto both nodes, so on a droop the PMOS copies of MGP conduct more
+  and the NMOS copies of MGN conduct less. The diodes restore both nodes in about 60 ns.
+* N16 is fed by M16P (five copies of MGP, 1.0 uA) and drained by M16K (eleven copies of MGN,
+  2.2 uA). At rest M16K wins, and the follower M16F supplies the difference and holds N16
+  about 100 mV below the level at which M16 conducts. A droop turns M16P up and M16K down
+  together, so the surplus of M16P appears after some 25 mV of droop and grows on both
+  sides. The surplus flows into the diode M16D, and M16 (24 copies of M16D) sinks it from VG.
+* The cascode M16C holds M16's drain near the VDS of M16D, so the rest current does not
+  follow VG through the short channel.
+* M15 is the mirror image on N15 (M15N, one copy of MGN, against M15K, three copies of MGP),
+  with the follower M15F and the diode M15D, and it sources into VG through M15C.
+* M16B1 and M16B2 form the reference stack of the follower at 100 nA, and M15B1 and M15B2 do
+  the same for M15F.
+
+Every ratio is built from equal fingers. MGP, MGN and their copies are W=2 fingers, because
+with W=1 the mismatch of the single diodes put a sigma of 0.30 on the logarithm of the dead
+zone ratio, and W=2 brings it to about 0.22. The follower keeps M16 off only while M16K
+outweighs M16P. If mismatch reverses the ratio, the surplus flows into M16D at rest and M16
+sinks some microamps from VG, so the ratio (2.2 for M16, 3.0 for M15) is set by mismatch and
+not by speed.
+
+Measured on scratch copies of the loadstep deck at each corner, with the schematic netlist
+of the final table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - M16 at rest, 50 uA and 10 mA
+     - M15 at rest
+     - M16 when the droop reaches 75 mV
+     - M16 peak
+     - M15 peak on the release
+   * - tt
+     - 9 nA, 9 nA
+     - 3 nA
+     - 6.4 uA (21 ns)
+     - 34 uA
+     - 1.1 uA
+   * - ss_cold
+     - 2 nA, 2 nA
+     - 0 nA
+     - 15.3 uA (24 ns)
+     - 26 uA
+     - 0.6 uA
+   * - ss_hot
+     - 7 nA, 7 nA
+     - 2 nA
+     - 14.3 uA (24 ns)
+     - 52 uA
+     - 0.2 uA
+   * - ff_cold
+     - 12 nA, 11 nA
+     - 6 nA
+     - 19.0 uA (26 ns)
+     - 19 uA
+     - 1.7 uA
+   * - ff_hot
+     - 31 nA, 30 nA
+     - 5 nA
+     - 17.4 uA (25 ns)
+     - 35 uA
+     - 0.04 uA
+
+M16 meets its 11 uA within 75 mV of droop at 85 C. Its peak is bounded by the diode ratio and
+the cascode, but at 52 uA (ss_hot) it is well above the planned 20 uA. M15 hardly acts,
+because on the release the rail rises slowly for most of the 200 ns edge and the high-pass
+of GP and GN takes most of it. The release overshoot (1.29 to 1.33 V) is the loop's own and
+stays within the row.
+
+The detectors draw about 3 uA from VIN, and the ground current at tt and 1.8 V is now
+5.25 uA at 50 uA (2.27 uA without them) and 17.0 uA at 10 mA. At ff_hot it reaches 6.69 uA,
+above the 6 uA that the specification sets for tt only.
+
+Three earlier forms of M16 failed.
+
+* The first cut (a PMOS driver on a 50 fF coupling, a W=3 L=8 sink on N16) never fired,
+  because the sink sat in triode at rest and its channel loaded N16 with about 0.1 pF.
+* A dead zone set by a sink larger than the driver, with N16 resting at ground, fired about
+  25 ns into the ramp. N16 had to rise some 0.5 V on a surplus current below 1 uA. The
+  follower clamp removed most of that delay.
+* Driving M16P from V1 instead of a coupled node was slower, because the class-AB quiescent
+  current of M13 rises about five times from 50 uA to 10 mA, and the lvt copy of M13 sits in
+  moderate inversion.
 
 Supply rejection
 ----------------
@@ -344,17 +428,17 @@ gives the rejection at 100 kHz and 10 mA below.
      - -28.5 dB
      - -58.7 dB
    * - ss_cold
-     - -27.2 dB
-     - -55.0 dB
+     - -27.3 dB
+     - -55.4 dB
    * - ss_hot
-     - -26.3 dB
-     - -58.7 dB
+     - -26.4 dB
+     - -59.4 dB
    * - ff_cold
      - -29.8 dB
      - -57.9 dB
    * - ff_hot
-     - -28.7 dB
-     - -55.5 dB
+     - -28.6 dB
+     - -55.4 dB
 
 Splitting CM alone took tt from -21.9 to -26.8 dB and left ss_hot at -24.5 dB. The adaptive
 share into each Gm cell was then raised from 2/10 to 3/10 of the copy (MAL and MAH, three
@@ -377,17 +461,20 @@ at ff_cold.
      - VOUT at the operating point
    * - ss_cold
      - 46.5 deg (sample 4)
-     - 7.3 deg
+     - 7.4 deg
      - 1.185 to 1.221 V, sigma 7.7 mV
    * - ff_cold
-     - 50.0 deg (sample 4)
-     - 6.6 deg
+     - 49.8 deg (sample 4)
+     - 7.1 deg
      - 1.185 to 1.221 V, sigma 7.9 mV
 
-Every sample now has a single crossing and the row is met at both corners, but the worst
-sample at ss_cold is only 1.5 degrees above it. Sample 4 has an ordinary GBW (0.30 MHz at
-ff_cold), so the spread does not come from the adaptive copy alone.
+Every sample has a single crossing and the row is met at both corners, but the worst sample
+at ss_cold is only 1.5 degrees above it. Sample 4 has an ordinary GBW (0.30 MHz at ff_cold),
+so the spread does not come from the adaptive copy alone. In these runs the dead zone ratio
+of M16 (M16K over M16P at rest) was never below 1.0. With ten fingers in M16K it fell to 1.0
+in sample 15 at ff_cold, and with W=1 sense fingers to 0.82 in sample 15 at ss_cold, where M16
+sank 9 uA at rest.
 
 The sink headroom row holds at ss_cold with 10 mA (358 mV at 1.5 V and 283 mV at 1.95 V,
-regulation bench). The ground current at tt and 1.8 V is 2.27 uA at 50 uA and 14.0 uA at
+regulation bench). The ground current at tt and 1.8 V is 5.25 uA at 50 uA and 17.0 uA at
 10 mA.

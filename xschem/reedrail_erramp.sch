@@ -237,98 +237,171 @@ C {lab_pin.sym} 380 2080 0 0 {name=l142 lab=N14}
 C {lab_pin.sym} 420 2050 0 1 {name=l143 lab=VIN}
 C {lab_pin.sym} 420 2080 0 1 {name=l144 lab=VIN}
 T {pulls VG up, x4} 340 2125 0 0 0.2 0.2 {}
-T {RELEASE PULL-UP} 360 2250 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2340 0 0 {name=M15S L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 1 {name=l145 lab=G15}
-C {lab_pin.sym} 380 2340 0 0 {name=l146 lab=PBIAS}
-C {lab_pin.sym} 420 2310 0 1 {name=l147 lab=VIN}
-C {lab_pin.sym} 420 2340 0 1 {name=l148 lab=VIN}
-T {50 nA into the G15 diode} 340 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2340 0 0 {name=M15R L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 2310 0 1 {name=l149 lab=G15}
-C {lab_pin.sym} 800 2340 0 0 {name=l150 lab=G15}
-C {lab_pin.sym} 840 2370 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 840 2340 0 1 {name=l152 lab=VSS}
-T {sets G15 at rest} 760 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 2340 0 0 {name=M15N L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 2310 0 1 {name=l153 lab=N15}
-C {lab_pin.sym} 1220 2340 0 0 {name=l154 lab=G15}
-C {lab_pin.sym} 1260 2370 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 1260 2340 0 1 {name=l156 lab=VSS}
-T {copies M15R, 50 nA at rest} 1180 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2340 0 0 {name=M15K L=4 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 2370 0 1 {name=l157 lab=N15}
-C {lab_pin.sym} 1640 2340 0 0 {name=l158 lab=PBIAS}
-C {lab_pin.sym} 1680 2310 0 1 {name=l159 lab=VIN}
-C {lab_pin.sym} 1680 2340 0 1 {name=l160 lab=VIN}
-T {150 nA, holds N15 at VIN} 1600 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 2340 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 2370 0 1 {name=l161 lab=VG}
-C {lab_pin.sym} 2060 2340 0 0 {name=l162 lab=N15}
-C {lab_pin.sym} 2100 2310 0 1 {name=l163 lab=VIN}
-C {lab_pin.sym} 2100 2340 0 1 {name=l164 lab=VIN}
-T {off at rest} 2020 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2600 0 0 {name=C15 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 2570 0 0 {name=l165 lab=G15}
-C {lab_pin.sym} 400 2630 0 0 {name=l166 lab=VOUT}
-T {50 fF coupling} 340 2645 0 0 0.2 0.2 {}
+T {STEP SENSE} 360 2250 0 0 0.5 0.5 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2340 0 0 {name=CGP model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 2310 0 0 {name=l145 lab=GP}
+C {lab_pin.sym} 400 2370 0 0 {name=l146 lab=VOUT}
+T {0.14 pF, falls with the rail} 340 2385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2340 0 0 {name=MGPB L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 2310 0 1 {name=l147 lab=GP}
+C {lab_pin.sym} 800 2340 0 0 {name=l148 lab=NBIAS}
+C {lab_pin.sym} 840 2370 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 840 2340 0 1 {name=l150 lab=VSS}
+T {200 nA, sets GP} 760 2385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2340 0 0 {name=MGP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2370 0 1 {name=l151 lab=GP}
+C {lab_pin.sym} 1220 2340 0 0 {name=l152 lab=GP}
+C {lab_pin.sym} 1260 2310 0 1 {name=l153 lab=VIN}
+C {lab_pin.sym} 1260 2340 0 1 {name=l154 lab=VIN}
+T {GP diode, W=2 fingers for matching} 1180 2385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2340 0 0 {name=CGN model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1660 2310 0 0 {name=l155 lab=GN}
+C {lab_pin.sym} 1660 2370 0 0 {name=l156 lab=VOUT}
+T {0.1 pF, falls with the rail} 1600 2385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 2340 0 0 {name=MGNB L=4 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 2370 0 1 {name=l157 lab=GN}
+C {lab_pin.sym} 2060 2340 0 0 {name=l158 lab=PBIAS}
+C {lab_pin.sym} 2100 2310 0 1 {name=l159 lab=VIN}
+C {lab_pin.sym} 2100 2340 0 1 {name=l160 lab=VIN}
+T {200 nA, sets GN} 2020 2385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2600 0 0 {name=MGN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=l161 lab=GN}
+C {lab_pin.sym} 380 2600 0 0 {name=l162 lab=GN}
+C {lab_pin.sym} 420 2630 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 420 2600 0 1 {name=l164 lab=VSS}
+T {GN diode, W=2 fingers for matching} 340 2645 0 0 0.2 0.2 {}
 T {DROOP PULL-DOWN} 360 2770 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2860 0 0 {name=M16S L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2830 0 1 {name=l167 lab=G16}
-C {lab_pin.sym} 380 2860 0 0 {name=l168 lab=NBIAS}
-C {lab_pin.sym} 420 2890 0 1 {name=l169 lab=VSS}
-C {lab_pin.sym} 420 2860 0 1 {name=l170 lab=VSS}
-T {about 50 nA into the G16 diode} 340 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 2860 0 0 {name=M16R L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 2890 0 1 {name=l171 lab=G16}
-C {lab_pin.sym} 800 2860 0 0 {name=l172 lab=G16}
-C {lab_pin.sym} 840 2830 0 1 {name=l173 lab=VIN}
-C {lab_pin.sym} 840 2860 0 1 {name=l174 lab=VIN}
-T {sets G16 at rest} 760 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 2860 0 0 {name=M16P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 2890 0 1 {name=l175 lab=N16}
-C {lab_pin.sym} 1220 2860 0 0 {name=l176 lab=G16}
-C {lab_pin.sym} 1260 2830 0 1 {name=l177 lab=VIN}
-C {lab_pin.sym} 1260 2860 0 1 {name=l178 lab=VIN}
-T {copies M16R at rest} 1180 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 2860 0 0 {name=M16K L=8 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 2830 0 1 {name=l179 lab=N16}
-C {lab_pin.sym} 1640 2860 0 0 {name=l180 lab=NBIAS}
-C {lab_pin.sym} 1680 2890 0 1 {name=l181 lab=VSS}
-C {lab_pin.sym} 1680 2860 0 1 {name=l182 lab=VSS}
-T {3x M16S, holds N16 at ground} 1600 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 2860 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 2830 0 1 {name=l183 lab=VG}
-C {lab_pin.sym} 2060 2860 0 0 {name=l184 lab=N16}
-C {lab_pin.sym} 2100 2890 0 1 {name=l185 lab=VSS}
-C {lab_pin.sym} 2100 2860 0 1 {name=l186 lab=VSS}
-T {off at rest} 2020 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3120 0 0 {name=C16 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 3090 0 0 {name=l187 lab=G16}
-C {lab_pin.sym} 400 3150 0 0 {name=l188 lab=VOUT}
-T {50 fF coupling} 340 3165 0 0 0.2 0.2 {}
-T {COMPENSATION} 360 3290 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3380 0 0 {name=CMP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 3350 0 0 {name=l189 lab=V1}
-C {lab_pin.sym} 400 3410 0 0 {name=l190 lab=VOUT}
-T {outer Miller into the M13 gate, 0.5 pF} 340 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 3380 0 0 {name=CMN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 820 3350 0 0 {name=l191 lab=V1N}
-C {lab_pin.sym} 820 3410 0 0 {name=l192 lab=VOUT}
-T {outer Miller into the M14 gate, 0.5 pF} 760 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 3380 0 0 {name=CGD model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1240 3350 0 0 {name=l193 lab=VG}
-C {lab_pin.sym} 1240 3410 0 0 {name=l194 lab=VOUT}
-T {inner Miller across the pass device, 1.2 pF} 1180 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 3380 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1660 3350 0 0 {name=l195 lab=FP}
-C {lab_pin.sym} 1660 3410 0 0 {name=l196 lab=VOUT}
-T {0.1 pF into the PMOS cascode} 1600 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 3380 0 0 {name=CB model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 3350 0 0 {name=l197 lab=FN}
-C {lab_pin.sym} 2080 3410 0 0 {name=l198 lab=VOUT}
-T {0.1 pF into the NMOS cascode} 2020 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3640 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 3610 0 0 {name=l199 lab=VG}
-C {lab_pin.sym} 400 3670 0 0 {name=l200 lab=Y5}
-T {Q reduction, 50 fF} 340 3685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2860 0 0 {name=M16P L=0.35 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2890 0 1 {name=l165 lab=N16}
+C {lab_pin.sym} 380 2860 0 0 {name=l166 lab=GP}
+C {lab_pin.sym} 420 2830 0 1 {name=l167 lab=VIN}
+C {lab_pin.sym} 420 2860 0 1 {name=l168 lab=VIN}
+T {5x MGP, 1 uA at rest} 340 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2860 0 0 {name=M16K L=0.5 W=22 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 2830 0 1 {name=l169 lab=N16}
+C {lab_pin.sym} 800 2860 0 0 {name=l170 lab=GN}
+C {lab_pin.sym} 840 2890 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 840 2860 0 1 {name=l172 lab=VSS}
+T {11x MGN, outweighs M16P at rest} 760 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2860 0 0 {name=M16BS L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2890 0 1 {name=l173 lab=F16}
+C {lab_pin.sym} 1220 2860 0 0 {name=l174 lab=PBIAS}
+C {lab_pin.sym} 1260 2830 0 1 {name=l175 lab=VIN}
+C {lab_pin.sym} 1260 2860 0 1 {name=l176 lab=VIN}
+T {100 nA into the clamp stack} 1180 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 2860 0 0 {name=M16B1 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 2830 0 1 {name=l177 lab=F16}
+C {lab_pin.sym} 1640 2860 0 0 {name=l178 lab=F16}
+C {lab_pin.sym} 1680 2890 0 1 {name=l179 lab=B16}
+C {lab_pin.sym} 1680 2860 0 1 {name=l180 lab=VSS}
+T {replica of M16F, 8 fingers} 1600 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2860 0 0 {name=M16B2 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 2830 0 1 {name=l181 lab=B16}
+C {lab_pin.sym} 2060 2860 0 0 {name=l182 lab=B16}
+C {lab_pin.sym} 2100 2890 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 2100 2860 0 1 {name=l184 lab=VSS}
+T {replica of M16D, 4 fingers} 2020 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3120 0 0 {name=M16F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3090 0 1 {name=l185 lab=VIN}
+C {lab_pin.sym} 380 3120 0 0 {name=l186 lab=F16}
+C {lab_pin.sym} 420 3150 0 1 {name=l187 lab=N16}
+C {lab_pin.sym} 420 3120 0 1 {name=l188 lab=VSS}
+T {clamp, feeds M16K's surplus} 340 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 3120 0 0 {name=M16D L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3090 0 1 {name=l189 lab=N16}
+C {lab_pin.sym} 800 3120 0 0 {name=l190 lab=N16}
+C {lab_pin.sym} 840 3150 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 840 3120 0 1 {name=l192 lab=VSS}
+T {takes the surplus of M16P} 760 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 3120 0 0 {name=M16C L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 3090 0 1 {name=l193 lab=VG}
+C {lab_pin.sym} 1220 3120 0 0 {name=l194 lab=NCAS}
+C {lab_pin.sym} 1260 3150 0 1 {name=l195 lab=X16}
+C {lab_pin.sym} 1260 3120 0 1 {name=l196 lab=VSS}
+T {cascode, holds M16 at its diode's VDS} 1180 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 3120 0 0 {name=M16 L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 3090 0 1 {name=l197 lab=X16}
+C {lab_pin.sym} 1640 3120 0 0 {name=l198 lab=N16}
+C {lab_pin.sym} 1680 3150 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 1680 3120 0 1 {name=l200 lab=VSS}
+T {24x M16D, under 50 nA at rest} 1600 3165 0 0 0.2 0.2 {}
+T {RELEASE PULL-UP} 360 3290 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3380 0 0 {name=M15N L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3350 0 1 {name=l201 lab=N15}
+C {lab_pin.sym} 380 3380 0 0 {name=l202 lab=GN}
+C {lab_pin.sym} 420 3410 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 420 3380 0 1 {name=l204 lab=VSS}
+T {copies MGN, 200 nA at rest} 340 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 3380 0 0 {name=M15K L=0.35 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3410 0 1 {name=l205 lab=N15}
+C {lab_pin.sym} 800 3380 0 0 {name=l206 lab=GP}
+C {lab_pin.sym} 840 3350 0 1 {name=l207 lab=VIN}
+C {lab_pin.sym} 840 3380 0 1 {name=l208 lab=VIN}
+T {3x MGP, outweighs M15N at rest} 760 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 3380 0 0 {name=M15BS L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 3350 0 1 {name=l209 lab=F15}
+C {lab_pin.sym} 1220 3380 0 0 {name=l210 lab=NBIAS}
+C {lab_pin.sym} 1260 3410 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 1260 3380 0 1 {name=l212 lab=VSS}
+T {100 nA out of the clamp stack} 1180 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 3380 0 0 {name=M15B1 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 3410 0 1 {name=l213 lab=F15}
+C {lab_pin.sym} 1640 3380 0 0 {name=l214 lab=F15}
+C {lab_pin.sym} 1680 3350 0 1 {name=l215 lab=B15}
+C {lab_pin.sym} 1680 3380 0 1 {name=l216 lab=VIN}
+T {replica of M15F, 8 fingers} 1600 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 3380 0 0 {name=M15B2 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 3410 0 1 {name=l217 lab=B15}
+C {lab_pin.sym} 2060 3380 0 0 {name=l218 lab=B15}
+C {lab_pin.sym} 2100 3350 0 1 {name=l219 lab=VIN}
+C {lab_pin.sym} 2100 3380 0 1 {name=l220 lab=VIN}
+T {replica of M15D, 8 fingers} 2020 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3640 0 0 {name=M15F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3670 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 380 3640 0 0 {name=l222 lab=F15}
+C {lab_pin.sym} 420 3610 0 1 {name=l223 lab=N15}
+C {lab_pin.sym} 420 3640 0 1 {name=l224 lab=VIN}
+T {clamp, sinks M15K's surplus} 340 3685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 3640 0 0 {name=M15D L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3670 0 1 {name=l225 lab=N15}
+C {lab_pin.sym} 800 3640 0 0 {name=l226 lab=N15}
+C {lab_pin.sym} 840 3610 0 1 {name=l227 lab=VIN}
+C {lab_pin.sym} 840 3640 0 1 {name=l228 lab=VIN}
+T {takes the surplus of M15N} 760 3685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 3640 0 0 {name=M15C L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 3670 0 1 {name=l229 lab=VG}
+C {lab_pin.sym} 1220 3640 0 0 {name=l230 lab=PCAS}
+C {lab_pin.sym} 1260 3610 0 1 {name=l231 lab=X15}
+C {lab_pin.sym} 1260 3640 0 1 {name=l232 lab=VIN}
+T {cascode} 1180 3685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 3640 0 0 {name=M15 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 3670 0 1 {name=l233 lab=X15}
+C {lab_pin.sym} 1640 3640 0 0 {name=l234 lab=N15}
+C {lab_pin.sym} 1680 3610 0 1 {name=l235 lab=VIN}
+C {lab_pin.sym} 1680 3640 0 1 {name=l236 lab=VIN}
+T {8x M15D, under 50 nA at rest} 1600 3685 0 0 0.2 0.2 {}
+T {COMPENSATION} 360 3810 0 0 0.5 0.5 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3900 0 0 {name=CMP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 3870 0 0 {name=l237 lab=V1}
+C {lab_pin.sym} 400 3930 0 0 {name=l238 lab=VOUT}
+T {outer Miller into the M13 gate, 0.5 pF} 340 3945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 3900 0 0 {name=CMN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 820 3870 0 0 {name=l239 lab=V1N}
+C {lab_pin.sym} 820 3930 0 0 {name=l240 lab=VOUT}
+T {outer Miller into the M14 gate, 0.5 pF} 760 3945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 3900 0 0 {name=CGD model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 3870 0 0 {name=l241 lab=VG}
+C {lab_pin.sym} 1240 3930 0 0 {name=l242 lab=VOUT}
+T {inner Miller across the pass device, 1.2 pF} 1180 3945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 3900 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1660 3870 0 0 {name=l243 lab=FP}
+C {lab_pin.sym} 1660 3930 0 0 {name=l244 lab=VOUT}
+T {0.1 pF into the PMOS cascode} 1600 3945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 3900 0 0 {name=CB model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 3870 0 0 {name=l245 lab=FN}
+C {lab_pin.sym} 2080 3930 0 0 {name=l246 lab=VOUT}
+T {0.1 pF into the NMOS cascode} 2020 3945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4160 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 4130 0 0 {name=l247 lab=VG}
+C {lab_pin.sym} 400 4190 0 0 {name=l248 lab=Y5}
+T {Q reduction, 50 fF} 340 4205 0 0 0.2 0.2 {}

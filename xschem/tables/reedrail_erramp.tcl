@@ -51,21 +51,41 @@ fet M12 nfet_01v8 {VG N13 VSS VSS} -w 2 -l 0.5 -nf 4 -note "pulls VG down, x4"
 fet M11D pfet_01v8 {N14 N14 VIN VIN} -w 0.5 -l 0.5 -note "mirror diode"
 fet M11 pfet_01v8 {VG N14 VIN VIN} -w 2 -l 0.5 -nf 4 -note "pulls VG up, x4"
 
-group "RELEASE PULL-UP"
-fet M15S pfet_01v8 {G15 PBIAS VIN VIN} -w 1 -l 4 -note "50 nA into the G15 diode"
-fet M15R nfet_01v8 {G15 G15 VSS VSS} -w 1 -l 0.5 -note "sets G15 at rest"
-fet M15N nfet_01v8 {N15 G15 VSS VSS} -w 1 -l 0.5 -note "copies M15R, 50 nA at rest"
-fet M15K pfet_01v8 {N15 PBIAS VIN VIN} -w 3 -l 4 -nf 3 -note "150 nA, holds N15 at VIN"
-fet M15 pfet_01v8 {VG N15 VIN VIN} -w 1 -l 0.15 -note "off at rest"
-cap C15 cap_mim_m3_1 {G15 VOUT} -w 5 -l 5 -note "50 fF coupling"
+# Both step detectors read the rail through CGP and CGN. Each sets a copy from one sense gate
+# against a copy two to three times as large from the other, so its node stays put until the rail has
+# moved by some 25 mV, and then both halves push the same way. Mismatch spreads each ratio with
+# a sigma of about 0.22 in its logarithm, and below a ratio of 1 the detector conducts at rest,
+# so the ratios must not be cut for speed. A follower holds each idle node just below turn-on,
+# because charging it up from the rail cost more than 10 ns.
+group "STEP SENSE"
+cap CGP cap_mim_m3_1 {GP VOUT} -w 8.3 -l 8.3 -note "0.14 pF, falls with the rail"
+fet MGPB nfet_01v8 {GP NBIAS VSS VSS} -w 2 -l 4 -nf 2 -note "200 nA, sets GP"
+fet MGP pfet_01v8 {GP GP VIN VIN} -w 2 -l 0.35 -note "GP diode, W=2 fingers for matching"
+cap CGN cap_mim_m3_1 {GN VOUT} -w 7.1 -l 7.1 -note "0.1 pF, falls with the rail"
+fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
+fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
 
 group "DROOP PULL-DOWN"
-fet M16S nfet_01v8 {G16 NBIAS VSS VSS} -w 1 -l 8 -note "about 50 nA into the G16 diode"
-fet M16R pfet_01v8 {G16 G16 VIN VIN} -w 1 -l 0.5 -note "sets G16 at rest"
-fet M16P pfet_01v8 {N16 G16 VIN VIN} -w 1 -l 0.5 -note "copies M16R at rest"
-fet M16K nfet_01v8 {N16 NBIAS VSS VSS} -w 3 -l 8 -nf 3 -note "3x M16S, holds N16 at ground"
-fet M16 nfet_01v8 {VG N16 VSS VSS} -w 1 -l 0.15 -note "off at rest"
-cap C16 cap_mim_m3_1 {G16 VOUT} -w 5 -l 5 -note "50 fF coupling"
+fet M16P pfet_01v8 {N16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
+fet M16K nfet_01v8 {N16 GN VSS VSS} -w 22 -l 0.5 -nf 11 -note "11x MGN, outweighs M16P at rest"
+fet M16BS pfet_01v8 {F16 PBIAS VIN VIN} -w 2 -l 4 -note "100 nA into the clamp stack"
+fet M16B1 nfet_01v8 {F16 F16 B16 VSS} -w 8 -l 0.5 -nf 8 -note "replica of M16F, 8 fingers"
+fet M16B2 nfet_01v8 {B16 B16 VSS VSS} -w 4 -l 0.15 -nf 4 -note "replica of M16D, 4 fingers"
+fet M16F nfet_01v8 {VIN F16 N16 VSS} -w 1 -l 0.5 -note "clamp, feeds M16K's surplus"
+fet M16D nfet_01v8 {N16 N16 VSS VSS} -w 1 -l 0.15 -note "takes the surplus of M16P"
+fet M16C nfet_01v8 {VG NCAS X16 VSS} -w 24 -l 0.15 -nf 24 -note "cascode, holds M16 at its diode's VDS"
+fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 24 -l 0.15 -nf 24 -note "24x M16D, under 50 nA at rest"
+
+group "RELEASE PULL-UP"
+fet M15N nfet_01v8 {N15 GN VSS VSS} -w 2 -l 0.5 -note "copies MGN, 200 nA at rest"
+fet M15K pfet_01v8 {N15 GP VIN VIN} -w 6 -l 0.35 -nf 3 -note "3x MGP, outweighs M15N at rest"
+fet M15BS nfet_01v8 {F15 NBIAS VSS VSS} -w 1 -l 4 -note "100 nA out of the clamp stack"
+fet M15B1 pfet_01v8 {F15 F15 B15 VIN} -w 8 -l 0.5 -nf 8 -note "replica of M15F, 8 fingers"
+fet M15B2 pfet_01v8 {B15 B15 VIN VIN} -w 8 -l 0.5 -nf 8 -note "replica of M15D, 8 fingers"
+fet M15F pfet_01v8 {VSS F15 N15 VIN} -w 1 -l 0.5 -note "clamp, sinks M15K's surplus"
+fet M15D pfet_01v8 {N15 N15 VIN VIN} -w 1 -l 0.5 -note "takes the surplus of M15N"
+fet M15C pfet_01v8 {VG PCAS X15 VIN} -w 8 -l 0.15 -nf 8 -note "cascode"
+fet M15 pfet_01v8 {X15 N15 VIN VIN} -w 8 -l 0.5 -nf 8 -note "8x M15D, under 50 nA at rest"
 
 group "COMPENSATION"
 # The outer Miller capacitor is split over both summing-stage gates. With all of it on V1 the
