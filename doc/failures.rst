@@ -154,3 +154,33 @@ The characterisation deck of model/fit.tcl ran in under a minute with the kit's 
 the sign-off command's header and settings its operating points went through repeated gmin stepping
 for more than ten minutes. The model bench is therefore not listed in the sign-off configuration yet,
 and model_agreement stays open.
+
+Load step of 219 to 313 mV
+--------------------------
+With the loop stable, the load step still peaked at 219 mV (ff_cold) to 313 mV (ss_hot) against
+150 mV. The old M16 never fired. Its sink sat in triode at rest and loaded N16 with about 0.1 pF, so
+N16 rose only 0.18 V during the droop, and with N16 resting at ground a working detector fired about
+25 ns into the ramp, too late to matter. M15 did not act either, because the rail rises at only about
+0.5 V/us on release and its 50 fF coupling gave 27 nA against a 50 nA bias. M15 and M16 were rebuilt
+as step detectors. Two sense gates, each coupled to VOUT and held by a diode, drive a ratioed pair whose
+surplus appears after about 25 mV of droop. A follower clamps N16 (and N15) just below turn-on, and a
+cascode keeps M16's idle current from following VG. The load step now peaks at 137 to 159 mV.
+
+Detectors conducting at rest under mismatch
+-------------------------------------------
+With single-finger sense diodes and a ratio of 1.67, one ss_cold mismatch sample idled M16 at
+0.63 uA and lost its phase margin (38 degrees), and another idled it at 9 uA. The sense fingers are
+now W=2 and the ratio 2.2. A ratio of 2.0 met the load step at every corner but let one ff_cold sample
+idle M16 at 0.37 uA with 42.6 degrees of margin, so 2.2 was kept and the load step misses by 6 to 9 mV
+at the hot corners.
+
+Detector idle current following the supply
+-------------------------------------------
+Without a cascode, M16 at L=0.15 idled at 327 nA at ff_hot, and M15 at 561 nA at 10 mA, because the
+short channel followed its drain voltage. The cascodes M16C and M15C, a lower clamp and L=0.5 for
+M15 brought both under 50 nA.
+
+Kit models binned by width
+--------------------------
+A single W=4 finger copied only 1.8 times a W=1 finger of the same length, because the kit's models
+are binned by width. Every ratio in the detectors is built from equal fingers.
