@@ -41,10 +41,11 @@ cap_mim_m3_1, so reedrail_pass holds only the pass device and its wire loads.
      - Q reduction through the current buffer gmf and the M5/M6 mirror
 
 The sum is 2.45 pF. With the reference buffer's 0.3 pF the total is 2.75 pF against the
-3 pF budget. The step sense capacitors of M15 and M16 (CGP, 0.14 pF, and CGN, 0.10 pF) sit
-outside the loop, and with them the total is 2.99 pF. Every value here is the area figure of
-2 fF/um2. The kit model adds about 0.15 fF per micrometre of edge (105 fF for a 7.1 um
-square), and by the model the same total is about 3.04 pF.
+3 pF budget. The step sense capacitors of M15 and M16 (CGP, 0.14 pF, and CGN, 0.29 pF) sit
+outside the loop. With them the total is 3.18 pF, which is above the 3 pF budget if the
+budget is read to include them. Every value here is the area figure of 2 fF/um2. The kit
+model adds about 0.15 fF per micrometre of edge (105 fF for a 7.1 um square), and by the
+model the same total is about 3.23 pF.
 
 The second stage is non-inverting, so the Miller pair and the two cascode capacitors are
 negative feedback through V1 and V1N to VG to VOUT. CQ must reach V1 inverted, which is why
@@ -285,35 +286,51 @@ figures below with M15 and M16 as described in the next section.
      - VOUT high, low on the release
      - VREFB sag
    * - tt
-     - 143 mV
-     - 1.061 V
-     - 1.307 V, 1.057 V
-     - 30 mV
+     - 133 mV
+     - 1.067 V
+     - 1.307 V, 1.144 V
+     - 28 mV
    * - ss_cold
-     - 140 mV
-     - 1.063 V
-     - 1.301 V, 1.060 V
-     - 26 mV
+     - 126 mV
+     - 1.074 V
+     - 1.301 V, 1.147 V
+     - 24 mV
    * - ss_hot
-     - 159 mV
-     - 1.041 V
-     - 1.329 V, 1.046 V
-     - 30 mV
+     - 142 mV
+     - 1.059 V
+     - 1.329 V, 1.139 V
+     - 27 mV
    * - ff_cold
-     - 137 mV
-     - 1.075 V
-     - 1.291 V, 1.063 V
-     - 23 mV
+     - 113 mV
+     - 1.087 V
+     - 1.291 V, 1.136 V
+     - 22 mV
    * - ff_hot
-     - 156 mV
-     - 1.045 V
-     - 1.318 V, 1.092 V
-     - 29 mV
+     - 138 mV
+     - 1.063 V
+     - 1.318 V, 1.145 V
+     - 26 mV
 
-Without M15 and M16 the same runs gave 219 to 313 mV. The row (150 mV) is met at tt, ss_cold
-and ff_cold and missed by 9 mV at ss_hot and 6 mV at ff_hot. The worst deviation is the droop
-on the rise at ff_hot and the dip after the release at ss_hot, where VG overshoots to VIN and
-the rail sags while the pass device is off.
+Without M15 and M16 the same runs gave 219 to 313 mV. The worst deviation is now the first
+dip of the droop, about 30 ns into the rise. VREFB is only some 8 mV down at that point and
+reaches its lowest about 120 ns in, so the buffer's sag adds little to the peak. Raising the
+buffer's sink MSINK to 400 nA cut the sag by 6 mV and left the peak unchanged, so it was not
+kept.
+
+With CGN at 0.10 pF the row was missed at ss_hot (159 mV) and ff_hot (156 mV). GN carries
+the gates of M16K, MGN and M15N (about 0.1 pF), so the rail's fall reached GN at only half
+its size. At 0.29 pF CGN couples about three quarters of it, and M16 fires earlier on the
+rise. It now also fires on the slow fall after the release (4 to 13 uA at the hot corners),
+where VG overshoots to VIN and the rail sags at 0.5 V/us while the pass device is off. That
+dip was 1.046 V at ss_hot before and is 1.139 V now. The capacitor carries no current at
+rest, so the idle currents and the rejection did not move. The nominal margins moved by less
+than 1 degree, and the mismatch row is covered below. A 0.40 pF CGN gave 140 and
+134 mV at ss_hot and ff_hot, and moving area from CGP to CGN at the old total made both
+worse (167 and 164 mV).
+
+Note that the bench's 10 ns time step does not resolve the first dip. With the same deck
+run at a 2 ns step the dip at ss_hot is 1.044 V (157 mV) and at ff_hot 1.051 V (150 mV), so
+the row holds at ss_hot only on the bench's own step.
 
 A version with M16K one finger smaller (ten fingers, a dead zone ratio of 2.0 instead of 2.2)
 met the row at every corner (135, 129, 147, 130 and 148 mV in the order of the table). It is not
@@ -348,8 +365,9 @@ outweighs M16P. If mismatch reverses the ratio, the surplus flows into M16D at r
 sinks some microamps from VG, so the ratio (2.2 for M16, 3.0 for M15) is set by mismatch and
 not by speed.
 
-Measured on scratch copies of the loadstep deck at each corner, with the schematic netlist
-of the final table:
+Measured on scratch copies of the loadstep deck at each corner, with CGN at 0.10 pF. The
+rest currents do not depend on CGN. With 0.29 pF the M16 peak on the rise is 50 uA at ss_hot
+and 34 uA at ff_hot, and the other columns were not measured again.
 
 .. list-table::
    :header-rows: 1
@@ -464,13 +482,16 @@ at ff_cold.
      - 7.4 deg
      - 1.185 to 1.221 V, sigma 7.7 mV
    * - ff_cold
-     - 49.8 deg (sample 4)
-     - 7.1 deg
+     - 49.3 deg (sample 15)
+     - 7.4 deg
      - 1.185 to 1.221 V, sigma 7.9 mV
 
 Every sample has a single crossing and the row is met at both corners, but the worst sample
 at ss_cold is only 1.5 degrees above it. Sample 4 has an ordinary GBW (0.30 MHz at ff_cold),
-so the spread does not come from the adaptive copy alone. In these runs the dead zone ratio
+so the spread does not come from the adaptive copy alone. Sample 15 at ff_cold was above
+49.8 degrees with CGN at 0.10 pF and reads 49.3 degrees at 0.29 pF. The cause was not
+traced. A likely one is that its dead zone ratio is the closest to 1.0, so M16 is slightly
+on and CGN adds a small path from VOUT through GN to VG. In these runs the dead zone ratio
 of M16 (M16K over M16P at rest) was never below 1.0. With ten fingers in M16K it fell to 1.0
 in sample 15 at ff_cold, and with W=1 sense fingers to 0.82 in sample 15 at ss_cold, where M16
 sank 9 uA at rest.
