@@ -22,7 +22,9 @@ xdut vin 0 vref vout reedrail
 set num_threads=1
 * VREFB is a port of reedrail_open, so its net takes the name it has in reedrail (xdut.vrefb).
 save v(vout) v(xdut.vrefb) v(xdut.xreg.vg)
-tran 5n 100u 0 10n
+* The step is held to 1 ns, because the first dip after the rising edge lasts about 30 ns and a
+* 10 ns step read it 16 mV shallow.
+tran 1n 100u 0 1n
 
 * LEVELS BEFORE EACH EDGE
 let missing = -1e30

@@ -184,3 +184,18 @@ Kit models binned by width
 --------------------------
 A single W=4 finger copied only 1.8 times a W=1 finger of the same length, because the kit's models
 are binned by width. Every ratio in the detectors is built from equal fingers.
+
+Load step at the hot corners, 156 and 159 mV
+--------------------------------------------
+With the step detectors in place the load step still missed at ss_hot and ff_hot by 6 to 9 mV. The
+NMOS sense capacitor CGN coupled only about half of the rail's fall onto GN, so M16 fired late on
+the rise and hardly at all on the slow fall after the release. CGN went from 0.10 to 0.29 pF. More
+standing current in the reference buffer's output stage cut the VREFB sag from 30 to 24 mV but did
+not move the peak, because VREFB's lowest point comes about 90 ns after the rail's, so it was not
+kept.
+
+Load-step bench too coarse for the first dip
+--------------------------------------------
+The loadstep bench ran with a 10 ns maximum step, and the first dip after the rising edge lasts
+about 30 ns. At ss_hot it read 141.6 mV where a 1 ns step reads 157.7 mV. The bench now holds the
+step to 1 ns, and the load step is listed as missed at ss_hot.
