@@ -102,6 +102,30 @@ The values are taken at tt, 50 uA, from the operating point of the stability dec
 At 10 mA gmp rises to 51 mS and the inner pair splits into two real poles, as equation 1
 predicts for heavy load.
 
+The paper's conditions, recomputed
+----------------------------------
+
+We recomputed equations 6 to 8 of the paper with the SKY130 figures above: gm1 = 2.0 uS,
+gm2 = 11.3 uS, CM = 1.0 pF (CMP + CMN), 2Ca + CM = 1.2 pF, CL = 100 pF, and C2 = 0.5 pF on VG,
+which is the pass device's own gate capacitance of 0.43 pF at 50 uA and 85 C
+(benches/pass_cgg.sp, plain ngspice at tt) plus the gate line and the summing-stage drains. The
+pass device is taken at 85 C from benches/kit_gm.sp, gmp = 0.62 to 0.64 mS, I/gmp = 78 to 80 mV.
+
+* Q reduction (equation 6), sized at 100 pF only: CQ > 2 sqrt((2Ca + CM) C2 CM gmp/(gm2 CL))
+  = 2 sqrt(1.2 pF x 0.5 pF x 1.0 pF x 0.64 mS/(11.3 uS x 100 pF)) = 1.2 pF. The design has
+  50 fF, because a larger CQ closes a ringing local loop through its slow buffer, so the
+  condition is not met and the damping of the non-dominant pair comes from CGD instead.
+* Resonance (equation 7): w0 = sqrt((2Ca + CM) gm2 gmp/(C2 CM CL)) = 13.4 Mrad/s against
+  5 gm1/(CM + 2Ca) = 8.3 Mrad/s, so the condition holds with a factor of 1.6.
+* Minimum stable load (equation 8 in its weak-inversion form, with the measured I/gmp of 80 mV
+  in place of n UT): I > (I/gmp) 25 gm1^2 C2 CL/(8 gm2 CM^2) = 0.080 V x 25 x (2.0 uS)^2 x
+  0.5 pF x 100 pF/(8 x 11.3 uS x (1.0 pF)^2) = 4.4 uA. The equation leaves out CGD. The load
+  sweep (doc/loadsweep.rst) puts the lowest load with 45 degrees between 10 and 18.7 uA at tt
+  and ff_cold, under the 25 uA target either way.
+* The bare rail (0 pF, about 0.35 pF of pass drain, sense sources and wiring) is outside
+  equation 6's assumption that CL is much larger than C2. It is judged by the stability bench
+  at cload = 0, where the margin is 60 degrees or more at every corner (table below).
+
 Transconductances
 -----------------
 

@@ -21,10 +21,11 @@ bench or run that covers the case today, and the later work where the cover is n
        cells start from 100 nA and draw their current through VREFB, which sags, and the adaptive
        bias needs about 200 ns.
      - severe
-     - Droop pull-down M16 on VG, driven from VOUT through a coupling capacitor and an inversion,
-       off at rest. The loadstep bench prints the VREFB sag and the VG swing.
-     - load_step at every corner, still missed and listed in signoff/pending;
-       loadstep.vrefb_sag_mv and loadstep.vg_swing_mv are printed without a bound
+     - Droop pull-down M16 on VG, driven by a step detector that reads VOUT through coupling
+       capacitors, off at rest. The loadstep bench prints the VREFB sag and the VG swing.
+     - load_step at every corner, met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot
+       (listed in signoff/pending); loadstep.vrefb_sag_mv and loadstep.vg_swing_mv are printed
+       without a bound
    * - R2
      - ss_cold, 1.5 V. With pfet_01v8 mirror loads the buffer's input drains have no saturation
        margin, and nfet_01v8_lvt inputs make it worse.
@@ -91,6 +92,7 @@ bench or run that covers the case today, and the later work where the cover is n
        weak inversion a 2-sigma die copies about 190 nA instead of 25 nA, gm1 rises, and the
        minimum stable load of equation 8 passes 50 uA. Phase margin was only run without mismatch.
      - severe
-     - Ma1 built from wider, series-stacked fingers with more than ten times the gate area at the
-       same current ratio.
-     - phase_margin_mismatch (30 samples at 50 uA and 100 pF, ss_cold and ff_cold)
+     - Ma1 built from four series-stacked fingers, W=0.75 L=0.15 each, with twelve times the gate
+       area of a single 1/N finger at the same current ratio.
+     - phase_margin_mismatch (30 samples at 50 uA and 100 pF, ss_cold and ff_cold, worst
+       46.5 degrees)

@@ -1,0 +1,146 @@
+# reedrail
+
+reedrail is an output-capacitorless low-dropout regulator, a hard block for the always-on domain of a
+SKY130 power-management chip. It holds VOUT at 1.2 V from a VIN of 1.5 to 1.95 V, for loads of 50 uA
+to 10 mA with up to 100 pF on the rail, and draws about 5 uA of ground current at light load. It ports
+the three-stage flipped-voltage-follower regulator of Boanloo and Yavari ("A Low-Power High-Gain
+Low-Dropout Regulator for Implantable Biomedical Applications", Sections 2 and 3), with the paper's
+Miller, cascode current-buffer and Q-reduction compensation in the first schematic. The reference
+(1.2 V) comes from outside.
+
+There is no divider. VOUT drives the sources of the common-gate input pairs directly, and the buffered
+reference VREFB drives their partners, so VOUT settles at VREFB plus the loop's offset.
+
+## Block diagram
+
+```
+ VREF ─► reedrail_refbuf ─VREFB────────────────┐
+                                                ▼
+ reedrail_bias ─NBIAS PBIAS NCAS PCAS─► reedrail_erramp ─VG─┬─► reedrail_pass ─┬─► VOUT
+                                        Gm cells, folded     │    (pfet_01v8)    │
+                                        cascode, summing,    │                   │
+                                        M15, M16, CMP CMN    │                   │
+                                        CGD CA CB CQ         │                   │
+                                             ▲   ▲           │                   │
+                                             │   └ ABL ABH ◄─ reedrail_abias ◄───┤
+                                             └──────── VSENSE ◄──────────────────┘
+ reedrail_core = reedrail_erramp + reedrail_abias, the unit to be drawn in Magic
+```
+
+## Blocks
+
+Leaf cells are xschem schematics under xschem/. They are typed out by xschem/draw.tcl from the device
+tables in xschem/tables/, which are the hand-written source and carry the reason for each size beside
+each device. The levels above are hand-written SPICE in spice/.
+
+| cell | ports, in order | content |
+|---|---|---|
+| reedrail_refbuf | VIN VSS VREF VREFB NBIAS PBIAS | two-stage Miller buffer in unity gain, nfet_01v8 inputs with nfet_01v8_lvt cascodes, pfet_01v8_lvt mirror and output device, Cbuffer (0.3 pF) into the cascode node, a 0 V loop probe VFB in the feedback wire |
+| reedrail_bias | VIN VSS NBIAS PBIAS NCAS PCAS | beta multiplier on res_high_po, 100 nA in the reference device MREF, cascode biases, start-up branch through MST |
+| reedrail_erramp | VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS ABL ABH VSENSE | common-gate cells on pfet_01v8_lvt, folded cascode M1 to M10, class-AB summing stage M11 to M14, release pull-up M15 and droop pull-down M16 with their step detectors, CMP CMN CGD CA CB CQ on cap_mim_m3_1 |
+| reedrail_abias | VIN VSS VOUT VG ABL ABH | Ma1 as four series pass-device fingers, drain cascode held at VOUT, copy mirror into the common-gate cells |
+| reedrail_pass | VIN VG VOUT | pfet_01v8, W = 500 um, L = 0.15 um, 100 fingers |
+| reedrail_core | VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS VSENSE | reedrail_erramp and reedrail_abias |
+| reedrail | VIN VSS VREF VOUT | the whole regulator |
+
+VSENSE is a port that the plan did not have. It is the line on which the common-gate cells and the
+adaptive bias read the rail, a Kelvin sense joined to VOUT at the pass device, while the compensation
+capacitors stay on VOUT. The stability testbench breaks the loop between the two, which opens only the
+global loop (doc/failures.rst gives the reason). The inner Miller capacitor CGD is also new against
+the paper (doc/compensation.rst).
+
+The compensation capacitors come to 2.75 pF of cap_mim_m3_1 with the buffer's Cbuffer, within the
+3 pF budget. The two sense capacitors of the step detectors (CGP and CGN) add 0.43 pF of coupling
+outside the loop, so the regulator holds 3.18 pF of MIM in all, 2.88 pF of it in the core.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), from one run of .ci/run
+(`make check`, which runs `signoff run signoff/reedrail.toml`) on a fresh clone of this design on
+2026-12-24. The table is copied from the build/signoff/reedrail/spec/table.md that the run leaves.
+Each row is judged at the five corners below unless it names fewer, and "worst" is the worst figure
+over them.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 deg | 59.312 deg | ss_hot cload=100p iload=10m | met on the schematic |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 mV | 157.72 mV | ss_hot cload=100p | missed on the schematic |
+| ground current at 50 uA load and 1.8 V input | at most 6 uA | 5.2538 uA | tt vdd=1.8 | met on the schematic |
+| output at 1.5 V input and 10 mA | at least 1.17 V | 1.2 V | ss_hot vdd=1.5 | met on the schematic |
+| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 V | 1.2224 V | ss_cold vdd=1.5 sample 25 | met on the schematic |
+| supply rejection at 100 kHz and 10 mA | at most -25 dB | -26.372 dB | ss_hot cload=100p iload=10m | met on the schematic |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 uV/mA | 103.12 uV/mA | ff_hot | met on the schematic |
+| ground current at 10 mA load and 1.8 V input | at most 40 uA | 17.03 uA | tt vdd=1.8 | met on the schematic (stretch) |
+| supply rejection at 1 kHz | at most -45 dB | -54.288 dB | tt cload=0 iload=50u | met on the schematic (stretch) |
+| largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 mV | 0.162 mV | tt vdd=1.8 | met on the schematic |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 mV | 1.131 mV | ff_hot vdd=1.95 | met on the schematic |
+| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 us | 4.4697 us | ss_cold cload=100p iload=50u | met on the schematic |
+| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 us | 5.9008 us | ss_cold cload=100p iload=10m | met on the schematic |
+| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 deg | 73.124 deg | ff_hot iload=50u | met on the schematic |
+| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 % | none | - | not measured |
+| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 mV | 282.51 mV | ss_cold vdd=1.95 | met on the schematic |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 mV | 0.00013383 mV | ff_cold vdd=1.5 | met on the schematic |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 mV | 4.1098e-05 mV | tt cload=100p | met on the schematic |
+| first-stage output of the reference buffer above its tail node at 10 mA | at least 100 mV | 256.63 mV | ss_cold iload=10m | met on the schematic |
+| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 dB | -55.406 dB | ff_hot cload=100p iload=10m | met on the schematic |
+| start-up branch current at the end of the power-up | at most 1 nA | 0.0035505 nA | ff_hot cload=100p iload=50u | met on the schematic |
+| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5  | 0.7841 | ss_cold cload=100p iload=10m | met on the schematic |
+| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 deg | 46.517 deg | ss_cold cload=100p iload=50u sample 4 | met on the schematic |
+
+The load step is the one binding row that misses, by 7.7 mV at ss_hot and 0.6 mV at ff_hot, after
+three recorded attempts (doc/failures.rst). The model's agreement has no figure, because the model
+bench is not in sign-off yet. Both stand in signoff/pending. Phase margin and load step are rows on
+the extracted core in the specification, and until the core is drawn they are judged on its
+schematic. Ground current at light load is 5.25 uA at tt against 6 uA. A design run of the regulation
+bench at ff_hot (signoff sim, schematic) read 6.7 uA there, where the specification sets no limit.
+
+## Corners
+
+| name | process | VIN | temperature | res, cap |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | nominal |
+| ss_cold | ss | 1.5 V | -20 C | high |
+| ss_hot | ss | 1.5 V | 85 C | high |
+| ff_cold | ff | 1.95 V | -20 C | low |
+| ff_hot | ff | 1.95 V | 85 C | low |
+
+The function and headroom rows also run at both ends of the input range at every corner.
+
+## Tools
+
+The project needs ngspice 45, xschem, OpenVAF, Tcl with tcllib, the sky130A kit under PDK_ROOT, and `signoff`,
+the sign-off command installed on the project's machines. signoff runs the benches at every corner and
+holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+
+## Use
+
+```
+make sim      # the whole regulator at the typical corner, regulation bench
+make check    # the test command: unit tests, then signoff run on every configuration in signoff/
+```
+
+.ci/run installs the Debian packages that the build uses and calls `make check`. Two records are too
+long for CI and are make targets whose results are committed: `make loadsweep` writes
+doc/loadsweep.rst (phase margin from 10 uA to 10 mA at tt and ff_cold) and `make mismatch300` writes
+doc/mismatch300.md (300 mismatch samples of the regulation bench at ss_cold, 1.5 V).
+
+## Repository
+
+| folder | content |
+|---|---|
+| xschem/ | leaf schematics, typed out by draw.tcl from the device tables in xschem/tables/ |
+| spice/ | reedrail_core.spice and reedrail.spice, hand-written |
+| benches/ | the ngspice testbenches: regulation, stability, loadstep, psr, startup, refbuf, and kit_gm for the compensation arithmetic |
+| signoff/ | reedrail.toml, the locked limits, pending |
+| tests/ | unit tests of our own measurement code (tests/all.tcl), cases/ with their inputs |
+| tools/ | loadsweep.tcl |
+| model/ | reedrail.va and fit.tcl, a first cut of the Verilog-A model that is not yet in sign-off |
+| records/ | crossings.toml, the configuration of the crossings record |
+| doc/ | compensation.rst, design_review.rst, failures.rst and the records |
+
+The loop gain in stability.sp and refbuf.sp is measured by Tian's double injection. The margin is the
+worst angle between the locus and -1 over every unity crossing, with the phase referred to a point
+below the first crossing, and it is printed negative when the locus encircles -1.
+tests/cases/tian_twopole.sp checks that routine against loops with known answers; it assumes a stable
+open loop, and its case 6 is a listed miss for that reason.
