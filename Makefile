@@ -54,14 +54,17 @@ test:
 loadsweep: netlists
 	tclsh tools/loadsweep.tcl
 
-# the crossings of the ranges that CI does not run; the table is signoff's own
+# the crossings of the ranges that CI does not run; the table is signoff's own, and a missed row
+# is a result to record, so only a missing table stops the target
 crossings: netlists
-	signoff sim records/crossings.toml regulation stability loadstep psr startup refbuf --samples 0 -j 6 --out build/crossings
+	-signoff sim records/crossings.toml regulation stability loadstep psr startup refbuf --samples 0 -j 6 --out build/crossings
+	test -s build/crossings/spec/table.md
 	{ printf '# Crossings\n\nWritten by make crossings from the table that signoff sim leaves in build/crossings/spec/table.md.\nThe corners are those of records/crossings.toml, and every figure comes from the schematic.\n\n'; cat build/crossings/spec/table.md; } > doc/crossings.md
 
 # 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; the table is signoff's own
 mismatch300: netlists
-	signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 6 --out build/mismatch300
+	-signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 6 --out build/mismatch300
+	test -s build/mismatch300/spec/table.md
 	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the schematic at ss_cold, 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
 
 check: netlists build/model/reedrail.osdi test

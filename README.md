@@ -120,10 +120,15 @@ make sim      # the whole regulator at the typical corner, regulation bench
 make check    # the test command: unit tests, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the Debian packages that the build uses and calls `make check`. Two records are too
-long for CI and are make targets whose results are committed: `make loadsweep` writes
-doc/loadsweep.rst (phase margin from 10 uA to 10 mA at tt and ff_cold) and `make mismatch300` writes
-doc/mismatch300.md (300 mismatch samples of the regulation bench at ss_cold, 1.5 V).
+.ci/run installs the Debian packages that the build uses and calls `make check`. Three records are
+too long for CI and are make targets whose results are committed, misses included, all made on
+2026-12-24 on the schematic of this design:
+
+| target | record | result |
+|---|---|---|
+| make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and unstable at 10 uA |
+| make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.179 to 1.225 V |
+| make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml; every row holds but the load step, 164.7 mV at ff_hot with 1.5 V |
 
 ## Repository
 
