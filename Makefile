@@ -5,6 +5,7 @@ XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 
 .PHONY: all netlists schematics sim test check loadsweep mismatch300 crossings clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: netlists build/model/reedrail.osdi
 

@@ -1,6 +1,5 @@
 ports VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS ABL ABH VSENSE
 
-
 # The common-gate sources read the rail on their own pin, a Kelvin sense joined to VOUT at the
 # pass device. The compensation capacitors stay on VOUT, so a break between the two opens only
 # the global loop.
