@@ -312,6 +312,19 @@ proc fit::open_with_gate {} {
 }
 
 # DECKS
+# One regulator with its loop open at VSENSE, loaded for LOAD amps; its nets end in SUFFIX.
+proc fit::open_loop {suffix vdd load} {
+    set s $suffix
+    return [join [list \
+        "vin$s sup$s 0 dc $vdd ac 0" \
+        "rin$s sup$s vin$s 1" \
+        "rload$s vout$s 0 [expr {1.2/$load}]" \
+        "lbreak$s vout$s vsense$s 1e6" \
+        "cinj$s vsense$s inj$s 1" \
+        "vinj$s inj$s 0 dc 0 ac 1" \
+        "x$s vin$s 0 vref vout$s vsense$s vrefb$s vg$s fit_open"] \n]
+}
+
 proc fit::characterisation_deck {settings sizes} {
     variable root
     variable light
@@ -351,21 +364,9 @@ xpassc cin cg cout reedrail_pass
 * OPEN LOOP
 * The break passes DC through the inductor and AC through the capacitor, so the loop finds its own
 * operating point and is open from far below its dominant pole.
-vinl supl 0 dc $vdd ac 0
-rinl supl vinl 1
-rloadl voutl 0 [expr {1.2/$light}]
-lbreakl voutl vsensel 1e6
-cinjl vsensel injl 1
-vinjl injl 0 dc 0 ac 1
-xl vinl 0 vref voutl vsensel vrefbl vgl fit_open
+[open_loop l $vdd $light]
 
-vinh suph 0 dc $vdd ac 0
-rinh suph vinh 1
-rloadh vouth 0 [expr {1.2/$heavy}]
-lbreakh vouth vsenseh 1e6
-cinjh vsenseh injh 1
-vinjh injh 0 dc 0 ac 1
-xh vinh 0 vref vouth vsenseh vrefbh vgh fit_open
+[open_loop h $vdd $heavy]
 
 vref vref 0 dc 1.2
 
