@@ -69,6 +69,8 @@ mismatch300: netlists
 	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the schematic at ss_cold, 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
 
 check: netlists build/model/reedrail.osdi test
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

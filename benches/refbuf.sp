@@ -1,4 +1,4 @@
-reedrail reference buffer stability: Tian double injection at the hook VFB
+reedrail reference buffer stability: Tian double injection at the feedback input FB
 .include spice/reedrail.spice
 
 .param vdd=1.8 iload=50u cload=100p
@@ -14,14 +14,16 @@ iload vout 0 dc {iload}
 cload vout 0 {cload}
 
 * BREAK
-* The 0 V hook VFB inside the buffer has its plus terminal at VREFB, so the current goes in there.
+* The buffer reads its output on FB, which the regulator joins to VREFB. The break source has its
+* plus terminal at VREFB, so the current goes in there.
+vloop vrefb fb dc 0 ac 1
 iloop 0 vrefb dc 0 ac 0
 
-xdut vin 0 vref vout vout vrefb reedrail_open
+xdut vin 0 vref vout vout vrefb fb reedrail_open
 
 .control
 set num_threads=1
-save v(vout) v(vrefb) v(xdut.xbuf.fb) i(v.xdut.xbuf.vfb) v(xdut.xbuf.x1) v(xdut.xbuf.tail)
+save v(vout) v(vrefb) v(fb) i(vloop) v(xdut.xbuf.x1) v(xdut.xbuf.tail)
 
 * OPERATING POINT
 * This is a DC solution and not a power-up, so a wrong state of the bias loop shows up here as VOUT.
@@ -42,16 +44,16 @@ set headroom_text = "$&headroom"
 * and i through that source, from a run with the voltage injected (ac1) and one with the current (ac2).
 * destroy all restarts the plot count, so the voltage run is always ac1.
 destroy all
-alter @v.xdut.xbuf.vfb[acmag]=1
+alter @vloop[acmag]=1
 alter @iloop[acmag]=0
 ac dec 200 0.1 10g
 let inject_v = v(vrefb)
-let inject_i = i(v.xdut.xbuf.vfb)
-let across = real(v(vrefb) - v(xdut.xbuf.fb))
-alter @v.xdut.xbuf.vfb[acmag]=0
+let inject_i = i(vloop)
+let across = real(v(vrefb) - v(fb))
+alter @vloop[acmag]=0
 alter @iloop[acmag]=1
 ac dec 200 0.1 10g
-let loop = -1/(1 - 1/(2*(ac1.inject_i*v(vrefb) - ac1.inject_v*i(v.xdut.xbuf.vfb)) + ac1.inject_v + i(v.xdut.xbuf.vfb)))
+let loop = -1/(1 - 1/(2*(ac1.inject_i*v(vrefb) - ac1.inject_v*i(vloop)) + ac1.inject_v + i(vloop)))
 let loop_db = db(loop)
 
 * BRANCH OF THE PHASE

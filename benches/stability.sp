@@ -16,7 +16,7 @@ cload vout 0 {cload}
 vloop vout vsense dc 0 ac 1
 iloop 0 vout dc 0 ac 0
 
-xdut vin 0 vref vout vsense vrefb reedrail_open
+xdut vin 0 vref vout vsense vrefb vrefb reedrail_open
 
 .control
 set num_threads=1

@@ -199,3 +199,23 @@ Load-step bench too coarse for the first dip
 The loadstep bench ran with a 10 ns maximum step, and the first dip after the rising edge lasts
 about 30 ns. At ss_hot it read 141.6 mV where a 1 ns step reads 157.7 mV. The bench now holds the
 step to 1 ns, and the load step is listed as missed at ss_hot.
+
+Load step at ss_hot, shape of the miss
+--------------------------------------
+The loadstep bench at ss_hot (``signoff sim signoff/reedrail.toml loadstep --corner ss_hot
+--samples 0``, schematic, waveform written from the same deck at a 1 ns step) shows why the row
+misses there. The rail is left to itself for the first 25 ns of the rise and reaches 1.0425 V at
+28.5 ns, when the load has risen by only about 1.4 mA. M16 then fires and the rail overshoots to
+1.216 V at 49.5 ns. Two more dips follow, to 1.107 V at 97.5 ns and 1.104 V at 162.5 ns, because the
+detector lets go before the main loop has moved VG from 0.975 V to its final 0.385 V. A ramp of
+50 mA/us into 100 pF droops by 0.5 S t^2/C, which reaches 150 mV at 24.5 ns, so the row needs a
+pull-down that acts within about 20 ns at every corner and holds until VG has arrived.
+
+The same deck, run on to the release with the drain currents of M15 and M16 saved, shows that both
+pull devices answer the slope of the rail and not its level. On the release M15 peaks at only
+0.44 uA, so the summing stage alone brings VG up (to 1.467 V) and the rail reaches 1.329 V. On the
+falling slope after that peak M16 passes 1 uA while the rail is still at 1.252 V and peaks at 13 uA,
+pulls VG down to 0.903 V, and the rail then dips to 1.140 V, 830 ns after the release edge, and
+climbs back at about 0.06 V/us. The fix is left for the next attempt at the load step, once the
+whole circuit is built: M16 qualified by level (VOUT below VREFB) and an M15 that answers
+0.5 V/us. Until then the loadstep bench prints the peak currents of M15 and M16.

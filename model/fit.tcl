@@ -322,7 +322,7 @@ proc fit::open_loop {suffix vdd load} {
         "lbreak$s vout$s vsense$s 1e6" \
         "cinj$s vsense$s inj$s 1" \
         "vinj$s inj$s 0 dc 0 ac 1" \
-        "x$s vin$s 0 vref vout$s vsense$s vrefb$s vg$s fit_open"] \n]
+        "x$s vin$s 0 vref vout$s vsense$s vrefb$s vrefb$s vg$s fit_open"] \n]
 }
 
 proc fit::characterisation_deck {settings sizes} {
@@ -377,7 +377,7 @@ vins vins 0 dc $vdd
 vouts vouts 0 dc 1.2
 vsenses vsenses 0 dc 1.2
 vgs vgs 0 dc 1.0
-xs vins 0 vref vouts vsenses vrefbs vgs fit_open
+xs vins 0 vref vouts vsenses vrefbs vrefbs vgs fit_open
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
-* LOOP WITH A SEPARATE SENSE PIN
-* VSENSE is where the common-gate cells read the output. The stability bench breaks the loop there,
-* and VREFB is brought out so that the buffer's loop can be probed from the same bench.
-.subckt reedrail_open VIN VSS VREF VOUT VSENSE VREFB
+* LOOPS WITH SEPARATE SENSE PINS
+* VSENSE is where the common-gate cells read the output and FB is where the reference buffer reads
+* its own. The stability and refbuf benches break the two loops there.
+.subckt reedrail_open VIN VSS VREF VOUT VSENSE VREFB FB
 xbias VIN VSS NBIAS PBIAS NCAS PCAS reedrail_bias
-xbuf VIN VSS VREF VREFB NBIAS PBIAS reedrail_refbuf
+xbuf VIN VSS VREF VREFB NBIAS PBIAS FB reedrail_refbuf
 xcore VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS VSENSE reedrail_core
 xpass VIN VG VOUT reedrail_pass
 
@@ -14,5 +14,5 @@ cw_vrefb VREFB VSS 15f
 .ends reedrail_open
 
 .subckt reedrail VIN VSS VREF VOUT
-xreg VIN VSS VREF VOUT VOUT VREFB reedrail_open
+xreg VIN VSS VREF VOUT VOUT VREFB VREFB reedrail_open
 .ends reedrail

@@ -11,6 +11,7 @@ C {iopin.sym} 0 80 0 0 {name=p_VREF lab=VREF}
 C {iopin.sym} 0 120 0 0 {name=p_VREFB lab=VREFB}
 C {iopin.sym} 0 160 0 0 {name=p_NBIAS lab=NBIAS}
 C {iopin.sym} 0 200 0 0 {name=p_PBIAS lab=PBIAS}
+C {iopin.sym} 0 240 0 0 {name=p_FB lab=FB}
 T {INPUT PAIR} 360 -90 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MTAIL L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l1 lab=TAIL}
@@ -74,21 +75,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1040 0 0 {name=CBUF model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 400 1010 0 0 {name=l37 lab=N2}
 C {lab_pin.sym} 400 1070 0 0 {name=l38 lab=VREFB}
 T {0.3 pF, indirect Miller} 340 1085 0 0 0.2 0.2 {}
-T {LOOP PROBE} 360 1210 0 0 0.5 0.5 {}
-C {ammeter.sym} 400 1300 0 0 {name=VFB savecurrent=false lvs_ignore=short}
-C {lab_pin.sym} 400 1270 0 0 {name=l39 lab=VREFB}
-C {lab_pin.sym} 400 1330 0 0 {name=l40 lab=FB}
-T {0 V, loop injection} 340 1345 0 0 0.2 0.2 {}
-T {WIRE LOADS} 360 1470 0 0 0.5 0.5 {}
-C {capa.sym} 400 1560 0 0 {name=CWX1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 400 1530 0 0 {name=l41 lab=X1}
-C {lab_pin.sym} 400 1590 0 0 {name=l42 lab=VSS}
-T {wire load estimate} 340 1605 0 0 0.2 0.2 {}
-C {capa.sym} 820 1560 0 0 {name=CWD1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 820 1530 0 0 {name=l43 lab=D1}
-C {lab_pin.sym} 820 1590 0 0 {name=l44 lab=VSS}
-T {wire load estimate} 760 1605 0 0 0.2 0.2 {}
-C {capa.sym} 1240 1560 0 0 {name=CWN2 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1240 1530 0 0 {name=l45 lab=N2}
-C {lab_pin.sym} 1240 1590 0 0 {name=l46 lab=VSS}
-T {wire load estimate} 1180 1605 0 0 0.2 0.2 {}
+T {WIRE LOADS} 360 1210 0 0 0.5 0.5 {}
+C {capa.sym} 400 1300 0 0 {name=CWX1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 400 1270 0 0 {name=l39 lab=X1}
+C {lab_pin.sym} 400 1330 0 0 {name=l40 lab=VSS}
+T {wire load estimate} 340 1345 0 0 0.2 0.2 {}
+C {capa.sym} 820 1300 0 0 {name=CWD1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 820 1270 0 0 {name=l41 lab=D1}
+C {lab_pin.sym} 820 1330 0 0 {name=l42 lab=VSS}
+T {wire load estimate} 760 1345 0 0 0.2 0.2 {}
+C {capa.sym} 1240 1300 0 0 {name=CWN2 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1240 1270 0 0 {name=l43 lab=N2}
+C {lab_pin.sym} 1240 1330 0 0 {name=l44 lab=VSS}
+T {wire load estimate} 1180 1345 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-ports VIN VSS VREF VREFB NBIAS PBIAS
+ports VIN VSS VREF VREFB NBIAS PBIAS FB
 
 group "INPUT PAIR"
 fet MTAIL nfet_01v8 {TAIL NBIAS VSS VSS} -w 2 -l 4 -nf 2 -note "200 nA tail"
@@ -23,9 +23,6 @@ fet MSINK nfet_01v8 {VREFB NBIAS VSS VSS} -w 1 -l 4 -note "100 nA floor"
 # node at high frequency, while X1 still tracks VIN through the mirror.
 group "COMPENSATION"
 cap CBUF cap_mim_m3_1 {N2 VREFB} -w 12 -l 12 -note "0.3 pF, indirect Miller"
-
-group "LOOP PROBE"
-probe VFB {VREFB FB} -note "0 V, loop injection"
 
 group "WIRE LOADS"
 wire CWX1 {X1 VSS} 3f -note "wire load estimate"

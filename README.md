@@ -35,7 +35,7 @@ each device. The levels above are hand-written SPICE in spice/.
 
 | cell | ports, in order | content |
 |---|---|---|
-| reedrail_refbuf | VIN VSS VREF VREFB NBIAS PBIAS | two-stage Miller buffer in unity gain, nfet_01v8 inputs with nfet_01v8_lvt cascodes, pfet_01v8_lvt mirror and output device, Cbuffer (0.3 pF) into the cascode node, a 0 V loop probe VFB in the feedback wire |
+| reedrail_refbuf | VIN VSS VREF VREFB NBIAS PBIAS FB | two-stage Miller buffer in unity gain, nfet_01v8 inputs with nfet_01v8_lvt cascodes, pfet_01v8_lvt mirror and output device, Cbuffer (0.3 pF) into the cascode node; its feedback input FB is joined to VREFB at the level above |
 | reedrail_bias | VIN VSS NBIAS PBIAS NCAS PCAS | beta multiplier on res_high_po, 100 nA in the reference device MREF, cascode biases, start-up branch through MST |
 | reedrail_erramp | VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS ABL ABH VSENSE | common-gate cells on pfet_01v8_lvt, folded cascode M1 to M10, class-AB summing stage M11 to M14, release pull-up M15 and droop pull-down M16 with their step detectors, CMP CMN CGD CA CB CQ on cap_mim_m3_1 |
 | reedrail_abias | VIN VSS VOUT VG ABL ABH | Ma1 as four series pass-device fingers, drain cascode held at VOUT, copy mirror into the common-gate cells |
