@@ -3,7 +3,7 @@ CELLS := reedrail_refbuf reedrail_bias reedrail_core reedrail_pass
 XHOME := $(CURDIR)/build/xhome
 XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 
-.PHONY: all netlists schematics sim test check loadsweep mismatch300 crossings clean
+.PHONY: all netlists schematics sim test check loadsweep mismatch300 crossings loadstep-sweep compensation-share clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -67,6 +67,18 @@ mismatch300: netlists
 	-signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 6 --out build/mismatch300
 	test -s build/mismatch300/spec/table.md
 	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the schematic at ss_cold, 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
+
+# peak deviation at 0 to 100 pF and after 1 to 20 us at 50 uA between steps, at every corner; a missed
+# row is a result to record, so only a missing table stops the target
+loadstep-sweep: netlists
+	-signoff sim records/loadstep_sweep.toml loadstep loadstep_repeat --samples 0 -j 2 --out build/loadstep_sweep
+	test -s build/loadstep_sweep/spec/table.md
+	tclsh tools/loadstep_sweep.tcl build/loadstep_sweep/spec/values.csv build/loadstep_sweep/spec/table.md 150 doc/loadstep_sweep.md
+
+# the stability bench at every corner with CQ, with CA and CB, and with CGD taken out of the built
+# core netlist, against the design
+compensation-share: netlists
+	tclsh tools/compensation_share.tcl doc/compensation_share.rst
 
 check: netlists build/model/reedrail.osdi test
 	@echo "OPEN ITEMS (signoff/pending)"

@@ -22,6 +22,10 @@ xdut vin 0 vref vout reedrail
 set num_threads=1
 * VREFB is a port of reedrail_open, so its net takes the name it has in reedrail (xdut.vrefb).
 save v(vout) v(xdut.vrefb) v(xdut.xreg.vg)
+* The kit's MOSFETs are subcircuits, so a pull device's drain current is the id of the model
+* device inside its instance. The product cells hold no 0 V source to measure it with.
+save @m.xdut.xreg.xcore.xerramp.xm16.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xreg.xcore.xerramp.xm15.msky130_fd_pr__pfet_01v8[id]
 * The step is held to 1 ns, because the first dip after the rising edge lasts about 30 ns and a
 * 10 ns step read it 16 mV shallow.
 tran 1n 100u 0 1n
@@ -65,6 +69,23 @@ meas tran vg_fall_low min v(xdut.xreg.vg) from=80u to=100u
 meas tran vg_fall_high max v(xdut.xreg.vg) from=80u to=100u
 meas tran settled_pp pp v(vout) from=95u to=100u
 
+* PULL DEVICES
+* The model reports a conducting PMOS with a positive id as well.
+let i16 = @m.xdut.xreg.xcore.xerramp.xm16.msky130_fd_pr__nfet_01v8[id]
+let i15 = @m.xdut.xreg.xcore.xerramp.xm15.msky130_fd_pr__pfet_01v8[id]
+let m16_rest = missing
+let m15_rest = missing
+let m16_rise_peak = missing
+let m16_release_peak = missing
+let m15_rise_peak = missing
+let m15_release_peak = missing
+meas tran m16_rest avg i16 from=58u to=60u
+meas tran m15_rest avg i15 from=58u to=60u
+meas tran m16_rise_peak max i16 from=60u to=80u
+meas tran m16_release_peak max i16 from=80u to=100u
+meas tran m15_rise_peak max i15 from=60u to=80u
+meas tran m15_release_peak max i15 from=80u to=100u
+
 * GUARD
 let lost = (vout_rise_before eq missing) + (vout_fall_before eq missing) + (vrefb_rise_before eq missing)
 let lost = lost + (vrefb_fall_before eq missing) + (vg_rise_before eq missing) + (vg_fall_before eq missing)
@@ -72,6 +93,8 @@ let lost = lost + (vout_rise_low eq missing) + (vout_rise_high eq missing) + (vo
 let lost = lost + (vout_fall_high eq missing) + (vrefb_rise_low eq missing) + (vrefb_fall_low eq missing)
 let lost = lost + (vg_rise_low eq missing) + (vg_rise_high eq missing) + (vg_fall_low eq missing)
 let lost = lost + (vg_fall_high eq missing) + (settled_pp eq missing)
+let lost = lost + (m16_rest eq missing) + (m15_rest eq missing) + (m16_rise_peak eq missing)
+let lost = lost + (m16_release_peak eq missing) + (m15_rise_peak eq missing) + (m15_release_peak eq missing)
 if lost gt 0
   echo "Error: a load-step measure found nothing, so no figure is printed"
   quit 1
@@ -90,6 +113,18 @@ echo "vrefb_sag_mv = $&vrefb_sag_mv"
 let settled_pp_mv = 1000*settled_pp
 echo "vg_swing_mv = $&vg_swing_mv"
 echo "settled_pp_mv = $&settled_pp_mv"
+let m16_rest_na = 1e9*m16_rest
+let m15_rest_na = 1e9*m15_rest
+let m16_rise_peak_ua = 1e6*m16_rise_peak
+let m16_release_peak_ua = 1e6*m16_release_peak
+let m15_rise_peak_ua = 1e6*m15_rise_peak
+let m15_release_peak_ua = 1e6*m15_release_peak
+echo "m16_rest_na = $&m16_rest_na"
+echo "m15_rest_na = $&m15_rest_na"
+echo "m16_rise_peak_ua = $&m16_rise_peak_ua"
+echo "m16_release_peak_ua = $&m16_release_peak_ua"
+echo "m15_rise_peak_ua = $&m15_rise_peak_ua"
+echo "m15_release_peak_ua = $&m15_release_peak_ua"
 quit 0
 .endc
 

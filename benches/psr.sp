@@ -18,7 +18,7 @@ xdut vin 0 vref vout reedrail
 .control
 set num_threads=1
 * VREFB is a port of reedrail_open, so its net takes the name it has in reedrail (xdut.vrefb).
-save v(vin) v(vout) v(xdut.vrefb)
+save v(vin) v(vout) v(xdut.vrefb) v(xdut.xreg.vg) v(xdut.xreg.xcore.xerramp.v1) v(xdut.xreg.xcore.xerramp.v1n)
 
 * OPERATING POINT
 * This is a DC solution and not a power-up, so a wrong state of the bias loop shows up here as VOUT.
@@ -39,12 +39,27 @@ let missing = -1e30
 let vout_100k = missing
 let vout_1k = missing
 let vrefb_100k = missing
+let vsg_100k = missing
+let v1_100k = missing
+let v1n_100k = missing
 meas ac vout_100k find rejection at=100k
 meas ac vout_1k find rejection at=1k
 meas ac vrefb_100k find rejection_vrefb at=100k
 
+* DIAGNOSTICS
+* With the loop open, the split Miller capacitors make VOUT follow the mean ripple of V1 and V1N (about
+* half of VIN), and the loop gain at 100 kHz divides that share. VSG is the ripple that the loop must put
+* across the pass device.
+let ripple_vsg = db((v(vin) - v(xdut.xreg.vg))/v(vin))
+let ripple_v1 = db(v(xdut.xreg.xcore.xerramp.v1)/v(vin))
+let ripple_v1n = db(v(xdut.xreg.xcore.xerramp.v1n)/v(vin))
+meas ac vsg_100k find ripple_vsg at=100k
+meas ac v1_100k find ripple_v1 at=100k
+meas ac v1n_100k find ripple_v1n at=100k
+
 * FIGURES
 let lost = (vout_100k eq missing) + (vout_1k eq missing) + (vrefb_100k eq missing)
+let lost = lost + (vsg_100k eq missing) + (v1_100k eq missing) + (v1n_100k eq missing)
 if lost gt 0
   echo "Error: a rejection measure found nothing, so no figure is printed"
   quit 1
@@ -52,6 +67,9 @@ end
 echo "psr_100k_db = $&vout_100k"
 echo "psr_1k_db = $&vout_1k"
 echo "vrefb_100k_db = $&vrefb_100k"
+echo "vsg_100k_db = $&vsg_100k"
+echo "v1_100k_db = $&v1_100k"
+echo "v1n_100k_db = $&v1n_100k"
 quit 0
 .endc
 

@@ -2,6 +2,7 @@ reedrail loop stability: Tian double injection at VOUT
 .include spice/reedrail.spice
 
 .param vdd=1.8 iload=50u cload=100p
+.csparam cload={cload}
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 dc {vdd}
@@ -128,6 +129,27 @@ if encircled ne 0
 end
 let gbw = crossing_first/1e6
 
+* CLOSED-LOOP OUTPUT IMPEDANCE
+* The current run injects 1 A at VOUT with the break source at 0 V, so v(vout) is the output impedance
+* of the closed regulator, inner loops and all. It is read against the bare cload, which it meets
+* at high frequency. A well-damped regulator stays near or below 0 dB, and a resonance shows as peaking.
+let zout_peaking_db = missing
+let zout_peak_mhz = missing
+let zout_peak_ohm = missing
+if const.cload gt 0
+  let peaking = db(v(vout)*2*pi*frequency*const.cload)
+  let zout = abs(v(vout))
+  meas ac zout_peaking_db max peaking from=1 to=1g
+  let level = zout_peaking_db - 1e-3
+  meas ac zout_peak when peaking=$&level cross=1
+  meas ac zout_peak_ohm find zout at=$&zout_peak
+  let zout_peak_mhz = zout_peak/1e6
+  if (zout_peaking_db eq missing) + (zout_peak_ohm eq missing) gt 0
+    echo "Error: the output-impedance measure found nothing, so no figure is printed"
+    let refused = 1
+  end
+end
+
 * FIGURES
 if refused gt 0
   echo "Error: no phase margin was measured, so no figure is printed"
@@ -135,6 +157,11 @@ if refused gt 0
 end
 echo "pm_deg = $&pm"
 echo "gbw_mhz = $&gbw"
+if const.cload gt 0
+  echo "zout_peaking_db = $&zout_peaking_db"
+  echo "zout_peak_mhz = $&zout_peak_mhz"
+  echo "zout_peak_ohm = $&zout_peak_ohm"
+end
 quit 0
 .endc
 

@@ -219,3 +219,77 @@ pulls VG down to 0.903 V, and the rail then dips to 1.140 V, 830 ns after the re
 climbs back at about 0.06 V/us. The fix is left for the next attempt at the load step, once the
 whole circuit is built: M16 qualified by level (VOUT below VREFB) and an M15 that answers
 0.5 V/us. Until then the loadstep bench prints the peak currents of M15 and M16.
+
+Supply rejection limited by the adaptive share at ss_cold
+---------------------------------------------------------
+Raising the adaptive share into the common-gate cells from 3/10 to 4/10 or 5/10 of the copy took
+the rejection at ss_hot to -28.7 dB nominal, but two ss_cold samples fell to -17 to -19 dB. The
+mirror M5/M6 (then W=0.5 L=1) needed about 1.3 V of VSG at ss_cold, so PG fell and M10 and M4 left
+saturation. A resistor under the copy diode MA3 collapsed the operating point at ss_cold, longer
+copy fingers spread the 10 mA copy 2.5 to 1 over the corners, and widening both cells starved the
+class-AB stacks, which copy the GmH diode (35 degrees at 10 mA). The GmL cell alone now runs at
+W/L 5 (W=10 L=2) at the same area, which raised GBW at 10 mA by about 22% at every corner. The
+two cells then differ in channel-length modulation, so load regulation rose to 95 uV/mA at tt.
+
+Oscillation at 21 MHz through the cascode gate lines
+----------------------------------------------------
+In a version with the current buffers at 620 nA (not kept, see below) and twelve fingers each, the cascodes M7 and M8 coupled Y5
+and FP into PCAS, and M9 and M10 coupled FN and X4 into NCAS. The mirror and cascodes oscillated
+near 21 MHz through the shared gate lines, and VOUT showed 8 to 27 mV peak to peak in the
+regulation bench at every corner while the stability bench read 66 degrees or more. Two bias
+capacitors, CPC (PCAS to VIN) and CNC (NCAS to VSS), 0.3 pF each, held the lines.
+
+Offset of the faster folded cascode
+-----------------------------------
+With the buffers at 620 nA, a mismatch of the M5/M6 mirror moves twelve times more current into
+V1. With M5 and M6 as W=0.5 L=1 fingers, VOUT at ss_cold and 50 uA spread over 1.156 to
+1.240 V (sigma 18 mV). Twelve W=1.5 L=3 fingers each brought the spread to 1.180 to 1.220 V.
+Larger sinks MKN and MKP changed nothing.
+
+Ringing of the inner loops behind a good loop margin
+----------------------------------------------------
+With the faster buffers the loop also closed without CGD, and every margin at the VSENSE break
+read 68 degrees or more. The closed-loop output impedance peaked 8 to 13 dB at 50 uA and up to
+22 dB at 10 mA, and the regulation bench oscillated at ss_cold with 1.95 V (1.29 V peak to peak).
+The inner Miller loops through VG and VOUT are closed on both sides of the VSENSE break, so its
+margin cannot show them. That version kept CGD at 0.9 pF. The stability bench now prints the
+output impedance's peaking, and the output_peaking row holds it to 6 dB.
+
+Regular-threshold summing drivers
+---------------------------------
+Moving M13 and MBP1 to pfet_01v8, to give M8 more VDS at ff_hot, left M13 at 10 nA at ss_cold
+and 33 degrees of margin at 10 mA. Reverted.
+
+Step detectors at 50 nA
+-----------------------
+Running the sense diodes at 50 nA with the copies' finger counts unchanged cut the detectors'
+rest current from 3.3 to 0.8 uA, but the load step rose to 180 (tt) and 205 mV (ss_hot). A
+weak-inversion copy needs n UT ln 4, about 50 mV more gate swing, for the same pull-down current
+at a quarter of the rest current, which is some 75 mV more droop on this ramp. A larger CGP,
+a cascode under M16K and 10 and 22 fingers in M16P and M16K won back only part of it (176 mV at
+ss_hot), M16 with 48 fingers limit-cycled, and a flipped-voltage-follower sense limit-cycled with
+M16 at 2.4 uA. With the faster current buffers the 50 nA detectors also put the rail into a
+200 mV cycle after the step, with M16 conducting microamps at rest.
+
+Current buffers at 620 nA cost the ground-current row
+-----------------------------------------------------
+The faster buffers (matched sinks MKN and MKP at FN and X4, the floating pair and cascodes at twelve
+fingers, CMP and CMN at 0.35 pF, CGD at 0.9 pF, CQ at 0.3 pF) made the loop depend on the paper's
+capacitors. Without CQ, CA and CB the lightest-load margin fell to 31.5 degrees, and the worst
+nominal margin was 59.4 degrees. They raised the ground current at tt, 1.8 V and 50 uA from 5.25 to
+6.39 uA, and with CQ at 0.22 pF and two-finger M13 and M14, which cured a ringing load release at
+ss_hot, to 6.83 uA. The step detectors could not give the current back. Every cut of their rest
+current below about 3 uA cost 10 to 50 mV of load step (100 nA sense diodes, 187 mV at ss_hot and a
+421 mV dip at ss_cold; three and five fingers in M16P and M16K, 172 mV at ss_hot), and halving the
+buffer sinks with a seven-finger floating pair gave 6.00 uA with 161.5 mV at ss_hot. The buffers
+were therefore not kept, and the circuit keeps the first compensation.
+
+Load release set by M16 firing late
+-----------------------------------
+On the slow fall after a release M16 fired while the rail was still about 50 mV high, pulled VG down,
+and the rail rose again to 1.36 V at ss_hot. M16Q, a copy of the GmH output that grows about e-fold
+for every 26 mV that VSENSE sits above VREFB, now sinks from N16 and holds M16 off while the rail is
+high. With it M16K dropped from eleven to nine fingers, and the clamp stacks from 100 to 25 nA. At
+three M16Q fingers, or with CGP at 0.141 pF, one tt mismatch sample fell into a 190 mV cycle at
+50 uA, so M16Q has four fingers and CGP stays at 0.138 pF. Sense diodes at 100 nA gave a 120 mV
+cycle at tt and ss_hot, because the slower sense gates let M16 fire on every slow fall.

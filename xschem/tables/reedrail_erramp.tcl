@@ -4,8 +4,11 @@ ports VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS ABL ABH VSENSE
 # pass device. The compensation capacitors stay on VOUT, so a break between the two opens only
 # the global loop.
 group "GM CELLS"
-fet MLA pfet_01v8_lvt {SINKL SINKL VSENSE VIN} -w 5 -l 4 -note "GmL diode, 20 um2 for offset"
-fet MLB pfet_01v8_lvt {D1 SINKL VREFB VIN} -w 5 -l 4 -note "GmL output, 20 um2 for offset"
+# GmL runs at W/L 5 and GmH at 1.25. The gm at 10 mA sets the rejection at 100 kHz, but MHC copies
+# the GmH diode for the class-AB stacks, so only GmL is widened. Both cells carry the same current and
+# each output copies its own diode, so the unequal geometry leaves no systematic offset.
+fet MLA pfet_01v8_lvt {SINKL SINKL VSENSE VIN} -w 10 -l 2 -nf 2 -note "GmL diode, 20 um2, W/L 5 for gm at 10 mA"
+fet MLB pfet_01v8_lvt {D1 SINKL VREFB VIN} -w 10 -l 2 -nf 2 -note "GmL output, 20 um2, W/L 5 for gm at 10 mA"
 fet MHA pfet_01v8_lvt {SINKH SINKH VREFB VIN} -w 5 -l 4 -note "GmH diode, 20 um2 for offset"
 fet MHB pfet_01v8_lvt {D2 SINKH VSENSE VIN} -w 5 -l 4 -note "GmH output, 20 um2 for offset"
 fet MSL nfet_01v8 {SINKL NBIAS VSS VSS} -w 1 -l 4 -note "100 nA sink"
@@ -51,25 +54,34 @@ fet M11D pfet_01v8 {N14 N14 VIN VIN} -w 0.5 -l 0.5 -note "mirror diode"
 fet M11 pfet_01v8 {VG N14 VIN VIN} -w 2 -l 0.5 -nf 4 -note "pulls VG up, x4"
 
 # Both step detectors read the rail through CGP and CGN. Each sets a copy from one sense gate
-# against a copy two to three times as large from the other, so its node stays put until the rail has
-# moved by some 25 mV, and then both halves push the same way. Mismatch spreads each ratio with
-# a sigma of about 0.22 in its logarithm, and below a ratio of 1 the detector conducts at rest,
-# so the ratios must not be cut for speed. A follower holds each idle node just below turn-on,
-# because charging it up from the rail cost more than 10 ns.
+# against a larger copy from the other, so its node stays put until the rail has moved by some
+# 25 mV, and then both halves push the same way. Below a ratio of 1 the detector conducts at rest,
+# and mismatch spreads the ratio with a sigma of about 0.22 in its logarithm. A follower holds each
+# idle node just below turn-on, because charging it up from the rail cost more than 10 ns.
+# The sense diodes stay at 200 nA. At lower current the sense gates recover slowly, M16 fires on
+# the 0.5 V/us fall after a release, and the rail went into a 120 mV cycle.
 group "STEP SENSE"
 cap CGP cap_mim_m3_1 {GP VOUT} -w 8.3 -l 8.3 -note "0.14 pF, falls with the rail"
 fet MGPB nfet_01v8 {GP NBIAS VSS VSS} -w 2 -l 4 -nf 2 -note "200 nA, sets GP"
 fet MGP pfet_01v8 {GP GP VIN VIN} -w 2 -l 0.35 -note "GP diode, W=2 fingers for matching"
-cap CGN cap_mim_m3_1 {GN VOUT} -w 12 -l 12 -note "0.3 pF, falls with the rail"
+cap CGN cap_mim_m3_1 {GN VOUT} -w 12 -l 12 -note "0.29 pF, falls with the rail"
 fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
 fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
 
+# M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE sits
+# above VREFB. It sinks from N16 and keeps M16 off on the slow fall after a release, where M16
+# otherwise pulled VG down while the rail was still 50 mV high and set the release peak.
 group "DROOP PULL-DOWN"
 fet M16P pfet_01v8 {N16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
-fet M16K nfet_01v8 {N16 GN VSS VSS} -w 22 -l 0.5 -nf 11 -note "11x MGN, outweighs M16P at rest"
-fet M16BS pfet_01v8 {F16 PBIAS VIN VIN} -w 2 -l 4 -note "100 nA into the clamp stack"
-fet M16B1 nfet_01v8 {F16 F16 B16 VSS} -w 8 -l 0.5 -nf 8 -note "replica of M16F, 8 fingers"
-fet M16B2 nfet_01v8 {B16 B16 VSS VSS} -w 4 -l 0.15 -nf 4 -note "replica of M16D, 4 fingers"
+fet M16K nfet_01v8 {N16 GN VSS VSS} -w 18 -l 0.5 -nf 9 -note "9x MGN, outweighs M16P at rest"
+fet M16Q nfet_01v8 {N16 D2 VSS VSS} -w 4 -l 1 -nf 4 -note "2x M2, level hold-off, 0.2 uA at rest"
+for {set i 1} {$i <= 4} {incr i} {
+    set drain [expr {$i == 1 ? "F16" : "F16S$i"}]
+    set source [expr {$i == 4 ? "VIN" : "F16S[expr {$i + 1}]"}]
+    fet M16BS$i pfet_01v8 [list $drain PBIAS $source VIN] -w 2 -l 4 -note "25 nA into the clamp stack, 4 in series"
+}
+fet M16B1 nfet_01v8 {F16 F16 B16 VSS} -w 2 -l 0.5 -nf 2 -note "replica of M16F, 2 fingers"
+fet M16B2 nfet_01v8 {B16 B16 VSS VSS} -w 1 -l 0.15 -note "replica of M16D"
 fet M16F nfet_01v8 {VIN F16 N16 VSS} -w 1 -l 0.5 -note "clamp, feeds M16K's surplus"
 fet M16D nfet_01v8 {N16 N16 VSS VSS} -w 1 -l 0.15 -note "takes the surplus of M16P"
 fet M16C nfet_01v8 {VG NCAS X16 VSS} -w 24 -l 0.15 -nf 24 -note "cascode, holds M16 at its diode's VDS"
@@ -78,9 +90,13 @@ fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 24 -l 0.15 -nf 24 -note "24x M16D, under 
 group "RELEASE PULL-UP"
 fet M15N nfet_01v8 {N15 GN VSS VSS} -w 2 -l 0.5 -note "copies MGN, 200 nA at rest"
 fet M15K pfet_01v8 {N15 GP VIN VIN} -w 6 -l 0.35 -nf 3 -note "3x MGP, outweighs M15N at rest"
-fet M15BS nfet_01v8 {F15 NBIAS VSS VSS} -w 1 -l 4 -note "100 nA out of the clamp stack"
-fet M15B1 pfet_01v8 {F15 F15 B15 VIN} -w 8 -l 0.5 -nf 8 -note "replica of M15F, 8 fingers"
-fet M15B2 pfet_01v8 {B15 B15 VIN VIN} -w 8 -l 0.5 -nf 8 -note "replica of M15D, 8 fingers"
+for {set i 1} {$i <= 4} {incr i} {
+    set drain [expr {$i == 1 ? "F15" : "F15S$i"}]
+    set source [expr {$i == 4 ? "VSS" : "F15S[expr {$i + 1}]"}]
+    fet M15BS$i nfet_01v8 [list $drain NBIAS $source VSS] -w 1 -l 4 -note "25 nA out of the clamp stack, 4 in series"
+}
+fet M15B1 pfet_01v8 {F15 F15 B15 VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15F, 2 fingers"
+fet M15B2 pfet_01v8 {B15 B15 VIN VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15D, 2 fingers"
 fet M15F pfet_01v8 {VSS F15 N15 VIN} -w 1 -l 0.5 -note "clamp, sinks M15K's surplus"
 fet M15D pfet_01v8 {N15 N15 VIN VIN} -w 1 -l 0.5 -note "takes the surplus of M15N"
 fet M15C pfet_01v8 {VG PCAS X15 VIN} -w 8 -l 0.15 -nf 8 -note "cascode"
