@@ -96,3 +96,40 @@ bench or run that covers the case today, and the later work where the cover is n
        area of a single 1/N finger at the same current ratio.
      - phase_margin_mismatch (30 samples at 50 uA and 100 pF, ss_cold and ff_cold, worst
        46.5 degrees)
+   * - F1
+     - 10 mA, 100 pF, 30 samples. ss_hot read -26.4 dB nominal and -23.7 dB on its worst sample at
+       100 kHz, and ss_cold and tt missed on one sample each. A sample whose VOUT sits high pushes
+       the pass device deeper into triode at 1.5 V, and a low adaptive share loses GBW.
+     - severe
+     - GmL at W/L 5 (W=10 L=2, same area), which raised GBW at 10 mA by about 22% at every
+       corner. Nominal -28.2 dB or better at every corner.
+     - psr_100k; psr_100k_mismatch (30 samples at ss_hot, worst -25.2 dB)
+   * - F2
+     - tt, 1.8 V, 50 uA, 30 samples: 4.39 to 6.35 uA against 6 uA. The step detectors took about
+       3.3 uA at rest.
+     - severe
+     - M16K from eleven to nine fingers with the level hold-off M16Q, clamp stacks at 25 nA. Now
+       4.95 uA nominal and 4.16 to 5.89 uA over 30 samples. Cutting the sense diodes to 50 or
+       100 nA cost 25 to 50 mV of load step and was not kept.
+     - ground_current_light; ground_current_mismatch
+   * - F3
+     - ss_hot, 100 pF. M15 peaked under 0.5 uA on the release, and M16 fired on the falling slope
+       while the rail was still above 1.2 V.
+     - severe
+     - M16Q holds M16 off while VSENSE sits above VREFB. M15 is unchanged, and the rest of the fix
+       is left for the next attempt at the load step.
+     - load_step; the loadstep bench prints the rest and peak currents of M15 and M16
+   * - F4
+     - ss_hot, single step: 227.6 mV at 0 pF and 185 mV with steps 1 us apart at 100 pF.
+     - moderate
+     - A recorded sweep of rail capacitance and dwell (make loadstep-sweep).
+     - make loadstep-sweep, written and tested, not yet run on this circuit
+   * - F5
+     - Every corner. Without CA, CB and CQ the worst margin fell only from 59.3 to 55.3 degrees,
+       because the current buffers run at 50 nA.
+     - severe
+     - Buffers at 620 nA made the loop depend on the paper's capacitors (31.5 degrees without
+       them) but raised the ground current to 6.4 to 6.8 uA, so they were not kept. The closed-loop
+       output impedance is now printed and held by a row of our own.
+     - output_peaking (missed at ff_hot, 7.7 dB, listed in signoff/pending); make
+       compensation-share, not yet run on this circuit

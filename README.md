@@ -63,36 +63,41 @@ over them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 deg | 59.312 deg | ss_hot cload=100p iload=10m | met on the schematic |
-| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 mV | 157.72 mV | ss_hot cload=100p | missed on the schematic |
-| ground current at 50 uA load and 1.8 V input | at most 6 uA | 5.2538 uA | tt vdd=1.8 | met on the schematic |
-| output at 1.5 V input and 10 mA | at least 1.17 V | 1.2 V | ss_hot vdd=1.5 | met on the schematic |
-| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 V | 1.2224 V | ss_cold vdd=1.5 sample 25 | met on the schematic |
-| supply rejection at 100 kHz and 10 mA | at most -25 dB | -26.372 dB | ss_hot cload=100p iload=10m | met on the schematic |
-| output change from 50 uA to 10 mA, as a magnitude | at most 1000 uV/mA | 103.12 uV/mA | ff_hot | met on the schematic |
-| ground current at 10 mA load and 1.8 V input | at most 40 uA | 17.03 uA | tt vdd=1.8 | met on the schematic (stretch) |
-| supply rejection at 1 kHz | at most -45 dB | -54.288 dB | tt cload=0 iload=50u | met on the schematic (stretch) |
-| largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 mV | 0.162 mV | tt vdd=1.8 | met on the schematic |
-| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 mV | 1.131 mV | ff_hot vdd=1.95 | met on the schematic |
-| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 us | 4.4697 us | ss_cold cload=100p iload=50u | met on the schematic |
-| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 us | 5.9008 us | ss_cold cload=100p iload=10m | met on the schematic |
-| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 deg | 73.124 deg | ff_hot iload=50u | met on the schematic |
-| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 % | none | - | not measured |
-| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 mV | 282.51 mV | ss_cold vdd=1.95 | met on the schematic |
-| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 mV | 0.00013383 mV | ff_cold vdd=1.5 | met on the schematic |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 mV | 4.1098e-05 mV | tt cload=100p | met on the schematic |
-| first-stage output of the reference buffer above its tail node at 10 mA | at least 100 mV | 256.63 mV | ss_cold iload=10m | met on the schematic |
-| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 dB | -55.406 dB | ff_hot cload=100p iload=10m | met on the schematic |
-| start-up branch current at the end of the power-up | at most 1 nA | 0.0035505 nA | ff_hot cload=100p iload=50u | met on the schematic |
-| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5  | 0.7841 | ss_cold cload=100p iload=10m | met on the schematic |
-| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 deg | 46.517 deg | ss_cold cload=100p iload=50u sample 4 | met on the schematic |
+| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 54.438 deg | ss_hot cload=100p iload=10m | met on the schematic |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 156.41 mV | ss_hot cload=100p | missed on the schematic |
+| ground current at 50 uA load and 1.8 V input | at most 6 | 4.9485 uA | tt vdd=1.8 | met on the schematic |
+| output at 1.5 V input and 10 mA | at least 1.17 | 1.1996 V | ss_cold vdd=1.5 | met on the schematic |
+| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.2187 V | ss_cold vdd=1.5 sample 25 | met on the schematic |
+| supply rejection at 100 kHz and 10 mA | at most -25 | -28.227 dB | ss_hot cload=100p iload=10m | met on the schematic |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 181.31 uV/mA | ff_hot | met on the schematic |
+| ground current at 10 mA load and 1.8 V input | at most 40 | 18.391 uA | tt vdd=1.8 | met on the schematic (stretch) |
+| supply rejection at 1 kHz | at most -45 | -54.552 dB | tt cload=0 iload=50u | met on the schematic (stretch) |
+| largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.919 mV | tt vdd=1.8 | met on the schematic |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 2.721 mV | ff_hot vdd=1.5 | met on the schematic |
+| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 5.2457 us | ss_cold cload=100p iload=50u | met on the schematic |
+| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 6.0146 us | ss_cold cload=100p iload=10m | met on the schematic |
+| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 71.68 deg | ff_hot iload=10m | met on the schematic |
+| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | none | - | not measured |
+| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 282.53 mV | ss_cold vdd=1.95 | met on the schematic |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00013669 mV | ff_cold vdd=1.5 | met on the schematic |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 4.816e-05 mV | ss_cold cload=100p | met on the schematic |
+| first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 256.77 mV | ss_cold iload=10m | met on the schematic |
+| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -55.432 dB | ff_hot cload=100p iload=10m | met on the schematic |
+| start-up branch current at the end of the power-up | at most 1 | 0.0035505 nA | ff_hot cload=100p iload=50u | met on the schematic |
+| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.7841  | ss_cold cload=100p iload=10m | met on the schematic |
+| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 45.68 deg | ss_cold cload=100p iload=50u sample 4 | met on the schematic |
+| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.8899 uA | tt vdd=1.8 sample 5 | met on the schematic |
+| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -25.202 dB | ss_hot cload=100p iload=10m sample 7 | met on the schematic |
+| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 7.7347 dB | ff_hot cload=100p iload=50u | missed on the schematic |
 
-The load step is the one binding row that misses, by 7.7 mV at ss_hot and 0.6 mV at ff_hot, after
-three recorded attempts (doc/failures.rst). The model's agreement has no figure, because the model
-bench is not in sign-off yet. Both stand in signoff/pending. Phase margin and load step are rows on
-the extracted core in the specification, and until the core is drawn they are judged on its
-schematic. Ground current at light load is 5.25 uA at tt against 6 uA. A design run of the regulation
-bench at ff_hot (signoff sim, schematic) read 6.7 uA there, where the specification sets no limit.
+The load step misses at ss_hot (156.4 mV) and ff_hot (151.7 mV). Against the previous circuit it is
+1.3 mV better at ss_hot and about 1 mV worse at ff_cold and ff_hot. The closed-loop output impedance
+peaks 7.7 dB at ff_hot with 50 uA, over the project's own 6 dB bar, because the inner Miller loop
+is damped by CGD alone. A compensation with faster current buffers held it to 4 dB but cost more
+ground current than the step detectors could give back (doc/failures.rst). The model's agreement
+has no figure, because the model bench is not in sign-off yet. All three stand in signoff/pending.
+Phase margin and load step are rows on the extracted core in the specification, and until the core
+is drawn they are judged on its schematic.
 
 ## Corners
 
@@ -120,14 +125,16 @@ make sim      # the whole regulator at the typical corner, regulation bench
 make check    # the test command: unit tests, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the Debian packages that the build uses and calls `make check`. Three records are
-too long for CI and are make targets whose results are committed, misses included, all made on
-2026-12-24 on the schematic of this design:
+.ci/run installs the Debian packages that the build uses and calls `make check`. Five records are
+too long for CI and are make targets. The first three were made on 2026-12-24 on the schematic of
+the circuit before the wider GmL cell and the level hold-off M16Q, and are not yet rerun:
 
 | target | record | result |
 |---|---|---|
 | make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and unstable at 10 uA |
 | make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.179 to 1.225 V |
+| make loadstep-sweep | doc/loadstep_sweep.md | not run on this circuit yet |
+| make compensation-share | doc/compensation_share.rst | not run on this circuit yet |
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml; every row holds but the load step, 164.7 mV at ff_hot with 1.5 V |
 
 ## Repository
