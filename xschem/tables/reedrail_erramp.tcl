@@ -1,5 +1,14 @@
 ports VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS ABL ABH VSENSE
 
+# series stack of COUNT equal devices from DRAIN to SOURCE, inner nodes DRAINS2, DRAINS3, ...
+proc series_stack {name model drain gate source count w l note} {
+    for {set i 1} {$i <= $count} {incr i} {
+        set upper [expr {$i == 1 ? $drain : "${drain}S$i"}]
+        set lower [expr {$i == $count ? $source : "${drain}S[expr {$i + 1}]"}]
+        fet $name$i $model [list $upper $gate $lower $source] -w $w -l $l -note $note
+    }
+}
+
 # The common-gate sources read the rail on their own pin, a Kelvin sense joined to VOUT at the
 # pass device. The compensation capacitors stay on VOUT, so a break between the two opens only
 # the global loop.
@@ -75,11 +84,7 @@ group "DROOP PULL-DOWN"
 fet M16P pfet_01v8 {N16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
 fet M16K nfet_01v8 {N16 GN VSS VSS} -w 18 -l 0.5 -nf 9 -note "9x MGN, outweighs M16P at rest"
 fet M16Q nfet_01v8 {N16 D2 VSS VSS} -w 4 -l 1 -nf 4 -note "2x M2, level hold-off, 0.2 uA at rest"
-for {set i 1} {$i <= 4} {incr i} {
-    set drain [expr {$i == 1 ? "F16" : "F16S$i"}]
-    set source [expr {$i == 4 ? "VIN" : "F16S[expr {$i + 1}]"}]
-    fet M16BS$i pfet_01v8 [list $drain PBIAS $source VIN] -w 2 -l 4 -note "25 nA into the clamp stack, 4 in series"
-}
+series_stack M16BS pfet_01v8 F16 PBIAS VIN 4 2 4 "25 nA into the clamp stack, 4 in series"
 fet M16B1 nfet_01v8 {F16 F16 B16 VSS} -w 2 -l 0.5 -nf 2 -note "replica of M16F, 2 fingers"
 fet M16B2 nfet_01v8 {B16 B16 VSS VSS} -w 1 -l 0.15 -note "replica of M16D"
 fet M16F nfet_01v8 {VIN F16 N16 VSS} -w 1 -l 0.5 -note "clamp, feeds M16K's surplus"
@@ -90,11 +95,7 @@ fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 24 -l 0.15 -nf 24 -note "24x M16D, under 
 group "RELEASE PULL-UP"
 fet M15N nfet_01v8 {N15 GN VSS VSS} -w 2 -l 0.5 -note "copies MGN, 200 nA at rest"
 fet M15K pfet_01v8 {N15 GP VIN VIN} -w 6 -l 0.35 -nf 3 -note "3x MGP, outweighs M15N at rest"
-for {set i 1} {$i <= 4} {incr i} {
-    set drain [expr {$i == 1 ? "F15" : "F15S$i"}]
-    set source [expr {$i == 4 ? "VSS" : "F15S[expr {$i + 1}]"}]
-    fet M15BS$i nfet_01v8 [list $drain NBIAS $source VSS] -w 1 -l 4 -note "25 nA out of the clamp stack, 4 in series"
-}
+series_stack M15BS nfet_01v8 F15 NBIAS VSS 4 1 4 "25 nA out of the clamp stack, 4 in series"
 fet M15B1 pfet_01v8 {F15 F15 B15 VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15F, 2 fingers"
 fet M15B2 pfet_01v8 {B15 B15 VIN VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15D, 2 fingers"
 fet M15F pfet_01v8 {VSS F15 N15 VIN} -w 1 -l 0.5 -note "clamp, sinks M15K's surplus"
