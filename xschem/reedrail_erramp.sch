@@ -254,10 +254,10 @@ C {lab_pin.sym} 1220 2340 0 0 {name=l152 lab=GP}
 C {lab_pin.sym} 1260 2310 0 1 {name=l153 lab=VIN}
 C {lab_pin.sym} 1260 2340 0 1 {name=l154 lab=VIN}
 T {GP diode, W=2 fingers for matching} 1180 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2340 0 0 {name=CGN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2340 0 0 {name=CGN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 2310 0 0 {name=l155 lab=GN}
 C {lab_pin.sym} 1660 2370 0 0 {name=l156 lab=VOUT}
-T {0.29 pF, falls with the rail} 1600 2385 0 0 0.2 0.2 {}
+T {0.58 pF, falls with the rail} 1600 2385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 2340 0 0 {name=MGNB L=4 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 2370 0 1 {name=l157 lab=GN}
 C {lab_pin.sym} 2060 2340 0 0 {name=l158 lab=PBIAS}

@@ -73,7 +73,7 @@ group "STEP SENSE"
 cap CGP cap_mim_m3_1 {GP VOUT} -w 8.3 -l 8.3 -note "0.14 pF, falls with the rail"
 fet MGPB nfet_01v8 {GP NBIAS VSS VSS} -w 2 -l 4 -nf 2 -note "200 nA, sets GP"
 fet MGP pfet_01v8 {GP GP VIN VIN} -w 2 -l 0.35 -note "GP diode, W=2 fingers for matching"
-cap CGN cap_mim_m3_1 {GN VOUT} -w 12 -l 12 -note "0.29 pF, falls with the rail"
+cap CGN cap_mim_m3_1 {GN VOUT} -w 17 -l 17 -note "0.58 pF, falls with the rail"
 fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
 fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
 
