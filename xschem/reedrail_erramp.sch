@@ -91,115 +91,115 @@ C {lab_pin.sym} 1640 520 0 0 {name=l46 lab=D2}
 C {lab_pin.sym} 1680 550 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1680 520 0 1 {name=l48 lab=VSS}
 T {1/2 of MHb} 1600 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=M9 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 490 0 1 {name=l49 lab=V1N}
-C {lab_pin.sym} 2060 520 0 0 {name=l50 lab=NCAS}
-C {lab_pin.sym} 2100 550 0 1 {name=l51 lab=FN}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=MKN L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 490 0 1 {name=l49 lab=FN}
+C {lab_pin.sym} 2060 520 0 0 {name=l50 lab=NBIAS}
+C {lab_pin.sym} 2100 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2100 520 0 1 {name=l52 lab=VSS}
-T {cascode, current buffer for Cb} 2020 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M10 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 750 0 1 {name=l53 lab=PG}
-C {lab_pin.sym} 380 780 0 0 {name=l54 lab=NCAS}
-C {lab_pin.sym} 420 810 0 1 {name=l55 lab=X4}
+T {copy of MSL, 100 nA more through M9} 2020 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=MKP L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 750 0 1 {name=l53 lab=X4}
+C {lab_pin.sym} 380 780 0 0 {name=l54 lab=NBIAS}
+C {lab_pin.sym} 420 810 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 780 0 1 {name=l56 lab=VSS}
-T {cascode} 340 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 780 0 0 {name=M5 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 810 0 1 {name=l57 lab=Y5}
-C {lab_pin.sym} 800 780 0 0 {name=l58 lab=PG}
-C {lab_pin.sym} 840 750 0 1 {name=l59 lab=VIN}
-C {lab_pin.sym} 840 780 0 1 {name=l60 lab=VIN}
-T {mirror diode} 760 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 780 0 0 {name=M6 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 810 0 1 {name=l61 lab=FP}
-C {lab_pin.sym} 1220 780 0 0 {name=l62 lab=PG}
-C {lab_pin.sym} 1260 750 0 1 {name=l63 lab=VIN}
-C {lab_pin.sym} 1260 780 0 1 {name=l64 lab=VIN}
-T {1/2 of MHb, sources V1} 1180 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 780 0 0 {name=M7 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 810 0 1 {name=l65 lab=PG}
-C {lab_pin.sym} 1640 780 0 0 {name=l66 lab=PCAS}
-C {lab_pin.sym} 1680 750 0 1 {name=l67 lab=Y5}
+T {twin of MKN, 100 nA more through M10, M7 and M5} 340 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 780 0 0 {name=M9 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 750 0 1 {name=l57 lab=V1N}
+C {lab_pin.sym} 800 780 0 0 {name=l58 lab=NCAS}
+C {lab_pin.sym} 840 810 0 1 {name=l59 lab=FN}
+C {lab_pin.sym} 840 780 0 1 {name=l60 lab=VSS}
+T {cascode, current buffer for Cb, 50 nA a finger} 760 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 780 0 0 {name=M10 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 750 0 1 {name=l61 lab=PG}
+C {lab_pin.sym} 1220 780 0 0 {name=l62 lab=NCAS}
+C {lab_pin.sym} 1260 810 0 1 {name=l63 lab=X4}
+C {lab_pin.sym} 1260 780 0 1 {name=l64 lab=VSS}
+T {cascode, three fingers like M9} 1180 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 780 0 0 {name=M5 L=3 W=4.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 810 0 1 {name=l65 lab=Y5}
+C {lab_pin.sym} 1640 780 0 0 {name=l66 lab=PG}
+C {lab_pin.sym} 1680 750 0 1 {name=l67 lab=VIN}
 C {lab_pin.sym} 1680 780 0 1 {name=l68 lab=VIN}
-T {cascode, current buffer for CQ} 1600 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 780 0 0 {name=M8 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 810 0 1 {name=l69 lab=V1}
-C {lab_pin.sym} 2060 780 0 0 {name=l70 lab=PCAS}
-C {lab_pin.sym} 2100 750 0 1 {name=l71 lab=FP}
+T {mirror diode, 13.5 um2 against offset, holds PG} 1600 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 780 0 0 {name=M6 L=3 W=4.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 810 0 1 {name=l69 lab=FP}
+C {lab_pin.sym} 2060 780 0 0 {name=l70 lab=PG}
+C {lab_pin.sym} 2100 750 0 1 {name=l71 lab=VIN}
 C {lab_pin.sym} 2100 780 0 1 {name=l72 lab=VIN}
-T {cascode, current buffer for Ca} 2020 825 0 0 0.2 0.2 {}
-T {CLASS AB CONTROL} 360 950 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1040 0 0 {name=MHC L=4 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1070 0 1 {name=l73 lab=SBD}
-C {lab_pin.sym} 380 1040 0 0 {name=l74 lab=SINKH}
-C {lab_pin.sym} 420 1010 0 1 {name=l75 lab=VREFB}
+T {twin of M5, sources V1} 2020 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1040 0 0 {name=M7 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 1 {name=l73 lab=PG}
+C {lab_pin.sym} 380 1040 0 0 {name=l74 lab=PCAS}
+C {lab_pin.sym} 420 1010 0 1 {name=l75 lab=Y5}
 C {lab_pin.sym} 420 1040 0 1 {name=l76 lab=VIN}
-T {half of MHa, signal free} 340 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1040 0 0 {name=MBD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 1010 0 1 {name=l77 lab=SBD}
-C {lab_pin.sym} 800 1040 0 0 {name=l78 lab=SBD}
-C {lab_pin.sym} 840 1070 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 840 1040 0 1 {name=l80 lab=VSS}
-T {stack current diode} 760 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1040 0 0 {name=MBPS L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 1 {name=l81 lab=VBP}
-C {lab_pin.sym} 1220 1040 0 0 {name=l82 lab=SBD}
-C {lab_pin.sym} 1260 1070 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1260 1040 0 1 {name=l84 lab=VSS}
-T {P stack sink} 1180 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 1040 0 0 {name=MBX L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 1010 0 1 {name=l85 lab=SBP}
-C {lab_pin.sym} 1640 1040 0 0 {name=l86 lab=SBD}
-C {lab_pin.sym} 1680 1070 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1680 1040 0 1 {name=l88 lab=VSS}
-T {into MBPD} 1600 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1040 0 0 {name=MBPD L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 1070 0 1 {name=l89 lab=SBP}
-C {lab_pin.sym} 2060 1040 0 0 {name=l90 lab=SBP}
-C {lab_pin.sym} 2100 1010 0 1 {name=l91 lab=VIN}
-C {lab_pin.sym} 2100 1040 0 1 {name=l92 lab=VIN}
-T {stack current diode} 2020 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MBNS L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1330 0 1 {name=l93 lab=VBN}
-C {lab_pin.sym} 380 1300 0 0 {name=l94 lab=SBP}
-C {lab_pin.sym} 420 1270 0 1 {name=l95 lab=VIN}
-C {lab_pin.sym} 420 1300 0 1 {name=l96 lab=VIN}
-T {N stack source} 340 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 1300 0 0 {name=MBP1 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 840 1330 0 1 {name=l97 lab=BPX}
-C {lab_pin.sym} 800 1300 0 0 {name=l98 lab=BPX}
-C {lab_pin.sym} 840 1270 0 1 {name=l99 lab=VIN}
-C {lab_pin.sym} 840 1300 0 1 {name=l100 lab=VIN}
-T {translinear stack} 760 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1300 0 0 {name=MBP2 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1260 1330 0 1 {name=l101 lab=VBP}
-C {lab_pin.sym} 1220 1300 0 0 {name=l102 lab=VBP}
-C {lab_pin.sym} 1260 1270 0 1 {name=l103 lab=BPX}
-C {lab_pin.sym} 1260 1300 0 1 {name=l104 lab=VIN}
-T {translinear stack} 1180 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 1300 0 0 {name=MBN1 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1680 1270 0 1 {name=l105 lab=BNX}
-C {lab_pin.sym} 1640 1300 0 0 {name=l106 lab=BNX}
-C {lab_pin.sym} 1680 1330 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 1680 1300 0 1 {name=l108 lab=VSS}
-T {translinear stack} 1600 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 1300 0 0 {name=MBN2 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 1270 0 1 {name=l109 lab=VBN}
-C {lab_pin.sym} 2060 1300 0 0 {name=l110 lab=VBN}
-C {lab_pin.sym} 2100 1330 0 1 {name=l111 lab=BNX}
-C {lab_pin.sym} 2100 1300 0 1 {name=l112 lab=VSS}
+T {cascode, current buffer for CQ, 50 nA a finger} 340 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1040 0 0 {name=M8 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 1070 0 1 {name=l77 lab=V1}
+C {lab_pin.sym} 800 1040 0 0 {name=l78 lab=PCAS}
+C {lab_pin.sym} 840 1010 0 1 {name=l79 lab=FP}
+C {lab_pin.sym} 840 1040 0 1 {name=l80 lab=VIN}
+T {cascode, current buffer for Ca, 50 nA a finger} 760 1085 0 0 0.2 0.2 {}
+T {CLASS AB CONTROL} 360 1210 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1300 0 0 {name=MHC L=4 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 1 {name=l81 lab=SBD}
+C {lab_pin.sym} 380 1300 0 0 {name=l82 lab=SINKH}
+C {lab_pin.sym} 420 1270 0 1 {name=l83 lab=VREFB}
+C {lab_pin.sym} 420 1300 0 1 {name=l84 lab=VIN}
+T {half of MHa, signal free} 340 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1300 0 0 {name=MBD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 1270 0 1 {name=l85 lab=SBD}
+C {lab_pin.sym} 800 1300 0 0 {name=l86 lab=SBD}
+C {lab_pin.sym} 840 1330 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 840 1300 0 1 {name=l88 lab=VSS}
+T {stack current diode} 760 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1300 0 0 {name=MBPS L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 1270 0 1 {name=l89 lab=VBP}
+C {lab_pin.sym} 1220 1300 0 0 {name=l90 lab=SBD}
+C {lab_pin.sym} 1260 1330 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1260 1300 0 1 {name=l92 lab=VSS}
+T {P stack sink} 1180 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1300 0 0 {name=MHN L=4 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1680 1330 0 1 {name=l93 lab=VBN}
+C {lab_pin.sym} 1640 1300 0 0 {name=l94 lab=SINKH}
+C {lab_pin.sym} 1680 1270 0 1 {name=l95 lab=VREFB}
+C {lab_pin.sym} 1680 1300 0 1 {name=l96 lab=VIN}
+T {twin of MHC, N stack source, no mirror branch} 1600 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1300 0 0 {name=MBP1 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 1330 0 1 {name=l97 lab=BPX}
+C {lab_pin.sym} 2060 1300 0 0 {name=l98 lab=BPX}
+C {lab_pin.sym} 2100 1270 0 1 {name=l99 lab=VIN}
+C {lab_pin.sym} 2100 1300 0 1 {name=l100 lab=VIN}
 T {translinear stack} 2020 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1560 0 0 {name=MFP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1590 0 1 {name=l113 lab=V1N}
-C {lab_pin.sym} 380 1560 0 0 {name=l114 lab=VBP}
-C {lab_pin.sym} 420 1530 0 1 {name=l115 lab=V1}
-C {lab_pin.sym} 420 1560 0 1 {name=l116 lab=VIN}
-T {floating pair} 340 1605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 1560 0 0 {name=MFN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 840 1530 0 1 {name=l117 lab=V1}
-C {lab_pin.sym} 800 1560 0 0 {name=l118 lab=VBN}
-C {lab_pin.sym} 840 1590 0 1 {name=l119 lab=V1N}
-C {lab_pin.sym} 840 1560 0 1 {name=l120 lab=VSS}
-T {floating pair} 760 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1560 0 0 {name=MBP2 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1590 0 1 {name=l101 lab=VBP}
+C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=VBP}
+C {lab_pin.sym} 420 1530 0 1 {name=l103 lab=BPX}
+C {lab_pin.sym} 420 1560 0 1 {name=l104 lab=VIN}
+T {translinear stack} 340 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 1560 0 0 {name=MBN1 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 840 1530 0 1 {name=l105 lab=BNX}
+C {lab_pin.sym} 800 1560 0 0 {name=l106 lab=BNX}
+C {lab_pin.sym} 840 1590 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 840 1560 0 1 {name=l108 lab=VSS}
+T {translinear stack} 760 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1560 0 0 {name=MBN2 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 1530 0 1 {name=l109 lab=VBN}
+C {lab_pin.sym} 1220 1560 0 0 {name=l110 lab=VBN}
+C {lab_pin.sym} 1260 1590 0 1 {name=l111 lab=BNX}
+C {lab_pin.sym} 1260 1560 0 1 {name=l112 lab=VSS}
+T {translinear stack} 1180 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1560 0 0 {name=MFP L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1680 1590 0 1 {name=l113 lab=V1N}
+C {lab_pin.sym} 1640 1560 0 0 {name=l114 lab=VBP}
+C {lab_pin.sym} 1680 1530 0 1 {name=l115 lab=V1}
+C {lab_pin.sym} 1680 1560 0 1 {name=l116 lab=VIN}
+T {floating pair, 75 nA a finger} 1600 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 1560 0 0 {name=MFN L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 1530 0 1 {name=l117 lab=V1}
+C {lab_pin.sym} 2060 1560 0 0 {name=l118 lab=VBN}
+C {lab_pin.sym} 2100 1590 0 1 {name=l119 lab=V1N}
+C {lab_pin.sym} 2100 1560 0 1 {name=l120 lab=VSS}
+T {floating pair, 75 nA a finger} 2020 1605 0 0 0.2 0.2 {}
 T {SUMMING STAGE} 360 1730 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1820 0 0 {name=M13 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1850 0 1 {name=l121 lab=N13}
@@ -423,18 +423,18 @@ C {lab_pin.sym} 840 4130 0 1 {name=l263 lab=VIN}
 C {lab_pin.sym} 840 4160 0 1 {name=l264 lab=VIN}
 T {8x M15D, under 50 nA at rest} 760 4205 0 0 0.2 0.2 {}
 T {COMPENSATION} 360 4330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=CMP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=CMP model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 4390 0 0 {name=l265 lab=V1}
 C {lab_pin.sym} 400 4450 0 0 {name=l266 lab=VOUT}
-T {outer Miller into the M13 gate, 0.5 pF} 340 4465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 4420 0 0 {name=CMN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+T {outer Miller into the M13 gate, 0.35 pF} 340 4465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 4420 0 0 {name=CMN model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 4390 0 0 {name=l267 lab=V1N}
 C {lab_pin.sym} 820 4450 0 0 {name=l268 lab=VOUT}
-T {outer Miller into the M14 gate, 0.5 pF} 760 4465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 4420 0 0 {name=CGD model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+T {outer Miller into the M14 gate, 0.35 pF} 760 4465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 4420 0 0 {name=CGD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 4390 0 0 {name=l269 lab=VG}
 C {lab_pin.sym} 1240 4450 0 0 {name=l270 lab=VOUT}
-T {inner Miller across the pass device, 1.2 pF} 1180 4465 0 0 0.2 0.2 {}
+T {inner Miller across the pass device, 0.8 pF} 1180 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 4420 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 4390 0 0 {name=l271 lab=FP}
 C {lab_pin.sym} 1660 4450 0 0 {name=l272 lab=VOUT}
@@ -443,7 +443,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4420 0 0 {name=CB model=cap_mim_m3_1 W=7.
 C {lab_pin.sym} 2080 4390 0 0 {name=l273 lab=FN}
 C {lab_pin.sym} 2080 4450 0 0 {name=l274 lab=VOUT}
 T {0.1 pF into the NMOS cascode} 2020 4465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 4650 0 0 {name=l275 lab=VG}
 C {lab_pin.sym} 400 4710 0 0 {name=l276 lab=Y5}
-T {Q reduction, 50 fF} 340 4725 0 0 0.2 0.2 {}
+T {Q reduction, 0.25 pF} 340 4725 0 0 0.2 0.2 {}

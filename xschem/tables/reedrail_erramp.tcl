@@ -25,34 +25,43 @@ fet MSH nfet_01v8 {SINKH NBIAS VSS VSS} -w 1 -l 4 -note "100 nA sink"
 fet MCL nfet_01v8 {SINKL NCAS ABL VSS} -w 10 -l 1 -note "adaptive tap, wide for ABL headroom"
 fet MCH nfet_01v8 {SINKH NCAS ABH VSS} -w 10 -l 1 -note "adaptive tap, wide for ABH headroom"
 
+# MKN and MKP add the same 100 nA at FN and X4, so the current buffers M7, M8 and M9 run at about
+# 150 nA and the fold stays balanced. Every device the extra current passes has three fingers.
 group "FOLDED CASCODE"
 fet M1 nfet_01v8 {D1 D1 VSS VSS} -w 2 -l 1 -nf 2 -note "takes MLb"
 fet M2 nfet_01v8 {D2 D2 VSS VSS} -w 2 -l 1 -nf 2 -note "takes MHb"
 fet M3 nfet_01v8 {FN D1 VSS VSS} -w 1 -l 1 -note "1/2 of MLb, sinks V1"
 fet M4 nfet_01v8 {X4 D2 VSS VSS} -w 1 -l 1 -note "1/2 of MHb"
-fet M9 nfet_01v8 {V1N NCAS FN VSS} -w 1 -l 1 -note "cascode, current buffer for Cb"
-fet M10 nfet_01v8 {PG NCAS X4 VSS} -w 1 -l 1 -note "cascode"
-fet M5 pfet_01v8 {Y5 PG VIN VIN} -w 0.5 -l 1 -note "mirror diode"
-fet M6 pfet_01v8 {FP PG VIN VIN} -w 0.5 -l 1 -note "1/2 of MHb, sources V1"
-fet M7 pfet_01v8 {PG PCAS Y5 VIN} -w 1 -l 1 -note "cascode, current buffer for CQ"
-fet M8 pfet_01v8 {V1 PCAS FP VIN} -w 1 -l 1 -note "cascode, current buffer for Ca"
+fet MKN nfet_01v8 {FN NBIAS VSS VSS} -w 1 -l 4 -note "copy of MSL, 100 nA more through M9"
+fet MKP nfet_01v8 {X4 NBIAS VSS VSS} -w 1 -l 4 -note "twin of MKN, 100 nA more through M10, M7 and M5"
+fet M9 nfet_01v8 {V1N NCAS FN VSS} -w 3 -l 1 -nf 3 -note "cascode, current buffer for Cb, 50 nA a finger"
+fet M10 nfet_01v8 {PG NCAS X4 VSS} -w 3 -l 1 -nf 3 -note "cascode, three fingers like M9"
 
-# The stacks take their current from MHC, a copy of the GmH diode current. It follows the
-# adaptive bias but carries none of the loop signal, which would otherwise reach V1 through
-# the floating pair's gates and ring near 8 MHz.
+# M5 and M6 are long for the offset of 150 nA, and their gate capacitance on PG also compensates the
+# local loop of M7 and M5 that CQ loads at Y5. With W=1 L=1 fingers that loop rang near 4.3 MHz.
+fet M5 pfet_01v8 {Y5 PG VIN VIN} -w 4.5 -l 3 -nf 3 -note "mirror diode, 13.5 um2 against offset, holds PG"
+fet M6 pfet_01v8 {FP PG VIN VIN} -w 4.5 -l 3 -nf 3 -note "twin of M5, sources V1"
+fet M7 pfet_01v8 {PG PCAS Y5 VIN} -w 3 -l 1 -nf 3 -note "cascode, current buffer for CQ, 50 nA a finger"
+fet M8 pfet_01v8 {V1 PCAS FP VIN} -w 3 -l 1 -nf 3 -note "cascode, current buffer for Ca, 50 nA a finger"
+
+# The stacks take their current from MHC and MHN, two copies of the GmH diode current. They follow
+# the adaptive bias but carry none of the loop signal, which would otherwise reach V1 through the
+# floating pair's gates and ring near 8 MHz.
 group "CLASS AB CONTROL"
 fet MHC pfet_01v8_lvt {SBD SINKH VREFB VIN} -w 2.5 -l 4 -note "half of MHa, signal free"
 fet MBD nfet_01v8 {SBD SBD VSS VSS} -w 1 -l 1 -note "stack current diode"
 fet MBPS nfet_01v8 {VBP SBD VSS VSS} -w 1 -l 1 -note "P stack sink"
-fet MBX nfet_01v8 {SBP SBD VSS VSS} -w 1 -l 1 -note "into MBPD"
-fet MBPD pfet_01v8 {SBP SBP VIN VIN} -w 0.5 -l 1 -note "stack current diode"
-fet MBNS pfet_01v8 {VBN SBP VIN VIN} -w 0.5 -l 1 -note "N stack source"
+fet MHN pfet_01v8_lvt {VBN SINKH VREFB VIN} -w 2.5 -l 4 -note "twin of MHC, N stack source, no mirror branch"
 fet MBP1 pfet_01v8_lvt {BPX BPX VIN VIN} -w 2 -l 1 -nf 2 -note "translinear stack"
 fet MBP2 pfet_01v8_lvt {VBP VBP BPX VIN} -w 2 -l 1 -nf 2 -note "translinear stack"
 fet MBN1 nfet_01v8_lvt {BNX BNX VSS VSS} -w 2 -l 1 -nf 2 -note "translinear stack"
 fet MBN2 nfet_01v8_lvt {VBN VBN BNX VSS} -w 2 -l 1 -nf 2 -note "translinear stack"
-fet MFP pfet_01v8_lvt {V1N VBP V1 VIN} -w 1 -l 1 -note "floating pair"
-fet MFN nfet_01v8_lvt {V1 VBN V1N VSS} -w 1 -l 1 -note "floating pair"
+
+# The floating pair carries the 150 nA of the buffers on two fingers, so the translinear loop sets
+# M13 and M14 at about two thirds of their current with one finger at 50 nA. That pays for MKN and
+# MKP, and the lower gm2 keeps the local loop of CQ stable at 10 mA.
+fet MFP pfet_01v8_lvt {V1N VBP V1 VIN} -w 2 -l 1 -nf 2 -note "floating pair, 75 nA a finger"
+fet MFN nfet_01v8_lvt {V1 VBN V1N VSS} -w 2 -l 1 -nf 2 -note "floating pair, 75 nA a finger"
 
 group "SUMMING STAGE"
 fet M13 pfet_01v8_lvt {N13 V1 VIN VIN} -w 1 -l 1 -note "pull-down path driver"
@@ -107,12 +116,14 @@ group "COMPENSATION"
 # The outer Miller capacitor is split over both summing-stage gates. With all of it on V1 the
 # floating pair passes the Miller current into V1N only, so the pull-up had a large-signal gain
 # many times that of the pull-down and the rail went into a 250 mV limit cycle at 50 uA.
-cap CMP cap_mim_m3_1 {V1 VOUT} -w 15.8 -l 15.8 -note "outer Miller into the M13 gate, 0.5 pF"
-cap CMN cap_mim_m3_1 {V1N VOUT} -w 15.8 -l 15.8 -note "outer Miller into the M14 gate, 0.5 pF"
-cap CGD cap_mim_m3_1 {VG VOUT} -w 24.5 -l 24.5 -note "inner Miller across the pass device, 1.2 pF"
+cap CMP cap_mim_m3_1 {V1 VOUT} -w 13.2 -l 13.2 -note "outer Miller into the M13 gate, 0.35 pF"
+cap CMN cap_mim_m3_1 {V1N VOUT} -w 13.2 -l 13.2 -note "outer Miller into the M14 gate, 0.35 pF"
+cap CGD cap_mim_m3_1 {VG VOUT} -w 20 -l 20 -note "inner Miller across the pass device, 0.8 pF"
 cap CA cap_mim_m3_1 {FP VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the PMOS cascode"
 cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
 
-# CQ closes a local loop through M7, the M5/M6 mirror and M8, whose nodes all run at 50 nA.
-# At 0.2 pF or more that loop rings at 4 MHz and above, so it is kept at 50 fF.
-cap CQ cap_mim_m3_1 {VG Y5} -w 5 -l 5 -note "Q reduction, 50 fF"
+# CQ has a narrow window. Its local loop through M7, the mirror and M8 has a gain that follows gm2,
+# which is highest at 10 mA, and at 0.35 pF eight of 30 mismatch samples at ss_hot and 10 mA went
+# unstable. At 0.3 pF it carries more of the supply ripple on VG into V1, and the rejection at ss_hot
+# and 100 kHz fell from -28.2 to -27.8 dB. At 0.22 pF the output impedance at ff_hot peaks by 6.6 dB.
+cap CQ cap_mim_m3_1 {VG Y5} -w 11.2 -l 11.2 -note "Q reduction, 0.25 pF"
