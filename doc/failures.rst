@@ -282,7 +282,7 @@ ss_hot, to 6.83 uA. The step detectors could not give the current back. Every cu
 current below about 3 uA cost 10 to 50 mV of load step (100 nA sense diodes, 187 mV at ss_hot and a
 421 mV dip at ss_cold; three and five fingers in M16P and M16K, 172 mV at ss_hot), and halving the
 buffer sinks with a seven-finger floating pair gave 6.00 uA with 161.5 mV at ss_hot. The buffers
-were therefore not kept, and the circuit keeps the first compensation.
+were therefore not kept at that current. They now run at 150 nA (see the last sections).
 
 Load release set by M16 firing late
 -----------------------------------
@@ -293,3 +293,52 @@ high. With it M16K dropped from eleven to nine fingers, and the clamp stacks fro
 three M16Q fingers, or with CGP at 0.141 pF, one tt mismatch sample fell into a 190 mV cycle at
 50 uA, so M16Q has four fingers and CGP stays at 0.138 pF. Sense diodes at 100 nA gave a 120 mV
 cycle at tt and ss_hot, because the slower sense gates let M16 fire on every slow fall.
+
+Stack sink copied from the N stack
+----------------------------------
+Feeding the P stack from a copy of MBN1, so that MBD, MBX, MBPD and MBNS could go, took the margin at
+ss_cold and 10 mA from 55 to 42.6 degrees. The likely path is V1N's signal reaching BNX through the
+gate of MFN, which was not proven. MBD stays as a signal-free reference, and MHN, a twin of MHC,
+feeds the N stack directly instead of the MBX/MBPD/MBNS mirror.
+
+Q-reduction loop over mismatch at 100 nA buffers
+------------------------------------------------
+With the buffers at 100 nA, CQ had to be 0.3 pF to hold the peaking, and its own loop through M7,
+the mirror and M8 goes unstable near 0.38 pF. Mismatch spreads gm2 by 0.5 to 1.7 times, so tt
+samples fell to -11.6 degrees and oscillated at 1.8 MHz, which showed as 6.06 and 6.82 uA of ground
+current. The buffers now run at 150 nA with a lower gm2 and CQ at 0.25 pF.
+
+Class-AB current at 10 mA with a wider floating pair
+----------------------------------------------------
+A three-finger floating pair raised M13's current at 10 mA to 1.7 times its former value, because the
+buffer sinks do not follow the adaptive bias. CQ's loop, whose gain follows gm2, then went unstable
+above 0.3 pF at ss_hot and 10 mA. The pair has two fingers.
+
+Mirror loop at Y5 ringing at 4.3 MHz
+------------------------------------
+With M5 and M6 as W=1 L=1 fingers, the local loop of M7 and M5 that CQ loads at Y5 rang at 4.3 MHz
+and put 7.5 mV of ripple on the rail at tt and 10 mA, while the stability bench read 43 degrees at
+ss_hot and 0 pF. The gate capacitance of W=1.5 L=3 fingers on PG damps it.
+
+Q reduction and supply rejection
+--------------------------------
+CQ at 0.3 pF couples more of the supply ripple on VG into V1, and the rejection at ss_hot, 10 mA and
+100 kHz fell from -28.2 to -27.8 dB. CQ is 0.25 pF with CGD at 0.8 pF. At 0.22 pF the output
+impedance at ff_hot peaked by 6.6 dB, and at 0.35 pF eight of 30 samples at ss_hot and 10 mA went
+unstable, so the window is narrow.
+
+Oscillating mismatch sample with the wider CGN on the nested Miller loop
+------------------------------------------------------------------------
+With CGN at 0.58 pF on the nested Miller compensation (CGD 1.2 pF, buffers at 50 nA), sample 15 of
+the ground-current run at tt oscillated at about 5.6 MHz with 38 mV peak to peak at 50 uA, and the
+row read 9.25 uA. The stability bench read 59.3 degrees and 5.8 dB of peaking for that sample, so
+neither view saw it. The cause was not traced. The circuit with the paper's compensation reads 3.90
+to 5.89 uA over the same samples. The quiet_rail row is judged on the nominal die only, so an
+oscillating sample shows first as ground current.
+
+Scratch decks and mismatch draws
+--------------------------------
+Operating-point decks copied from the sign-off runs without their closing parameter block ran at
+1.8 V and 50 uA whatever the run said, and showed M8 in triode at ss_hot when it was not. Note also
+that the mismatch draws follow the device order in the netlist, so adding a device reshuffles every
+later draw, and sample numbers cannot be compared across circuits.
