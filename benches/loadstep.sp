@@ -57,6 +57,7 @@ let vg_rise_high = missing
 let vg_fall_low = missing
 let vg_fall_high = missing
 let settled_pp = missing
+let rest_pp = missing
 meas tran vout_rise_low min v(vout) from=60u to=80u
 meas tran vout_rise_high max v(vout) from=60u to=80u
 meas tran vout_fall_low min v(vout) from=80u to=100u
@@ -68,6 +69,9 @@ meas tran vg_rise_high max v(xdut.xreg.vg) from=60u to=80u
 meas tran vg_fall_low min v(xdut.xreg.vg) from=80u to=100u
 meas tran vg_fall_high max v(xdut.xreg.vg) from=80u to=100u
 meas tran settled_pp pp v(vout) from=95u to=100u
+* A large kick such as the power-up can leave the rail in a limit cycle at light load that no
+* small-signal view shows, so the rail is also read at rest before the first step.
+meas tran rest_pp pp v(vout) from=50u to=60u
 
 * PULL DEVICES
 * The model reports a conducting PMOS with a positive id as well.
@@ -92,7 +96,7 @@ let lost = lost + (vrefb_fall_before eq missing) + (vg_rise_before eq missing) +
 let lost = lost + (vout_rise_low eq missing) + (vout_rise_high eq missing) + (vout_fall_low eq missing)
 let lost = lost + (vout_fall_high eq missing) + (vrefb_rise_low eq missing) + (vrefb_fall_low eq missing)
 let lost = lost + (vg_rise_low eq missing) + (vg_rise_high eq missing) + (vg_fall_low eq missing)
-let lost = lost + (vg_fall_high eq missing) + (settled_pp eq missing)
+let lost = lost + (vg_fall_high eq missing) + (settled_pp eq missing) + (rest_pp eq missing)
 let lost = lost + (m16_rest eq missing) + (m15_rest eq missing) + (m16_rise_peak eq missing)
 let lost = lost + (m16_release_peak eq missing) + (m15_rise_peak eq missing) + (m15_release_peak eq missing)
 if lost gt 0
@@ -113,6 +117,8 @@ echo "vrefb_sag_mv = $&vrefb_sag_mv"
 let settled_pp_mv = 1000*settled_pp
 echo "vg_swing_mv = $&vg_swing_mv"
 echo "settled_pp_mv = $&settled_pp_mv"
+let rest_pp_mv = 1000*rest_pp
+echo "rest_pp_mv = $&rest_pp_mv"
 let m16_rest_na = 1e9*m16_rest
 let m15_rest_na = 1e9*m15_rest
 let m16_rise_peak_ua = 1e6*m16_rise_peak
