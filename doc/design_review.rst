@@ -103,33 +103,39 @@ bench or run that covers the case today, and the later work where the cover is n
      - severe
      - GmL at W/L 5 (W=10 L=2, same area), which raised GBW at 10 mA by about 22% at every
        corner. Nominal -28.2 dB or better at every corner.
-     - psr_100k; psr_100k_mismatch (30 samples at ss_hot, worst -25.2 dB)
+     - psr_100k; psr_100k_mismatch (30 samples at ss_hot, worst -27.0 dB)
    * - F2
      - tt, 1.8 V, 50 uA, 30 samples: 4.39 to 6.35 uA against 6 uA. The step detectors took about
        3.3 uA at rest.
      - severe
-     - M16K from eleven to nine fingers with the level hold-off M16Q, clamp stacks at 25 nA. Now
-       4.95 uA nominal and 4.16 to 5.89 uA over 30 samples. Cutting the sense diodes to 50 or
-       100 nA cost 25 to 50 mV of load step and was not kept.
+     - M16K from eleven to nine fingers with the level hold-off M16Q, clamp stacks at 25 nA. With
+       the faster current buffers, paid for inside the class-AB control, 4.94 uA nominal and 3.90
+       to 5.89 uA over 30 samples. Cutting the sense diodes to 50 or 100 nA cost 25 to 50 mV of
+       load step and was not kept.
      - ground_current_light; ground_current_mismatch
    * - F3
      - ss_hot, 100 pF. M15 peaked under 0.5 uA on the release, and M16 fired on the falling slope
        while the rail was still above 1.2 V.
      - severe
-     - M16Q holds M16 off while VSENSE sits above VREFB. M15 is unchanged, and the rest of the fix
-       is left for the next attempt at the load step.
+     - M16Q holds M16 off while VSENSE sits above VREFB, and CGN at 0.58 pF makes M16 fire earlier.
+       With the faster current buffers the row is met on the schematic at every corner, ss_hot by
+       0.1 mV. M15 is unchanged.
      - load_step; the loadstep bench prints the rest and peak currents of M15 and M16
    * - F4
      - ss_hot, single step: 227.6 mV at 0 pF and 185 mV with steps 1 us apart at 100 pF.
      - moderate
-     - A recorded sweep of rail capacitance and dwell (make loadstep-sweep).
-     - make loadstep-sweep, written and tested, not yet run on this circuit
+     - A recorded sweep of rail capacitance and dwell. The row is stated at 100 pF, so the sweep
+       is a record and gates nothing. At ss_hot it reads 223 mV at 0 pF, and a second step 1 us
+       after the first reads at most 129.9 mV. The sweep showed a limit cycle at rest at ss_hot
+       with 10 and 30 pF, now held by the row quiet_at_rest.
+     - make loadstep-sweep ("Load step against rail capacitance and dwell"); quiet_at_rest
+       (missed at ss_hot, 10 and 30 pF, listed in signoff/pending)
    * - F5
      - Every corner. Without CA, CB and CQ the worst margin fell only from 59.3 to 55.3 degrees,
        because the current buffers run at 50 nA.
      - severe
-     - Buffers at 620 nA made the loop depend on the paper's capacitors (31.5 degrees without
-       them) but raised the ground current to 6.4 to 6.8 uA, so they were not kept. The closed-loop
-       output impedance is now printed and held by a row of our own.
-     - output_peaking (missed at ff_hot, 7.7 dB, listed in signoff/pending); make
-       compensation-share, not yet run on this circuit
+     - The buffers run at 150 nA, paid for by a direct feed of the N stack and a two-finger
+       floating pair, with CM 0.7 pF, CQ 0.25 pF and CGD 0.8 pF. Without CQ, CA and CB the margin
+       at ff_hot, 50 uA and 100 pF falls to 8.6 degrees, and without CQ the closed loop peaks by
+       16 dB. The closed-loop output impedance is printed and held by a row of our own.
+     - output_peaking (worst 5.8 dB at ff_hot); the fault cq_left_out; make compensation-share

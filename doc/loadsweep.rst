@@ -16,27 +16,27 @@ Margins
 =======  ========  =============
 Load     tt (deg)  ff_cold (deg)
 =======  ========  =============
-10 uA    -43.0     -45.8
-18.7 uA  65.2      62.5
-35.1 uA  68.6      67.2
-65.8 uA  69.9      68.8
-123 uA   70.3      69.5
-231 uA   70.4      69.7
-433 uA   70.2      69.6
-811 uA   69.7      69.3
-1.52 mA  69.0      68.6
-2.85 mA  68.0      67.5
-5.34 mA  66.8      66.0
-10 mA    65.1      64.2
+10 uA    27.7      20.5
+18.7 uA  50.4      45.3
+35.1 uA  62.1      59.6
+65.8 uA  67.2      65.4
+123 uA   69.6      68.0
+231 uA   70.9      69.3
+433 uA   71.5      70.0
+811 uA   71.7      70.3
+1.52 mA  71.3      70.0
+2.85 mA  70.1      68.8
+5.34 mA  67.8      66.2
+10 mA    63.7      61.4
 =======  ========  =============
 
 Summary
 -------
 
-=======  ==================  ===========================
-Corner   Worst margin        Lowest load with 45 degrees
-=======  ==================  ===========================
-tt       -43.0 deg at 10 uA  18.7 uA
-ff_cold  -45.8 deg at 10 uA  18.7 uA
-=======  ==================  ===========================
+=======  =================  ===========================
+Corner   Worst margin       Lowest load with 45 degrees
+=======  =================  ===========================
+tt       27.7 deg at 10 uA  18.7 uA
+ff_cold  20.5 deg at 10 uA  18.7 uA
+=======  =================  ===========================
 

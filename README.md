@@ -49,9 +49,13 @@ capacitors stay on VOUT. The stability testbench breaks the loop between the two
 global loop (doc/failures.rst gives the reason). The inner Miller capacitor CGD is also new against
 the paper (doc/compensation.rst).
 
-The compensation capacitors come to 2.75 pF of cap_mim_m3_1 with the buffer's Cbuffer, within the
-3 pF budget. The two sense capacitors of the step detectors (CGP and CGN) add 0.43 pF of coupling
-outside the loop, so the regulator holds 3.18 pF of MIM in all, 2.88 pF of it in the core.
+The compensation capacitors come to 2.25 pF of cap_mim_m3_1 with the buffer's Cbuffer. The two sense
+capacitors of the step detectors (CGP and CGN) add 0.72 pF of coupling outside the loop, so the
+regulator holds 2.97 pF of MIM in all, within the 3 pF budget, and 2.67 pF of it is in the core.
+The current buffers that carry CA, CB and CQ run at about 150 nA, and without those three capacitors
+the margin at ff_hot, 50 uA and 100 pF falls below 10 degrees, so the loop depends on the paper's
+compensation. CGD stays as an inner Miller capacitor, because the Q-reduction condition of the
+paper asks for about 1 pF of CQ at these transconductances.
 
 ## Results
 
@@ -126,16 +130,16 @@ make check    # the test command: unit tests, then signoff run on every configur
 ```
 
 .ci/run installs the Debian packages that the build uses and calls `make check`. Five records are
-too long for CI and are make targets. The first three were made on 2026-12-24 on the schematic of
-the circuit before the wider GmL cell and the level hold-off M16Q, and are not yet rerun:
+too long for CI and are make targets. Each was made on 2026-12-24 on the schematic of the circuit with
+150 nA current buffers, before the row quiet_at_rest was added:
 
 | target | record | result |
 |---|---|---|
-| make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and unstable at 10 uA |
-| make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.179 to 1.225 V |
-| make loadstep-sweep | doc/loadstep_sweep.md | not run on this circuit yet |
-| make compensation-share | doc/compensation_share.rst | not run on this circuit yet |
-| make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml; every row holds but the load step, 164.7 mV at ff_hot with 1.5 V |
+| make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and not at 10 uA (27.7 and 20.5 degrees) |
+| make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.185 to 1.218 V |
+| make loadstep-sweep | doc/loadstep_sweep.md | 223 mV at ss_hot with 0 pF and 149.9 mV with 100 pF; at ss_hot with 10 and 30 pF the figures sit on a limit cycle at rest |
+| make compensation-share | doc/compensation_share.rst | without CQ, CA and CB the margin at ff_hot, 50 uA and 100 pF is 8.6 degrees; without CQ the closed loop peaks by 16.1 dB |
+| make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml; every row holds but the load step, 160.4 mV at ff_hot with 1.5 V |
 
 ## Repository
 
@@ -146,9 +150,9 @@ the circuit before the wider GmL cell and the level hold-off M16Q, and are not y
 | benches/ | the ngspice testbenches: regulation, stability, loadstep, psr, startup, refbuf, and kit_gm for the compensation arithmetic |
 | signoff/ | reedrail.toml, the locked limits, pending |
 | tests/ | unit tests of our own measurement code (tests/all.tcl), cases/ with their inputs |
-| tools/ | loadsweep.tcl |
+| tools/ | loadsweep.tcl, loadstep_sweep.tcl and compensation_share.tcl, the generators of three records |
 | model/ | reedrail.va and fit.tcl, a first cut of the Verilog-A model that is not yet in sign-off |
-| records/ | crossings.toml, the configuration of the crossings record |
+| records/ | crossings.toml, loadstep_sweep.toml and compensation_share.toml, the configurations of three records |
 | doc/ | compensation.rst, design_review.rst, failures.rst and the records |
 
 The loop gain in stability.sp and refbuf.sp is measured by Tian's double injection. The margin is the

@@ -5,19 +5,19 @@ The corners are those of records/crossings.toml, and every figure comes from the
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 55.936 | deg | ss_cold_low_rc cload=100p iload=10m | 55.936 | 74.669 | met on the schematic |
-| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 164.73 | mV | ff_hot_low_vin cload=100p | 121.1 | 164.73 | missed on the schematic |
-| output at 1.5 V input and 10 mA | at least 1.17 | 1.2 | V | ss_hot_high_vin vdd=1.5 | 1.2 | 1.2003 | met on the schematic |
-| supply rejection at 100 kHz and 10 mA | at most -25 | -26.338 | dB | ff_hot_high_rc cload=100p iload=10m | -30.577 | -26.338 | met on the schematic |
-| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 121.11 | uV/mA | ff_hot_high_rc | 4.9246 | 121.11 | met on the schematic |
-| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 1.223 | mV | ff_hot_high_rc vdd=1.95 | 0.115 | 1.223 | met on the schematic |
-| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 4.907 | us | ss_cold_low_rc cload=100p iload=50u | 0 | 4.907 | met on the schematic |
-| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 5.3641 | us | ss_cold_low_rc cload=100p iload=10m | 3.2813 | 5.3641 | met on the schematic |
-| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 71.531 | deg | ff_hot_low_vin iload=10m | 71.531 | 84.408 | met on the schematic |
-| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 279.69 | mV | ss_cold_low_rc vdd=1.95 | 279.69 | 650.17 | met on the schematic |
-| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00013383 | mV | ff_cold_low_vin vdd=1.5 | 2.4174e-08 | 0.00013383 | met on the schematic |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.00013167 | mV | ss_cold_high_vin cload=100p | 5.8286e-07 | 0.00013167 | met on the schematic |
-| first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 263.16 | mV | ss_cold_low_rc iload=10m | 263.16 | 966 | met on the schematic |
-| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -56.396 | dB | ff_hot_high_rc cload=100p iload=10m | -61.991 | -56.396 | met on the schematic |
+| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 52.019 | deg | ff_hot_low_vin cload=100p iload=50u | 52.019 | 76.021 | met on the schematic |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 160.41 | mV | ff_hot_low_vin cload=100p | 114.79 | 160.41 | missed on the schematic |
+| output at 1.5 V input and 10 mA | at least 1.17 | 1.1995 | V | ss_cold_high_vin vdd=1.5 | 1.1995 | 1.2006 | met on the schematic |
+| supply rejection at 100 kHz and 10 mA | at most -25 | -28.858 | dB | ff_hot_high_rc cload=100p iload=10m | -33.39 | -28.858 | met on the schematic |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 272.66 | uV/mA | ff_hot_high_rc | 78.894 | 272.66 | met on the schematic |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.216 | mV | ff_hot_high_rc vdd=1.5 | 0.462 | 3.216 | met on the schematic |
+| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 5.2743 | us | ss_cold_low_rc cload=100p iload=50u | 0 | 5.2743 | met on the schematic |
+| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 5.181 | us | ss_cold_low_rc cload=100p iload=10m | 3.3279 | 5.181 | met on the schematic |
+| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 71.709 | deg | ff_hot_low_vin iload=10m | 71.709 | 84.487 | met on the schematic |
+| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 279.69 | mV | ss_cold_low_rc vdd=1.95 | 279.69 | 650.12 | met on the schematic |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00043635 | mV | ff_cold_low_vin vdd=1.5 | 6.1121e-08 | 0.00043635 | met on the schematic |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.00087666 | mV | ff_hot_high_rc cload=100p | 8.3871e-06 | 0.00087666 | met on the schematic |
+| first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 256.16 | mV | ss_cold_low_rc iload=10m | 256.16 | 950.33 | met on the schematic |
+| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -56.706 | dB | ff_hot_high_rc cload=100p iload=10m | -62.573 | -56.706 | met on the schematic |
 | start-up branch current at the end of the power-up | at most 1 | 0.0038678 | nA | ff_hot_high_rc cload=100p iload=50u | 7.3093e-07 | 0.0038678 | met on the schematic |
 | final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.81663 |  | ss_cold_high_vin cload=100p iload=10m | 0.81663 | 1.2807 | met on the schematic |

@@ -5,12 +5,13 @@ Every figure comes from the schematic at ss_cold, 1.5 V input.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ground current at 50 uA load and 1.8 V input | at most 6 | 4.0222 | uA | ss_cold vdd=1.5 | 4.0222 | 4.0222 | met on the schematic |
-| output at 1.5 V input and 10 mA | at least 1.17 | 1.2001 | V | ss_cold vdd=1.5 | 1.2001 | 1.2001 | met on the schematic |
-| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.2254 | V | ss_cold vdd=1.5 sample 61 | 1.1791 | 1.2254 | met on the schematic |
-| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 4.0201 | uV/mA | ss_cold vdd=1.5 | 4.0201 | 4.0201 | met on the schematic |
-| ground current at 10 mA load and 1.8 V input | at most 40 | 14.016 | uA | ss_cold vdd=1.5 | 14.016 | 14.016 | met on the schematic (stretch) |
-| largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.131 | mV | ss_cold vdd=1.5 | 0.131 | 0.131 | met on the schematic |
-| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 0.131 | mV | ss_cold vdd=1.5 | 0.131 | 0.131 | met on the schematic |
-| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 357.9 | mV | ss_cold vdd=1.5 | 357.9 | 357.9 | met on the schematic |
-| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 1.8661e-05 | mV | ss_cold vdd=1.5 | 1.8661e-05 | 1.8661e-05 | met on the schematic |
+| ground current at 50 uA load and 1.8 V input | at most 6 | 3.8722 | uA | ss_cold vdd=1.5 | 3.8722 | 3.8722 | met on the schematic |
+| output at 1.5 V input and 10 mA | at least 1.17 | 1.1995 | V | ss_cold vdd=1.5 | 1.1995 | 1.1995 | met on the schematic |
+| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.218 | V | ss_cold vdd=1.5 sample 61 | 1.1849 | 1.218 | met on the schematic |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 90.05 | uV/mA | ss_cold vdd=1.5 | 90.05 | 90.05 | met on the schematic |
+| ground current at 10 mA load and 1.8 V input | at most 40 | 15.071 | uA | ss_cold vdd=1.5 | 15.071 | 15.071 | met on the schematic (stretch) |
+| largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.498 | mV | ss_cold vdd=1.5 | 0.498 | 0.498 | met on the schematic |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 0.498 | mV | ss_cold vdd=1.5 | 0.498 | 0.498 | met on the schematic |
+| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 357.87 | mV | ss_cold vdd=1.5 | 357.87 | 357.87 | met on the schematic |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00034783 | mV | ss_cold vdd=1.5 | 0.00034783 | 0.00034783 | met on the schematic |
+| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.2058 | uA | ss_cold vdd=1.5 sample 122 | 2.9486 | 5.2058 | met on the schematic |
