@@ -342,3 +342,16 @@ Operating-point decks copied from the sign-off runs without their closing parame
 1.8 V and 50 uA whatever the run said, and showed M8 in triode at ss_hot when it was not. Note also
 that the mismatch draws follow the device order in the netlist, so adding a device reshuffles every
 later draw, and sample numbers cannot be compared across circuits.
+
+Limit cycle at rest at ss_hot with 10 and 30 pF
+-----------------------------------------------
+The load-step sweep showed the rail at ss_hot with 10 pF and 30 pF in a cycle of about 170 mV at
+12.5 MHz at 50 uA after the power-up, with M16 averaging 5.9 uA. From the DC operating point a
+2 mA kick of 100 ns starts it and kicks of 200 uA or less die away, so the stability bench (70
+degrees, no peaking) cannot show it. The likely cause, from scratch decks, is a fight between M16
+and the summing stage's pull-up. M16 pulls VG down, the rail overshoots on 10 pF, CMN drags V1N up
+and turns MFN off, and V1N comes back down only at M9's 150 nA, so M14 and M11 keep pulling VG up
+while the rail falls and M16 fires again. CGD at 1.0 pF ended the cycle but took
+phase_margin_mismatch to 43.7 degrees at ff_cold. A twin of M14 that sinks from N16 (M16H), with
+one finger in M16B1, ended it on a branch and is not yet in the circuit. The row quiet_at_rest now
+reads the rail before the first step at 0, 10, 30 and 100 pF, and it is listed as missed.
