@@ -289,161 +289,167 @@ C {lab_pin.sym} 1220 2860 0 0 {name=l174 lab=D2}
 C {lab_pin.sym} 1260 2890 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1260 2860 0 1 {name=l176 lab=VSS}
 T {2x M2, level hold-off, 0.2 uA at rest} 1180 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 2860 0 0 {name=M16BS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 2890 0 1 {name=l177 lab=F16}
-C {lab_pin.sym} 1640 2860 0 0 {name=l178 lab=PBIAS}
-C {lab_pin.sym} 1680 2830 0 1 {name=l179 lab=F16S2}
-C {lab_pin.sym} 1680 2860 0 1 {name=l180 lab=VIN}
-T {25 nA into the clamp stack, 4 in series} 1600 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 2860 0 0 {name=M16BS2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 2890 0 1 {name=l181 lab=F16S2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 2860 0 0 {name=M16H L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1680 2830 0 1 {name=l177 lab=N16}
+C {lab_pin.sym} 1640 2860 0 0 {name=l178 lab=V1N}
+C {lab_pin.sym} 1680 2890 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1680 2860 0 1 {name=l180 lab=VSS}
+T {twin of M14, off-hold while M11 pulls up} 1600 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 2860 0 0 {name=M16BS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 2890 0 1 {name=l181 lab=F16}
 C {lab_pin.sym} 2060 2860 0 0 {name=l182 lab=PBIAS}
-C {lab_pin.sym} 2100 2830 0 1 {name=l183 lab=F16S3}
+C {lab_pin.sym} 2100 2830 0 1 {name=l183 lab=F16S2}
 C {lab_pin.sym} 2100 2860 0 1 {name=l184 lab=VIN}
 T {25 nA into the clamp stack, 4 in series} 2020 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=M16BS3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3150 0 1 {name=l185 lab=F16S3}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=M16BS2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3150 0 1 {name=l185 lab=F16S2}
 C {lab_pin.sym} 380 3120 0 0 {name=l186 lab=PBIAS}
-C {lab_pin.sym} 420 3090 0 1 {name=l187 lab=F16S4}
+C {lab_pin.sym} 420 3090 0 1 {name=l187 lab=F16S3}
 C {lab_pin.sym} 420 3120 0 1 {name=l188 lab=VIN}
 T {25 nA into the clamp stack, 4 in series} 340 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 3120 0 0 {name=M16BS4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3150 0 1 {name=l189 lab=F16S4}
+C {sky130_fd_pr/pfet_01v8.sym} 820 3120 0 0 {name=M16BS3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3150 0 1 {name=l189 lab=F16S3}
 C {lab_pin.sym} 800 3120 0 0 {name=l190 lab=PBIAS}
-C {lab_pin.sym} 840 3090 0 1 {name=l191 lab=VIN}
+C {lab_pin.sym} 840 3090 0 1 {name=l191 lab=F16S4}
 C {lab_pin.sym} 840 3120 0 1 {name=l192 lab=VIN}
 T {25 nA into the clamp stack, 4 in series} 760 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 3120 0 0 {name=M16B1 L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3090 0 1 {name=l193 lab=F16}
-C {lab_pin.sym} 1220 3120 0 0 {name=l194 lab=F16}
-C {lab_pin.sym} 1260 3150 0 1 {name=l195 lab=B16}
-C {lab_pin.sym} 1260 3120 0 1 {name=l196 lab=VSS}
-T {replica of M16F, 2 fingers} 1180 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 3120 0 0 {name=M16B2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 3090 0 1 {name=l197 lab=B16}
-C {lab_pin.sym} 1640 3120 0 0 {name=l198 lab=B16}
-C {lab_pin.sym} 1680 3150 0 1 {name=l199 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 3120 0 0 {name=M16BS4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 3150 0 1 {name=l193 lab=F16S4}
+C {lab_pin.sym} 1220 3120 0 0 {name=l194 lab=PBIAS}
+C {lab_pin.sym} 1260 3090 0 1 {name=l195 lab=VIN}
+C {lab_pin.sym} 1260 3120 0 1 {name=l196 lab=VIN}
+T {25 nA into the clamp stack, 4 in series} 1180 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 3120 0 0 {name=M16B1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 3090 0 1 {name=l197 lab=F16}
+C {lab_pin.sym} 1640 3120 0 0 {name=l198 lab=F16}
+C {lab_pin.sym} 1680 3150 0 1 {name=l199 lab=B16}
 C {lab_pin.sym} 1680 3120 0 1 {name=l200 lab=VSS}
-T {replica of M16D} 1600 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 3120 0 0 {name=M16F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 3090 0 1 {name=l201 lab=VIN}
-C {lab_pin.sym} 2060 3120 0 0 {name=l202 lab=F16}
-C {lab_pin.sym} 2100 3150 0 1 {name=l203 lab=N16}
+T {replica of M16F, one finger pays for M16H's dead zone} 1600 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 3120 0 0 {name=M16B2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 3090 0 1 {name=l201 lab=B16}
+C {lab_pin.sym} 2060 3120 0 0 {name=l202 lab=B16}
+C {lab_pin.sym} 2100 3150 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 2100 3120 0 1 {name=l204 lab=VSS}
-T {clamp, feeds M16K's surplus} 2020 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3380 0 0 {name=M16D L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3350 0 1 {name=l205 lab=N16}
-C {lab_pin.sym} 380 3380 0 0 {name=l206 lab=N16}
-C {lab_pin.sym} 420 3410 0 1 {name=l207 lab=VSS}
+T {replica of M16D} 2020 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3380 0 0 {name=M16F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3350 0 1 {name=l205 lab=VIN}
+C {lab_pin.sym} 380 3380 0 0 {name=l206 lab=F16}
+C {lab_pin.sym} 420 3410 0 1 {name=l207 lab=N16}
 C {lab_pin.sym} 420 3380 0 1 {name=l208 lab=VSS}
-T {takes the surplus of M16P} 340 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 3380 0 0 {name=M16C L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3350 0 1 {name=l209 lab=VG}
-C {lab_pin.sym} 800 3380 0 0 {name=l210 lab=NCAS}
-C {lab_pin.sym} 840 3410 0 1 {name=l211 lab=X16}
+T {clamp, feeds M16K's surplus} 340 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 3380 0 0 {name=M16D L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3350 0 1 {name=l209 lab=N16}
+C {lab_pin.sym} 800 3380 0 0 {name=l210 lab=N16}
+C {lab_pin.sym} 840 3410 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 840 3380 0 1 {name=l212 lab=VSS}
-T {cascode, holds M16 at its diode's VDS} 760 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 3380 0 0 {name=M16 L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3350 0 1 {name=l213 lab=X16}
-C {lab_pin.sym} 1220 3380 0 0 {name=l214 lab=N16}
-C {lab_pin.sym} 1260 3410 0 1 {name=l215 lab=VSS}
+T {takes the surplus of M16P} 760 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 3380 0 0 {name=M16C L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 3350 0 1 {name=l213 lab=VG}
+C {lab_pin.sym} 1220 3380 0 0 {name=l214 lab=NCAS}
+C {lab_pin.sym} 1260 3410 0 1 {name=l215 lab=X16}
 C {lab_pin.sym} 1260 3380 0 1 {name=l216 lab=VSS}
-T {24x M16D, under 50 nA at rest} 1180 3425 0 0 0.2 0.2 {}
+T {cascode, holds M16 at its diode's VDS} 1180 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 3380 0 0 {name=M16 L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 3350 0 1 {name=l217 lab=X16}
+C {lab_pin.sym} 1640 3380 0 0 {name=l218 lab=N16}
+C {lab_pin.sym} 1680 3410 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 1680 3380 0 1 {name=l220 lab=VSS}
+T {24x M16D, under 50 nA at rest} 1600 3425 0 0 0.2 0.2 {}
 T {RELEASE PULL-UP} 360 3550 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3640 0 0 {name=M15N L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3610 0 1 {name=l217 lab=N15}
-C {lab_pin.sym} 380 3640 0 0 {name=l218 lab=GN}
-C {lab_pin.sym} 420 3670 0 1 {name=l219 lab=VSS}
-C {lab_pin.sym} 420 3640 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 420 3610 0 1 {name=l221 lab=N15}
+C {lab_pin.sym} 380 3640 0 0 {name=l222 lab=GN}
+C {lab_pin.sym} 420 3670 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 420 3640 0 1 {name=l224 lab=VSS}
 T {copies MGN, 200 nA at rest} 340 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 3640 0 0 {name=M15K L=0.35 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3670 0 1 {name=l221 lab=N15}
-C {lab_pin.sym} 800 3640 0 0 {name=l222 lab=GP}
-C {lab_pin.sym} 840 3610 0 1 {name=l223 lab=VIN}
-C {lab_pin.sym} 840 3640 0 1 {name=l224 lab=VIN}
+C {lab_pin.sym} 840 3670 0 1 {name=l225 lab=N15}
+C {lab_pin.sym} 800 3640 0 0 {name=l226 lab=GP}
+C {lab_pin.sym} 840 3610 0 1 {name=l227 lab=VIN}
+C {lab_pin.sym} 840 3640 0 1 {name=l228 lab=VIN}
 T {3x MGP, outweighs M15N at rest} 760 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 3640 0 0 {name=M15BS1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3610 0 1 {name=l225 lab=F15}
-C {lab_pin.sym} 1220 3640 0 0 {name=l226 lab=NBIAS}
-C {lab_pin.sym} 1260 3670 0 1 {name=l227 lab=F15S2}
-C {lab_pin.sym} 1260 3640 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 1260 3610 0 1 {name=l229 lab=F15}
+C {lab_pin.sym} 1220 3640 0 0 {name=l230 lab=NBIAS}
+C {lab_pin.sym} 1260 3670 0 1 {name=l231 lab=F15S2}
+C {lab_pin.sym} 1260 3640 0 1 {name=l232 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 1180 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 3640 0 0 {name=M15BS2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 3610 0 1 {name=l229 lab=F15S2}
-C {lab_pin.sym} 1640 3640 0 0 {name=l230 lab=NBIAS}
-C {lab_pin.sym} 1680 3670 0 1 {name=l231 lab=F15S3}
-C {lab_pin.sym} 1680 3640 0 1 {name=l232 lab=VSS}
+C {lab_pin.sym} 1680 3610 0 1 {name=l233 lab=F15S2}
+C {lab_pin.sym} 1640 3640 0 0 {name=l234 lab=NBIAS}
+C {lab_pin.sym} 1680 3670 0 1 {name=l235 lab=F15S3}
+C {lab_pin.sym} 1680 3640 0 1 {name=l236 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 1600 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 3640 0 0 {name=M15BS3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 3610 0 1 {name=l233 lab=F15S3}
-C {lab_pin.sym} 2060 3640 0 0 {name=l234 lab=NBIAS}
-C {lab_pin.sym} 2100 3670 0 1 {name=l235 lab=F15S4}
-C {lab_pin.sym} 2100 3640 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 2100 3610 0 1 {name=l237 lab=F15S3}
+C {lab_pin.sym} 2060 3640 0 0 {name=l238 lab=NBIAS}
+C {lab_pin.sym} 2100 3670 0 1 {name=l239 lab=F15S4}
+C {lab_pin.sym} 2100 3640 0 1 {name=l240 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 2020 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3900 0 0 {name=M15BS4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3870 0 1 {name=l237 lab=F15S4}
-C {lab_pin.sym} 380 3900 0 0 {name=l238 lab=NBIAS}
-C {lab_pin.sym} 420 3930 0 1 {name=l239 lab=VSS}
-C {lab_pin.sym} 420 3900 0 1 {name=l240 lab=VSS}
+C {lab_pin.sym} 420 3870 0 1 {name=l241 lab=F15S4}
+C {lab_pin.sym} 380 3900 0 0 {name=l242 lab=NBIAS}
+C {lab_pin.sym} 420 3930 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 420 3900 0 1 {name=l244 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 340 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 3900 0 0 {name=M15B1 L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3930 0 1 {name=l241 lab=F15}
-C {lab_pin.sym} 800 3900 0 0 {name=l242 lab=F15}
-C {lab_pin.sym} 840 3870 0 1 {name=l243 lab=B15}
-C {lab_pin.sym} 840 3900 0 1 {name=l244 lab=VIN}
+C {lab_pin.sym} 840 3930 0 1 {name=l245 lab=F15}
+C {lab_pin.sym} 800 3900 0 0 {name=l246 lab=F15}
+C {lab_pin.sym} 840 3870 0 1 {name=l247 lab=B15}
+C {lab_pin.sym} 840 3900 0 1 {name=l248 lab=VIN}
 T {replica of M15F, 2 fingers} 760 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 3900 0 0 {name=M15B2 L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3930 0 1 {name=l245 lab=B15}
-C {lab_pin.sym} 1220 3900 0 0 {name=l246 lab=B15}
-C {lab_pin.sym} 1260 3870 0 1 {name=l247 lab=VIN}
-C {lab_pin.sym} 1260 3900 0 1 {name=l248 lab=VIN}
+C {lab_pin.sym} 1260 3930 0 1 {name=l249 lab=B15}
+C {lab_pin.sym} 1220 3900 0 0 {name=l250 lab=B15}
+C {lab_pin.sym} 1260 3870 0 1 {name=l251 lab=VIN}
+C {lab_pin.sym} 1260 3900 0 1 {name=l252 lab=VIN}
 T {replica of M15D, 2 fingers} 1180 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 3900 0 0 {name=M15F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 3930 0 1 {name=l249 lab=VSS}
-C {lab_pin.sym} 1640 3900 0 0 {name=l250 lab=F15}
-C {lab_pin.sym} 1680 3870 0 1 {name=l251 lab=N15}
-C {lab_pin.sym} 1680 3900 0 1 {name=l252 lab=VIN}
+C {lab_pin.sym} 1680 3930 0 1 {name=l253 lab=VSS}
+C {lab_pin.sym} 1640 3900 0 0 {name=l254 lab=F15}
+C {lab_pin.sym} 1680 3870 0 1 {name=l255 lab=N15}
+C {lab_pin.sym} 1680 3900 0 1 {name=l256 lab=VIN}
 T {clamp, sinks M15K's surplus} 1600 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 3900 0 0 {name=M15D L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 3930 0 1 {name=l253 lab=N15}
-C {lab_pin.sym} 2060 3900 0 0 {name=l254 lab=N15}
-C {lab_pin.sym} 2100 3870 0 1 {name=l255 lab=VIN}
-C {lab_pin.sym} 2100 3900 0 1 {name=l256 lab=VIN}
+C {lab_pin.sym} 2100 3930 0 1 {name=l257 lab=N15}
+C {lab_pin.sym} 2060 3900 0 0 {name=l258 lab=N15}
+C {lab_pin.sym} 2100 3870 0 1 {name=l259 lab=VIN}
+C {lab_pin.sym} 2100 3900 0 1 {name=l260 lab=VIN}
 T {takes the surplus of M15N} 2020 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 4160 0 0 {name=M15C L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 4190 0 1 {name=l257 lab=VG}
-C {lab_pin.sym} 380 4160 0 0 {name=l258 lab=PCAS}
-C {lab_pin.sym} 420 4130 0 1 {name=l259 lab=X15}
-C {lab_pin.sym} 420 4160 0 1 {name=l260 lab=VIN}
+C {lab_pin.sym} 420 4190 0 1 {name=l261 lab=VG}
+C {lab_pin.sym} 380 4160 0 0 {name=l262 lab=PCAS}
+C {lab_pin.sym} 420 4130 0 1 {name=l263 lab=X15}
+C {lab_pin.sym} 420 4160 0 1 {name=l264 lab=VIN}
 T {cascode} 340 4205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 4160 0 0 {name=M15 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 4190 0 1 {name=l261 lab=X15}
-C {lab_pin.sym} 800 4160 0 0 {name=l262 lab=N15}
-C {lab_pin.sym} 840 4130 0 1 {name=l263 lab=VIN}
-C {lab_pin.sym} 840 4160 0 1 {name=l264 lab=VIN}
+C {lab_pin.sym} 840 4190 0 1 {name=l265 lab=X15}
+C {lab_pin.sym} 800 4160 0 0 {name=l266 lab=N15}
+C {lab_pin.sym} 840 4130 0 1 {name=l267 lab=VIN}
+C {lab_pin.sym} 840 4160 0 1 {name=l268 lab=VIN}
 T {8x M15D, under 50 nA at rest} 760 4205 0 0 0.2 0.2 {}
 T {COMPENSATION} 360 4330 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=CMP model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 4390 0 0 {name=l265 lab=V1}
-C {lab_pin.sym} 400 4450 0 0 {name=l266 lab=VOUT}
+C {lab_pin.sym} 400 4390 0 0 {name=l269 lab=V1}
+C {lab_pin.sym} 400 4450 0 0 {name=l270 lab=VOUT}
 T {outer Miller into the M13 gate, 0.35 pF} 340 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 4420 0 0 {name=CMN model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 820 4390 0 0 {name=l267 lab=V1N}
-C {lab_pin.sym} 820 4450 0 0 {name=l268 lab=VOUT}
+C {lab_pin.sym} 820 4390 0 0 {name=l271 lab=V1N}
+C {lab_pin.sym} 820 4450 0 0 {name=l272 lab=VOUT}
 T {outer Miller into the M14 gate, 0.35 pF} 760 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 4420 0 0 {name=CGD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1240 4390 0 0 {name=l269 lab=VG}
-C {lab_pin.sym} 1240 4450 0 0 {name=l270 lab=VOUT}
+C {lab_pin.sym} 1240 4390 0 0 {name=l273 lab=VG}
+C {lab_pin.sym} 1240 4450 0 0 {name=l274 lab=VOUT}
 T {inner Miller across the pass device, 0.8 pF} 1180 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 4420 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1660 4390 0 0 {name=l271 lab=FP}
-C {lab_pin.sym} 1660 4450 0 0 {name=l272 lab=VOUT}
+C {lab_pin.sym} 1660 4390 0 0 {name=l275 lab=FP}
+C {lab_pin.sym} 1660 4450 0 0 {name=l276 lab=VOUT}
 T {0.1 pF into the PMOS cascode} 1600 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4420 0 0 {name=CB model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 4390 0 0 {name=l273 lab=FN}
-C {lab_pin.sym} 2080 4450 0 0 {name=l274 lab=VOUT}
+C {lab_pin.sym} 2080 4390 0 0 {name=l277 lab=FN}
+C {lab_pin.sym} 2080 4450 0 0 {name=l278 lab=VOUT}
 T {0.1 pF into the NMOS cascode} 2020 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 4650 0 0 {name=l275 lab=VG}
-C {lab_pin.sym} 400 4710 0 0 {name=l276 lab=Y5}
+C {lab_pin.sym} 400 4650 0 0 {name=l279 lab=VG}
+C {lab_pin.sym} 400 4710 0 0 {name=l280 lab=Y5}
 T {Q reduction, 0.25 pF} 340 4725 0 0 0.2 0.2 {}

@@ -89,12 +89,19 @@ fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for m
 # M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE sits
 # above VREFB. It sinks from N16 and keeps M16 off on the slow fall after a release, where M16
 # otherwise pulled VG down while the rail was still 50 mV high and set the release peak.
+
+# M16H copies M14 and holds M16 off while the summing stage pulls VG up. Without it the rail at
+# ss_hot with 10 to 30 pF stayed in a 170 mV cycle at 12.5 MHz after a large kick. Each M16 pulse
+# overshot the rail, the overshoot cut MFN off and left V1N high, M11 then held the pass device off,
+# and the rail fell into the next pulse, so M11 and M16 each averaged about 6 uA. M16H's rest
+# current widens the dead zone, so M16B1 has one finger and the clamp sets N16 some 25 mV higher.
 group "DROOP PULL-DOWN"
 fet M16P pfet_01v8 {N16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
 fet M16K nfet_01v8 {N16 GN VSS VSS} -w 18 -l 0.5 -nf 9 -note "9x MGN, outweighs M16P at rest"
 fet M16Q nfet_01v8 {N16 D2 VSS VSS} -w 4 -l 1 -nf 4 -note "2x M2, level hold-off, 0.2 uA at rest"
+fet M16H nfet_01v8_lvt {N16 V1N VSS VSS} -w 1 -l 1 -note "twin of M14, off-hold while M11 pulls up"
 series_stack M16BS pfet_01v8 F16 PBIAS VIN 4 2 4 "25 nA into the clamp stack, 4 in series"
-fet M16B1 nfet_01v8 {F16 F16 B16 VSS} -w 2 -l 0.5 -nf 2 -note "replica of M16F, 2 fingers"
+fet M16B1 nfet_01v8 {F16 F16 B16 VSS} -w 1 -l 0.5 -note "replica of M16F, one finger pays for M16H's dead zone"
 fet M16B2 nfet_01v8 {B16 B16 VSS VSS} -w 1 -l 0.15 -note "replica of M16D"
 fet M16F nfet_01v8 {VIN F16 N16 VSS} -w 1 -l 0.5 -note "clamp, feeds M16K's surplus"
 fet M16D nfet_01v8 {N16 N16 VSS VSS} -w 1 -l 0.15 -note "takes the surplus of M16P"
