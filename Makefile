@@ -3,11 +3,11 @@ CELLS := reedrail_refbuf reedrail_bias reedrail_core reedrail_pass
 XHOME := $(CURDIR)/build/xhome
 XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 
-.PHONY: all netlists schematics sim test check loadsweep mismatch300 crossings loadstep-sweep compensation-share clean
+.PHONY: all netlists schematics layout layout-picture sim test check loadsweep mismatch300 crossings loadstep-sweep compensation-share clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: netlists build/model/reedrail.osdi
+all: netlists layout build/model/reedrail.osdi
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -34,6 +34,24 @@ build/netlist/reedrail_core.spice: spice/reedrail_core.spice build/leaf/reedrail
 build/netlist/%.spice: build/leaf/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
+
+# LAYOUT OF THE CORE
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/reedrail_core.gds
+
+# Magic goes on after an error in a script, so the log is searched and the outputs are checked.
+build/layout/reedrail_core.gds: layout/reedrail_core.tcl layout/lib.tcl layout/gm.tcl layout/control.tcl layout/bias.tcl xschem/tables/reedrail_erramp.tcl xschem/tables/reedrail_abias.tcl
+	rm -rf build/layout
+	@mkdir -p build/layout
+	$(MAGIC) layout/reedrail_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -q '^Error' build/layout/magic.log || { grep -B2 -A2 '^Error' build/layout/magic.log; exit 1; }
+	@test -s build/layout/reedrail_core.mag && test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^reedrail_core:' build/layout/magic.log
+
+# the picture of the core in doc/, made from the GDS with the kit's layer colours
+layout-picture: layout
+	$(PYTHON_EXE) tools/layout_picture.py build/layout/reedrail_core.gds reedrail_core doc/layout.png
 
 # MODEL
 build/model/reedrail.osdi: model/reedrail.va
@@ -80,7 +98,7 @@ loadstep-sweep: netlists
 compensation-share: netlists
 	tclsh tools/compensation_share.tcl doc/compensation_share.rst
 
-check: netlists build/model/reedrail.osdi test
+check: netlists layout build/model/reedrail.osdi test
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \

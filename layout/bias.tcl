@@ -18,8 +18,8 @@ proc bias_extent {def {layers {}}} {
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
-# Table capacitor NAME with the lower left corner of its capm at x y. The library's mim takes the
-# cell's fixed box for its extent, but the bottom plate's contact strip lies outside that box.
+# Table capacitor NAME with the lower left corner of its capm at x y. The generated cell's fixed box
+# leaves out the bottom plate's contact strip, so the extent is taken from the paint.
 proc bias_mim {inst name x y} {
     lassign $::dev($name) kind model pins w l
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]

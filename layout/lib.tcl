@@ -117,11 +117,11 @@ proc place_gencell {generator inst params x y} {
 }
 
 # MOSFET
-# Draws FINGERS fingers of table device NAME with its origin at x y, and wires them: gates on li
-# around the left side to a met2 pad, odd diffusion stripes up to a met1 bar (drain), even stripes
-# down to a met1 bar (source), or the other way round with FLIP. A dummy has all three on TIED.
-# Returns a dict with the met2 pad centres of g, d and s, their nets,
-# and the outline.
+# Draws FINGERS fingers of table device NAME, its outline's left edge at x and its channel's centre
+# line at y, and wires them: gates on li around the left side to a met2 pad, odd diffusion stripes
+# up to a met1 bar (drain), even stripes down to a met1 bar (source), or the other way round with
+# FLIP. A dummy has all three on TIED. Returns a dict with the met2 pad centres of g, d and s,
+# their nets, and the outline.
 proc fet {inst name x y {fingers ""} {flip 0} {tied ""}} {
     lassign $::dev($name) kind model pins w l nf
     lassign $pins drain gate source bulk
@@ -204,20 +204,6 @@ proc fet {inst name x y {fingers ""} {flip 0} {tied ""}} {
     return $result
 }
 
-# MIM CAPACITOR
-# Table capacitor NAME with its centre at x y. The top plate is met4 over the cap, the bottom met3.
-proc mim {inst name x y} {
-    lassign $::dev($name) kind model pins w l
-    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params bconnect 0
-    set def [place_gencell sky130_fd_pr__cap_mim_m3_1 $inst $params $x $y]
-    lassign [cell_bbox $def] bx1 by1 bx2 by2
-    return [dict create name $name inst $inst top [lindex $pins 0] bottom [lindex $pins 1] \
-        box [list [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx2}] [expr {$y + $by2}]]]
-}
-
 # TAPS
 # A substrate (p) or well (n) tap strip from x1 to x2 on a met1 bar at height y, with a met2 pad
 # at its centre. Returns the pad as a terminal on NET.
@@ -249,26 +235,12 @@ proc track {y x1 x2} {
     rect metal3 $left [expr {$y - 40}] $right [expr {$y + 40}]
 }
 
-# A met4 column of width 0.3 um from y1 to y2 at x, and a via3 onto a track at each listed height.
-proc column {x y1 y2 {taps {}}} {
-    rect metal4 [expr {$x - 30}] $y1 [expr {$x + 30}] $y2
-    foreach y $taps { via3_at $x $y }
-}
-
-# Labels NET as a port on its first met3 track.
-proc pin {net} {
-    if {![info exists ::tracks($net)]} { error "pin $net has no track" }
-    lassign [lindex $::tracks($net) 0] y x1 x2
-    set x [expr {($x1 + $x2) / 2}]
-    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    label $net FreeSans 0.2um 0 0 0 c metal3
-    port make
-}
 
 # ROWS AND CHANNELS
 # Places the items of a row from x, centred on y, 0.5 um apart. An item is a table device, a list of
 # device, finger count ("" for the table's) and flip, {dummy DEVICE NET ?FINGERS?} for a dummy of
-# DEVICE's size with every terminal on NET, or {tap p|n NET LENGTH_UM}. Pfet rows get one well over the whole row.
+# DEVICE's size with every terminal on NET, or {tap p|n NET LENGTH_UM}. A row with a pfet gets one
+# well over the whole row.
 # Returns the terminals as a list of {side net x y} and sets ::rowbox(ROW) to the row's outline.
 proc row {rowname x y items} {
     set terminals {}

@@ -40,8 +40,8 @@ foreach group $groups {
 }
 
 # Every shared net's column runs from its lowest tap to its highest, across the groups between.
-dict for {net heights} $spans {
-    set ::columntaps($net) $heights
+foreach {net x width} $::columnplan {
+    if {[dict exists $spans $net]} { set ::columntaps($net) [dict get $spans $net] }
 }
 columns
 foreach net {VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS VSENSE} { column_pin $net }
