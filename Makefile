@@ -59,7 +59,7 @@ build/model/reedrail.osdi: model/reedrail.va
 	openvaf $< -o $@
 
 # RUNS
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/reedrail.toml regulation --corner tt
 
 test:
@@ -70,25 +70,25 @@ test:
 	tclsh tests/all.tcl
 
 # RECORDS, NOT IN CI
-loadsweep: netlists
+loadsweep: netlists layout
 	tclsh tools/loadsweep.tcl
 
 # the crossings of the ranges that CI does not run; the table is signoff's own, and a missed row
 # is a result to record, so only a missing table stops the target
-crossings: netlists
+crossings: netlists layout
 	-signoff sim records/crossings.toml regulation stability loadstep psr startup refbuf --samples 0 -j 6 --out build/crossings
 	test -s build/crossings/spec/table.md
-	{ printf '# Crossings\n\nWritten by make crossings from the table that signoff sim leaves in build/crossings/spec/table.md.\nThe corners are those of records/crossings.toml, and every figure comes from the schematic.\n\n'; cat build/crossings/spec/table.md; } > doc/crossings.md
+	{ printf '# Crossings\n\nWritten by make crossings from the table that signoff sim leaves in build/crossings/spec/table.md.\nThe corners are those of records/crossings.toml, and every figure comes from the extracted core with the other blocks as schematics.\n\n'; cat build/crossings/spec/table.md; } > doc/crossings.md
 
 # 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; the table is signoff's own
-mismatch300: netlists
+mismatch300: netlists layout
 	-signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 6 --out build/mismatch300
 	test -s build/mismatch300/spec/table.md
-	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the schematic at ss_cold, 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
+	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the extracted core with the other blocks as schematics, at ss_cold and 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
 
 # peak deviation at 0 to 100 pF and after 1 to 20 us at 50 uA between steps, at every corner; a missed
 # row is a result to record, so only a missing table stops the target
-loadstep-sweep: netlists
+loadstep-sweep: netlists layout
 	-signoff sim records/loadstep_sweep.toml loadstep loadstep_repeat --samples 0 -j 2 --out build/loadstep_sweep
 	test -s build/loadstep_sweep/spec/table.md
 	tclsh tools/loadstep_sweep.tcl build/loadstep_sweep/spec/values.csv build/loadstep_sweep/spec/table.md 150 doc/loadstep_sweep.md

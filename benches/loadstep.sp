@@ -22,10 +22,6 @@ xdut vin 0 vref vout reedrail
 set num_threads=1
 * VREFB is a port of reedrail_open, so its net takes the name it has in reedrail (xdut.vrefb).
 save v(vout) v(xdut.vrefb) v(xdut.xreg.vg)
-* The kit's MOSFETs are subcircuits, so a pull device's drain current is the id of the model
-* device inside its instance. The product cells hold no 0 V source to measure it with.
-save @m.xdut.xreg.xcore.xerramp.xm16.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xreg.xcore.xerramp.xm15.msky130_fd_pr__pfet_01v8[id]
 * The step is held to 1 ns, because the first dip after the rising edge lasts about 30 ns and a
 * 10 ns step read it 16 mV shallow.
 tran 1n 100u 0 1n
@@ -73,23 +69,6 @@ meas tran settled_pp pp v(vout) from=95u to=100u
 * small-signal view shows, so the rail is also read at rest before the first step.
 meas tran rest_pp pp v(vout) from=50u to=60u
 
-* PULL DEVICES
-* The model reports a conducting PMOS with a positive id as well.
-let i16 = @m.xdut.xreg.xcore.xerramp.xm16.msky130_fd_pr__nfet_01v8[id]
-let i15 = @m.xdut.xreg.xcore.xerramp.xm15.msky130_fd_pr__pfet_01v8[id]
-let m16_rest = missing
-let m15_rest = missing
-let m16_rise_peak = missing
-let m16_release_peak = missing
-let m15_rise_peak = missing
-let m15_release_peak = missing
-meas tran m16_rest avg i16 from=58u to=60u
-meas tran m15_rest avg i15 from=58u to=60u
-meas tran m16_rise_peak max i16 from=60u to=80u
-meas tran m16_release_peak max i16 from=80u to=100u
-meas tran m15_rise_peak max i15 from=60u to=80u
-meas tran m15_release_peak max i15 from=80u to=100u
-
 * GUARD
 let lost = (vout_rise_before eq missing) + (vout_fall_before eq missing) + (vrefb_rise_before eq missing)
 let lost = lost + (vrefb_fall_before eq missing) + (vg_rise_before eq missing) + (vg_fall_before eq missing)
@@ -97,8 +76,6 @@ let lost = lost + (vout_rise_low eq missing) + (vout_rise_high eq missing) + (vo
 let lost = lost + (vout_fall_high eq missing) + (vrefb_rise_low eq missing) + (vrefb_fall_low eq missing)
 let lost = lost + (vg_rise_low eq missing) + (vg_rise_high eq missing) + (vg_fall_low eq missing)
 let lost = lost + (vg_fall_high eq missing) + (settled_pp eq missing) + (rest_pp eq missing)
-let lost = lost + (m16_rest eq missing) + (m15_rest eq missing) + (m16_rise_peak eq missing)
-let lost = lost + (m16_release_peak eq missing) + (m15_rise_peak eq missing) + (m15_release_peak eq missing)
 if lost gt 0
   echo "Error: a load-step measure found nothing, so no figure is printed"
   quit 1
@@ -119,18 +96,6 @@ echo "vg_swing_mv = $&vg_swing_mv"
 echo "settled_pp_mv = $&settled_pp_mv"
 let rest_pp_mv = 1000*rest_pp
 echo "rest_pp_mv = $&rest_pp_mv"
-let m16_rest_na = 1e9*m16_rest
-let m15_rest_na = 1e9*m15_rest
-let m16_rise_peak_ua = 1e6*m16_rise_peak
-let m16_release_peak_ua = 1e6*m16_release_peak
-let m15_rise_peak_ua = 1e6*m15_rise_peak
-let m15_release_peak_ua = 1e6*m15_release_peak
-echo "m16_rest_na = $&m16_rest_na"
-echo "m15_rest_na = $&m15_rest_na"
-echo "m16_rise_peak_ua = $&m16_rise_peak_ua"
-echo "m16_release_peak_ua = $&m16_release_peak_ua"
-echo "m15_rise_peak_ua = $&m15_rise_peak_ua"
-echo "m15_release_peak_ua = $&m15_release_peak_ua"
 quit 0
 .endc
 

@@ -18,7 +18,9 @@ xdut vin 0 vref vout reedrail
 .control
 set num_threads=1
 * VREFB is a port of reedrail_open, so its net takes the name it has in reedrail (xdut.vrefb).
-save v(vin) v(vout) v(xdut.vrefb) v(xdut.xreg.vg) v(xdut.xreg.xcore.xerramp.v1) v(xdut.xreg.xcore.xerramp.v1n)
+* The core is simulated as extracted from its layout, where a net inside a block takes the flat
+* name of the extraction (xerramp_sinkl for xerramp.sinkl).
+save v(vin) v(vout) v(xdut.vrefb) v(xdut.xreg.vg) v(xdut.xreg.xcore.xerramp_v1) v(xdut.xreg.xcore.xerramp_v1n)
 
 * OPERATING POINT
 * This is a DC solution and not a power-up, so a wrong state of the bias loop shows up here as VOUT.
@@ -51,8 +53,8 @@ meas ac vrefb_100k find rejection_vrefb at=100k
 * half of VIN), and the loop gain at 100 kHz divides that share. VSG is the ripple that the loop must put
 * across the pass device.
 let ripple_vsg = db((v(vin) - v(xdut.xreg.vg))/v(vin))
-let ripple_v1 = db(v(xdut.xreg.xcore.xerramp.v1)/v(vin))
-let ripple_v1n = db(v(xdut.xreg.xcore.xerramp.v1n)/v(vin))
+let ripple_v1 = db(v(xdut.xreg.xcore.xerramp_v1)/v(vin))
+let ripple_v1n = db(v(xdut.xreg.xcore.xerramp_v1n)/v(vin))
 meas ac vsg_100k find ripple_vsg at=100k
 meas ac v1_100k find ripple_v1 at=100k
 meas ac v1n_100k find ripple_v1n at=100k

@@ -22,7 +22,9 @@ xdut vin 0 vref vout reedrail
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(xdut.xreg.xcore.xerramp.sinkl) v(xdut.xreg.xcore.xerramp.sinkh)
+* The core is simulated as extracted from its layout, where a net inside a block takes the flat
+* name of the extraction (xerramp_sinkl for xerramp.sinkl).
+save v(vout) i(vsupply) v(xdut.xreg.xcore.xerramp_sinkl) v(xdut.xreg.xcore.xerramp_sinkh)
 tran 50n 200u 0 100n
 
 * WINDOWS AT 50 UA AND 10 MA
@@ -40,8 +42,8 @@ meas tran vout_light avg v(vout) from=80u to=100u
 meas tran vout_heavy avg v(vout) from=180u to=200u
 meas tran supply_light avg i(vsupply) from=80u to=100u
 meas tran supply_heavy avg i(vsupply) from=180u to=200u
-meas tran sinkl_heavy min v(xdut.xreg.xcore.xerramp.sinkl) from=180u to=200u
-meas tran sinkh_heavy min v(xdut.xreg.xcore.xerramp.sinkh) from=180u to=200u
+meas tran sinkl_heavy min v(xdut.xreg.xcore.xerramp_sinkl) from=180u to=200u
+meas tran sinkh_heavy min v(xdut.xreg.xcore.xerramp_sinkh) from=180u to=200u
 meas tran ripple_light pp v(vout) from=80u to=100u
 meas tran ripple_heavy pp v(vout) from=180u to=200u
 

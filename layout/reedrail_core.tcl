@@ -5,6 +5,8 @@ snap internal
 set out build/layout
 set ::devdir [file normalize $out/devs]
 file mkdir $::devdir
+addpath $out
+addpath $::devdir
 source layout/lib.tcl
 load_table xschem/tables/reedrail_erramp.tcl
 load_table xschem/tables/reedrail_abias.tcl {VOUT VSENSE}
