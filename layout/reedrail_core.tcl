@@ -2,7 +2,17 @@
 # Run by make layout from the project's root; writes build/layout.
 
 snap internal
+set root [pwd]
 set out build/layout
+
+# Saves the edit cell as NAME in FOLDER. Magic names a cell after the path it is saved to, so the
+# save is made from inside the folder.
+proc save_in {folder name} {
+    set here [pwd]
+    cd $folder
+    save $name
+    cd $here
+}
 set ::devdir [file normalize $out/devs]
 file mkdir $::devdir
 addpath $out
@@ -21,7 +31,7 @@ foreach group $groups {
     select top cell
     set extent($group) [box values]
     select clear
-    save $out/reedrail_core_$group
+    save_in $out reedrail_core_$group
 }
 
 # CORE
@@ -50,6 +60,8 @@ foreach net {VIN VSS VOUT VREFB VG NBIAS PBIAS NCAS PCAS VSENSE} { column_pin $n
 
 select top cell
 puts "reedrail_core: [expr {[lindex [box values] 2] / 200.0}] um by [expr {[lindex [box values] 3] / 200.0}] um"
-save $out/reedrail_core
-gds write $out/reedrail_core.gds
+save_in $out reedrail_core
+cd $out
+gds write reedrail_core.gds
+cd $root
 quit -noprompt
