@@ -320,11 +320,14 @@ proc channel {y nets terminals} {
 # CELLS
 # Every net that runs between the groups of the core has a met4 column at a fixed x across the
 # whole core, in microns. The supplies are wide. The nets on a capacitor's top plate are 2.4 um
-# apart, so that a via4 pad fits on their column.
+# apart, so that a via4 pad fits on their column. PCAS stands left of VSS, where no signal column
+# runs beside it and its tracks are shortest, because its wiring capacitance sets a pole of the
+# current buffers' local loop.
 set ::columnplan {
-    VSS 117.0 1.6   VIN 119.2 1.6
+    PCAS 115.45 0.3
+    VSS 117.2 1.6   VIN 119.2 1.6
     VOUT 120.8 0.3  VSENSE 121.6 0.3  VREFB 122.4 0.3  NBIAS 123.2 0.3  PBIAS 124.0 0.3
-    NCAS 124.8 0.3  PCAS 125.6 0.3  ABL 126.4 0.3  ABH 127.2 0.3  SBD 128.0 0.3  VBN 128.8 0.3
+    NCAS 124.8 0.3  ABL 126.4 0.3  ABH 127.2 0.3  SBD 128.0 0.3  VBN 128.8 0.3
     D2 129.6 0.3  Y5 130.4 0.3
     VG 132.4 0.3  V1 134.8 0.3  V1N 137.2 0.3  FP 139.6 0.3  FN 142.0 0.3  GP 144.4 0.3  GN 146.8 0.3
 }
