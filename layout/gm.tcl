@@ -67,16 +67,17 @@ proc joined {y nets terminals} {
 
 # COLUMNS INSIDE THE GROUP
 set ::columns(SINKL) [um 27.4]
-set ::columns(SINKH) [um 28.2]
+set ::columns(SINKH) [um 21.0]
 set right [um 114.5]
 
 # TRACK ORDERS
 # PCAS, PG, Y5 and FP carry the local loop of CQ through M7, the mirror and M8, which rang at
 # ff_cold with some 30 fF of wiring on PCAS and on PG. Each of them lies between tracks that do
-# not run beside it, and the PCAS column stands left of VSS.
+# not run beside it, and the PCAS column stands left of VSS. The gm diodes SINKL and SINKH, and
+# the gm outputs D1 and D2, are kept off each other and off NBIAS in the same way.
 set below {ABL ABH X4 VSS V1N}
-set middle {X4 NCAS FN NBIAS D2 SINKL D1 SINKH PG V1 VIN SBD VBN}
-set above {PCAS SINKL Y5 SINKH FP VIN VSENSE VREFB}
+set middle {FN NCAS X4 NBIAS SINKH D2 SINKL PG D1 V1 VIN SBD VBN}
+set above {PCAS SINKL Y5 VIN SINKH FP VSENSE VREFB}
 
 # NMOS ROW
 # The fold mirrors, MKN, MKP, M9 and M10 stand at the right edge under M5 to M8, which keeps FN,
