@@ -109,7 +109,7 @@ set far [expr {$middley + [um 100]}]
 set prow [row P 0 $far {
     {tap n VIN 2} {dummy MLA VIN} {MLA 1 1} {MHA "" 1} {MLB 1 1} {MHC "" 1} {tap n VIN 2}
     {MHN "" 1} {MLB 1 1} {MHB "" 1} {MLA 1 1} {dummy MLA VIN} {tap n VIN 2}
-    {M5 1} {M6 1} {M6 1} {tap n VIN 2} {M5 1} {M5 1} {M6 1} {tap n VIN 2}
+    {M5 1} {M6 1} {M6 1} MPG {tap n VIN 2} {M5 1} {M5 1} {M6 1} {tap n VIN 2}
     {M7 "" 1} {M8 "" 1} {tap n VIN 2}}]
 set prow [move_rows P $prow [expr {$right - [lindex $::rowbox(P) 2]}] \
     [expr {$middley + 160 * [llength $middle] + 60 - [lindex $::rowbox(P) 1]}]]

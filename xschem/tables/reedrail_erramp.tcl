@@ -42,6 +42,7 @@ fet M10 nfet_01v8 {PG NCAS X4 VSS} -w 3 -l 1 -nf 3 -note "cascode, three fingers
 fet M5 pfet_01v8 {Y5 PG VIN VIN} -w 4.5 -l 3 -nf 3 -note "mirror diode, 13.5 um2 against offset, holds PG"
 fet M6 pfet_01v8 {FP PG VIN VIN} -w 4.5 -l 3 -nf 3 -note "twin of M5, sources V1"
 fet M7 pfet_01v8 {PG PCAS Y5 VIN} -w 3 -l 1 -nf 3 -note "cascode, current buffer for CQ, 50 nA a finger"
+fet MPG pfet_01v8_lvt {VIN PG VIN VIN} -w 2 -l 3.5 -note "7 um2 gate capacitor on PG, damps the local loop of CQ"
 fet M8 pfet_01v8 {V1 PCAS FP VIN} -w 3 -l 1 -nf 3 -note "cascode, current buffer for Ca, 50 nA a finger"
 
 # The stacks take their current from MHC and MHN, two copies of the GmH diode current. They follow
@@ -82,7 +83,7 @@ group "STEP SENSE"
 cap CGP cap_mim_m3_1 {GP VOUT} -w 8.3 -l 8.3 -note "0.14 pF, falls with the rail"
 fet MGPB nfet_01v8 {GP NBIAS VSS VSS} -w 2 -l 4 -nf 2 -note "200 nA, sets GP"
 fet MGP pfet_01v8 {GP GP VIN VIN} -w 2 -l 0.35 -note "GP diode, W=2 fingers for matching"
-cap CGN cap_mim_m3_1 {GN VOUT} -w 17 -l 17 -note "0.58 pF, falls with the rail"
+cap CGN cap_mim_m3_1 {GN VOUT} -w 14.8 -l 14.8 -note "0.44 pF, falls with the rail"
 fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
 fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
 
@@ -123,8 +124,8 @@ group "COMPENSATION"
 # The outer Miller capacitor is split over both summing-stage gates. With all of it on V1 the
 # floating pair passes the Miller current into V1N only, so the pull-up had a large-signal gain
 # many times that of the pull-down and the rail went into a 250 mV limit cycle at 50 uA.
-cap CMP cap_mim_m3_1 {V1 VOUT} -w 13.2 -l 13.2 -note "outer Miller into the M13 gate, 0.35 pF"
-cap CMN cap_mim_m3_1 {V1N VOUT} -w 13.2 -l 13.2 -note "outer Miller into the M14 gate, 0.35 pF"
+cap CMP cap_mim_m3_1 {V1 VOUT} -w 14.5 -l 14.5 -note "outer Miller into the M13 gate, 0.42 pF"
+cap CMN cap_mim_m3_1 {V1N VOUT} -w 14.5 -l 14.5 -note "outer Miller into the M14 gate, 0.42 pF"
 cap CGD cap_mim_m3_1 {VG VOUT} -w 20 -l 20 -note "inner Miller across the pass device, 0.8 pF"
 cap CA cap_mim_m3_1 {FP VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the PMOS cascode"
 cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
