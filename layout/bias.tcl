@@ -96,7 +96,7 @@ proc bias_tap_strip {kind net x1 x2 y terminals} {
 # right to the columns, the leftmost highest, so that no strap crosses another net's plate or strap.
 set caps {}
 set x [um 0.2]
-foreach name {CGD CGN CGP CMP CMN CA CB} {
+foreach name {CGD CMP CMN CA CB CGN CGP} {
     set cap [bias_mim $name $name $x [um 0.2]]
     lappend caps $cap
     lassign [dict get $cap plate] mx1 my1 mx2 my2

@@ -117,33 +117,88 @@ proc parts_top {args} {
     tcl::mathfunc::max {*}[lmap part $args { lindex $::rowbox($part) 3 }]
 }
 
-# one-finger pieces in the order of PATTERN, each letter naming a device in LETTERS
-proc pieces {pattern letters args} {
-    lmap letter $pattern { list [dict get $letters $letter] 1 {*}$args }
+# the terminals of each item of PARTS, a list per item, from the terminals of the row they make
+proc item_terminals {parts terminals} {
+    set result {}
+    foreach {name items} $parts {
+        foreach item $items {
+            set count [expr {[lindex $item 0] eq "tap" ? 1 : 3}]
+            lappend result [lrange $terminals 0 [expr {$count - 1}]]
+            set terminals [lrange $terminals $count end]
+        }
+    }
+    return $result
+}
+
+# BRIDGES
+# Devices of one model, finger width and length have their upper gate contacts at one height, so a
+# strip of li along those contacts joins the gates of neighbours, from the gate of item FIRST to
+# that of item LAST. Returns the gate pads of the items in DROP, which then need no stub.
+proc bridge_gates {parts terminals first last drop} {
+    set items [item_terminals $parts $terminals]
+    set names [lmap {name list} $parts { lmap item $list { lindex $item 0 } }]
+    set names [lrange [concat {*}$names] $first $last]
+    set shapes [lsort -unique [lmap name $names {
+        lassign $::dev($name) kind model pins w l nf
+        list $model [expr {double($w) / $nf}] $l
+    }]]
+    if {[llength $shapes] != 1} { error "cannot bridge the gates of $names, which differ in shape" }
+    set def [instance list celldef [lindex $names 0]]
+    set contacts [lmap r [cell_rects $def polycont] { if {[lindex $r 1] <= 0} continue; set r }]
+    lassign [lindex $contacts 0] - y1 - y2
+
+    # the gate pad sits at the middle of the diffusion, not at the cell's origin
+    set diff [cell_rects $def [expr {[string match p* [lindex $::dev([lindex $names 0]) 1]] ? "pdiff" : "ndiff"}]]
+    set middle [expr {([tcl::mathfunc::max {*}[lmap r $diff {lindex $r 3}]] + [tcl::mathfunc::min {*}[lmap r $diff {lindex $r 1}]]) / 2}]
+    lassign [lindex $items $first 0] - - x1 y
+    lassign [lindex $items $last 0] - - x2
+    set y [expr {$y - $middle}]
+    rect li [expr {$x1 - 17}] [expr {$y + $y1}] [expr {$x2 + 17}] [expr {$y + $y2}]
+    lmap index $drop { lindex $items $index 0 }
+}
+
+# A met1 strip joins the drain bars of items FIRST to LAST, which must lie at one height. Returns the
+# drain pads of the items in DROP.
+proc bridge_drains {parts terminals first last drop} {
+    set items [item_terminals $parts $terminals]
+    lassign [lindex $items $first 1] - - x1 y
+    lassign [lindex $items $last 1] - - x2 ylast
+    if {$y != $ylast} { error "drain bars of items $first and $last are not at one height" }
+    rect metal1 [expr {$x1 - 32}] [expr {$y - 32}] [expr {$x2 + 32}] [expr {$y + 32}]
+    lmap index $drop { lindex $items $index 1 }
+}
+
+# TERMINALS less those in GONE
+proc without {terminals gone} {
+    lmap terminal $terminals { if {$terminal in $gone} continue; set terminal }
 }
 
 set pitch 160
 set right [um 114.5]
 
 # CLAMP STACK OF THE PULL-DOWN
-# Alternate devices of each series stack are flipped, so every inner node faces one channel.
+# Alternate devices of each series stack are flipped, so every inner node faces one channel. The
+# replica's taps also serve the middle of the row above, which has none of its own.
 set replica16 {{tap p VSS 2 up} {M16B2 "" 1 down} M16B1 {tap p VSS 2 up}}
 set stack16 {{tap n VIN 2 up} M16BS1 {M16BS2 "" 1} M16BS3 {M16BS4 "" 1} {tap n VIN 2 up}}
 
 # PULL-DOWN AND GN DETECTOR
-# MGN and M15N sit either side of the centre of the one-finger copies, on which M16K has its
-# centroid.
-set outputs [list {tap p VSS 2} {M16F "" 1 down} {M16Q "" 0 down} {M16H "" 0 down} {tap p VSS 2} \
-    {M16 12} M16D {M16 12} {tap p VSS 2} \
-    {*}[pieces {K K K K N K G K K K K} {K M16K N M15N G MGN}] {tap p VSS 2}]
-set outputp {{tap n VIN 2} {MGNB "" 0 down} {tap n VIN 2}}
+# Every device on N16 sits in one stretch of the row, so that N16, the slowest node of the droop
+# path, carries little wiring. M16K is drawn in three pieces around MGN and M15N, which keeps its
+# centroid between the two, and each piece shares its drain diffusion between fingers.
+set outputs {{tap p VSS 2} {M16 12} M16D {M16 12} {M16K 4} M15N {M16K 1} MGN {M16K 4}
+    {M16F "" 1 down} {M16Q "" 0 down} {M16H "" 0 down} {tap p VSS 2}}
+set outputp {{MGNB "" 0 down} {tap n VIN 2}}
 
 # PULL-UP, CASCODES AND GP DETECTOR
-# MGP, M16P and M15K share one centroid.
-set cascode {{tap p VSS 2 up} M16C {tap p VSS 2 up}}
-set inputp [list {tap n VIN 2 up} {M15 4 1 down} {M15D "" 1 down} {M15 4 1 down} M15F M15C {tap n VIN 2 up} \
-    {*}[pieces {P K P P G K K P P} {P M16P K M15K G MGP} 1 down] {tap n VIN 2 up}]
-set inputn {{tap p VSS 2 up} {MGPB "" 1} {tap p VSS 2 up}}
+# M16C stands over M16, the GP detector over the GN detector, and the pull-up over the clamps of
+# the pull-down. MGP, M16P and M15K share one centroid. The last well tap is longer than the others,
+# which keeps the detector pads of this row clear of those below in the channel between them.
+set cascode {{tap p VSS 2 up} M16C}
+set inputp {{tap n VIN 2 up} M15F
+    {M16P 2 1 down} {M15K 2 1 down} {MGP "" 1 down} {M16P 2 1 down} {M15K 1 1 down} {M16P 1 1 down}
+    {tap n VIN 2 up} {M15 4 1 down} {M15D "" 1 down} {M15 4 1 down} M15C {tap n VIN 3.3 up}}
+set inputn {{MGPB "" 1} {tap p VSS 2 up}}
 
 # CLASS AB CONTROL, SUMMING STAGE AND RELEASE CLAMP STACK
 set replica15 {{tap n VIN 2 up} M15B2 {M15B1 "" 1 down} {tap n VIN 2 up}}
@@ -154,23 +209,30 @@ set controlp {{MFP "" 0 down} {MBP2 "" 1 down} MBP1 {tap n VIN 2 up} {M13 "" 1 d
 set summing {{tap p VSS 2 up} {M12 2 1 down} {M12D "" 1 down} {M12 2 1 down} {M14 "" 1} {tap p VSS 2 up}}
 
 # ROWS AND CHANNELS, BOTTOM UP
-# GP, GN, N15 and N16 meet only in the channel between the two detector rows, which keeps their
-# tracks short. The clamp stack starts under M16F, which it biases.
+# GP, GN, N15 and N16 meet only in the channel between the two detector rows. N16 takes the lowest
+# track, with N15 above it, which follows N16 part of the way on a step and so loads it less than a
+# fixed net would. Strips of li and met1 join neighbouring gates and drains of one net within a row,
+# so that N16, GN, GP and N15 need few stubs. The replica
+# starts under the GN detector, and the clamp stack follows it under M16F.
 set outputrow [list outputs $outputs outputp $outputp]
 set stackrow [list replica16 $replica16 stack16 $stack16]
-set stackright [expr {$right - [parts_width $outputrow] + [parts_width $stackrow]}]
-set row1 [parts_row [expr {3 * $pitch}] $stackright $stackrow]
+set detector [expr {$right - [parts_width $outputrow] + [parts_width [list head [lrange $outputs 0 3]]] + [um 0.5]}]
+set row1 [parts_row [expr {3 * $pitch}] [expr {$detector - [um 3] + [parts_width $stackrow]}] $stackrow]
 joined_channel 0 {F16S2 F16S4 B16} $row1
 
 set bottom [parts_top stack16 replica16]
 set nets {F16S3 PBIAS F16 VSS VIN D2 V1N}
 set row2 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right $outputrow]
+set row2 [without $row2 [concat [bridge_gates $outputrow $row2 1 3 {1 2}] \
+    [bridge_gates $outputrow $row2 4 8 {4 5 6 7}] [bridge_drains $outputrow $row2 9 11 {10 11}]]]
 joined_channel $bottom $nets [concat $row1 $row2]
 
 set bottom [parts_top outputs outputp]
-set nets {GN N16 X16 N15 GP X15}
-set row3 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right \
-    [list cascode $cascode inputp $inputp inputn $inputn]]
+set nets {N16 N15 X16 GN GP X15}
+set inputrow [list cascode $cascode inputp $inputp inputn $inputn]
+set row3 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right $inputrow]
+set row3 [without $row3 [concat [bridge_gates $inputrow $row3 4 9 {4 5 6 7 8}] \
+    [bridge_gates $inputrow $row3 11 13 {12 13}]]]
 joined_channel $bottom $nets [concat $row2 $row3]
 
 set bottom [parts_top cascode inputp inputn]
