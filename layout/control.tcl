@@ -168,6 +168,18 @@ proc bridge_drains {parts terminals first last drop} {
     lmap index $drop { lindex $items $index 1 }
 }
 
+# A strip of li from the gate ring of item INDEX to its first diffusion stripe makes it a diode
+# without a pad on that stripe. The stripe is the source bar's, which must carry the gate's net.
+# Returns the source pad.
+proc diode_link {parts terminals index} {
+    lassign [lindex [item_terminals $parts $terminals] $index] gate - source
+    lassign $gate - net x1 y
+    lassign $source - other x2
+    if {$net ne $other} { error "item $index is no diode on its source side" }
+    rect li [expr {$x1 - 17}] [expr {$y - 17}] $x2 [expr {$y + 17}]
+    list $source
+}
+
 # TERMINALS less those in GONE
 proc without {terminals gone} {
     lmap terminal $terminals { if {$terminal in $gone} continue; set terminal }
@@ -232,7 +244,7 @@ set nets {N16 N15 X16 GN GP X15}
 set inputrow [list cascode $cascode inputp $inputp inputn $inputn]
 set row3 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right $inputrow]
 set row3 [without $row3 [concat [bridge_gates $inputrow $row3 4 9 {4 5 6 7 8}] \
-    [bridge_gates $inputrow $row3 11 13 {12 13}]]]
+    [diode_link $inputrow $row3 6] [bridge_gates $inputrow $row3 11 13 {12 13}]]]
 joined_channel $bottom $nets [concat $row2 $row3]
 
 set bottom [parts_top cascode inputp inputn]
