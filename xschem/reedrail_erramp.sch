@@ -260,10 +260,10 @@ C {lab_pin.sym} 1220 2340 0 0 {name=l156 lab=GP}
 C {lab_pin.sym} 1260 2310 0 1 {name=l157 lab=VIN}
 C {lab_pin.sym} 1260 2340 0 1 {name=l158 lab=VIN}
 T {GP diode, W=2 fingers for matching} 1180 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2340 0 0 {name=CGN model=cap_mim_m3_1 W=14.8 L=14.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2340 0 0 {name=CGN model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 2310 0 0 {name=l159 lab=GN}
 C {lab_pin.sym} 1660 2370 0 0 {name=l160 lab=VOUT}
-T {0.44 pF, falls with the rail} 1600 2385 0 0 0.2 0.2 {}
+T {0.34 pF, falls with the rail} 1600 2385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 2340 0 0 {name=MGNB L=4 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 2370 0 1 {name=l161 lab=GN}
 C {lab_pin.sym} 2060 2340 0 0 {name=l162 lab=PBIAS}
@@ -435,18 +435,18 @@ C {lab_pin.sym} 840 4130 0 1 {name=l271 lab=VIN}
 C {lab_pin.sym} 840 4160 0 1 {name=l272 lab=VIN}
 T {8x M15D, under 50 nA at rest} 760 4205 0 0 0.2 0.2 {}
 T {COMPENSATION} 360 4330 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=CMP model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=CMP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 4390 0 0 {name=l273 lab=V1}
 C {lab_pin.sym} 400 4450 0 0 {name=l274 lab=VOUT}
-T {outer Miller into the M13 gate, 0.42 pF} 340 4465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 4420 0 0 {name=CMN model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+T {outer Miller into the M13 gate, 0.5 pF} 340 4465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 4420 0 0 {name=CMN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 4390 0 0 {name=l275 lab=V1N}
 C {lab_pin.sym} 820 4450 0 0 {name=l276 lab=VOUT}
-T {outer Miller into the M14 gate, 0.42 pF} 760 4465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 4420 0 0 {name=CGD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {outer Miller into the M14 gate, 0.5 pF} 760 4465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 4420 0 0 {name=CGD model=cap_mim_m3_1 W=18.7 L=18.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 4390 0 0 {name=l277 lab=VG}
 C {lab_pin.sym} 1240 4450 0 0 {name=l278 lab=VOUT}
-T {inner Miller across the pass device, 0.8 pF} 1180 4465 0 0 0.2 0.2 {}
+T {inner Miller across the pass device, 0.7 pF} 1180 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 4420 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 4390 0 0 {name=l279 lab=FP}
 C {lab_pin.sym} 1660 4450 0 0 {name=l280 lab=VOUT}
@@ -455,7 +455,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4420 0 0 {name=CB model=cap_mim_m3_1 W=7.
 C {lab_pin.sym} 2080 4390 0 0 {name=l281 lab=FN}
 C {lab_pin.sym} 2080 4450 0 0 {name=l282 lab=VOUT}
 T {0.1 pF into the NMOS cascode} 2020 4465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 4650 0 0 {name=l283 lab=VG}
 C {lab_pin.sym} 400 4710 0 0 {name=l284 lab=Y5}
-T {Q reduction, 0.25 pF} 340 4725 0 0 0.2 0.2 {}
+T {Q reduction, 0.3 pF} 340 4725 0 0 0.2 0.2 {}

@@ -83,7 +83,7 @@ group "STEP SENSE"
 cap CGP cap_mim_m3_1 {GP VOUT} -w 8.3 -l 8.3 -note "0.14 pF, falls with the rail"
 fet MGPB nfet_01v8 {GP NBIAS VSS VSS} -w 2 -l 4 -nf 2 -note "200 nA, sets GP"
 fet MGP pfet_01v8 {GP GP VIN VIN} -w 2 -l 0.35 -note "GP diode, W=2 fingers for matching"
-cap CGN cap_mim_m3_1 {GN VOUT} -w 14.8 -l 14.8 -note "0.44 pF, falls with the rail"
+cap CGN cap_mim_m3_1 {GN VOUT} -w 13 -l 13 -note "0.34 pF, falls with the rail"
 fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
 fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
 
@@ -124,9 +124,9 @@ group "COMPENSATION"
 # The outer Miller capacitor is split over both summing-stage gates. With all of it on V1 the
 # floating pair passes the Miller current into V1N only, so the pull-up had a large-signal gain
 # many times that of the pull-down and the rail went into a 250 mV limit cycle at 50 uA.
-cap CMP cap_mim_m3_1 {V1 VOUT} -w 14.5 -l 14.5 -note "outer Miller into the M13 gate, 0.42 pF"
-cap CMN cap_mim_m3_1 {V1N VOUT} -w 14.5 -l 14.5 -note "outer Miller into the M14 gate, 0.42 pF"
-cap CGD cap_mim_m3_1 {VG VOUT} -w 20 -l 20 -note "inner Miller across the pass device, 0.8 pF"
+cap CMP cap_mim_m3_1 {V1 VOUT} -w 15.8 -l 15.8 -note "outer Miller into the M13 gate, 0.5 pF"
+cap CMN cap_mim_m3_1 {V1N VOUT} -w 15.8 -l 15.8 -note "outer Miller into the M14 gate, 0.5 pF"
+cap CGD cap_mim_m3_1 {VG VOUT} -w 18.7 -l 18.7 -note "inner Miller across the pass device, 0.7 pF"
 cap CA cap_mim_m3_1 {FP VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the PMOS cascode"
 cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
 
@@ -134,4 +134,4 @@ cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
 # which is highest at 10 mA, and at 0.35 pF eight of 30 mismatch samples at ss_hot and 10 mA went
 # unstable. At 0.3 pF it carries more of the supply ripple on VG into V1, and the rejection at ss_hot
 # and 100 kHz fell from -28.2 to -27.8 dB. At 0.22 pF the output impedance at ff_hot peaks by 6.6 dB.
-cap CQ cap_mim_m3_1 {VG Y5} -w 11.2 -l 11.2 -note "Q reduction, 0.25 pF"
+cap CQ cap_mim_m3_1 {VG Y5} -w 12.2 -l 12.2 -note "Q reduction, 0.3 pF"
