@@ -17,11 +17,11 @@ cap_mim_m3_1, so reedrail_pass holds only the pass device and its wire loads.
      - role
    * - CMP
      - VOUT, V1 (gate of M13)
-     - 0.35 pF
+     - 0.50 pF
      - outer Miller, pull-down half
    * - CMN
      - VOUT, V1N (gate of M14)
-     - 0.35 pF
+     - 0.50 pF
      - outer Miller, pull-up half
    * - CA
      - VOUT, FP (source of cascode M8)
@@ -33,21 +33,32 @@ cap_mim_m3_1, so reedrail_pass holds only the pass device and its wire loads.
      - cascode compensation through the current buffer gmb
    * - CQ
      - VG, Y5 (source of cascode M7)
-     - 0.25 pF
+     - 0.30 pF
      - Q reduction through the current buffer gmf and the M5/M6 mirror
    * - CGD
      - VG, VOUT
-     - 0.80 pF
+     - 0.70 pF
      - inner Miller across the pass device
 
-The sum is 1.95 pF by area at 2 fF/um2. With the reference buffer's 0.3 pF it is 2.25 pF, and
-with the step detectors' sense capacitors CGP (0.14 pF) and CGN (0.58 pF) it is 2.97 pF, inside
+The sum is 2.20 pF by area at 2 fF/um2. With the reference buffer's 0.29 pF it is 2.49 pF, and
+with the step detectors' sense capacitors CGP (0.14 pF) and CGN (0.34 pF) it is 2.96 pF, inside
 the 3 pF budget however the budget is read. The kit model adds some edge capacitance to each.
+A pfet_01v8_lvt gate capacitor of 7 um2 (MPG) sits on PG, the gate of the M5/M6 mirror.
+
+These values were set on the extracted core (Layout of the core). With the values drawn first
+(CM 0.35 pF each, CQ 0.25 pF, CGD 0.8 pF, CGN 0.58 pF) the extracted core read 49.0 degrees at
+ss_cold, 10 mA and 100 pF, and one mismatch sample at ff_cold read 10.9 degrees with the output
+impedance peaking by 31 dB at 2.2 MHz, a local loop of CQ through M7, the mirror and M8 that the
+wiring on PCAS and PG made ring. The larger CM, the gate capacitor on PG and the smaller CGD
+brought the worst nominal margin to 59.5 degrees and the worst of 30 samples at ss_cold and
+ff_cold to 56.2 degrees. CGN gave up 0.24 pF to keep the budget. Unless a section says otherwise,
+the arithmetic and the tables below were made on the schematic of the earlier values and are
+kept as the record of that design.
 
 The second stage is non-inverting, so the Miller pair and the two cascode capacitors are
 negative feedback through V1 and V1N to VG to VOUT. CQ must reach V1 inverted, which is why
 it enters at the diode side of the M5/M6 mirror and not at a cascode source. In the
-arithmetic below CM stands for CMP + CMN, 0.7 pF.
+arithmetic below CM stands for CMP + CMN, 0.7 pF in the earlier values.
 
 The outer Miller capacitor is split over the two gates of the summing stage. V1 and V1N are
 joined by the floating pair MFP/MFN, so for small signals the split changes little. For
@@ -334,7 +345,7 @@ at rest, and both read the rail through two coupling capacitors, CGP and CGN.
 * The follower references (M16B1/M16B2 and M15B1/M15B2) run from stacks of four series
   devices at about 25 nA.
 
-CGN is 0.58 pF. GN carries the gates of M16K, MGN and M15N, and a larger CGN couples more of
+CGN was 0.58 pF and is now 0.34 pF. GN carries the gates of M16K, MGN and M15N, and a larger CGN couples more of
 the rail's fall onto it, so M16 fires earlier. Going from 0.29 to 0.58 pF took the ss_hot
 step from 156.4 to 154.3 mV on the nested Miller loop. It draws no current at rest.
 

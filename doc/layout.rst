@@ -1,0 +1,73 @@
+Layout of the core
+==================
+
+reedrail_core (the error amplifier with its adaptive bias and every compensation capacitor) is
+drawn by the Magic Tcl scripts in layout/ from the device tables in xschem/tables/, so a change of
+size redraws with no edit to the layout. ``make layout`` writes build/layout/reedrail_core.mag and
+its GDS, and ``make layout-picture`` writes doc/layout.png from that GDS.
+
+.. image:: layout.png
+
+Floorplan
+---------
+
+The core is three cells stacked bottom to top, 2 um apart, with the columns of the shared nets on
+the right. It measures 147.7 um by 124.6 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - script
+     - devices
+   * - reedrail_core_gm
+     - layout/gm.tcl
+     - common-gate cells, MHC and MHN, sinks, folded cascode and its mirrors, the gate capacitor MPG
+   * - reedrail_core_control
+     - layout/control.tcl
+     - class-AB control, summing stage, step sense, droop pull-down and release pull-up
+   * - reedrail_core_bias
+     - layout/bias.tcl
+     - adaptive bias and the eight MIM capacitors
+
+Every device comes from Magic's own sky130 generator with the table's finger width, length and
+finger count. layout/lib.tcl wires each device in the same way: gates on li to a met2 pad at its
+left, drains to a met1 bar above, sources to one below. Devices stand in rows, and between rows a
+channel holds one met3 track for each net, in an order written by hand. Every terminal reaches its
+track on a met2 stub. A net shared between cells runs on a met4 column at a fixed x
+(``::columnplan`` in lib.tcl), and the top script joins each column over the whole stack. The top
+plates of the capacitors reach their columns on met5. The supply columns are 1.6 um wide. Every
+port is labelled on its column in the top cell.
+
+Matching
+--------
+
+* MLA, MLB, MHA, MHB, MHC and MHN form one common-centroid row, with MLA-sized dummies at both ends.
+* M1/M3 and M2/M4 are interdigitated, and M5/M6 interleaved by fingers (M5 M6 M6, tap, M5 M5 M6).
+* The detector ratios are interleaved from equal fingers with each diode at the centre of its
+  copies: MGN with M16K and M15N, MGP with M16P and M15K, M16D inside M16, M15D inside M15.
+* The four Ma1 fingers sit together at the top edge, beside the pass device. CMP and CMN sit side
+  by side.
+
+Checks
+------
+
+The core has its own configuration, signoff/reedrail_core.toml (kind analog). It holds zero
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the core,
+core_phase_margin, at the five corners. Every configuration simulates the extracted core, with the
+other blocks as schematics. In the extracted netlist a net inside a block has a flat name
+(xerramp_sinkl), so the benches probe those names, and the load-step bench no longer reads the
+drain currents of M15 and M16, because the extraction renumbers the devices.
+
+The planted layout fault cq_on_vout_bus lines CQ up with the other capacitors. Its bottom plate
+(Y5) then lands on the VOUT bus, which DRC accepts and LVS refuses.
+
+Schematic against extracted core
+--------------------------------
+
+The kit's corner offsets follow the width of an instance, not the width of its fingers. A schematic
+device of W=2 and four fingers reads 26% more current at ss and 18% less at ff than the four 0.5 um
+fingers that the extraction gives, and 24 fingers of 1 um as one instance read 41% more at ss.
+The schematics write multi-finger devices as one instance, so their corner figures are optimistic
+at ss for narrow fingers. The extracted core is the one that sign-off judges. Design failures
+records what the layout cost and how it was mended.
