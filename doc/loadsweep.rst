@@ -16,18 +16,18 @@ Margins
 =======  ========  =============
 Load     tt (deg)  ff_cold (deg)
 =======  ========  =============
-10 uA    27.7      20.5
-18.7 uA  50.4      45.3
-35.1 uA  62.1      59.6
-65.8 uA  67.2      65.4
-123 uA   69.6      68.0
-231 uA   70.9      69.3
-433 uA   71.5      70.0
-811 uA   71.7      70.3
-1.52 mA  71.3      70.0
-2.85 mA  70.1      68.8
-5.34 mA  67.8      66.2
-10 mA    63.7      61.4
+10 uA    29.9      21.7
+18.7 uA  51.2      45.8
+35.1 uA  62.2      59.6
+65.8 uA  67.2      65.3
+123 uA   69.6      67.9
+231 uA   70.8      69.2
+433 uA   71.4      69.9
+811 uA   71.6      70.2
+1.52 mA  71.2      69.9
+2.85 mA  70.1      68.7
+5.34 mA  67.8      66.1
+10 mA    63.6      61.2
 =======  ========  =============
 
 Summary
@@ -36,7 +36,7 @@ Summary
 =======  =================  ===========================
 Corner   Worst margin       Lowest load with 45 degrees
 =======  =================  ===========================
-tt       27.7 deg at 10 uA  18.7 uA
-ff_cold  20.5 deg at 10 uA  18.7 uA
+tt       29.9 deg at 10 uA  18.7 uA
+ff_cold  21.7 deg at 10 uA  18.7 uA
 =======  =================  ===========================
 

@@ -11,17 +11,17 @@ benches/loadstep_repeat.sp with 100 pF. Figures are peak deviations in mV agains
 
 | row | point | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| load_step_cload | cload=0 | 191.3 (miss) | 169.6 (miss) | 223.0 (miss) | 163.8 (miss) | 217.0 (miss) | 223.0 (ss_hot) |
-| load_step_cload | cload=10p | 167.0 (miss) | 153.9 (miss) | 277.7 (miss) | 145.0 | 186.3 (miss) | 277.7 (ss_hot) |
-| load_step_cload | cload=30p | 154.9 (miss) | 148.5 | 213.3 (miss) | 137.6 | 169.0 (miss) | 213.3 (ss_hot) |
-| load_step_cload | cload=100p | 133.5 | 131.4 | 149.9 | 123.8 | 144.6 | 149.9 (ss_hot) |
-| load_step_dwell | cload=100p dwell=1u | 120.0 | 102.3 | 128.2 | 129.9 | 126.6 | 129.9 (ff_cold) |
-| load_step_dwell | cload=100p dwell=3u | 132.2 | 130.5 | 149.4 | 123.1 | 143.0 | 149.4 (ss_hot) |
-| load_step_dwell | cload=100p dwell=20u | 133.5 | 131.4 | 149.9 | 123.8 | 144.6 | 149.9 (ss_hot) |
+| load_step_cload | cload=0 | 191.8 (miss) | 170.0 (miss) | 223.7 (miss) | 164.2 (miss) | 217.9 (miss) | 223.7 (ss_hot) |
+| load_step_cload | cload=10p | 165.6 (miss) | 151.4 (miss) | 193.6 (miss) | 143.9 | 184.1 (miss) | 193.6 (ss_hot) |
+| load_step_cload | cload=30p | 152.6 (miss) | 146.3 | 173.9 (miss) | 136.6 | 167.5 (miss) | 173.9 (ss_hot) |
+| load_step_cload | cload=100p | 131.7 | 129.3 | 147.0 | 122.9 | 143.3 | 147.0 (ss_hot) |
+| load_step_dwell | cload=100p dwell=1u | 112.5 | 102.7 | 128.8 | 127.2 | 140.0 | 140.0 (ff_hot) |
+| load_step_dwell | cload=100p dwell=3u | 130.6 | 128.3 | 146.2 | 122.2 | 142.2 | 146.2 (ss_hot) |
+| load_step_dwell | cload=100p dwell=20u | 131.7 | 129.3 | 147.0 | 122.9 | 143.3 | 147.0 (ss_hot) |
 
 ## Rows as signoff judged them
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, against the rail capacitance | at most 150 | 277.74 | mV | ss_hot cload=10p | 123.82 | 277.74 | missed on the schematic |
-| peak output deviation for a second step after a dwell at 50 uA, with 100 pF | at most 150 | 149.87 | mV | ss_hot cload=100p dwell=20u | 102.27 | 149.87 | met on the schematic |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, against the rail capacitance | at most 150 | 223.69 | mV | ss_hot cload=0 | 122.89 | 223.69 | missed on the schematic |
+| peak output deviation for a second step after a dwell at 50 uA, with 100 pF | at most 150 | 147.01 | mV | ss_hot cload=100p dwell=20u | 102.71 | 147.01 | met on the schematic |
