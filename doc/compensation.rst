@@ -270,46 +270,50 @@ step after 1, 3 and 20 us at 50 uA. The single step at 100 pF reads:
      - VOUT high, low on the release
      - VREFB sag
    * - tt
-     - 133.5 mV
-     - 1.067 V
-     - 1.312, 1.171 V
+     - 131.7 mV
+     - 1.069 V
+     - 1.312, 1.178 V
      - 29 mV
    * - ss_cold
-     - 131.4 mV
-     - 1.069 V
-     - 1.302, 1.184 V
+     - 129.3 mV
+     - 1.071 V
+     - 1.302, 1.178 V
      - 25 mV
    * - ss_hot
-     - 149.9 mV
-     - 1.051 V
-     - 1.328, 1.172 V
-     - 35 mV
+     - 147.0 mV
+     - 1.054 V
+     - 1.329, 1.181 V
+     - 34 mV
    * - ff_cold
-     - 123.8 mV
-     - 1.077 V
-     - 1.299, 1.179 V
+     - 122.9 mV
+     - 1.078 V
+     - 1.300, 1.168 V
      - 22 mV
    * - ff_hot
-     - 144.6 mV
-     - 1.058 V
-     - 1.327, 1.172 V
+     - 143.3 mV
+     - 1.060 V
+     - 1.328, 1.173 V
      - 30 mV
 
 The worst deviation is the first dip of the droop, about 25 ns into the rise. The row holds
-at ss_hot by 0.1 mV, so it is thin. With less rail capacitance the same step is worse
-(223 mV at ss_hot with 0 pF). A second step 1 us after the first reads at most 129.9 mV
-(ff_cold). The specification states the row at 100 pF, and the sweep is kept as a record.
+at ss_hot by 3.0 mV. With less rail capacitance the same step is worse (223.7 mV at ss_hot
+with 0 pF). A second step 1 us after the first reads at most 140.0 mV (ff_hot). The
+specification states the row at 100 pF, and the sweep is kept as a record.
 
-At ss_hot with 10 pF and 30 pF the rail is not quiet before the first step. After the power-up
-it sits in a limit cycle of about 170 mV peak to peak near 12.5 MHz at 50 uA, with M16 drawing
-about 6 uA on average, and the load-step figures at those points (278 and 213 mV) are read on
-top of it. From the DC operating point a 5 uA or 200 uA kick of 100 ns on the rail dies away, and
-a 2 mA kick starts the cycle, so it is a large-signal cycle that neither the loop margin nor the
-output impedance can show. The circuit with 50 nA buffers and CGD at 1.2 pF was quiet at the same
-point. The quiet_at_rest row reads the loadstep bench's rail from 50 to 60 us at 0, 10, 30 and
-100 pF and is missed at ss_hot, and the cycle is listed in signoff/pending. A scratch variant with
-CGD at 1.0 pF, a lower clamp reference for M16 and 22 fingers in M16 removed the cycle at every
-corner but read 43.7 degrees on phase_margin_mismatch at ff_cold, so it is not in the circuit.
+With the 150 nA buffers the rail at ss_hot with 10 pF and 30 pF was first not quiet before the
+step. After the power-up it sat in a limit cycle of about 170 mV peak to peak near 12.5 MHz at
+50 uA, with M16 drawing about 6 uA on average. From the DC operating point a 5 uA or 200 uA kick
+of 100 ns on the rail died away and a 2 mA kick started the cycle, so it was a large-signal cycle
+that neither the loop margin nor the output impedance can show. Each M16 pulse overshot the rail,
+CMN dragged V1N up and cut MFN off, and V1N could only return at M9's 150 nA. M11 then held the
+pass device off while the rail fell into the next pulse. M16H, a twin of M14 on V1N, now sinks
+from N16 and holds M16 off while the summing stage pulls VG up. Its rest current widens the
+detector's dead zone, so M16B1 has one finger and the clamp sets N16 some 25 mV higher. The
+quiet_at_rest row reads the loadstep bench's rail from 50 to 60 us at 0, 10, 30 and 100 pF, and
+the crossings record holds it too. It now reads at most 0.0009 mV at the five corners and
+0.0005 mV over the crossings. A scratch variant with CGD at 1.0 pF, a lower clamp reference and
+22 fingers in M16 also removed the cycle but read 43.7 degrees on phase_margin_mismatch at
+ff_cold, so it was not taken.
 
 Step detectors M15 and M16
 --------------------------
@@ -327,6 +331,8 @@ at rest, and both read the rail through two coupling capacitors, CGP and CGN.
   the diode M16D, and M16 (24 copies of M16D) sinks it from VG.
 * M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE
   sits above VREFB. It sinks from N16 and holds M16 off on the slow fall after a release.
+* M16H copies M14 and sinks from N16 while the summing stage pulls VG up, so M16 cannot fight
+  the pull-up after an overshoot.
 * The cascode M16C holds M16's drain near the VDS of M16D, so the rest current does not
   follow VG through the short channel.
 * M15 is the mirror image on N15 (M15N, one copy of MGN, against M15K, three copies of MGP),
@@ -355,34 +361,34 @@ The currents of the pull devices in the same runs (50 uA, 100 pF) are:
      - M16 peak on the release
      - M15 peak on the release
    * - tt
-     - 14 nA
+     - 23 nA
      - 3 nA
-     - 34.0 uA
-     - 9.3 uA
+     - 33.6 uA
+     - 9.2 uA
      - 2.6 uA
    * - ss_cold
-     - 5 nA
+     - 10 nA
      - 0 nA
-     - 26.0 uA
+     - 25.8 uA
      - 10.6 uA
      - 1.4 uA
    * - ss_hot
-     - 15 nA
+     - 26 nA
      - 2 nA
-     - 48.9 uA
-     - 12.7 uA
+     - 48.3 uA
+     - 12.4 uA
      - 3.0 uA
    * - ff_cold
-     - 12 nA
+     - 17 nA
      - 6 nA
-     - 20.7 uA
+     - 20.6 uA
      - 5.6 uA
-     - 1.8 uA
+     - 1.9 uA
    * - ff_hot
-     - 35 nA
+     - 50 nA
      - 4 nA
-     - 35.3 uA
-     - 4.9 uA
+     - 35.0 uA
+     - 4.5 uA
      - 2.3 uA
 
 The detectors draw about 3 uA from VIN, most of the ground current at 50 uA.
