@@ -87,10 +87,10 @@ ss_cold and the highest peaking of the closed-loop output impedance over the bar
 .. include:: compensation_share.rst
 
 * CQ carries the damping of the inner loop. Without it the margins at the break hardly move,
-  but the output impedance peaks by about 16 dB at ff_hot and 50 uA.
+  but the output impedance peaks by about 15 dB at ff_hot and 50 uA.
 * CA and CB carry the margin at the lightest load. Without them the worst point falls to about
   45 degrees.
-* Without all three the margin at ff_hot, 50 uA and 100 pF falls below 10 degrees, so the
+* Without all three the margin at ff_hot, 50 uA and 100 pF falls to 16.9 degrees, so the
   loop depends on the paper's compensation.
 * CGD is still needed. Without it the margins at the break read 72 degrees or more at most
   points, yet the closed loop peaks by 9 to 20 dB. The inner Miller loops through VG and VOUT
@@ -186,8 +186,8 @@ n UT of 40 mV, so gmp is 0.62 mS rather than 1.2 mS.
 Measured phase margin
 ---------------------
 
-Every figure below is from the stability bench through the sign-off command on the
-schematic (``signoff sim signoff/reedrail.toml stability --corner CORNER --samples 0 -j 1``).
+Every figure below is from the stability bench in the CI sign-off run of the circuit with M16H
+(``make check``), on the schematic.
 The table gives the phase margin and, in brackets, the first unity crossing, and under it
 the peaking of the closed-loop output impedance over the bare 100 pF. Every point has a
 single crossing.
@@ -202,38 +202,38 @@ single crossing.
      - ff_cold
      - ff_hot
    * - 50 uA, 0 pF
-     - 72.3 deg (0.36 MHz)
-     - 71.0 deg (0.26 MHz)
-     - 71.3 deg (0.30 MHz)
+     - 72.2 deg (0.36 MHz)
+     - 70.9 deg (0.26 MHz)
+     - 71.2 deg (0.30 MHz)
      - 70.7 deg (0.44 MHz)
      - 70.6 deg (0.49 MHz)
    * - 50 uA, 100 pF
-     - 65.4 deg (0.38 MHz)
+     - 65.4 deg (0.37 MHz)
      - 66.2 deg (0.27 MHz)
-     - 63.8 deg (0.32 MHz)
-     - 63.4 deg (0.47 MHz)
-     - 58.9 deg (0.53 MHz)
+     - 64.0 deg (0.31 MHz)
+     - 63.4 deg (0.46 MHz)
+     - 59.3 deg (0.53 MHz)
    * - peaking, 50 uA, 100 pF
-     - 4.4 dB
-     - 1.5 dB
-     - 3.6 dB
      - 4.3 dB
-     - 5.8 dB
+     - 1.6 dB
+     - 3.4 dB
+     - 4.2 dB
+     - 5.6 dB
    * - 10 mA, 0 pF
-     - 64.3 deg (2.23 MHz)
-     - 60.4 deg (1.76 MHz)
-     - 64.7 deg (1.53 MHz)
-     - 62.1 deg (2.59 MHz)
-     - 63.0 deg (2.34 MHz)
+     - 64.2 deg (2.23 MHz)
+     - 60.3 deg (1.76 MHz)
+     - 64.6 deg (1.53 MHz)
+     - 62.0 deg (2.59 MHz)
+     - 62.9 deg (2.34 MHz)
    * - 10 mA, 100 pF
-     - 63.7 deg (2.24 MHz)
-     - 59.7 deg (1.77 MHz)
-     - 64.1 deg (1.53 MHz)
-     - 61.4 deg (2.60 MHz)
-     - 62.3 deg (2.35 MHz)
+     - 63.6 deg (2.24 MHz)
+     - 59.6 deg (1.76 MHz)
+     - 64.0 deg (1.53 MHz)
+     - 61.2 deg (2.59 MHz)
+     - 62.2 deg (2.35 MHz)
 
 At 10 mA the output impedance does not peak at any corner. The thinnest point is ff_hot at
-50 uA, where the peaking is 5.8 dB against the 6 dB of the output_peaking row. Both step
+50 uA, where the peaking is 5.6 dB against the 6 dB of the output_peaking row. Both step
 detectors sit in a dead zone at rest, and the margins moved by less than 1 degree when they
 went in.
 
@@ -397,7 +397,9 @@ Supply rejection
 ----------------
 
 The psr bench (``signoff sim signoff/reedrail.toml psr --corner CORNER --samples 0 -j 1``)
-gives the rejection below, on the schematic.
+gives the rejection below, on the schematic. The 100 kHz columns were read again in the CI
+sign-off run of the circuit with M16H and moved by less than 0.1 dB. The 1 kHz column is from
+the circuit before M16H.
 
 .. list-table::
    :header-rows: 1
@@ -452,26 +454,26 @@ schematic.
      - limit
    * - phase_margin_mismatch
      - ss_cold, 50 uA, 100 pF
-     - 53.1 to 74.6 deg (sigma 5.9 deg)
+     - 52.9 to 74.8 deg (sigma 5.8 deg)
      - at least 45 deg
    * - phase_margin_mismatch
      - ff_cold, 50 uA, 100 pF
-     - 47.4 (sample 15) to 72.4 deg (sigma 6.5 deg)
+     - 47.5 (sample 15) to 72.6 deg (sigma 6.5 deg)
      - at least 45 deg
    * - ground_current_mismatch
      - tt, 1.8 V, 50 uA
-     - 3.90 to 5.89 uA (sample 17)
+     - 3.97 to 5.98 uA (sample 17)
      - at most 6 uA
    * - psr_100k_mismatch
      - ss_hot, 10 mA, 100 pF
-     - -29.1 to -27.0 dB (sample 3)
+     - -29.5 to -27.0 dB (sample 3)
      - at most -25 dB
 
-The ground-current row has 0.11 uA of room, and most of the spread comes from the step
+The ground-current row has 0.02 uA of room, and most of the spread comes from the step
 detectors' ratios. The 300-sample record at ss_cold and 1.5 V ("Mismatch, 300 samples") puts
-VOUT at 10 mA between 1.185 and 1.218 V. That run also prints the load regulation of each sample,
-which no row judges over mismatch. It reaches 1.05 mV/mA on its worst sample against the
-1 mV/mA that the specification sets on the nominal die. The cause was not traced.
+VOUT at 10 mA between 1.184 and 1.218 V. That run also prints the load regulation of each sample,
+which no row judges over mismatch. It reaches 1.07 mV/mA on its worst sample (sample 13) against
+the 1 mV/mA that the specification sets on the nominal die. The cause was not traced.
 
 The sink headroom row holds at ss_cold with 10 mA (282.5 mV at 1.95 V, regulation bench).
 

@@ -109,8 +109,8 @@ bench or run that covers the case today, and the later work where the cover is n
        3.3 uA at rest.
      - severe
      - M16K from eleven to nine fingers with the level hold-off M16Q, clamp stacks at 25 nA. With
-       the faster current buffers, paid for inside the class-AB control, 4.94 uA nominal and 3.90
-       to 5.89 uA over 30 samples. Cutting the sense diodes to 50 or 100 nA cost 25 to 50 mV of
+       the faster current buffers, paid for inside the class-AB control, and M16H, 5.00 uA nominal
+       and 3.97 to 5.98 uA over 30 samples, so the row has 0.02 uA of room. Cutting the sense diodes to 50 or 100 nA cost 25 to 50 mV of
        load step and was not kept.
      - ground_current_light; ground_current_mismatch
    * - F3
@@ -118,24 +118,25 @@ bench or run that covers the case today, and the later work where the cover is n
        while the rail was still above 1.2 V.
      - severe
      - M16Q holds M16 off while VSENSE sits above VREFB, and CGN at 0.58 pF makes M16 fire earlier.
-       With the faster current buffers the row is met on the schematic at every corner, ss_hot by
-       0.1 mV. M15 is unchanged.
+       With the faster current buffers and M16H the row is met on the schematic at every corner,
+       ss_hot by 3.0 mV. M15 is unchanged.
      - load_step; the loadstep bench prints the rest and peak currents of M15 and M16
    * - F4
      - ss_hot, single step: 227.6 mV at 0 pF and 185 mV with steps 1 us apart at 100 pF.
      - moderate
      - A recorded sweep of rail capacitance and dwell. The row is stated at 100 pF, so the sweep
-       is a record and gates nothing. At ss_hot it reads 223 mV at 0 pF, and a second step 1 us
-       after the first reads at most 129.9 mV. The sweep showed a limit cycle at rest at ss_hot
-       with 10 and 30 pF, now held by the row quiet_at_rest.
+       is a record and gates nothing. At ss_hot it reads 223.7 mV at 0 pF, and a second step 1 us
+       after the first reads at most 140.0 mV. The sweep showed a limit cycle at rest at ss_hot
+       with 10 and 30 pF. M16H, a twin of M14 that holds M16 off while the summing stage pulls VG
+       up, ended it, and the row quiet_at_rest now holds the rail at rest.
      - make loadstep-sweep ("Load step against rail capacitance and dwell"); quiet_at_rest
-       (missed at ss_hot, 10 and 30 pF, listed in signoff/pending)
+       (at most 0.0009 mV at every corner)
    * - F5
      - Every corner. Without CA, CB and CQ the worst margin fell only from 59.3 to 55.3 degrees,
        because the current buffers run at 50 nA.
      - severe
      - The buffers run at 150 nA, paid for by a direct feed of the N stack and a two-finger
        floating pair, with CM 0.7 pF, CQ 0.25 pF and CGD 0.8 pF. Without CQ, CA and CB the margin
-       at ff_hot, 50 uA and 100 pF falls to 8.6 degrees, and without CQ the closed loop peaks by
-       16 dB. The closed-loop output impedance is printed and held by a row of our own.
-     - output_peaking (worst 5.8 dB at ff_hot); the fault cq_left_out; make compensation-share
+       at ff_hot, 50 uA and 100 pF falls to 16.9 degrees, and without CQ the closed loop peaks by
+       15 dB. The closed-loop output impedance is printed and held by a row of our own.
+     - output_peaking (worst 5.6 dB at ff_hot); the fault cq_left_out; make compensation-share

@@ -352,6 +352,9 @@ degrees, no peaking) cannot show it. The likely cause, from scratch decks, is a 
 and the summing stage's pull-up. M16 pulls VG down, the rail overshoots on 10 pF, CMN drags V1N up
 and turns MFN off, and V1N comes back down only at M9's 150 nA, so M14 and M11 keep pulling VG up
 while the rail falls and M16 fires again. CGD at 1.0 pF ended the cycle but took
-phase_margin_mismatch to 43.7 degrees at ff_cold. A twin of M14 that sinks from N16 (M16H), with
-one finger in M16B1, ended it on a branch and is not yet in the circuit. The row quiet_at_rest now
-reads the rail before the first step at 0, 10, 30 and 100 pF, and it is listed as missed.
+phase_margin_mismatch to 43.7 degrees at ff_cold. The fix is M16H, a twin of M14 that sinks from
+N16, so M16 is held off while the summing stage pulls VG up. Its rest current widens the dead zone,
+so M16B1 went to one finger to set N16 some 25 mV higher. The row quiet_at_rest reads the rail
+before the first step at 0, 10, 30 and 100 pF. It now reads at most 0.0009 mV at the five corners
+(make loadstep-sweep) and 0.0005 mV over the crossings (make crossings), and the load step at
+100 pF improved at every corner, ss_hot from 149.9 to 147.0 mV.

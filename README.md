@@ -53,53 +53,53 @@ The compensation capacitors come to 2.25 pF of cap_mim_m3_1 with the buffer's Cb
 capacitors of the step detectors (CGP and CGN) add 0.72 pF of coupling outside the loop, so the
 regulator holds 2.97 pF of MIM in all, within the 3 pF budget, and 2.67 pF of it is in the core.
 The current buffers that carry CA, CB and CQ run at about 150 nA, and without those three capacitors
-the margin at ff_hot, 50 uA and 100 pF falls below 10 degrees, so the loop depends on the paper's
+the margin at ff_hot, 50 uA and 100 pF falls to 16.9 degrees, so the loop depends on the paper's
 compensation. CGD stays as an inner Miller capacitor, because the Q-reduction condition of the
 paper asks for about 1 pF of CQ at these transconductances.
 
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from one run of .ci/run
-(`make check`, which runs `signoff run signoff/reedrail.toml`) on a fresh clone of commit 64784bc on
+(`make check`, which runs `signoff run signoff/reedrail.toml`) on a fresh clone of commit 93527f6 on
 2026-12-24. The table is copied from the build/signoff/reedrail/spec/table.md that the run leaves.
 Each row is judged at the five corners below unless it names fewer, and "worst" is the worst figure
 over them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 58.888 deg | ff_hot cload=100p iload=50u | met on the schematic |
-| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 149.86 mV | ss_hot cload=100p | met on the schematic |
-| ground current at 50 uA load and 1.8 V input | at most 6 | 4.9388 uA | tt vdd=1.8 | met on the schematic |
+| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 59.32 deg | ff_hot cload=100p iload=50u | met on the schematic |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 147 mV | ss_hot cload=100p | met on the schematic |
+| ground current at 50 uA load and 1.8 V input | at most 6 | 5.0021 uA | tt vdd=1.8 | met on the schematic |
 | output at 1.5 V input and 10 mA | at least 1.17 | 1.1995 V | ss_cold vdd=1.5 | met on the schematic |
-| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.2147 V | ss_cold vdd=1.5 sample 25 | met on the schematic |
+| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.216 V | ss_cold vdd=1.5 sample 25 | met on the schematic |
 | supply rejection at 100 kHz and 10 mA | at most -25 | -28.24 dB | ss_hot cload=100p iload=10m | met on the schematic |
-| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 242.81 uV/mA | ff_hot | met on the schematic |
-| ground current at 10 mA load and 1.8 V input | at most 40 | 18.477 uA | tt vdd=1.8 | met on the schematic (stretch) |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 244.42 uV/mA | ff_hot | met on the schematic |
+| ground current at 10 mA load and 1.8 V input | at most 40 | 18.896 uA | tt vdd=1.8 | met on the schematic (stretch) |
 | supply rejection at 1 kHz | at most -45 | -56.03 dB | tt cload=0 iload=50u | met on the schematic (stretch) |
 | largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.878 mV | tt vdd=1.8 | met on the schematic |
-| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.062 mV | ff_hot vdd=1.5 | met on the schematic |
-| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 5.4842 us | ss_cold cload=100p iload=50u | met on the schematic |
-| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 6.0005 us | ss_cold cload=100p iload=10m | met on the schematic |
-| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 73.181 deg | ff_hot iload=10m | met on the schematic |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.081 mV | ff_hot vdd=1.5 | met on the schematic |
+| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 6.4057 us | ss_cold cload=100p iload=50u | met on the schematic |
+| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 6.0077 us | ss_cold cload=100p iload=10m | met on the schematic |
+| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 73.177 deg | ff_hot iload=10m | met on the schematic |
 | Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | none | - | not measured |
 | smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 282.51 mV | ss_cold vdd=1.95 | met on the schematic |
-| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00043635 mV | ff_cold vdd=1.5 | met on the schematic |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.00030855 mV | tt cload=100p | met on the schematic |
-| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 168.59 mV | ss_hot cload=10p | missed on the schematic |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00032174 mV | ss_cold vdd=1.5 | met on the schematic |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0003067 mV | tt cload=100p | met on the schematic |
+| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 0.00086336 mV | ss_cold cload=0 | met on the schematic |
 | first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 249.47 mV | ss_cold iload=10m | met on the schematic |
-| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -54.562 dB | ss_cold cload=100p iload=10m | met on the schematic |
+| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -54.566 dB | ss_cold cload=100p iload=10m | met on the schematic |
 | start-up branch current at the end of the power-up | at most 1 | 0.0035505 nA | ff_hot cload=100p iload=50u | met on the schematic |
 | final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.78411 | ss_cold cload=100p iload=10m | met on the schematic |
-| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 47.431 deg | ff_cold cload=100p iload=50u sample 15 | met on the schematic |
-| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.8932 uA | tt vdd=1.8 sample 17 | met on the schematic |
-| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -26.962 dB | ss_hot cload=100p iload=10m sample 3 | met on the schematic |
-| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.8094 dB | ff_hot cload=100p iload=50u | met on the schematic |
+| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 47.456 deg | ff_cold cload=100p iload=50u sample 15 | met on the schematic |
+| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.9793 uA | tt vdd=1.8 sample 17 | met on the schematic |
+| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -27.006 dB | ss_hot cload=100p iload=10m sample 3 | met on the schematic |
+| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.5691 dB | ff_hot cload=100p iload=50u | met on the schematic |
 
-The closed-loop output impedance and the load step are now met at every corner, the load step at
-ss_hot by 0.1 mV. The row quiet_at_rest, added with this circuit, is missed at ss_hot with 10 and
-30 pF, where the rail sits in a large-signal limit cycle at rest (doc/compensation.rst, load step).
-The model's agreement has no figure, because the model bench is not in sign-off yet. Both stand in
-signoff/pending. Phase margin and load step are rows on the extracted core in the specification,
+Every row but the model's agreement is met at every corner, the load step at ss_hot by 3.0 mV and
+the ground current over mismatch by 0.02 uA. The rail is quiet at rest at 0 to 100 pF now that
+M16H holds the droop pull-down off while the summing stage pulls VG up (doc/compensation.rst, load
+step). The model's agreement has no figure, because the model bench is not in sign-off yet, and it
+stands in signoff/pending. Phase margin and load step are rows on the extracted core in the specification,
 and until the core is drawn they are judged on its schematic.
 
 ## Corners
@@ -130,15 +130,15 @@ make check    # the test command: unit tests, then signoff run on every configur
 
 .ci/run installs the Debian packages that the build uses and calls `make check`. Five records are
 too long for CI and are make targets. Each was made on 2026-12-24 on the schematic of the circuit with
-150 nA current buffers, before the row quiet_at_rest was added:
+M16H (commit 2e1da21):
 
 | target | record | result |
 |---|---|---|
-| make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and not at 10 uA (27.7 and 20.5 degrees) |
-| make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.185 to 1.218 V |
-| make loadstep-sweep | doc/loadstep_sweep.md | 223 mV at ss_hot with 0 pF and 149.9 mV with 100 pF; at ss_hot with 10 and 30 pF the figures sit on a limit cycle at rest |
-| make compensation-share | doc/compensation_share.rst | without CQ, CA and CB the margin at ff_hot, 50 uA and 100 pF is 8.6 degrees; without CQ the closed loop peaks by 16.1 dB |
-| make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml; every row holds but the load step, 160.4 mV at ff_hot with 1.5 V |
+| make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and not at 10 uA |
+| make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.184 to 1.218 V |
+| make loadstep-sweep | doc/loadstep_sweep.md | 223.7 mV at ss_hot with 0 pF and 147.0 mV with 100 pF; the rail is quiet at rest at every point |
+| make compensation-share | doc/compensation_share.rst | without CQ, CA and CB the margin at ff_hot, 50 uA and 100 pF is 16.9 degrees; without CQ the closed loop peaks by 15.0 dB |
+| make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml; every row holds but the load step, 159.0 mV at ff_hot with 1.5 V |
 
 ## Repository
 
