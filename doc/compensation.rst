@@ -98,10 +98,10 @@ ss_cold and the highest peaking of the closed-loop output impedance over the bar
 .. include:: compensation_share.rst
 
 * CQ carries the damping of the inner loop. Without it the margins at the break hardly move,
-  but the output impedance peaks by about 16 dB at ff_hot and 50 uA.
+  but the output impedance peaks by about 15 dB at ff_hot and 50 uA.
 * CA and CB carry the margin at the lightest load. Without them the worst point falls to about
   45 degrees.
-* Without all three the margin at ff_hot, 50 uA and 100 pF falls below 10 degrees, so the
+* Without all three the margin at ff_hot, 50 uA and 100 pF falls to 16.9 degrees, so the
   loop depends on the paper's compensation.
 * CGD is still needed. Without it the margins at the break read 72 degrees or more at most
   points, yet the closed loop peaks by 9 to 20 dB. The inner Miller loops through VG and VOUT
@@ -197,8 +197,8 @@ n UT of 40 mV, so gmp is 0.62 mS rather than 1.2 mS.
 Measured phase margin
 ---------------------
 
-Every figure below is from the stability bench through the sign-off command on the
-schematic (``signoff sim signoff/reedrail.toml stability --corner CORNER --samples 0 -j 1``).
+Every figure below is from the stability bench in the CI sign-off run of the circuit with M16H
+(``make check``), on the schematic.
 The table gives the phase margin and, in brackets, the first unity crossing, and under it
 the peaking of the closed-loop output impedance over the bare 100 pF. Every point has a
 single crossing.
@@ -213,38 +213,38 @@ single crossing.
      - ff_cold
      - ff_hot
    * - 50 uA, 0 pF
-     - 72.3 deg (0.36 MHz)
-     - 71.0 deg (0.26 MHz)
-     - 71.3 deg (0.30 MHz)
+     - 72.2 deg (0.36 MHz)
+     - 70.9 deg (0.26 MHz)
+     - 71.2 deg (0.30 MHz)
      - 70.7 deg (0.44 MHz)
      - 70.6 deg (0.49 MHz)
    * - 50 uA, 100 pF
-     - 65.4 deg (0.38 MHz)
+     - 65.4 deg (0.37 MHz)
      - 66.2 deg (0.27 MHz)
-     - 63.8 deg (0.32 MHz)
-     - 63.4 deg (0.47 MHz)
-     - 58.9 deg (0.53 MHz)
+     - 64.0 deg (0.31 MHz)
+     - 63.4 deg (0.46 MHz)
+     - 59.3 deg (0.53 MHz)
    * - peaking, 50 uA, 100 pF
-     - 4.4 dB
-     - 1.5 dB
-     - 3.6 dB
      - 4.3 dB
-     - 5.8 dB
+     - 1.6 dB
+     - 3.4 dB
+     - 4.2 dB
+     - 5.6 dB
    * - 10 mA, 0 pF
-     - 64.3 deg (2.23 MHz)
-     - 60.4 deg (1.76 MHz)
-     - 64.7 deg (1.53 MHz)
-     - 62.1 deg (2.59 MHz)
-     - 63.0 deg (2.34 MHz)
+     - 64.2 deg (2.23 MHz)
+     - 60.3 deg (1.76 MHz)
+     - 64.6 deg (1.53 MHz)
+     - 62.0 deg (2.59 MHz)
+     - 62.9 deg (2.34 MHz)
    * - 10 mA, 100 pF
-     - 63.7 deg (2.24 MHz)
-     - 59.7 deg (1.77 MHz)
-     - 64.1 deg (1.53 MHz)
-     - 61.4 deg (2.60 MHz)
-     - 62.3 deg (2.35 MHz)
+     - 63.6 deg (2.24 MHz)
+     - 59.6 deg (1.76 MHz)
+     - 64.0 deg (1.53 MHz)
+     - 61.2 deg (2.59 MHz)
+     - 62.2 deg (2.35 MHz)
 
 At 10 mA the output impedance does not peak at any corner. The thinnest point is ff_hot at
-50 uA, where the peaking is 5.8 dB against the 6 dB of the output_peaking row. Both step
+50 uA, where the peaking is 5.6 dB against the 6 dB of the output_peaking row. Both step
 detectors sit in a dead zone at rest, and the margins moved by less than 1 degree when they
 went in.
 
@@ -281,46 +281,50 @@ step after 1, 3 and 20 us at 50 uA. The single step at 100 pF reads:
      - VOUT high, low on the release
      - VREFB sag
    * - tt
-     - 133.5 mV
-     - 1.067 V
-     - 1.312, 1.171 V
+     - 131.7 mV
+     - 1.069 V
+     - 1.312, 1.178 V
      - 29 mV
    * - ss_cold
-     - 131.4 mV
-     - 1.069 V
-     - 1.302, 1.184 V
+     - 129.3 mV
+     - 1.071 V
+     - 1.302, 1.178 V
      - 25 mV
    * - ss_hot
-     - 149.9 mV
-     - 1.051 V
-     - 1.328, 1.172 V
-     - 35 mV
+     - 147.0 mV
+     - 1.054 V
+     - 1.329, 1.181 V
+     - 34 mV
    * - ff_cold
-     - 123.8 mV
-     - 1.077 V
-     - 1.299, 1.179 V
+     - 122.9 mV
+     - 1.078 V
+     - 1.300, 1.168 V
      - 22 mV
    * - ff_hot
-     - 144.6 mV
-     - 1.058 V
-     - 1.327, 1.172 V
+     - 143.3 mV
+     - 1.060 V
+     - 1.328, 1.173 V
      - 30 mV
 
 The worst deviation is the first dip of the droop, about 25 ns into the rise. The row holds
-at ss_hot by 0.1 mV, so it is thin. With less rail capacitance the same step is worse
-(223 mV at ss_hot with 0 pF). A second step 1 us after the first reads at most 129.9 mV
-(ff_cold). The specification states the row at 100 pF, and the sweep is kept as a record.
+at ss_hot by 3.0 mV. With less rail capacitance the same step is worse (223.7 mV at ss_hot
+with 0 pF). A second step 1 us after the first reads at most 140.0 mV (ff_hot). The
+specification states the row at 100 pF, and the sweep is kept as a record.
 
-At ss_hot with 10 pF and 30 pF the rail is not quiet before the first step. After the power-up
-it sits in a limit cycle of about 170 mV peak to peak near 12.5 MHz at 50 uA, with M16 drawing
-about 6 uA on average, and the load-step figures at those points (278 and 213 mV) are read on
-top of it. From the DC operating point a 5 uA or 200 uA kick of 100 ns on the rail dies away, and
-a 2 mA kick starts the cycle, so it is a large-signal cycle that neither the loop margin nor the
-output impedance can show. The circuit with 50 nA buffers and CGD at 1.2 pF was quiet at the same
-point. The quiet_at_rest row reads the loadstep bench's rail from 50 to 60 us at 0, 10, 30 and
-100 pF and is missed at ss_hot, and the cycle is listed in signoff/pending. A scratch variant with
-CGD at 1.0 pF, a lower clamp reference for M16 and 22 fingers in M16 removed the cycle at every
-corner but read 43.7 degrees on phase_margin_mismatch at ff_cold, so it is not in the circuit.
+With the 150 nA buffers the rail at ss_hot with 10 pF and 30 pF was first not quiet before the
+step. After the power-up it sat in a limit cycle of about 170 mV peak to peak near 12.5 MHz at
+50 uA, with M16 drawing about 6 uA on average. From the DC operating point a 5 uA or 200 uA kick
+of 100 ns on the rail died away and a 2 mA kick started the cycle, so it was a large-signal cycle
+that neither the loop margin nor the output impedance can show. Each M16 pulse overshot the rail,
+CMN dragged V1N up and cut MFN off, and V1N could only return at M9's 150 nA. M11 then held the
+pass device off while the rail fell into the next pulse. M16H, a twin of M14 on V1N, now sinks
+from N16 and holds M16 off while the summing stage pulls VG up. Its rest current widens the
+detector's dead zone, so M16B1 has one finger and the clamp sets N16 some 25 mV higher. The
+quiet_at_rest row reads the loadstep bench's rail from 50 to 60 us at 0, 10, 30 and 100 pF, and
+the crossings record holds it too. It now reads at most 0.0009 mV at the five corners and
+0.0005 mV over the crossings. A scratch variant with CGD at 1.0 pF, a lower clamp reference and
+22 fingers in M16 also removed the cycle but read 43.7 degrees on phase_margin_mismatch at
+ff_cold, so it was not taken.
 
 Step detectors M15 and M16
 --------------------------
@@ -338,6 +342,8 @@ at rest, and both read the rail through two coupling capacitors, CGP and CGN.
   the diode M16D, and M16 (24 copies of M16D) sinks it from VG.
 * M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE
   sits above VREFB. It sinks from N16 and holds M16 off on the slow fall after a release.
+* M16H copies M14 and sinks from N16 while the summing stage pulls VG up, so M16 cannot fight
+  the pull-up after an overshoot.
 * The cascode M16C holds M16's drain near the VDS of M16D, so the rest current does not
   follow VG through the short channel.
 * M15 is the mirror image on N15 (M15N, one copy of MGN, against M15K, three copies of MGP),
@@ -366,34 +372,34 @@ The currents of the pull devices in the same runs (50 uA, 100 pF) are:
      - M16 peak on the release
      - M15 peak on the release
    * - tt
-     - 14 nA
+     - 23 nA
      - 3 nA
-     - 34.0 uA
-     - 9.3 uA
+     - 33.6 uA
+     - 9.2 uA
      - 2.6 uA
    * - ss_cold
-     - 5 nA
+     - 10 nA
      - 0 nA
-     - 26.0 uA
+     - 25.8 uA
      - 10.6 uA
      - 1.4 uA
    * - ss_hot
-     - 15 nA
+     - 26 nA
      - 2 nA
-     - 48.9 uA
-     - 12.7 uA
+     - 48.3 uA
+     - 12.4 uA
      - 3.0 uA
    * - ff_cold
-     - 12 nA
+     - 17 nA
      - 6 nA
-     - 20.7 uA
+     - 20.6 uA
      - 5.6 uA
-     - 1.8 uA
+     - 1.9 uA
    * - ff_hot
-     - 35 nA
+     - 50 nA
      - 4 nA
-     - 35.3 uA
-     - 4.9 uA
+     - 35.0 uA
+     - 4.5 uA
      - 2.3 uA
 
 The detectors draw about 3 uA from VIN, most of the ground current at 50 uA.
@@ -402,7 +408,9 @@ Supply rejection
 ----------------
 
 The psr bench (``signoff sim signoff/reedrail.toml psr --corner CORNER --samples 0 -j 1``)
-gives the rejection below, on the schematic.
+gives the rejection below, on the schematic. The 100 kHz columns were read again in the CI
+sign-off run of the circuit with M16H and moved by less than 0.1 dB. The 1 kHz column is from
+the circuit before M16H.
 
 .. list-table::
    :header-rows: 1
@@ -457,26 +465,26 @@ schematic.
      - limit
    * - phase_margin_mismatch
      - ss_cold, 50 uA, 100 pF
-     - 53.1 to 74.6 deg (sigma 5.9 deg)
+     - 52.9 to 74.8 deg (sigma 5.8 deg)
      - at least 45 deg
    * - phase_margin_mismatch
      - ff_cold, 50 uA, 100 pF
-     - 47.4 (sample 15) to 72.4 deg (sigma 6.5 deg)
+     - 47.5 (sample 15) to 72.6 deg (sigma 6.5 deg)
      - at least 45 deg
    * - ground_current_mismatch
      - tt, 1.8 V, 50 uA
-     - 3.90 to 5.89 uA (sample 17)
+     - 3.97 to 5.98 uA (sample 17)
      - at most 6 uA
    * - psr_100k_mismatch
      - ss_hot, 10 mA, 100 pF
-     - -29.1 to -27.0 dB (sample 3)
+     - -29.5 to -27.0 dB (sample 3)
      - at most -25 dB
 
-The ground-current row has 0.11 uA of room, and most of the spread comes from the step
+The ground-current row has 0.02 uA of room, and most of the spread comes from the step
 detectors' ratios. The 300-sample record at ss_cold and 1.5 V ("Mismatch, 300 samples") puts
-VOUT at 10 mA between 1.185 and 1.218 V. That run also prints the load regulation of each sample,
-which no row judges over mismatch. It reaches 1.05 mV/mA on its worst sample against the
-1 mV/mA that the specification sets on the nominal die. The cause was not traced.
+VOUT at 10 mA between 1.184 and 1.218 V. That run also prints the load regulation of each sample,
+which no row judges over mismatch. It reaches 1.07 mV/mA on its worst sample (sample 13) against
+the 1 mV/mA that the specification sets on the nominal die. The cause was not traced.
 
 The sink headroom row holds at ss_cold with 10 mA (282.5 mV at 1.95 V, regulation bench).
 
