@@ -140,3 +140,31 @@ bench or run that covers the case today, and the later work where the cover is n
        at ff_hot, 50 uA and 100 pF falls to 16.9 degrees, and without CQ the closed loop peaks by
        15 dB. The closed-loop output impedance is printed and held by a row of our own.
      - output_peaking (worst 5.6 dB at ff_hot); the fault cq_left_out; make compensation-share
+   * - L1
+     - Extracted core, ff_cold, 50 uA, 100 pF, 30 samples: 10.9 degrees on one sample with 31 dB
+       of output peaking, and 49.0 degrees nominal at ss_cold, 10 mA.
+     - severe
+     - PCAS and the Q-reduction loop nets on short tracks, then CM 1.0 pF, CGD 0.7 pF, CQ 0.3 pF and
+       a gate capacitor on PG, set on the extracted core. Worst nominal 59.5 degrees, worst sample
+       56.2 degrees.
+     - phase_margin, phase_margin_mismatch, core_phase_margin (signoff/reedrail_core.toml)
+   * - L2
+     - Extracted core, ss_hot, 100 pF: the load step read 208.7 mV against 147.0 mV on the
+       schematic, mostly from the wiring of N16 and the narrow fingers of M16.
+     - severe
+     - Detector nets redrawn short. The row stays listed with its extracted figure, and the next
+       attempt is a circuit change.
+     - load_step (listed in signoff/pending)
+   * - L3
+     - Every corner but tt. A multi-finger device written as one instance takes the corner offsets
+       of its whole width, so the schematics misjudge narrow fingers at ss and ff.
+     - moderate
+     - Sign-off simulates the extracted core. The schematics are not changed, and their corner
+       figures for narrow fingers are marked as not to be trusted.
+     - every row on the extracted core; Design failures, "Corner offsets follow the width of an
+       instance"
+   * - L4
+     - A layout slip that DRC accepts: CQ lined up with the other capacitors puts Y5 on the VOUT bus.
+     - moderate
+     - LVS against the schematic in the core's own configuration.
+     - the fault cq_on_vout_bus (signoff/reedrail_core.toml)

@@ -358,3 +358,51 @@ so M16B1 went to one finger to set N16 some 25 mV higher. The row quiet_at_rest 
 before the first step at 0, 10, 30 and 100 pF. It now reads at most 0.0009 mV at the five corners
 (make loadstep-sweep) and 0.0005 mV over the crossings (make crossings), and the load step at
 100 pF improved at every corner, ss_hot from 149.9 to 147.0 mV.
+
+Corner offsets follow the width of an instance
+----------------------------------------------
+The first extraction of the drawn core lost 5 degrees of margin at ss_cold, 10 mA and 100 pF with
+every wiring capacitor taken out (59.6 on the schematic, 54.7 extracted). The operating points
+agreed within a few millivolts. Swapping devices one group at a time between the schematic and the
+extracted netlist put most of it on M12. The kit's corner offsets follow the instance's width, not
+its finger width, so M12 written as W=2 with four fingers reads 26% more current at ss than the
+four 0.5 um fingers that the extraction gives, and 18% less at ff. M16 as 24 fingers of 1 um in one
+instance reads 41% more at ss than as 24 instances. The extracted core is the one that is signed
+off, and the compensation was set again on it. The schematics still write multi-finger devices as
+one instance, so their corner figures for narrow fingers are not to be trusted.
+
+Ringing of the Q-reduction loop on the extracted core
+-----------------------------------------------------
+The drawn core with the schematic's values read 10.9 degrees on one mismatch sample at ff_cold,
+with the output impedance peaking by 31 dB at 2.2 MHz, and 39.6 degrees on one at ss_cold. Taking
+the wiring capacitors out of scratch copies of the run put the ringing on the local loop of CQ
+through M7, the M5/M6 mirror and M8, with PCAS (30 fF of wiring) and PG (23 fF) the nets that made
+it ring. Decoupling PCAS to VIN made it worse. The gm cell was redrawn with PCAS's column beside VSS
+and the loop nets on short tracks (PCAS 22 fF, PG 17 fF), which brought that sample to 44.2 degrees,
+and the ss_cold sample stayed low with no wiring at all. The compensation was then set on the
+extracted core: CMP and CMN 0.5 pF, CGD 0.7 pF, CQ 0.3 pF, a 7 um2 gate capacitor on PG, and CGN
+down to 0.34 pF to stay inside the MIM budget. The worst of 30 samples at ss_cold and ff_cold is
+now 56.2 degrees, and 60.1 at ss_hot with 10 mA.
+
+Load step on the extracted core
+-------------------------------
+The first extraction read 208.7 mV at ss_hot against 147.0 mV on the schematic. With every wiring
+capacitor taken out it read 162.8 mV, and the rest of the loss is the weaker narrow fingers of M16
+at ss. N16 was worth about 1 mV per fF, and its devices were spread over 56 um with a pad and a
+stub on every finger. The detector was redrawn with the N16 devices together, gates joined on li,
+and CGN and CGP at the right end of the capacitor row, which took N16 from 31 to 23 fF, GP from 50
+to 42 fF, and the step to 191.6 mV. About 16 fF of N16 is the devices' own contacts. The row stays
+open, and the next attempt at it is a circuit change.
+
+Stubs of two nets shorted in a channel
+--------------------------------------
+In the first draw of the control cell a stub rising from one row and a stub falling from the next
+landed at the same x in the channel between them and shorted VIN to NBIAS and VG to NBIAS. DRC
+cannot see a short, and LVS reported shorted ports. The cell scripts now stop with an error when
+stubs of two nets overlap on met2.
+
+Cell names of the GDS
+---------------------
+Magic names a cell after the path that it is saved to, so the first GDS had a top cell called
+build/layout/reedrail_core, and getcell could not read the groups back. The top script saves from
+inside build/layout and puts the folder on Magic's search path.
