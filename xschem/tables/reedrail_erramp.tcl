@@ -134,4 +134,6 @@ cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
 # which is highest at 10 mA, and at 0.35 pF eight of 30 mismatch samples at ss_hot and 10 mA went
 # unstable. At 0.3 pF it carries more of the supply ripple on VG into V1, and the rejection at ss_hot
 # and 100 kHz fell from -28.2 to -27.8 dB. At 0.22 pF the output impedance at ff_hot peaks by 6.6 dB.
+# Those figures are the schematic's. On the extracted core, with CM at 0.5 pF a side and the gate
+# capacitor MPG on PG, 0.3 pF holds every mismatch sample at ss_hot and 10 mA above 60 degrees.
 cap CQ cap_mim_m3_1 {VG Y5} -w 12.2 -l 12.2 -note "Q reduction, 0.3 pF"

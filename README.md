@@ -49,13 +49,25 @@ capacitors stay on VOUT. The stability testbench breaks the loop between the two
 global loop (doc/failures.rst gives the reason). The inner Miller capacitor CGD is also new against
 the paper (doc/compensation.rst).
 
-The compensation capacitors come to 2.25 pF of cap_mim_m3_1 with the buffer's Cbuffer. The two sense
-capacitors of the step detectors (CGP and CGN) add 0.72 pF of coupling outside the loop, so the
-regulator holds 2.97 pF of MIM in all, within the 3 pF budget, and 2.67 pF of it is in the core.
-The current buffers that carry CA, CB and CQ run at about 150 nA, and without those three capacitors
-the margin at ff_hot, 50 uA and 100 pF falls to 16.9 degrees, so the loop depends on the paper's
-compensation. CGD stays as an inner Miller capacitor, because the Q-reduction condition of the
+The compensation capacitors (CMP and CMN 0.5 pF each, CGD 0.7 pF, CQ 0.3 pF, CA and CB 0.1 pF each)
+come to 2.49 pF of cap_mim_m3_1 with the buffer's Cbuffer. The two sense capacitors of the step
+detectors (CGP 0.14 pF and CGN 0.34 pF) add coupling outside the loop, so the regulator holds 2.96 pF
+of MIM in all by area, within the 3 pF budget, and 2.67 pF of it is in the core. These values were
+set on the extracted core. The current buffers that carry CA, CB and CQ run at about 150 nA, and on
+the schematic of the earlier values the margin at ff_hot, 50 uA and 100 pF fell to 16.9 degrees
+without those three capacitors, so the loop depends on the paper's compensation. CGD stays as an inner Miller capacitor, because the Q-reduction condition of the
 paper asks for about 1 pF of CQ at these transconductances.
+
+## Layout
+
+![reedrail_core](doc/layout.png)
+
+reedrail_core is drawn by the Magic Tcl scripts in layout/ from the device tables, as three cells
+stacked under one top script (doc/layout.rst). It measures 147.7 um by 124.6 um, within the 150 um
+square of the plan, and signoff/reedrail_core.toml holds it to zero DRC errors in the kit's KLayout
+deck and Magic's full rules, an LVS match and its own phase-margin row. Every configuration simulates
+the extracted core, with the other blocks as schematics. The picture is written by `make
+layout-picture` (tools/layout_picture.py) from the GDS that `make layout` builds.
 
 ## Results
 
@@ -116,7 +128,7 @@ The function and headroom rows also run at both ends of the input range at every
 
 ## Tools
 
-The project needs ngspice 45, xschem, OpenVAF, Tcl with tcllib, the sky130A kit under PDK_ROOT, and `signoff`,
+The project needs ngspice 45, xschem, Magic, OpenVAF, Tcl with tcllib, the sky130A kit under PDK_ROOT, and `signoff`,
 the sign-off command installed on the project's machines. signoff runs the benches at every corner and
 holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
@@ -124,6 +136,7 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 ## Use
 
 ```
+make layout   # the core's layout, build/layout/reedrail_core.mag and .gds
 make sim      # the whole regulator at the typical corner, regulation bench
 make check    # the test command: unit tests, then signoff run on every configuration in signoff/
 ```
@@ -147,12 +160,13 @@ M16H (commit 2e1da21):
 | xschem/ | leaf schematics, typed out by draw.tcl from the device tables in xschem/tables/ |
 | spice/ | reedrail_core.spice and reedrail.spice, hand-written |
 | benches/ | the ngspice testbenches: regulation, stability, loadstep, psr, startup, refbuf, and kit_gm for the compensation arithmetic |
-| signoff/ | reedrail.toml, the locked limits, pending |
-| tests/ | unit tests of our own measurement code (tests/all.tcl), cases/ with their inputs |
-| tools/ | loadsweep.tcl, loadstep_sweep.tcl and compensation_share.tcl, the generators of three records |
+| layout/ | the Magic Tcl scripts of reedrail_core: lib.tcl, gm.tcl, control.tcl, bias.tcl and the top script |
+| signoff/ | reedrail.toml, reedrail_core.toml, the locked limits, pending |
+| tests/ | unit tests of our own measurement code (tests/all.tcl), cases/ with their inputs, faults/ with the planted faults |
+| tools/ | loadsweep.tcl, loadstep_sweep.tcl and compensation_share.tcl, the generators of three records, and layout_picture.py |
 | model/ | reedrail.va and fit.tcl, a first cut of the Verilog-A model that is not yet in sign-off |
 | records/ | crossings.toml, loadstep_sweep.toml and compensation_share.toml, the configurations of three records |
-| doc/ | compensation.rst, design_review.rst, failures.rst and the records |
+| doc/ | compensation.rst, layout.rst, design_review.rst, failures.rst, the records and layout.png |
 
 The loop gain in stability.sp and refbuf.sp is measured by Tian's double injection. The margin is the
 worst angle between the locus and -1 over every unity crossing, with the phase referred to a point
