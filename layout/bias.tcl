@@ -70,13 +70,7 @@ proc bias_top_strap {cap x lane} {
 # clear of the row's own downward terminals. The library's tap puts its one pad at the centre,
 # where a terminal's stub may pass.
 proc bias_tap_strip {kind net x1 x2 y terminals} {
-    set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-    set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    rect $diff [expr {$x1 - 41}] [expr {$y - 42}] [expr {$x2 + 41}] [expr {$y + 42}]
-    rect $cont $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
-    rect li [expr {$x1 - 16}] [expr {$y - 17}] [expr {$x2 + 16}] [expr {$y + 17}]
-    for {set cx [expr {$x1 + 40}]} {$cx <= $x2 - 40} {incr cx 120} { square viali $cx $y 34 }
-    rect metal1 $x1 [expr {$y - 32}] $x2 [expr {$y + 32}]
+    tap_strip $kind $x1 $x2 $y
     set taken [lmap terminal $terminals { if {[lindex $terminal 0] ne "down"} continue; lindex $terminal 2 }]
     set pads {}
     set last -100000

@@ -69,22 +69,6 @@ proc parts_row {bottom right parts} {
     return $terminals
 }
 
-# Stubs of two nets that overlap on met2 short them, which DRC does not see.
-proc crossings {y heights stubs} {
-    set stubs [lsort -integer -index 1 $stubs]
-    set count [llength $stubs]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $stubs $i] net x y1 y2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $stubs $j] other xo yo1 yo2
-            if {$xo - $x >= 104} break
-            if {$other ne $net && $yo1 < $y2 + 66 && $y1 < $yo2 + 66} {
-                error "channel at [expr {$y / 200.0}] um: stubs of $net and $other cross near x = [expr {$x / 200.0}] um"
-            }
-        }
-    }
-}
-
 # A channel whose stubs of one net that land close together on their track share one wide via,
 # because two separate vias there break the via2 and met2 spacing.
 proc joined_channel {y nets terminals} {
@@ -98,7 +82,7 @@ proc joined_channel {y nets terminals} {
         dict lappend xs $net $x
         lappend stubs [list $net $x [expr {min($ty, [dict get $heights $net])}] [expr {max($ty, [dict get $heights $net])}]]
     }
-    crossings $y $heights $stubs
+    check_stubs $y $stubs
     dict for {net list} $xs {
         set list [lsort -integer $list]
         set height [dict get $heights $net]

@@ -45,18 +45,7 @@ proc stub_clashes {y nets terminals} {
         set height [expr {$y + 60 + 160 * [lsearch -exact $nets $net]}]
         lappend stubs [list $net $x [expr {min($ty, $height)}] [expr {max($ty, $height)}]]
     }
-    set stubs [lsort -integer -index 1 $stubs]
-    set count [llength $stubs]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $stubs $i] net x y1 y2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $stubs $j] other xo yo1 yo2
-            if {$xo - $x >= 104} break
-            if {$other ne $net && $yo1 < $y2 + 66 && $y1 < $yo2 + 66} {
-                error "channel at [expr {$y / 200.0}] um: stubs of $net and $other meet near x = [expr {$x / 200.0}] um"
-            }
-        }
-    }
+    check_stubs $y $stubs
 }
 
 # a channel whose stubs are checked first

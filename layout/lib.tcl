@@ -205,9 +205,8 @@ proc fet {inst name x y {fingers ""} {flip 0} {tied ""}} {
 }
 
 # TAPS
-# A substrate (p) or well (n) tap strip from x1 to x2 on a met1 bar at height y, with a met2 pad
-# at its centre. Returns the pad as a terminal on NET.
-proc tap {kind net x1 x2 y} {
+# The diffusion, contacts, li and met1 of a tap strip from x1 to x2 at height y, with no pad.
+proc tap_strip {kind x1 x2 y} {
     set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
     rect $diff [expr {$x1 - 41}] [expr {$y - 42}] [expr {$x2 + 41}] [expr {$y + 42}]
@@ -215,6 +214,12 @@ proc tap {kind net x1 x2 y} {
     rect li [expr {$x1 - 16}] [expr {$y - 17}] [expr {$x2 + 16}] [expr {$y + 17}]
     for {set cx [expr {$x1 + 40}]} {$cx <= $x2 - 40} {incr cx 120} { square viali $cx $y 34 }
     rect metal1 $x1 [expr {$y - 32}] $x2 [expr {$y + 32}]
+}
+
+# A substrate (p) or well (n) tap strip from x1 to x2 on a met1 bar at height y, with a met2 pad
+# at its centre. Returns the pad as a terminal on NET.
+proc tap {kind net x1 x2 y} {
+    tap_strip $kind $x1 $x2 $y
     set cx [expr {($x1 + $x2) / 2}]
     via1_at $cx $y
     return [list $net $cx $y]
@@ -366,4 +371,21 @@ proc column_pin {net} {
     box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
     label $net FreeSans 0.2um 0 0 0 c metal4
     port make
+}
+
+# Stubs of two nets that overlap on met2 short them, which DRC does not see. STUBS are
+# {net x y1 y2} of the channel at height y, and any such pair stops the script.
+proc check_stubs {y stubs} {
+    set stubs [lsort -integer -index 1 $stubs]
+    set count [llength $stubs]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $stubs $i] net x y1 y2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $stubs $j] other xo yo1 yo2
+            if {$xo - $x >= 104} break
+            if {$other ne $net && $yo1 < $y2 + 66 && $y1 < $yo2 + 66} {
+                error "channel at [expr {$y / 200.0}] um: stubs of $net and $other meet near x = [expr {$x / 200.0}] um"
+            }
+        }
+    }
 }
