@@ -142,16 +142,20 @@ make check    # the test command: unit tests, then signoff run on every configur
 ```
 
 .ci/run installs the Debian packages that the build uses and calls `make check`. Five records are
-too long for CI and are make targets. Each was made on 2026-12-24 on the schematic of the circuit with
-M16H (commit 2e1da21):
+too long for CI and are make targets. make crossings was made on 2026-12-25 on the extracted core
+with the compensation set on it. The other four were made on 2026-12-24 on the schematic of the
+circuit with M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
 
 | target | record | result |
 |---|---|---|
+| make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
 | make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and not at 10 uA |
 | make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.184 to 1.218 V |
 | make loadstep-sweep | doc/loadstep_sweep.md | 223.7 mV at ss_hot with 0 pF and 147.0 mV with 100 pF; the rail is quiet at rest at every point |
 | make compensation-share | doc/compensation_share.rst | without CQ, CA and CB the margin at ff_hot, 50 uA and 100 pF is 16.9 degrees; without CQ the closed loop peaks by 15.0 dB |
-| make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml; every row holds but the load step, 159.0 mV at ff_hot with 1.5 V |
+
+The status column of these tables is signoff sim's own wording, which says "on the schematic" for
+every row; the runs' summaries name the core as extracted and only the other blocks as schematics.
 
 ## Repository
 
