@@ -406,3 +406,12 @@ Cell names of the GDS
 Magic names a cell after the path that it is saved to, so the first GDS had a top cell called
 build/layout/reedrail_core, and getcell could not read the groups back. The top script saves from
 inside build/layout and puts the folder on Magic's search path.
+
+Fault builds that the layout refused
+------------------------------------
+Two first planted faults in the capacitor table did not build into a layout. CGD typed at CQ's size
+made Magic refuse a second generated capacitor on an exact copy of itself, because every generated
+cell was dropped at the origin before it was moved. Any smaller CGD lowered the capacitor row, and
+the top-plate straps no longer had 3.3 um each below the top channel, which stopped the script.
+Generated cells are now dropped far from the drawing, and the highest straps may rise above the
+top channel, so a change of size redraws with no edit to the layout.

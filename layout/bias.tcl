@@ -26,7 +26,7 @@ proc bias_mim {inst name x y} {
     dict set params w $w
     dict set params l $l
     dict set params bconnect 0
-    box values 0 0 0 0
+    box values $::droppoint $::droppoint $::droppoint $::droppoint
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst {*}$params
     set def [instance list celldef $inst]
     lassign [bias_extent $def] px1 py1 px2 py2
@@ -135,8 +135,8 @@ lassign [dict get $cq capm] qx1 qy1 qx2 qy2
 set lane [expr {$qy2 + [um 1.2]}]
 bias_top_strap $cq [expr {($qx1 + $qx2) / 2}] $lane
 set top [expr {[tcl::mathfunc::max {*}[dict values $upper]] + 40}]
-set pitch [expr {min([um 4.4], ($top - 170 - $lane) / [llength $caps] / 2 * 2)}]
-if {$pitch < [um 3.3]} { error "the straps need 3.3 um apart, and have [expr {$pitch / 200.0}] um" }
+# Met5 needs 3.3 um a strap, so with lower capacitors the highest straps rise above the top channel.
+set pitch [expr {max([um 3.3], min([um 4.4], ($top - 170 - $lane) / [llength $caps] / 2 * 2))}]
 foreach cap [lreverse $caps] {
     lassign [dict get $cap capm] cx1 cy1 cx2 cy2
     incr lane $pitch

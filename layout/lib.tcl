@@ -100,9 +100,13 @@ proc cell_bbox {def} {
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
+# Magic refuses a new cell on an exact copy of itself, so every generated cell is dropped far
+# from the drawing and then moved into place.
+set ::droppoint [um -1000]
+
 # Places a generated cell with its own origin at x y.
 proc place_gencell {generator inst params x y} {
-    box values 0 0 0 0
+    box values $::droppoint $::droppoint $::droppoint $::droppoint
     magic::gencell sky130::$generator $inst {*}$params
     set def [instance list celldef $inst]
     lassign [cell_bbox $def] dx1 dy1 dx2 dy2
