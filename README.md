@@ -71,48 +71,53 @@ layout-picture` (tools/layout_picture.py) from the GDS that `make layout` builds
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one run of .ci/run
-(`make check`, which runs `signoff run signoff/reedrail.toml`) on a fresh clone of commit 93527f6 on
-2026-12-24. The table is copied from the build/signoff/reedrail/spec/table.md that the run leaves.
-Each row is judged at the five corners below unless it names fewer, and "worst" is the worst figure
-over them.
+Every figure below comes from one run of .ci/run (`make check`) on a fresh clone of commit 1884f01 on
+2026-12-25. The core is simulated as extracted from its layout, and the reference buffer, the bias
+generator and the pass device as schematics, in every row. The table is copied from the
+build/signoff/reedrail/spec/table.md that the run leaves, with signoff's status words "on the
+schematic" taken out, because its summary names only those three blocks as schematics. Each row is
+judged at the five corners below unless it names fewer, and "worst" is the worst figure over them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 59.32 deg | ff_hot cload=100p iload=50u | met on the schematic |
-| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 147 mV | ss_hot cload=100p | met on the schematic |
-| ground current at 50 uA load and 1.8 V input | at most 6 | 5.0021 uA | tt vdd=1.8 | met on the schematic |
-| output at 1.5 V input and 10 mA | at least 1.17 | 1.1995 V | ss_cold vdd=1.5 | met on the schematic |
-| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.216 V | ss_cold vdd=1.5 sample 25 | met on the schematic |
-| supply rejection at 100 kHz and 10 mA | at most -25 | -28.24 dB | ss_hot cload=100p iload=10m | met on the schematic |
-| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 244.42 uV/mA | ff_hot | met on the schematic |
-| ground current at 10 mA load and 1.8 V input | at most 40 | 18.896 uA | tt vdd=1.8 | met on the schematic (stretch) |
-| supply rejection at 1 kHz | at most -45 | -56.03 dB | tt cload=0 iload=50u | met on the schematic (stretch) |
-| largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.878 mV | tt vdd=1.8 | met on the schematic |
-| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.081 mV | ff_hot vdd=1.5 | met on the schematic |
-| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 6.4057 us | ss_cold cload=100p iload=50u | met on the schematic |
-| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 6.0077 us | ss_cold cload=100p iload=10m | met on the schematic |
-| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 73.177 deg | ff_hot iload=10m | met on the schematic |
+| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 59.526 deg | ss_cold cload=100p iload=10m | met |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 192.5 mV | ss_hot cload=100p | missed |
+| ground current at 50 uA load and 1.8 V input | at most 6 | 5.0034 uA | tt vdd=1.8 | met |
+| output at 1.5 V input and 10 mA | at least 1.17 | 1.1995 V | ss_cold vdd=1.5 | met |
+| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.2121 V | ss_cold vdd=1.5 sample 21 | met |
+| supply rejection at 100 kHz and 10 mA | at most -25 | -26.172 dB | ss_hot cload=100p iload=10m | met |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 256.58 uV/mA | ff_hot | met |
+| ground current at 10 mA load and 1.8 V input | at most 40 | 19.417 uA | tt vdd=1.8 | met  (stretch) |
+| supply rejection at 1 kHz | at most -45 | -53.469 dB | tt cload=0 iload=50u | met  (stretch) |
+| largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.878 mV | tt vdd=1.8 | met |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.219 mV | ff_hot vdd=1.5 | met |
+| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 6.6456 us | ss_cold cload=100p iload=50u | met |
+| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 7.1384 us | ss_cold cload=100p iload=10m | met |
+| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 72.183 deg | ff_hot iload=10m | met |
 | Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | none | - | not measured |
-| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 282.51 mV | ss_cold vdd=1.95 | met on the schematic |
-| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00032174 mV | ss_cold vdd=1.5 | met on the schematic |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0003067 mV | tt cload=100p | met on the schematic |
-| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 0.00086336 mV | ss_cold cload=0 | met on the schematic |
-| first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 249.47 mV | ss_cold iload=10m | met on the schematic |
-| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -54.566 dB | ss_cold cload=100p iload=10m | met on the schematic |
-| start-up branch current at the end of the power-up | at most 1 | 0.0035505 nA | ff_hot cload=100p iload=50u | met on the schematic |
-| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.78411 | ss_cold cload=100p iload=10m | met on the schematic |
-| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 47.456 deg | ff_cold cload=100p iload=50u sample 15 | met on the schematic |
-| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.9793 uA | tt vdd=1.8 sample 17 | met on the schematic |
-| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -27.006 dB | ss_hot cload=100p iload=10m sample 3 | met on the schematic |
-| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.5691 dB | ff_hot cload=100p iload=50u | met on the schematic |
+| smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 278.7 mV | ss_cold vdd=1.95 | met |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00058205 mV | ff_cold vdd=1.5 | met |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0007961 mV | tt cload=100p | met |
+| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 0.0011158 mV | ss_cold cload=100p | met |
+| first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 246.25 mV | ss_cold iload=10m | met |
+| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -54.58 dB | ss_cold cload=100p iload=10m | met |
+| start-up branch current at the end of the power-up | at most 1 | 0.0035505 nA | ff_hot cload=100p iload=50u | met |
+| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.78409 | ss_cold cload=100p iload=10m | met |
+| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 56.175 deg | ss_cold cload=100p iload=50u sample 26 | met |
+| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.9149 uA | tt vdd=1.8 sample 7 | met |
+| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -25.189 dB | ss_hot cload=100p iload=10m sample 25 | met |
+| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.4913 dB | ff_hot cload=100p iload=50u | met |
 
-Every row but the model's agreement is met at every corner, the load step at ss_hot by 3.0 mV and
-the ground current over mismatch by 0.02 uA. The rail is quiet at rest at 0 to 100 pF now that
-M16H holds the droop pull-down off while the summing stage pulls VG up (doc/compensation.rst, load
-step). The model's agreement has no figure, because the model bench is not in sign-off yet, and it
-stands in signoff/pending. Phase margin and load step are rows on the extracted core in the specification,
-and until the core is drawn they are judged on its schematic.
+The same run signs off reedrail_core alone (signoff/reedrail_core.toml, SIGNOFF PASS): zero DRC
+errors in both decks, an LVS match, 18414 um2 of area, 1198 fF of wiring capacitance, and a phase
+margin of 66.5 degrees at 50 uA and 100 pF at its worst corner (ss_hot).
+
+Every row but two is met. The load step misses at four corners on the extracted core, 192.5 mV at
+ss_hot. It read 147.0 mV on the schematic, and the extracted core with no wiring capacitance at all
+still reads 162.8 mV, because the narrow fingers of M16 are weaker at ss than the schematic's single
+instance (doc/failures.rst). The model's agreement has no figure, because the model bench is not in
+sign-off yet. Both stand in signoff/pending. Two rows have little room: supply rejection over
+mismatch (-25.2 dB against -25) and ground current over mismatch (5.91 uA against 6).
 
 ## Corners
 
