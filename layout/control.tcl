@@ -75,14 +75,11 @@ proc joined_channel {y nets terminals} {
     set heights [channel $y $nets $terminals]
     set top [expr {$y + 160 * [llength $nets]}]
     set xs [dict create]
-    set stubs {}
     foreach terminal $terminals {
         lassign $terminal side net x ty
         if {($side eq "up" && $ty > $y) || ($side eq "down" && $ty < $top)} continue
         dict lappend xs $net $x
-        lappend stubs [list $net $x [expr {min($ty, [dict get $heights $net])}] [expr {max($ty, [dict get $heights $net])}]]
     }
-    check_stubs $y $stubs
     dict for {net list} $xs {
         set list [lsort -integer $list]
         set height [dict get $heights $net]

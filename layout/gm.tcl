@@ -34,26 +34,6 @@ proc move_rows {rows terminals dx dy} {
     return [lmap t $terminals { lreplace $t 2 3 [expr {[lindex $t 2] + $dx}] [expr {[lindex $t 3] + $dy}] }]
 }
 
-# Stubs of two nets that overlap on met2 short them, which DRC does not see. Fails on any pair of
-# the channel at Y that would.
-proc stub_clashes {y nets terminals} {
-    set top [expr {$y + 160 * [llength $nets]}]
-    set stubs {}
-    foreach terminal $terminals {
-        lassign $terminal side net x ty
-        if {($side eq "up" && $ty > $y) || ($side eq "down" && $ty < $top)} continue
-        set height [expr {$y + 60 + 160 * [lsearch -exact $nets $net]}]
-        lappend stubs [list $net $x [expr {min($ty, $height)}] [expr {max($ty, $height)}]]
-    }
-    check_stubs $y $stubs
-}
-
-# a channel whose stubs are checked first
-proc joined {y nets terminals} {
-    stub_clashes $y $nets $terminals
-    channel $y $nets $terminals
-}
-
 # COLUMNS INSIDE THE GROUP
 set ::columns(SINKL) [um 27.4]
 set ::columns(SINKH) [um 21.0]
@@ -140,17 +120,17 @@ set prow [lmap terminal $prow {
 set ::columns(X4) [lindex [lsearch -inline -index 0 [lsearch -all -inline -index 1 $nrow X4] down] 2]
 
 # NMOS SOURCES
-set heights [joined $sourcey $below $nrow]
+set heights [channel $sourcey $below $nrow]
 foreach index {2 5} { reach_track [lindex $cascodes $index] $heights }
 
 # MIDDLE CHANNEL
 # Nets of the NMOS row alone take the lowest tracks and those of the PMOS row alone the highest.
 # A stub from below can then cross one from above only among SINKL, D1, D2, SINKH and PG.
-set heights [joined $middley $middle [concat $nrow $prow]]
+set heights [channel $middley $middle [concat $nrow $prow]]
 foreach index {1 4} { reach_track [lindex $cascodes $index] $heights }
 
 # PMOS GATES AND SOURCES
-joined [expr {[lindex $::rowbox(P) 3] + 60}] $above $prow
+channel [expr {[lindex $::rowbox(P) 3] + 60}] $above $prow
 
 # COLUMNS AND PINS
 columns

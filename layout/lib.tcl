@@ -293,7 +293,8 @@ proc row {rowname x y items} {
 }
 
 # Draws a channel of met3 tracks, 0.8 um apart from y upward, one for each net in NETS (bottom
-# first), and joins to them every terminal of TERMINALS that faces the channel. Nets listed in
+# first), and joins to them every terminal of TERMINALS that faces the channel. Stubs of two nets
+# that would overlap stop the script. Nets listed in
 # ::columns also reach their column. Returns the track heights as a dict.
 proc channel {y nets terminals} {
     set heights [dict create]
@@ -304,10 +305,17 @@ proc channel {y nets terminals} {
         incr index
     }
     set top [expr {$y + 160 * $index}]
+    set stubs {}
     foreach terminal $terminals {
         lassign $terminal side net x ty
         if {($side eq "up" && $ty > $y) || ($side eq "down" && $ty < $top)} continue
         if {![dict exists $heights $net]} { error "channel at $y has no track for $net" }
+        set height [dict get $heights $net]
+        lappend stubs [list $net $x [expr {min($ty, $height)}] [expr {max($ty, $height)}] $ty]
+    }
+    check_stubs $y $stubs
+    foreach item $stubs {
+        lassign $item net x - - ty
         stub [list $net $x $ty] [dict get $heights $net]
         dict lappend spans $net $x
     }
