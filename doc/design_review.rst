@@ -23,7 +23,7 @@ bench or run that covers the case today, and the later work where the cover is n
      - severe
      - Droop pull-down M16 on VG, driven by a step detector that reads VOUT through coupling
        capacitors, off at rest. The loadstep bench prints the VREFB sag and the VG swing.
-     - load_step at every corner, met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot
+     - load_step at every corner on the extracted core, met at ff_cold and missed at the other four
        (listed in signoff/pending); loadstep.vrefb_sag_mv and loadstep.vg_swing_mv are printed
        without a bound
    * - R2
@@ -118,9 +118,11 @@ bench or run that covers the case today, and the later work where the cover is n
        while the rail was still above 1.2 V.
      - severe
      - M16Q holds M16 off while VSENSE sits above VREFB, and CGN at 0.58 pF makes M16 fire earlier.
-       With the faster current buffers and M16H the row is met on the schematic at every corner,
-       ss_hot by 3.0 mV. M15 is unchanged.
-     - load_step; the loadstep bench prints the rest and peak currents of M15 and M16
+       With the faster current buffers and M16H the row was met on the schematic at every corner,
+       ss_hot by 3.0 mV, and on the extracted core it misses (L2). M15 is unchanged.
+     - load_step; the peak currents of M15 and M16 were printed on the schematic and are recorded
+       in Compensation ("Step detectors M15 and M16"), because the extraction renumbers the
+       devices
    * - F4
      - ss_hot, single step: 227.6 mV at 0 pF and 185 mV with steps 1 us apart at 100 pF.
      - moderate

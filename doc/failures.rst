@@ -218,7 +218,8 @@ falling slope after that peak M16 passes 1 uA while the rail is still at 1.252 V
 pulls VG down to 0.903 V, and the rail then dips to 1.140 V, 830 ns after the release edge, and
 climbs back at about 0.06 V/us. The fix is left for the next attempt at the load step, once the
 whole circuit is built: M16 qualified by level (VOUT below VREFB) and an M15 that answers
-0.5 V/us. Until then the loadstep bench prints the peak currents of M15 and M16.
+0.5 V/us. The peak currents of M15 and M16 were printed by the loadstep bench while the core was
+simulated as a schematic, and are kept in Compensation ("Step detectors M15 and M16").
 
 Supply rejection limited by the adaptive share at ss_cold
 ---------------------------------------------------------
