@@ -1,23 +1,4 @@
 # CAPACITOR PROCEDURES
-# the union of the rectangles of a generated cell on LAYERS, or on every layer
-proc bias_extent {def {layers {}}} {
-    set xs {}; set ys {}
-    set current ""
-    set file [open [cell_file $def]]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> current]} continue
-        if {$current in {checkpaint properties labels end}} continue
-        if {[llength $layers] && $current ni $layers} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend xs $x1 $x2; lappend ys $y1 $y2
-        }
-    }
-    close $file
-    if {![llength $xs]} { error "$def has nothing on $layers" }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-}
-
 # Table capacitor NAME with the lower left corner of its capm at x y. The generated cell's fixed box
 # leaves out the bottom plate's contact strip, so the extent is taken from the paint.
 proc bias_mim {inst name x y} {
@@ -29,9 +10,9 @@ proc bias_mim {inst name x y} {
     box values $::droppoint $::droppoint $::droppoint $::droppoint
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst {*}$params
     set def [instance list celldef $inst]
-    lassign [bias_extent $def] px1 py1 px2 py2
-    lassign [bias_extent $def mimcap] cx1 cy1 cx2 cy2
-    lassign [bias_extent $def metal3] mx1 my1 mx2 my2
+    lassign [cell_extent $def] px1 py1 px2 py2
+    lassign [cell_extent $def mimcap] cx1 cy1 cx2 cy2
+    lassign [cell_extent $def metal3] mx1 my1 mx2 my2
     set dx [expr {$x - $cx1}]
     set dy [expr {$y - $cy1}]
     select cell $inst

@@ -80,6 +80,25 @@ proc cell_rects {def layer} {
     return $rects
 }
 
+# the union of the rectangles of a generated cell on LAYERS, or on every layer
+proc cell_extent {def {layers {}}} {
+    set xs {}; set ys {}
+    set current ""
+    set file [open [cell_file $def]]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> current]} continue
+        if {$current in {checkpaint properties labels end}} continue
+        if {[llength $layers] && $current ni $layers} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend xs $x1 $x2; lappend ys $y1 $y2
+        }
+    }
+    close $file
+    if {![llength $xs]} { error "$def has nothing on $layers" }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
 # the extent that Magic gives the cell: its fixed box, else the union of its paint
 proc cell_bbox {def} {
     set file [open [cell_file $def]]
@@ -88,16 +107,7 @@ proc cell_bbox {def} {
     if {[regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $text -> x1 y1 x2 y2]} {
         return [list $x1 $y1 $x2 $y2]
     }
-    set xs {}; set ys {}
-    set current ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> current]} continue
-        if {$current ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend xs $x1 $x2; lappend ys $y1 $y2
-        }
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    return [cell_extent $def]
 }
 
 # Magic refuses a new cell on an exact copy of itself, so every generated cell is dropped far
