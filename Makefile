@@ -80,11 +80,33 @@ crossings: netlists layout
 	test -s build/crossings/spec/table.md
 	{ printf '# Crossings\n\nWritten by make crossings from the table that signoff sim leaves in build/crossings/spec/table.md.\nThe corners are those of records/crossings.toml, and every figure comes from the extracted core with the other blocks as schematics.\n\n'; cat build/crossings/spec/table.md; } > doc/crossings.md
 
-# 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; the table is signoff's own
+# 300 mismatch samples of the three rows that every sample must meet: the output at ss_cold and 1.5 V,
+# the ground current at tt and 1.8 V, and the rejection at 100 kHz at ss_hot, 10 mA and 100 pF. A missed
+# sample is a result to record, so only a missing or incomplete table stops the target.
+MISMATCH300 := build/mismatch300
+MISMATCH300_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- xschem spice layout benches signoff model), with uncommitted changes to the circuit or benches)
+
 mismatch300: netlists layout
-	-signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 6 --out build/mismatch300
-	test -s build/mismatch300/spec/table.md
-	{ printf '# Mismatch, 300 samples\n\nWritten by make mismatch300 from the table that signoff sim leaves in build/mismatch300/spec/table.md.\nEvery figure comes from the extracted core with the other blocks as schematics, at ss_cold and 1.5 V input.\n\n'; cat build/mismatch300/spec/table.md; } > doc/mismatch300.md
+	-signoff sim signoff/reedrail.toml regulation --corner ss_cold --samples 300 --at vdd=1.5 -j 3 --out $(MISMATCH300)/ss_cold
+	-signoff sim signoff/reedrail.toml regulation --corner tt --samples 300 --at vdd=1.8 -j 3 --out $(MISMATCH300)/tt
+	-signoff sim signoff/reedrail.toml psr --corner ss_hot --samples 300 --at iload=10m --at cload=100p -j 3 --out $(MISMATCH300)/ss_hot
+	test -s $(MISMATCH300)/ss_cold/spec/table.md && test -s $(MISMATCH300)/tt/spec/table.md && test -s $(MISMATCH300)/ss_hot/spec/table.md
+	tclsh tools/mismatch_count.tcl 300 \
+	  $(MISMATCH300)/ss_cold/spec/values.csv mismatch "min 1.15 max 1.25" \
+	  $(MISMATCH300)/tt/spec/values.csv ground_current_mismatch "max 6" \
+	  $(MISMATCH300)/ss_hot/spec/values.csv psr_100k_mismatch "max -25" > $(MISMATCH300)/counts.md
+	{ echo '# Written by make mismatch300 from the values.csv of signoff sim at ss_cold and 1.5 V, rows named mismatch'; \
+	  echo 'row,where,value,unit,netlist'; grep '^mismatch,' $(MISMATCH300)/ss_cold/spec/values.csv; } > records/mismatch300_values.csv
+	{ printf '# Mismatch, 300 samples\n\n'; \
+	  printf 'Written by make mismatch300 on %s from the tables that signoff sim leaves in $(MISMATCH300)/*/spec/,\n' "$$(date +%F)"; \
+	  printf 'with the circuit and benches of commit %s and signoff'"'"'s fixed seeds. Every figure comes from the extracted\n' '$(MISMATCH300_COMMIT)'; \
+	  printf 'core with the other blocks as schematics, although signoff'"'"'s status words say "on the schematic" for every row.\n'; \
+	  printf 'Sigma is the sample standard deviation, and the last column is the distance from the mean to the nearer\n'; \
+	  printf 'bound of the limit.\n\n'; \
+	  cat $(MISMATCH300)/counts.md; \
+	  printf '\n## Output at ss_cold and 1.5 V input\n\n'; cat $(MISMATCH300)/ss_cold/spec/table.md; \
+	  printf '\n## Ground current at tt and 1.8 V input\n\n'; cat $(MISMATCH300)/tt/spec/table.md; \
+	  printf '\n## Supply rejection at ss_hot, 10 mA and 100 pF\n\n'; cat $(MISMATCH300)/ss_hot/spec/table.md; } > doc/mismatch300.md
 
 # peak deviation at 0 to 100 pF and after 1 to 20 us at 50 uA between steps, at every corner; a missed
 # row is a result to record, so only a missing table stops the target
