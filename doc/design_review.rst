@@ -6,6 +6,10 @@ cases by hand from the kit's model cards and ran no simulation. A second review 
 made without simulation, added R10. Each finding below changed the plan, and no limit was eased. The last column names the row,
 bench or run that covers the case today, and the later work where the cover is not built yet.
 
+G1 to G4 come from the review of the drawn core, which read the layout scripts and reran the
+regulation, supply-rejection and load-step benches on the extracted core with fixed seeds. The circuit has not changed for any of them yet. G2 and G3
+are covered by 300-sample records that state their yield, and G1 and G4 are open.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -170,3 +174,48 @@ bench or run that covers the case today, and the later work where the cover is n
      - moderate
      - LVS against the schematic in the core's own configuration.
      - the fault cq_on_vout_bus (signoff/reedrail_core.toml)
+   * - G1
+     - Extracted core, ss_hot, 100 pF, 50 uA to 10 mA in 200 ns: 192.5 mV, all on the rising edge
+       (161.6 mV at tt). The rail falls freely for 22 ns, and M16 conducts nothing until 25 ns and
+       peaks at 43.6 uA at the 31.5 ns minimum. The detector parks N16 about 160 mV below its
+       replica, so M16 idles near 18 nA and needs 0.35 to 0.4 V of gate swing to reach 40 uA.
+     - severe
+     - None yet. The pull-down must reach about 20 uA by 15 ns and 50 uA by 20 ns without firing at
+       rest, which asks for a pull pair on VG that rests at its working point and is driven in
+       current mode, with a mirror-image pull-up for the release. It comes with the next circuit
+       change of the step detectors.
+     - open: load_step, listed in signoff/pending at 192.5 mV at ss_hot on the extracted core
+   * - G2
+     - Extracted core, ss_hot, 10 mA, 100 pF, 300 samples. The 30-sample row passes at -25.19 dB,
+       but the tail crosses -25 dB. Nominal is -26.17 dB, 1.2 dB inside the limit where F1 asked for
+       3 dB. Misses go with a high VOUT, as in F1, and VG follows only about half of VIN at
+       100 kHz, so the loop has little gain there.
+     - severe
+     - None so far, and the circuit is unchanged. About 3 dB more loop gain at 10 mA and 100 kHz,
+       or a feedforward from VIN into VG, would restore the margin that F1 asked for.
+     - make mismatch300 ("Mismatch, 300 samples"): 6 of 300 samples above -25 dB, worst
+       -24.68 dB on sample 269, mean -26.18 dB, sigma 0.545 dB, so the limit lies 2.2 sigma from
+       the mean; psr_100k_mismatch over 30 samples
+   * - G3
+     - Extracted core, tt, 1.8 V, 50 uA, 300 samples. The 30-sample row passes at 5.91 uA, but the
+       tail exceeds 6 uA. Nominal is 5.00 uA against the 4.5 uA that F2 asked for. On the worst
+       sample the core rises from 3.81 to 5.30 uA, 1.43 uA of it in the GP sense branch (the MGP
+       diode, W=2 L=0.35, with its copies M16P and M15K, whose ratio reads 7.3 against 5.6).
+     - severe
+     - None so far, and the circuit is unchanged. The sense diodes and their copies need more gate
+       area, or copies fed from a tail that caps them near 1.5 times their rest current. The fix of
+       G1 replaces most of this branch.
+     - make mismatch300 ("Mismatch, 300 samples"): 7 of 300 samples above 6 uA, worst 6.816 uA on
+       sample 212, mean 5.07 uA, sigma 0.436 uA, so the limit lies 2.1 sigma from the mean;
+       ground_current_mismatch over 30 samples
+   * - G4
+     - A threshold gradient across the gm row. MLA and MLB share one centroid, but MHA and MHB are
+       single W=5, L=4 devices 28.6 um apart, mirrored about the row's centre. A linear gradient g
+       (process, or heat from the 3 to 7.5 mW of the pass device beside the core) gives GmH an
+       offset of g times 28.6 um, and about half of it reaches VOUT. The layout notes called the
+       row common-centroid.
+     - moderate
+     - MHA and MHB as two W=2.5, L=4 fingers each, interleaved about the centre as MLA and MLB are,
+       with MHC and MHN kept symmetric. The layout notes now say what the row is.
+     - open until the GmH pair is redrawn interleaved. The kit has no gradient model, so no row or
+       run can show the offset.

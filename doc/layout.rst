@@ -42,7 +42,11 @@ port is labelled on its column in the top cell.
 Matching
 --------
 
-* MLA, MLB, MHA, MHB, MHC and MHN form one common-centroid row, with MLA-sized dummies at both ends.
+* The gm row is mirrored about its centre tap, with MLA-sized dummies at both ends. The two
+  fingers of MLA and of MLB stand in the order MLA MLB MLB MLA, so the GmL pair shares one
+  centroid. MHA and MHB are single W=5, L=4 devices 28.6 um apart on either side, so the GmH pair
+  is mirrored and not common-centroid, and a gradient across the row gives it an offset. MHC and
+  MHN flank the centre tap.
 * M1/M3 and M2/M4 are interdigitated, and M5/M6 interleaved by fingers (M5 M6 M6, tap, M5 M5 M6).
 * The detector ratios are interleaved from equal fingers with each diode at the centre of its
   copies: MGN with M16K and M15N, MGP with M16P and M15K, M16D inside M16, M15D inside M15.

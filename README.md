@@ -66,8 +66,10 @@ reedrail_core is drawn by the Magic Tcl scripts in layout/ from the device table
 stacked under one top script (doc/layout.rst). It measures 147.7 um by 124.6 um, within the 150 um
 square of the plan, and signoff/reedrail_core.toml holds it to zero DRC errors in the kit's KLayout
 deck and Magic's full rules, an LVS match and its own phase-margin row. Every configuration simulates
-the extracted core, with the other blocks as schematics. The picture is written by `make
-layout-picture` (tools/layout_picture.py) from the GDS that `make layout` builds.
+the extracted core, with the other blocks as schematics. In the gm row the GmL pair (MLA, MLB) shares
+one centroid, while the GmH pair (MHA, MHB) is two single devices mirrored about the row's centre,
+28.6 um apart, so a gradient across the row offsets GmH (Layout of the core, "Matching"). The picture
+is written by `make layout-picture` (tools/layout_picture.py) from the GDS that `make layout` builds.
 
 ## Results
 
