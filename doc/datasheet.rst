@@ -1,0 +1,567 @@
+reedrail datasheet
+==================
+
+reedrail is an output-capacitorless low-dropout regulator for the always-on domain of a SKY130
+power-management chip. It regulates VOUT to 1.2 V from a VIN of 1.5 to 1.95 V, for loads of 50 uA
+to 10 mA with up to 100 pF on the rail, and needs no capacitor off chip. The 1.2 V reference comes
+from outside. The loop is the three-stage flipped-voltage-follower regulator of Boanloo and Yavari
+("A Low-Power High-Gain Low-Dropout Regulator for Implantable Biomedical Applications", Sections 2
+and 3), compensated with the paper's Miller, cascode current-buffer and Q-reduction capacitors and
+an inner Miller capacitor of our own.
+
+There is no divider. The common-gate input pairs take VOUT on their sources and the buffered
+reference VREFB on their partners, so the output sits at VREFB plus the loop's offset and no trim
+is applied.
+
+::
+
+    VREF ─► reedrail_refbuf ─VREFB────────────────┐
+                                                   ▼
+    reedrail_bias ─NBIAS PBIAS NCAS PCAS─► reedrail_erramp ─VG─┬─► reedrail_pass ─┬─► VOUT
+                                           Gm cells, folded     │    (pfet_01v8)    │
+                                           cascode, summing,    │                   │
+                                           M15, M16, CMP CMN    │                   │
+                                           CGD CA CB CQ         │                   │
+                                                ▲   ▲           │                   │
+                                                │   └ ABL ABH ◄─ reedrail_abias ◄───┤
+                                                └──────── VSENSE ◄──────────────────┘
+    reedrail_core = reedrail_erramp + reedrail_abias, the unit drawn in Magic
+
+Ports
+-----
+
+The regulator as a whole, cell reedrail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+   * - VIN
+     - supply
+     - 1.5 to 1.95 V
+   * - VSS
+     - ground
+     - 0 V
+   * - VREF
+     - input
+     - 1.2 V from an external reference, loaded by MOSFET gates only
+   * - VOUT
+     - output
+     - 1.2 V, 50 uA to 10 mA, 0 to 100 pF
+
+reedrail_core is the drawn hard block. The reference buffer, the bias generator and the pass
+device stay schematics, and the integrator wires them to the core as spice/reedrail.spice does.
+Its ports, in subcircuit order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+   * - VIN
+     - supply
+     - 1.5 to 1.95 V
+   * - VSS
+     - ground
+     - 0 V, the only ground of the core
+   * - VOUT
+     - inout
+     - the rail at the pass device's drain, where every compensation and sense capacitor returns
+   * - VREFB
+     - input
+     - 1.2 V from reedrail_refbuf, which must source the common-gate cells' current
+   * - VG
+     - output
+     - gate of reedrail_pass, at tt and 1.8 V about 1.21 V at 50 uA and 0.72 V at 10 mA
+   * - NBIAS
+     - input
+     - gate of the 100 nA NMOS reference diode of reedrail_bias (unit W = 1 um, L = 4 um)
+   * - PBIAS
+     - input
+     - gate of the 100 nA PMOS diode of reedrail_bias
+   * - NCAS
+     - input
+     - NMOS cascode bias, 0.2 V above NBIAS at 100 nA
+   * - PCAS
+     - input
+     - PMOS cascode bias, a W = 2 um, L = 1 um replica under a 0.2 V drop from VIN
+   * - VSENSE
+     - input
+     - the rail as read by the common-gate cells and the adaptive bias, joined to VOUT at the pass
+       device
+
+VSENSE is a Kelvin sense and carries the current of the common-gate cells. It must be joined to
+VOUT at the pass device on a wire of its own, while the capacitors stay on VOUT. The feedback input
+FB of reedrail_refbuf is joined to VREFB. Sign-off assumes 20 fF of wiring on VG, 60 fF on VOUT and
+15 fF on VREFB between the blocks.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+     - as the testbenches apply it
+   * - VIN
+     - 1.5 to 1.95 V
+     - through 1 ohm, ramped from 0 V in 10 us in every transient bench
+   * - temperature
+     - -20 to 85 C
+     - at the corners below
+   * - VREF
+     - 1.2 V
+     - through 10 kohm, ramped with VIN over the same 10 us
+   * - load current
+     - 50 uA to 10 mA
+     - a resistor through the power-up (24 kohm for 50 uA, 120 ohm for 10 mA), and an ideal
+       source added once the rail is up
+   * - load edges
+     - 200 ns
+     - 50 uA to 10 mA and back at 60 and 80 us (loadstep), a 10 us ramp at 100 us (regulation)
+   * - rail capacitance
+     - 0 to 100 pF
+     - on VOUT, in addition to the bare rail of about 0.35 pF
+
+The worst figures below are taken over these five corners. The output error and the sinks'
+headroom are also run at both ends of the input range at every corner, and the dropout row at
+1.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VIN
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.5 V
+     - -20 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.5 V
+     - 85 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.95 V
+     - -20 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.95 V
+     - 85 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+The worst and mismatch columns come from one CI run (.ci/run, ``make check``) on a fresh clone of
+commit 1884f01 on 2026-12-25. The tt column comes from ``signoff sim signoff/reedrail.toml
+regulation stability psr startup refbuf loadstep --corner tt --samples 0`` on commit 1871fff on
+2026-12-25, which changes only the layout scripts' code against 1884f01 and reads the same as the CI
+run wherever tt is the worst corner. In both runs the core is simulated as extracted from its
+layout, and the reference buffer, the bias generator and the pass device as schematics. Mismatch
+figures are the worst of the 30 samples that sign-off runs, unless they name a longer run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 11 15 20 9 7
+
+   * - figure
+     - conditions
+     - tt
+     - worst of five corners
+     - over mismatch
+     - limit
+     - source
+   * - output error from 1.2 V
+     - 50 uA and 10 mA, 1.8 V
+     - 0.88 mV
+     - tt only
+     - not recorded
+     - 18 mV
+     - extracted core
+   * - output error from 1.2 V
+     - 50 uA and 10 mA, 1.5 and 1.95 V
+     - 1.06 mV
+     - 3.22 mV (ff_hot, 1.5 V)
+     - not recorded
+     - 30 mV
+     - extracted core
+   * - output at 10 mA
+     - 1.5 V
+     - 1.200 V
+     - 1.1995 V (ss_cold)
+     - next row
+     - at least 1.17 V
+     - extracted core
+   * - output at 10 mA over mismatch
+     - ss_cold, 1.5 V
+     - not run at tt
+     - ss_cold only
+     - 1.2121 V (sample 21), and 1.184 to 1.218 V over 300 samples (note 1)
+     - 1.15 to 1.25 V
+     - extracted core, note 1 on the schematic
+   * - load regulation
+     - 50 uA to 10 mA
+     - 105 uV/mA
+     - 257 uV/mA (ff_hot)
+     - up to 1.07 mV/mA over 300 samples (note 1)
+     - 1 mV/mA
+     - extracted core, note 1 on the schematic
+   * - ground current
+     - 50 uA, 1.8 V
+     - 5.00 uA
+     - tt only
+     - 5.91 uA (sample 7), and over 300 samples a mean of 5.07 uA, sigma 0.43 uA, worst
+       6.816 uA (note 2)
+     - 6 uA
+     - extracted core
+   * - ground current (stretch)
+     - 10 mA, 1.8 V
+     - 19.4 uA
+     - tt only
+     - not recorded
+     - 40 uA
+     - extracted core
+   * - supply rejection at 100 kHz
+     - 10 mA, 0 and 100 pF
+     - -28.6 dB
+     - -26.2 dB (ss_hot, 100 pF)
+     - -25.19 dB at ss_hot (sample 25), and over 300 samples a mean of -26.18 dB, sigma
+       0.54 dB, worst -24.68 dB (note 2)
+     - -25 dB
+     - extracted core
+   * - supply rejection at 100 kHz
+     - 50 uA, 0 and 100 pF
+     - -13.1 dB
+     - not measured
+     - not measured
+     - none
+     - extracted core
+   * - supply rejection at 1 kHz (stretch)
+     - 50 uA and 10 mA, 0 and 100 pF
+     - -53.5 dB (50 uA, 0 pF)
+     - tt only
+     - not measured
+     - -45 dB
+     - extracted core
+   * - loop phase margin
+     - 50 uA and 10 mA, 0 and 100 pF
+     - 66.9 deg (10 mA, 100 pF)
+     - 59.5 deg (ss_cold, 10 mA, 100 pF)
+     - 56.2 deg at ss_cold and ff_cold, 50 uA, 100 pF (ss_cold sample 26)
+     - at least 45 deg
+     - extracted core
+   * - unity-gain frequency
+     - 100 pF
+     - 0.27 MHz at 50 uA, 1.66 MHz at 10 mA
+     - not recorded
+     - not recorded
+     - none
+     - extracted core
+   * - closed-loop output impedance over the bare 100 pF, peak
+     - 50 uA and 10 mA, 100 pF
+     - 4.7 dB (50 uA)
+     - 5.49 dB (ff_hot, 50 uA)
+     - not recorded
+     - 6 dB
+     - extracted core
+   * - peak output deviation on a load step
+     - 50 uA to 10 mA and back, 200 ns edges, 100 pF
+     - 161.6 mV
+     - 192.5 mV (ss_hot), missed at every corner but ff_cold (136.3 mV)
+     - not measured
+     - 150 mV
+     - extracted core
+   * - peak-to-peak output at steady load
+     - 50 uA and 10 mA, 100 pF
+     - 0.00013 mV
+     - 0.00058 mV (ff_cold, 1.5 V)
+     - not recorded
+     - 2 mV
+     - extracted core
+   * - peak-to-peak output at 50 uA after the power-up
+     - 0, 10, 30 and 100 pF
+     - under 0.0001 mV
+     - 0.0011 mV (ss_cold, 100 pF)
+     - not measured
+     - 2 mV
+     - extracted core
+   * - output settling after the input ramp, into 1.17 to 1.23 V
+     - 50 uA and 10 mA, 100 pF
+     - 1.88 us
+     - 6.65 us (ss_cold, 50 uA)
+     - not measured
+     - 20 us
+     - extracted core
+   * - bias settling after the input ramp, within 10 percent
+     - 50 uA and 10 mA, 100 pF
+     - 4.56 us
+     - 7.14 us (ss_cold, 10 mA)
+     - not measured
+     - 20 us
+     - extracted core
+   * - model against transistors, load-step undershoot
+     - 0 and 100 pF
+     - to be filled from the model bench
+     - to be filled from the model bench
+     - not applicable
+     - 20 percent
+     - model
+   * - model's own figures (load step over 0 to 100 pF, supply rejection from 10 Hz to 100 MHz)
+     - 50 uA and 10 mA
+     - to be filled from the model bench
+     - to be filled from the model bench
+     - not applicable
+     - none
+     - model
+
+Notes to the table:
+
+#. ``make mismatch300`` (Mismatch, 300 samples), 300 samples of the regulation bench at ss_cold and
+   1.5 V, made on 2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor
+   values (commit 2e1da21), before the core was drawn. The load regulation of each sample is not
+   judged by any row, and how many samples exceed 1 mV/mA was not counted. The worst is sample 13
+   (Compensation, Mismatch).
+#. The 300-sample runs of the review of the drawn core ("Design review of the architecture plan",
+   Review of the drawn core, G2 and G3), on the extracted core with the regulation bench at tt and
+   1.8 V and the psr bench at ss_hot, 10 mA and 100 pF. The review does not record their commit or
+   date. Their nominal and 30-sample figures match those of the CI run above at the precision
+   that the review gives.
+
+The yield against the specification is below 100 percent. Over the 300 samples of note 2, 7 dice
+draw more than 6 uA at tt (293 of 300 pass, 97.7 percent), and 6 dice miss -25 dB at 100 kHz at
+ss_hot, 10 mA and 100 pF (294 of 300 pass, 98.0 percent). The two sign-off rows over mismatch run
+30 samples and pass, so they do not see this tail. On the schematic of note 1 the output at ss_cold
+and 1.5 V held 1.15 to 1.25 V on all 300 samples, and at least one sample exceeded the load
+regulation that the specification sets on the nominal die. No other row has been run over more
+than 30 samples.
+
+The inner rows of sign-off are all met in the CI run. They hold the common-gate sinks' headroom
+(278.7 mV at ss_cold, 1.95 V, against 100 mV), the reference buffer's headroom (246.3 mV against
+100 mV) and phase margin (72.2 degrees against 45), the ripple on VREFB at 100 kHz (-54.6 dB
+against -33 dB), the rail after the load step (0.0008 mV peak to peak against 2 mV), the start-up
+branch current (0.0036 nA against 1 nA) and the final bias current (0.784 of its 100 nA design
+value at worst, against 0.7 to 1.5). The same run signs off reedrail_core alone with zero DRC
+errors in both decks, an LVS match and 66.5 degrees of margin at 50 uA and 100 pF (ss_hot).
+
+Typical curves
+--------------
+
+The curves are written by ``make plots``. The run of each (command, corner, date, commit, and
+whether it is the model, the schematic or the extracted core) is to be filled in here when the
+pictures are committed.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase at the VSENSE break, at 50 uA and 10 mA. Run to be filled.
+
+.. figure:: plots/load_step.png
+
+   VOUT through the 50 uA to 10 mA step and back with 200 ns edges. Run to be filled.
+
+.. figure:: plots/psr.png
+
+   Supply rejection on VOUT against frequency. Run to be filled.
+
+.. figure:: plots/startup.png
+
+   VOUT and the bias current through the 10 us input ramp. Run to be filled.
+
+.. figure:: plots/dropout.png
+
+   VOUT against VIN at the low end of the input range. Run to be filled.
+
+.. figure:: plots/load_regulation.png
+
+   VOUT against load current from 50 uA to 10 mA. Run to be filled.
+
+.. figure:: plots/mismatch_histogram.png
+
+   Spread of a figure over mismatch samples. Run to be filled.
+
+.. figure:: layout.png
+
+   reedrail_core as drawn (147.7 um by 124.6 um), from the GDS of ``make layout`` by ``make
+   layout-picture``. Commit to be filled.
+
+Behavioural model
+-----------------
+
+model/reedrail.va is a Verilog-A model of the whole regulator, compiled with OpenVAF. It follows
+equation 1 of the paper with three transconductance stages, the CM, Ca, Cb and CQ network with
+CGD beside it, a pass device whose gm follows the load, slew limits on VG and a supply path. The
+model bench fits it at every corner from simulations of the transistors at that corner. The model
+is being rebuilt, and its bench is not yet in sign-off, so its agreement with the transistors and
+its own figures are to be filled from the model bench.
+
+Porting note
+------------
+
+The paper's regulator is a 90 nm design for 0.75 V from 0.9 to 1.2 V and 30 uA to 40 mA, with
+0 to 100 pF on the rail and about 0.5 pF of compensation (Section 4 and its Table 1). We kept its
+topology and its three compensation techniques and changed the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - change
+     - reason
+     - recorded in
+   * - 1.2 V output, 1.5 V minimum input
+     - The SKY130 thresholds are higher than those of the paper's process, which forces the
+       1.2 V output and with it the 1.5 V minimum input. Even at 1.2 V the diode gates of the
+       common-gate cells sit only near 0.7 V, and at 1.5 V the reference buffer has the least
+       headroom at ss_cold.
+     - the specification, Design review findings R2 and R3
+   * - load range 50 uA to 10 mA
+     - The specification asks for this range. The pass device (pfet_01v8, W = 500 um, L = 0.15 um)
+       is sized for 10 mA at ss_cold.
+     - the specification, Design failures ("Pass device short of 10 mA at ss_cold")
+   * - pfet_01v8_lvt common-gate pairs
+     - With pfet_01v8 the diode gates would fall 100 to 240 mV once the adaptive current flows,
+       and the sinks under them would leave saturation at ss_cold.
+     - Design review findings R3
+   * - GmL at W/L 5, adaptive share of 3/10 into each cell
+     - Supply rejection at 100 kHz was -24.5 dB at ss_hot, and more loop gain at 10 mA was needed.
+     - Design failures ("Supply rejection of -24.5 dB at ss_hot", "Supply rejection limited by
+       the adaptive share at ss_cold")
+   * - Ma1 as four stacked fingers with a drain cascode to VOUT
+     - An uncascoded Ma1 would sit at 1.35 V of VSD against 0.6 V on the pass device, and DIBL
+       would raise its share five to fourteen times. A single 1/N finger would have a threshold
+       sigma near 30 mV, enough to push the minimum stable load above 50 uA.
+     - Design review findings R9, R10
+   * - current buffers at about 150 nA (MKN, MKP)
+     - At the fold's own 50 nA, CA, CB and CQ added lag and carried little of the loop. At 150 nA
+       the loop depends on them (16.9 degrees at ff_hot, 50 uA, 100 pF without them).
+     - Design review findings F5, Compensation ("Current buffers")
+   * - CGD, 0.7 pF inner Miller from VG to VOUT
+     - The damping term of equation 1 vanishes as CL shrinks, and the SKY130 pass device has
+       only about 15 fF of gate-drain capacitance, so the loop rang near 10 MHz at 0 pF. CQ
+       cannot grow to the value that equation 6 asks for.
+     - Design failures ("Loop ringing near 10 MHz at 0 pF"), Compensation
+   * - outer Miller capacitor split into CMP and CMN, 0.5 pF each
+     - With all of CM on V1 the rail fell into a 250 mV limit cycle at 50 uA and 100 pF. The split
+       gives the summing stage the same large-signal current gain both ways.
+     - Design failures ("Limit cycle of 250 mV at 50 uA with 100 pF")
+   * - VSENSE, a Kelvin sense of the rail
+     - The common-gate cells and the adaptive bias draw a current from the sense side that follows
+       the pass current, so a break at the error amplifier's VOUT pin gave an unreadable loop
+       gain and opened the Miller loops too.
+     - Design failures ("Loop gain unreadable with the break at the error amplifier's VOUT pin")
+   * - step detectors driving M15 and M16, with M16Q
+     - The droop current could not come through VREFB within the 25 ns that the step allows, and
+       the first M15 and M16 never fired. M16Q holds M16 off while the rail is high after a release.
+     - Design review findings R1 and F3, Design failures ("Load step of 219 to 313 mV", "Load
+       release set by M16 firing late")
+   * - M16H, a twin of M14 on N16
+     - The rail at ss_hot with 10 and 30 pF sat in a 170 mV cycle at rest, M16 fighting the
+       summing stage's pull-up.
+     - Design failures ("Limit cycle at rest at ss_hot with 10 and 30 pF")
+   * - MPG, a 7 um2 gate capacitor on PG
+     - On the extracted core the local loop of CQ through M7, the M5/M6 mirror and M8 rang
+       (10.9 degrees on one mismatch sample).
+     - Design failures ("Ringing of the Q-reduction loop on the extracted core")
+   * - reference buffer compensated through its cascode (Cbuffer 0.3 pF into N2)
+     - Each path of supply ripple is budgeted at -33 dB, and the first buffer, with Cbuffer on a
+       node that follows VIN, rejected only -23 dB at 100 kHz.
+     - Design review findings R5, Design failures ("Reference buffer rejection of -23 dB at
+       100 kHz")
+   * - pfet_01v8_lvt mirror and output device in the reference buffer
+     - With pfet_01v8 loads the buffer's input drains would have no saturation margin at ss_cold
+       and 1.5 V.
+     - Design review findings R2
+
+The ground current at 50 uA is 5.00 uA at tt against the paper's 1.83 uA at 30 uA, and on the
+schematic the step detectors drew about 3 uA of it (Compensation, "Step detectors M15 and M16"). The
+compensation takes 2.96 pF of cap_mim_m3_1 with the sense capacitors, against the paper's 0.5 pF.
+
+The paper's stability conditions of Section 2.2 were recomputed with SKY130 transconductances in
+Compensation ("The paper's conditions, recomputed"). That arithmetic was made at tt and 50 uA on
+the schematic of the earlier values (CM 0.7 pF, CQ 0.25 pF, CGD 0.8 pF, buffers at 150 nA) and was
+not redone for the values set on the extracted core (CM 1.0 pF, CQ 0.3 pF, CGD 0.7 pF). It takes
+gm1 = 2.0 uS, gm2 = 8.5 uS, gma = 2.55 uS, gmf = 2.58 uS, gmp = 0.74 mS, C2 = 0.5 pF and
+CL = 100 pF, with gmp and gm1 from benches/kit_gm.sp and the others from the stability deck's
+operating point.
+
+* Q reduction (equation 6) asks for CQ above 1.05 pF. At 0.25 pF the Q of equation 4 is about
+  2.1, where the paper asks for less than 0.5. CQ cannot grow, because its own loop through M7,
+  the mirror and M8 goes unstable near 0.35 pF over mismatch, so CGD carries the rest of the
+  damping.
+* Resonance (equation 7) puts w0 at 12.7 Mrad/s against 5 gm1/(2Ca + CM) = 11.1 Mrad/s, so the
+  condition holds, by a factor of 1.14.
+* The cubic term of equation 1 needs CQ CL/((2Ca + CM) gmp) above Ca/gma + CQ/gmf, and reads
+  37.5 ns against 136 ns, so that condition is not met. Meeting it would take about 9.3 uS in
+  each buffer at tt, which the ground current cannot pay for.
+* Equation 8 assumes a pass device in strong inversion. At 50 uA it sits at I/gmp of 56 to 80 mV
+  over the corners, between the weak-inversion n UT of about 40 mV and strong inversion, so gmp
+  is 0.62 mS at ff_hot rather than the 1.2 mS of weak inversion. The minimum load was not
+  recomputed from equation 8, because the equation leaves out CGD. The load sweep in Limits of
+  use stands in for it.
+* The bare rail at 0 pF is outside equation 6, which assumes CL much larger than C2, and is judged
+  by the stability bench at cload = 0.
+
+Limits of use
+-------------
+
+* The loop keeps 45 degrees with 100 pF down to 18.7 uA at tt and ff_cold, and reads 29.9 and
+  21.7 degrees at 10 uA (Phase margin against load, ``make loadsweep``, made on 2026-12-24 on the
+  schematic of the circuit with M16H and the earlier capacitor values, commit 2e1da21). It has not
+  been run on the extracted core.
+* Less rail capacitance makes the load step worse. With 0 pF the step reads 232.8 mV at ss_hot
+  (``signoff sim signoff/reedrail.toml loadstep --corner ss_hot --at cload=0``, 2026-12-25,
+  commit 1871fff) and 201.1 mV at tt (the tt run above, which reads 200.0 mV at 10 pF and
+  186.6 mV at 30 pF). Both are on the extracted core.
+* At the crossings of the supply and passive ranges that CI does not run, every row holds but the
+  load step, 151.1 to 181.2 mV on the extracted core (Crossings, ``make crossings``, 2026-12-25,
+  recorded in commit 3575050).
+* A second step soon after the first was recorded only on the schematic of the earlier circuit, at
+  most 140.0 mV with 100 pF and 1 us between the steps (Load step against rail capacitance and
+  dwell).
+* A schematic of reedrail_core reads a better load step at ss than the drawn core (147.0 mV at
+  ss_hot), because the kit's corner offsets follow the width of an instance and the schematics
+  write narrow fingers as one instance. Corner figures must be taken from the extracted core.
+
+The rows and parts that stand open in sign-off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - state
+     - best figure
+   * - load_step
+     - Missed on the extracted core at ss_hot, ss_cold, ff_hot and tt. The next attempt is a
+       circuit change.
+     - 192.5 mV at ss_hot (ss_cold 171.1 mV, ff_hot 164.1 mV)
+   * - model_agreement
+     - No model bench is in sign-off yet.
+     - Not measured. A scratch run of the first model read 34 percent at tt and 26 percent at
+       ff_hot with 100 pF and could not simulate 0 pF.
+   * - model
+     - A first cut that misses agreement. The load-step sweeps and the supply-rejection spectrum
+       on the model are not written.
+     - none
+   * - faults
+     - Three circuit faults and one layout fault are planted, and none is shown to move a figure
+       of the model.
+     - none
+   * - loop measure
+     - The margin assumes a stable open loop, and a test loop whose open and closed loops are both
+       unstable reads 117.8 degrees.
+     - a listed miss of the measure, not of the circuit

@@ -8,6 +8,9 @@ Low-Dropout Regulator for Implantable Biomedical Applications", Sections 2 and 3
 Miller, cascode current-buffer and Q-reduction compensation in the first schematic. The reference
 (1.2 V) comes from outside.
 
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions, electrical characteristics,
+porting note and limits of use of the block.
+
 There is no divider. VOUT drives the sources of the common-gate input pairs directly, and the buffered
 reference VREFB drives their partners, so VOUT settles at VREFB plus the loop's offset.
 
