@@ -2,9 +2,39 @@
 
 namespace eval fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable reference 1.2
     variable light 50e-6
     variable heavy 10e-3
-    variable caps {CMP CMN CGD CA CB CQ}
+
+    # Stimulus times in microseconds. The regulators power up with the 10 us input ramp and are at
+    # rest from about 17 us at every corner.
+    variable at {
+        gate_step 16.5
+        light_step 16.9
+        droop_ramp 17.7
+        bias_step 18.3
+        light_load_step 19.9
+        load_rise 22.0
+        heavy_gate 23.4
+        heavy_step 23.8
+        rise_ramp 24.4
+        heavy_load_step 24.8
+        end_twins 25.7
+        load_fall 25.5
+        end_step 26.0
+    }
+
+    # Small load steps on the reference regulator, against which the model's linear path is fitted
+    variable light_kick 25e-6
+    variable heavy_kick -1e-3
+
+    # The first-stage integrator has no capacitance of its own in the measurement, which sees only
+    # gm1 gm2/cint, so its node is scaled to 1 pF.
+    variable cint 1e-12
+
+    # The first stage's exponent is cut softly at this value, a bound of the model and no fit. A droop of
+    # 200 mV at light load reaches about 3.
+    variable reach 4
 }
 
 # PARSING
@@ -69,75 +99,208 @@ proc fit::table {text columns} {
     return $rows
 }
 
-# UNITY CROSSING
-# First fall of the loop gain through 1, interpolated on log axes.
-proc fit::unity_crossing {points} {
+# SIGNALS
+# Rows are {time value ...}; COLUMN counts from 0, time being column 0.
+
+# Rows from START to STOP, at least two.
+proc fit::window {rows start stop} {
+    set inside {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time >= $start && $time <= $stop} {
+            lappend inside $row
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "fewer than two points lie between [format %.4g $start] and [format %.4g $stop] s"
+    }
+    return $inside
+}
+
+# Integral of a column over time, by trapezoids.
+proc fit::integral {rows column} {
+    set sum 0.0
     set previous {}
-    foreach point $points {
-        lassign $point frequency gain
-        if {$frequency <= 0 || $gain <= 0} {
-            error "a loop-gain point is not positive"
-        }
+    foreach row $rows {
         if {$previous ne ""} {
-            lassign $previous low_frequency low_gain
-            if {$low_gain >= 1 && $gain < 1} {
-                set share [expr {log($low_gain)/(log($low_gain) - log($gain))}]
-                return [expr {exp(log($low_frequency) + $share*(log($frequency) - log($low_frequency)))}]
+            set step [expr {[lindex $row 0] - [lindex $previous 0]}]
+            set sum [expr {$sum + 0.5*$step*([lindex $row $column] + [lindex $previous $column])}]
+        }
+        set previous $row
+    }
+    return $sum
+}
+
+# Time-weighted mean, so the simulator's uneven steps do not weigh.
+proc fit::mean {rows column start stop} {
+    set inside [window $rows $start $stop]
+    set span [expr {[lindex $inside end 0] - [lindex $inside 0 0]}]
+    return [expr {[integral $inside $column]/$span}]
+}
+
+# Value at TIME, interpolated between the rows around it.
+proc fit::value_at {rows column time} {
+    set previous {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $time} {
+            if {$previous eq ""} {
+                return [lindex $row $column]
             }
+            lassign [list [lindex $previous 0] [lindex $row 0]] early late
+            if {$late == $early} {
+                return [lindex $row $column]
+            }
+            set share [expr {($time - $early)/($late - $early)}]
+            return [expr {[lindex $previous $column] + $share*([lindex $row $column] - [lindex $previous $column])}]
         }
-        set previous $point
+        set previous $row
     }
-    error "the loop gain never falls through 1"
+    error "no point lies at or after [format %.4g $time] s"
 }
 
-# UNDERSHOOT ERROR
-proc fit::undershoot_error {model transistors} {
-    foreach value [list $model $transistors] {
-        if {![string is double -strict $value]} {
-            error "an undershoot reads '$value', which is no number"
+# Charge that a current column carries over a window, less its rest level, over the voltage change.
+proc fit::capacitance {rows current voltage start stop rest} {
+    set inside [window $rows $start $stop]
+    set span [expr {[lindex $inside end 0] - [lindex $inside 0 0]}]
+    set charge [expr {[integral $inside $current] - $rest*$span}]
+    set change [expr {[lindex $inside end $voltage] - [lindex $inside 0 $voltage]}]
+    if {abs($change) < 1e-6} {
+        error "the voltage does not move between [format %.4g $start] and [format %.4g $stop] s"
+    }
+    return [expr {$charge/$change}]
+}
+
+# Least-squares line through a column against time from START; returns {intercept slope}.
+proc fit::line {rows column start stop} {
+    set inside [window $rows $start $stop]
+    set count [llength $inside]
+    lassign {0.0 0.0 0.0 0.0} sx sy sxx sxy
+    foreach row $inside {
+        set x [expr {[lindex $row 0] - $start}]
+        set y [lindex $row $column]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x*$x}]
+        set sxy [expr {$sxy + $x*$y}]
+    }
+    set denominator [expr {$count*$sxx - $sx*$sx}]
+    if {$denominator <= 0} {
+        error "a line needs points at two times at least"
+    }
+    set slope [expr {($count*$sxy - $sx*$sy)/$denominator}]
+    return [list [expr {($sy - $slope*$sx)/$count}] $slope]
+}
+
+# Time constant of a settling column: the area between it and its final value over the step.
+proc fit::time_constant {rows column start stop settled} {
+    set final [mean $rows $column [expr {$stop - $settled}] $stop]
+    set inside [window $rows $start $stop]
+    set first [lindex $inside 0 $column]
+    if {abs($final - $first) < 1e-15} {
+        error "the response does not move, so it has no time constant"
+    }
+    set shifted [lmap row $inside {list [lindex $row 0] [expr {$final - [lindex $row $column]}]}]
+    return [expr {[integral $shifted 1]/($final - $first)}]
+}
+
+# Rows on a uniform grid, interpolated.
+proc fit::resample {rows columns start stop step} {
+    set grid {}
+    for {set time $start} {$time <= $stop + 0.5*$step} {set time [expr {$time + $step}]} {
+        set row [list $time]
+        foreach column $columns {
+            lappend row [value_at $rows $column $time]
         }
+        lappend grid $row
     }
-    if {$transistors <= 0} {
-        error "the transistor undershoot is $transistors V, so no relative error exists"
-    }
-    return [expr {100.0*abs($model - $transistors)/$transistors}]
+    return $grid
 }
 
-# PASS DEVICE
-# EKV drain current with forward and reverse parts, the same expression as reedrail.va.
-proc fit::pass_current {parameters vsg vsd thermal} {
-    lassign $parameters log_ispec vth slope lambda
-    set scale [expr {2*$slope*$thermal}]
-    set forward [expr {log1p_exp(($vsg - $vth)/$scale)**2}]
-    set reverse [expr {log1p_exp(($vsg - $vth - $slope*$vsd)/$scale)**2}]
-    return [expr {exp($log_ispec)*($forward - $reverse)*(1 + $lambda*$vsd)}]
-}
-
-proc tcl::mathfunc::log1p_exp {x} {
-    if {$x > 30} {
-        return [expr {double($x)}]
+# PULL LAWS
+# The same law as reedrail.va: the detector takes the deviation less its slow memory of it, passes
+# what lies beyond a smoothed threshold through a gain that saturates, and lags the result.
+proc fit::softplus {x width} {
+    if {$x/$width > 40} {
+        return $x
     }
-    return [expr {log(1 + exp($x))}]
+    return [expr {$width*log(1 + exp($x/$width))}]
 }
 
-proc fit::pass_cost {parameters points thermal} {
-    lassign $parameters log_ispec vth slope lambda
-    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0} {
+proc fit::pull_current {law times deviations} {
+    dict with law {}
+    set memory_state [lindex $deviations 0]
+    set current 0.0
+    set currents {}
+    set previous [lindex $times 0]
+    foreach time $times deviation $deviations {
+        set step [expr {$time - $previous}]
+        set memory_state [expr {$memory_state + ($deviation - $memory_state)*(1 - exp(-$step/$memory))}]
+        set detected [expr {$deviation - $memory_state}]
+        set target [expr {$limit*tanh($gain*[softplus [expr {$detected - $threshold}] $knee]/$limit)}]
+        set current [expr {$current + ($target - $current)*(1 - exp(-$step/$lag))}]
+        lappend currents $current
+        set previous $time
+    }
+    return $currents
+}
+
+proc fit::law_of {vector} {
+    lassign $vector threshold knee gain limit lag memory
+    return [dict create threshold $threshold knee [expr {exp($knee)}] gain [expr {exp($gain)}] \
+        limit [expr {exp($limit)}] lag [expr {exp($lag)}] memory [expr {exp($memory)}]]
+}
+
+proc fit::law_cost {times deviations currents vector} {
+    lassign $vector threshold knee
+    if {$threshold < 0 || $threshold > 0.5 || exp($knee) > 0.1} {
         return 1e30
     }
+    set model [pull_current [law_of $vector] $times $deviations]
     set cost 0.0
-    foreach point $points {
-        lassign $point vsg vsd current
-        set model [pass_current $parameters $vsg $vsd $thermal]
-        if {$model <= 0} {
-            return 1e30
-        }
-        set cost [expr {$cost + (log($model) - log($current))**2}]
+    foreach measured $currents predicted $model {
+        set cost [expr {$cost + ($measured - $predicted)**2}]
     }
-    return $cost
+    return [expr {$cost/[llength $currents]}]
 }
 
-# Nelder-Mead on the log error, from a start that the caller estimates.
+# Fits a pull law to the current that the pull adds while the deviation runs and is held.
+proc fit::fit_law {times deviations currents} {
+    set peak [tcl::mathfunc::max {*}$currents]
+    if {$peak <= 0} {
+        error "the pull never conducts, so it has no law"
+    }
+    set start [list 0.1 [expr {log(0.01)}] [expr {log(1e-3)}] [expr {log(1.5*$peak)}] [expr {log(3e-9)}] [expr {log(100e-9)}]]
+    set steps {0.05 0.7 1.0 0.5 0.7 0.7}
+    set cost [list fit::law_cost $times $deviations $currents]
+    lassign [minimize $cost $start $steps 3000] vector value
+    lassign [minimize $cost $vector $steps 3000] vector value
+    set rms [expr {sqrt($value)}]
+    if {$rms > 0.15*$peak} {
+        error "the pull law misses the measured current by [format %.2g $rms] A rms against a peak of [format %.2g $peak] A"
+    }
+    return [dict merge [law_of $vector] [dict create rms $rms peak $peak]]
+}
+
+# LINEAR PATH
+# The error amplifier's gate current without the pulls, as in reedrail.va: a class-AB first stage into
+# an integrator, read through gm2, plus the direct share.
+proc fit::linear_current {stage times errors} {
+    variable cint
+    variable reach
+    dict with stage {}
+    set integrator 0.0
+    set currents {}
+    set previous [lindex $times 0]
+    foreach time $times error $errors {
+        set x [expr {$reach*tanh($gm1*$error/(2*$iq1*$reach))}]
+        set integrator [expr {$integrator + ($time - $previous)*$iq1*(exp($x) - exp(-$x))/$cint}]
+        lappend currents [expr {$gm2*$integrator + $jump*$error}]
+        set previous $time
+    }
+    return $currents
+}
+
+# Nelder-Mead, from a start that the caller estimates.
 proc fit::minimize {cost start steps {iterations 2000}} {
     set size [llength $start]
     set simplex [list $start]
@@ -200,6 +363,40 @@ proc fit::minimize {cost start steps {iterations 2000}} {
     return [list [lindex $simplex $best] [lindex $values $best]]
 }
 
+# PASS DEVICE
+# EKV drain current with forward and reverse parts, the same expression as reedrail.va.
+proc fit::pass_current {parameters vsg vsd thermal} {
+    lassign $parameters log_ispec vth slope lambda
+    set scale [expr {2*$slope*$thermal}]
+    set forward [expr {log1p_exp(($vsg - $vth)/$scale)**2}]
+    set reverse [expr {log1p_exp(($vsg - $vth - $slope*$vsd)/$scale)**2}]
+    return [expr {exp($log_ispec)*($forward - $reverse)*(1 + $lambda*abs($vsd))}]
+}
+
+proc tcl::mathfunc::log1p_exp {x} {
+    if {$x > 30} {
+        return [expr {double($x)}]
+    }
+    return [expr {log(1 + exp($x))}]
+}
+
+proc fit::pass_cost {points thermal parameters} {
+    lassign $parameters log_ispec vth slope lambda
+    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0} {
+        return 1e30
+    }
+    set cost 0.0
+    foreach point $points {
+        lassign $point vsg vsd current
+        set model [pass_current $parameters $vsg $vsd $thermal]
+        if {$model <= 0} {
+            return 1e30
+        }
+        set cost [expr {$cost + (log($model) - log($current))**2}]
+    }
+    return $cost
+}
+
 # Points are {vsg vsd current}. Only 5 uA to 30 mA count, the range a load step crosses.
 proc fit::fit_pass {points thermal} {
     set used {}
@@ -214,7 +411,7 @@ proc fit::fit_pass {points thermal} {
     }
     set start [list [expr {log(1e-3)}] 0.6 1.3 0.1]
     set steps {1.0 0.1 0.2 0.1}
-    lassign [minimize [list fit::pass_cost_of $used $thermal] $start $steps] parameters cost
+    lassign [minimize [list fit::pass_cost $used $thermal] $start $steps] parameters cost
     set rms [expr {sqrt($cost/[llength $used])}]
     if {$rms > 0.2} {
         error "the pass-device fit misses by [format %.0f [expr {100*(exp($rms) - 1)}]] percent rms"
@@ -223,45 +420,28 @@ proc fit::fit_pass {points thermal} {
     return [dict create ispec [expr {exp($log_ispec)}] vth $vth slope $slope lambda $lambda rms $rms]
 }
 
-proc fit::pass_cost_of {points thermal parameters} {
-    return [pass_cost $parameters $points $thermal]
-}
-
-# CAPACITORS
-# Drawn sizes of the compensation capacitors, read from the cell netlist.
-proc fit::mim_sizes {text names} {
-    set sizes [dict create]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^X(\S+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> name rest]} {
-            set name [string toupper $name]
-            if {[lsearch -exact $names $name] < 0} continue
-            if {![regexp -nocase {\mW=([0-9.eE+-]+)} $rest -> width] || ![regexp -nocase {\mL=([0-9.eE+-]+)} $rest -> length]} {
-                error "capacitor $name has no W or L"
-            }
-            if {[dict exists $sizes $name]} {
-                error "capacitor $name appears twice"
-            }
-            dict set sizes $name [list $width $length]
+# UNDERSHOOT ERROR
+proc fit::undershoot_error {model transistors} {
+    foreach value [list $model $transistors] {
+        if {![string is double -strict $value]} {
+            error "an undershoot reads '$value', which is no number"
         }
     }
-    foreach name $names {
-        if {![dict exists $sizes $name]} {
-            error "capacitor $name is not in the netlist"
-        }
+    if {$transistors <= 0} {
+        error "the transistor undershoot is $transistors V, so no relative error exists"
     }
-    return $sizes
+    return [expr {100.0*abs($model - $transistors)/$transistors}]
 }
 
 # ENVIRONMENT
 proc fit::environment {} {
     set settings [dict create]
-    foreach {key variable} {corner SIGNOFF_CORNER vdd SIGNOFF_VDD temp SIGNOFF_TEMP header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
+    foreach {key variable} {corner SIGNOFF_CORNER vdd SIGNOFF_VDD temp SIGNOFF_TEMP header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR cload SIGNOFF_CLOAD} {
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {
             error "$variable is not set"
         }
         dict set settings $key $::env($variable)
     }
-    dict set settings cload [expr {[info exists ::env(SIGNOFF_CLOAD)] ? $::env(SIGNOFF_CLOAD) : "100p"}]
     foreach key {vdd temp} {
         if {![string is double -strict [dict get $settings $key]]} {
             error "SIGNOFF_[string toupper $key] reads '[dict get $settings $key]', which is no number"
@@ -285,10 +465,8 @@ proc fit::simulate {directory name deck} {
     if {$failed} {
         error "ngspice failed on $name.sp: [string range $message 0 200] (log in $log)"
     }
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
-    if {[regexp -line {^Error:.*$} $text line]} {
+    set text [read_text $log]
+    if {[regexp -line {^\s*(Error|Fatal).*$} $text line] || [regexp -line {simulation\(s\) aborted|Timestep too small} $text line]} {
         error "$name.sp: $line"
     }
     return $text
@@ -301,385 +479,583 @@ proc fit::read_text {path} {
     return $text
 }
 
-# Copies reedrail_open with VG brought out, so that benches can hold the gate.
-proc fit::open_with_gate {} {
-    variable root
-    set text [read_text [file join $root spice reedrail.spice]]
-    if {![regexp {(?s)\.subckt reedrail_open ([^\n]*)\n(.*?)\.ends reedrail_open} $text -> ports body]} {
-        error "spice/reedrail.spice has no reedrail_open"
-    }
-    return ".subckt fit_open $ports VG\n$body.ends fit_open"
+proc fit::read_rows {directory name columns} {
+    return [table [read_text [file join $directory $name]] $columns]
 }
 
 # DECKS
-# One regulator with its loop open at VSENSE, loaded for LOAD amps; its nets end in SUFFIX.
-proc fit::open_loop {suffix vdd load} {
-    set s $suffix
-    return [join [list \
-        "vin$s sup$s 0 dc $vdd ac 0" \
-        "rin$s sup$s vin$s 1" \
-        "rload$s vout$s 0 [expr {1.2/$load}]" \
-        "lbreak$s vout$s vsense$s 1e6" \
-        "cinj$s vsense$s inj$s 1" \
-        "vinj$s inj$s 0 dc 0 ac 1" \
-        "x$s vin$s 0 vref vout$s vsense$s vrefb$s vrefb$s vg$s fit_open"] \n]
+proc fit::time {name {offset 0}} {
+    variable at
+    return [format %.6gu [expr {[dict get $at $name] + $offset}]]
 }
 
-proc fit::characterisation_deck {settings sizes} {
+# Supply, reference and the regulator's own load, as in the load-step bench.
+proc fit::supply_lines {vdd} {
+    variable reference
+    return "vsupply supply 0 dc 0 pwl(0 0 10u $vdd)
+rsupply supply vin 1
+vrefsrc refsrc 0 dc 0 pwl(0 0 10u $reference)
+rref refsrc vref 10k
+rlight vout 0 [expr {$reference/50e-6}]"
+}
+
+proc fit::step_source {} {
+    return "istep vout 0 dc 0 pwl(0 0 [time load_rise] 0 [time load_rise 0.2] 9.95m [time load_fall] 9.95m [time load_fall 0.2] 0)"
+}
+
+# The small load steps of the reference regulator, 20 ns edges, held 0.4 us.
+proc fit::kick_points {} {
+    variable light_kick
+    variable heavy_kick
+    set points {0 0}
+    foreach {name size} [list light_load_step $light_kick heavy_load_step $heavy_kick] {
+        lappend points [time $name] 0 [time $name 0.02] $size [time $name 0.42] $size [time $name 0.44] 0
+    }
+    return [join $points]
+}
+
+# A twin copies the reference regulator's gate and rail, so it rests at exactly the same point. A
+# source in series with its rail applies a deviation, a source in series with its gate a gate step,
+# and a pass device driven alike takes its own gate and drain currents out of the twin's.
+proc fit::twin {name vdd deviation gate} {
+    set n $name
+    return "vsupply$n supply$n 0 dc 0 pwl(0 0 10u $vdd)
+rsupply$n supply$n vin$n 1
+eout$n vout$n deviation$n vout 0 1
+vdeviation$n deviation$n 0 dc 0 pwl($deviation)
+esense$n sense$n vout$n vout$n 0 0
+egate$n xtwin$n.vg gate$n xdut.xreg.vg 0 1
+vgate$n gate$n 0 dc 0 pwl($gate)
+xtwin$n vin$n 0 vref vout$n sense$n vrefb$n vrefb$n reedrail_open
+ecopygate$n passgate$n 0 xtwin$n.vg 0 1
+ecopyout$n passout$n 0 vout$n 0 1
+ecopyin$n passin$n 0 vin$n 0 1
+xpass$n passin$n passgate$n passout$n reedrail_pass"
+}
+
+proc fit::characterisation_deck {settings} {
     variable root
-    variable light
-    variable heavy
     set vdd [dict get $settings vdd]
 
-    set cap_lines {}
-    set cap_measures {}
-    set cap_echoes {}
-    foreach name [dict keys $sizes] {
-        lassign [dict get $sizes $name] width length
-        set node [string tolower c$name]
-        lappend cap_lines "v$node $node 0 dc 0 ac 1" "x$node $node 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=1 m=1"
-        lappend cap_measures "let cap_[string tolower $name] = abs(imag(i(v$node)))/(2*pi*frequency)"
-        lappend cap_echoes [mean_point cap_[string tolower $name]]
-    }
+    # Light load: gate step of 10 mV, 2 mV droop, then the droop ramp of 10 mV/ns and a gate step of
+    # 100 mV that moves the adaptive bias. Heavy load: gate step, 2 mV droop, then a rise of 10 mV/ns.
+    set light [join [list 0 0 [time light_step] 0 [time light_step 0.001] -2m [time light_step 0.4] -2m \
+        [time light_step 0.401] 0 [time droop_ramp] 0 [time droop_ramp 0.025] -0.25 [time droop_ramp 0.065] -0.25 \
+        [time droop_ramp 0.265] 0]]
+    set light_gate [join [list 0 0 [time gate_step] 0 [time gate_step 0.002] -10m [time gate_step 0.2] -10m \
+        [time gate_step 0.202] 0 [time bias_step] 0 [time bias_step 0.02] -0.1]]
+    set heavy [join [list 0 0 [time heavy_step] 0 [time heavy_step 0.001] -2m [time heavy_step 0.4] -2m \
+        [time heavy_step 0.401] 0 [time rise_ramp] 0 [time rise_ramp 0.02] 0.2 [time rise_ramp 0.06] 0.2 \
+        [time rise_ramp 0.26] 0]]
+    set heavy_gate [join [list 0 0 [time heavy_gate] 0 [time heavy_gate 0.002] -10m [time heavy_gate 0.2] -10m \
+        [time heavy_gate 0.202] 0]]
 
-    set deck "reedrail fit: pass device, capacitors, open loop and gate drive
+    return "reedrail model characterisation: twins of the regulator at rest
 .include [dict get $settings header]
 .include [dict get $settings netlist]
 .include $root/spice/reedrail.spice
-[open_with_gate]
+.param vdd=$vdd
 
-* PASS DEVICE
-vpin pin 0 dc $vdd
-vpg pg 0 dc 1.0
-vpout pout 0 dc 1.2
-xpass pin pg pout reedrail_pass
-vcin cin 0 dc $vdd
-vcg cg 0 dc 1.0 ac 0
-vcout cout 0 dc 1.2 ac 0
-xpassc cin cg cout reedrail_pass
+* REFERENCE REGULATOR
+[supply_lines $vdd]
+istep vout 0 dc 0 pwl(0 0 [time load_rise] 0 [time load_rise 0.2] 9.95m)
+ikick vout 0 dc 0 pwl([kick_points])
+cload vout 0 [dict get $settings cload]
+xdut vin 0 vref vout reedrail
 
-* CAPACITORS
-[join $cap_lines \n]
+* TWINS
+[twin 1 $vdd $light $light_gate]
 
-* OPEN LOOP
-* The break passes DC through the inductor and AC through the capacitor, so the loop finds its own
-* operating point and is open from far below its dominant pole.
-[open_loop l $vdd $light]
-
-[open_loop h $vdd $heavy]
-
-vref vref 0 dc 1.2
-
-* GATE DRIVE
-* VG and VOUT are held, and VSENSE is pulled 200 mV off to either side to read the largest current
-* that the error amplifier can sink from or source into the pass gate.
-vins vins 0 dc $vdd
-vouts vouts 0 dc 1.2
-vsenses vsenses 0 dc 1.2
-vgs vgs 0 dc 1.0
-xs vins 0 vref vouts vsenses vrefbs vrefbs vgs fit_open
+[twin 2 $vdd $heavy $heavy_gate]
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* OPERATING POINT
-op
-let vout_light = v(voutl)
-let vout_heavy = v(vouth)
-let vg_light = v(vgl)
-let vg_heavy = v(vgh)
-echo \"vout_light = \$&vout_light\"
-echo \"vout_heavy = \$&vout_heavy\"
-echo \"vg_light = \$&vg_light\"
-echo \"vg_heavy = \$&vg_heavy\"
-set gate_light = \$&vg_light
-set gate_heavy = \$&vg_heavy
-let outside = (vout_light lt 1.17) + (vout_light gt 1.23) + (vout_heavy lt 1.17) + (vout_heavy gt 1.23)
-if outside gt 0
-  echo \"Error: an open-loop operating point lies outside 1.17 to 1.23 V\"
+save v(vout) v(xdut.xreg.vg) v(vout1) v(vout2) v(xtwin1.vg) v(xtwin2.vg)
+save i(egate1) i(ecopygate1) i(eout1) i(ecopyout1) i(esense1) i(egate2) i(ecopygate2) i(eout2) i(ecopyout2) i(esense2)
+* The twins' currents are read against 25 ns ramps, so the step is held to 2 ns.
+tran 2n [time end_twins] 0 2n
+let finish = time\[length(time) - 1\]
+if finish lt [time end_twins -0.01]
+  echo \"Error: the characterisation stopped at \$&finish s\"
   quit 1
 end
-[device_echoes]
-
-* LOOP GAIN AND STAGE GAINS
-ac dec 20 0.1 1g
-let loop_light = mag(v(voutl)/v(vsensel))
-let loop_heavy = mag(v(vouth)/v(vsenseh))
-wrdata [dict get $settings dir]/fit_loop.txt loop_light loop_heavy
-let first_light = mag(v(xl.xcore.xerramp.v1)/v(vsensel))
-let second_light = mag(v(vgl)/v(xl.xcore.xerramp.v1))
-let first_heavy = mag(v(xh.xcore.xerramp.v1)/v(vsenseh))
-let second_heavy = mag(v(vgh)/v(xh.xcore.xerramp.v1))
-[first_point first_light second_light first_heavy second_heavy]
-
-* CAPACITORS AT 1 MHZ
-ac lin 2 1meg 2meg
-[join $cap_measures \n]
-[join $cap_echoes \n]
-
-* PASS GATE AND DRAIN CAPACITANCE
-[capacitance_runs]
-
-* SUPPLY GAIN ON VG, LOOP OPEN
-alter @vinjl\[acmag\] = 0
-alter @vinl\[acmag\] = 1
-ac lin 2 10 20
-let supply_vg = mag(v(vgl))
-[mean_point supply_vg]
-
-* PASS DEVICE CURVES
-dc vpg 0 $vdd 0.01
-let current = i(vpout)
-wrdata [dict get $settings dir]/fit_pass_high.txt current
-alter vpout dc = 1.0
-dc vpg 0 $vdd 0.01
-let current = i(vpout)
-wrdata [dict get $settings dir]/fit_pass_low.txt current
-
-* GATE DRIVE
-alter vgs dc = \$gate_light
-alter vsenses dc = 1.0
-op
-let gate_sink = -i(vgs)
-echo \"gate_sink = \$&gate_sink\"
-alter vgs dc = \$gate_heavy
-alter vsenses dc = 1.4
-op
-let gate_source = i(vgs)
-echo \"gate_source = \$&gate_source\"
+let core = i(ecopygate1) - i(egate1)
+let rail = i(eout1) - i(ecopyout1) + i(esense1)
+let sense = i(esense1)
+let pass = -i(ecopyout1)
+wrdata light.txt v(vout1) v(xtwin1.vg) core rail sense pass
+let core = i(ecopygate2) - i(egate2)
+let rail = i(eout2) - i(ecopyout2) + i(esense2)
+let sense = i(esense2)
+wrdata heavy.txt v(vout2) v(xtwin2.vg) core rail sense
+wrdata reference.txt v(vout) v(xdut.xreg.vg)
 quit 0
 .endc
 .end"
-    return $deck
 }
 
-# Prints the mean of each vector over a short sweep.
-proc fit::mean_point {args} {
-    set lines {}
-    foreach vector $args {
-        lappend lines "let ${vector}_mean = mean(${vector})" "echo \"$vector = \$&${vector}_mean\""
-    }
-    return [join $lines \n]
-}
-
-# Prints the first point of each vector, which ngspice cannot index inside an echo.
-proc fit::first_point {args} {
-    set lines {}
-    foreach vector $args {
-        lappend lines "let ${vector}_first = ${vector}\[0\]" "echo \"$vector = \$&${vector}_first\""
-    }
-    return [join $lines \n]
-}
-
-proc fit::capacitance_runs {} {
-    set lines {}
-    foreach level {light heavy} {
-        lappend lines "alter vcg dc = \$gate_$level" \
-            "alter @vcg\[acmag\] = 1" "alter @vcout\[acmag\] = 0" "ac lin 2 1meg 2meg" \
-            "let pass_gate_c_$level = abs(imag(i(vcg)))/(2*pi*frequency)" \
-            "let pass_miller_c_$level = abs(imag(i(vcout)))/(2*pi*frequency)" \
-            [mean_point pass_gate_c_$level pass_miller_c_$level] \
-            "alter @vcg\[acmag\] = 0" "alter @vcout\[acmag\] = 1" "ac lin 2 1meg 2meg" \
-            "let pass_drain_c_$level = abs(imag(i(vcout)))/(2*pi*frequency)" \
-            [mean_point pass_drain_c_$level]
-    }
-    return [join $lines \n]
-}
-
-# Small-signal figures of the devices that set the class-AB stages.
-proc fit::device_echoes {} {
-    set lines {}
-    foreach level {light heavy} instance {xl xh} {
-        foreach {figure device model parameter} {
-            gm13 xm13 pfet_01v8_lvt gm gm14 xm14 nfet_01v8_lvt gm
-            gm12 xm12 nfet_01v8 gm gm12d xm12d nfet_01v8 gm gm11 xm11 pfet_01v8 gm gm11d xm11d pfet_01v8 gm
-            id12 xm12 nfet_01v8 id id8 xm8 pfet_01v8 id gm8 xm8 pfet_01v8 gm gm9 xm9 nfet_01v8 gm gm7 xm7 pfet_01v8 gm
-            cgg13 xm13 pfet_01v8_lvt cgg cgg14 xm14 nfet_01v8_lvt cgg
-        } {
-            set vector "@m.$instance.xcore.xerramp.$device.msky130_fd_pr__$model\[$parameter\]"
-            lappend lines "let ${figure}_$level = abs($vector)" "echo \"${figure}_$level = \$&${figure}_$level\""
-        }
-    }
-    return [join $lines \n]
-}
-
-proc fit::step_deck {settings dut preamble {loader {}}} {
-    set cload [dict get $settings cload]
+# The pass device alone: DC curves and its capacitances at the two gate levels of the regulator.
+proc fit::pass_deck {settings gate_light gate_heavy} {
     set vdd [dict get $settings vdd]
-    return "reedrail load step for the model fit
+    set lines {}
+    foreach level {light heavy} gate [list $gate_light $gate_heavy] {
+        lappend lines "alter vgate dc = $gate" \
+            "alter @vgate\[acmag\] = 1" "alter @vdrain\[acmag\] = 0" "ac lin 2 1meg 2meg" \
+            "let gate_c = abs(imag(i(vgate)))/(2*pi*frequency)" \
+            "let miller_c = abs(imag(i(vdrain)))/(2*pi*frequency)" \
+            "let gate_c_$level = mean(gate_c)" "let miller_c_$level = mean(miller_c)" \
+            "echo \"gate_c_$level = \$&gate_c_$level\"" "echo \"miller_c_$level = \$&miller_c_$level\"" \
+            "alter @vgate\[acmag\] = 0" "alter @vdrain\[acmag\] = 1" "ac lin 2 1meg 2meg" \
+            "let drain_c = abs(imag(i(vdrain)))/(2*pi*frequency)" "let drain_c_$level = mean(drain_c)" \
+            "echo \"drain_c_$level = \$&drain_c_$level\""
+    }
+    return "reedrail model characterisation: the pass device alone
+.include [dict get $settings header]
+.include [dict get $settings netlist]
+
+vsource source 0 dc $vdd
+vgate gate 0 dc 1.0 ac 0
+vdrain drain 0 dc 1.2 ac 0
+xpass source gate drain reedrail_pass
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vgate 0 $vdd 0.01
+let current = i(vdrain)
+wrdata pass_high.txt current
+alter vdrain dc = 1.0
+dc vgate 0 $vdd 0.01
+let current = i(vdrain)
+wrdata pass_low.txt current
+alter vdrain dc = 1.2
+[join $lines \n]
+quit 0
+.endc
+.end"
+}
+
+# The load step, on the transistors or on the model; the first dip and the release are read as the
+# load-step bench reads them.
+proc fit::step_deck {settings title dut preamble {loader {}}} {
+    set vdd [dict get $settings vdd]
+    return "reedrail load step for the model fit: $title
 $preamble
+.param vdd=$vdd
 
-* SUPPLY AND REFERENCE
-vsupply supply 0 dc 0 pwl(0 0 10u $vdd)
-rsupply supply vin 1
-vrefsrc refsrc 0 dc 0 pwl(0 0 10u 1.2)
-rref refsrc vref 10k
-
-* LOAD
-rlight vout 0 [expr {1.2/50e-6}]
-istep vout 0 dc 0 pwl(0 0 60u 0 60.2u [expr {10e-3 - 50e-6}] 80u [expr {10e-3 - 50e-6}] 80.2u 0)
-cload vout 0 $cload
-
+[supply_lines $vdd]
+[step_source]
+cload vout 0 [dict get $settings cload]
 $dut
 
 .control
 $loader
-set num_threads=1
 save v(vout)
-tran 5n 82u 0 10n
-* A run that stops early still measures over what it has, so its end time is checked first.
+tran 1n [time end_step] 0 1n
 let finish = time\[length(time) - 1\]
-if finish lt 81.9u
+if finish lt [time end_step -0.01]
   echo \"Error: the transient stopped at \$&finish s\"
   quit 1
 end
 let missing = -1e30
-let settled = missing
+let rest = missing
 let lowest = missing
-meas tran settled avg v(vout) from=58u to=60u
-meas tran lowest min v(vout) from=60u to=80u
-if (settled eq missing) + (lowest eq missing) gt 0
+let loaded = missing
+let highest = missing
+meas tran rest avg v(vout) from=[time load_rise -2] to=[time load_rise]
+meas tran lowest min v(vout) from=[time load_rise] to=[time load_fall]
+meas tran loaded avg v(vout) from=[time load_fall -0.5] to=[time load_fall]
+meas tran highest max v(vout) from=[time load_fall] to=[time end_step]
+if (rest eq missing) + (lowest eq missing) + (loaded eq missing) + (highest eq missing) gt 0
   echo \"Error: a load-step measure found nothing\"
   quit 1
 end
-if (settled lt 1.17) + (settled gt 1.23) gt 0
-  echo \"Error: VOUT settles at \$&settled V before the step, outside 1.17 to 1.23 V\"
+if (rest lt 1.17) + (rest gt 1.23) gt 0
+  echo \"Error: VOUT rests at \$&rest V before the step, outside 1.17 to 1.23 V\"
   quit 1
 end
-let undershoot = settled - lowest
-echo \"settled_v = \$&settled\"
+let undershoot = rest - lowest
+let overshoot = highest - loaded
+echo \"rest_v = \$&rest\"
 echo \"undershoot_v = \$&undershoot\"
+echo \"overshoot_v = \$&overshoot\"
 quit 0
 .endc
 .end"
 }
 
-# PARAMETERS
-proc fit::parameters {figures sizes_c pass thermal} {
-    variable light
-    variable heavy
-    set f $figures
-    set cm [expr {[dict get $sizes_c CMP] + [dict get $sizes_c CMN]}]
-    set ca [expr {[dict get $sizes_c CA] + [dict get $sizes_c CB]}]
+# Supply rejection of the model at a steady load, from 10 Hz to 100 MHz.
+proc fit::psr_deck {settings load cload preamble loader table} {
+    variable reference
+    set vdd [dict get $settings vdd]
+    return "reedrail model supply rejection
+$preamble
 
-    foreach level {light heavy} {
-        set gm1($level) [expr {2*acos(-1)*[dict get $f unity_$level]*($cm + $ca)}]
-    }
-    set gm2 [expr {[dict get $f gm13_light]*[dict get $f gm12_light]/[dict get $f gm12d_light] \
-        + [dict get $f gm14_light]*[dict get $f gm11_light]/[dict get $f gm11d_light]}]
-    set r1 [expr {[dict get $f first_light]/$gm1(light)}]
-    set r2 [expr {[dict get $f second_light]/$gm2}]
-    set pass_miller [expr {0.5*([dict get $f pass_miller_c_light] + [dict get $f pass_miller_c_heavy])}]
-    set gate [expr {0.5*([dict get $f pass_gate_c_light] + [dict get $f pass_gate_c_heavy])}]
-    set drain [expr {0.5*([dict get $f pass_drain_c_light] + [dict get $f pass_drain_c_heavy])}]
-    set share [expr {min(max([dict get $f supply_vg], 0.0), 1.0)}]
+vsupply supply 0 dc $vdd ac 1
+rsupply supply vin 1
+vref vref 0 dc $reference
+iload vout 0 dc $load
+cload vout 0 $cload
+nmodel vin 0 vref vout reedrail_fit
 
-    return [dict create \
-        gm1_light $gm1(light) gm1_heavy $gm1(heavy) \
-        iq1_light [dict get $f id8_light] iq1_heavy [dict get $f id8_heavy] \
-        load_light $light load_heavy $heavy tau_bias 1e-9 \
-        r1 $r1 c1 [expr {[dict get $f cgg13_light] + [dict get $f cgg14_light]}] \
-        cm $cm ca $ca gma [expr {0.5*([dict get $f gm8_light] + [dict get $f gm9_light])}] \
-        cq [dict get $sizes_c CQ] gmf [dict get $f gm7_light] \
-        cgd [expr {[dict get $sizes_c CGD] + $pass_miller}] \
-        gm2 $gm2 iq2 [dict get $f id12_light] \
-        isink [dict get $f gate_sink] isource [dict get $f gate_source] \
-        r2 $r2 supply_share $share c2 [expr {$gate - $pass_miller}] \
-        ispec [dict get $pass ispec] vth [dict get $pass vth] slope [dict get $pass slope] \
-        thermal $thermal lambda [dict get $pass lambda] \
-        cout [expr {$drain - $pass_miller}]]
+.control
+$loader
+op
+ac dec 20 10 100meg
+let rejection = db(v(vout)/v(vin))
+let missing = 1e30
+let psr_1k = missing
+let psr_100k = missing
+meas ac psr_1k find rejection at=1k
+meas ac psr_100k find rejection at=100k
+if (psr_1k eq missing) + (psr_100k eq missing) gt 0
+  echo \"Error: a rejection measure found nothing\"
+  quit 1
+end
+echo \"psr_1k_db = \$&psr_1k\"
+echo \"psr_100k_db = \$&psr_100k\"
+set wr_singlescale
+set wr_vecnames
+wrdata $table rejection
+quit 0
+.endc
+.end"
 }
 
 proc fit::check_parameters {parameters} {
     dict for {name value} $parameters {
-        if {![string is double -strict $value] || $value < 0 && $name ne "vth"} {
+        if {![string is double -strict $value]} {
             error "fitted $name is $value"
         }
+        if {$value < 0 && ![string match offset_* $name] && ![string match *threshold $name] && $name ne "vth"} {
+            error "fitted $name is $value, below zero"
+        }
     }
-    foreach name {isink isource gm1_light gm1_heavy gm2 r1 r2 c2} {
+    foreach name {gm1_light gm1_heavy iq1_light iq1_heavy tau_bias down_lag up_lag down_limit up_limit} {
         if {[dict get $parameters $name] <= 0} {
             error "fitted $name is [dict get $parameters $name]"
         }
     }
 }
 
+# MEASUREMENTS
+proc fit::rest_levels {rows} {
+    variable at
+    set us 1e-6
+    set levels [dict create]
+    foreach {level name} {light load_rise heavy heavy_step} {
+        set stop [expr {[dict get $at $name]*$us}]
+        dict set levels vout_$level [mean $rows 1 [expr {$stop - 0.5*$us}] $stop]
+        dict set levels gate_$level [mean $rows 2 [expr {$stop - 0.5*$us}] $stop]
+    }
+    return $levels
+}
+
+# The 2 mV droop: the sense pin's current step gives gm1 and its rest level iq1.
+# COLUMNS name the vout and sense columns.
+proc fit::first_stage {rows start columns} {
+    lassign $columns vout sense
+    set before [expr {$start - 0.1e-6}]
+    set sense_rest [mean $rows $sense $before $start]
+    set step [expr {[value_at $rows $vout $before] - [value_at $rows $vout [expr {$start + 0.2e-6}]]}]
+    if {$step < 1e-3} {
+        error "the small droop reads [format %.3g $step] V, not 2 mV"
+    }
+    set sense_step [expr {[mean $rows $sense [expr {$start + 5e-9}] [expr {$start + 50e-9}]] - $sense_rest}]
+    set gm1 [expr {abs($sense_step)/$step}]
+    if {$gm1 <= 0} {
+        error "the small droop moves no current in the sense pin"
+    }
+    return [dict create iq1 [expr {0.5*abs($sense_rest)}] gm1 $gm1]
+}
+
+# The 10 mV gate step: the charge on the gate pin and on the rail pins, and the gate pin's current
+# once the step is over. COLUMNS name the gate, core and rail columns.
+proc fit::gate_step {rows start columns} {
+    lassign $columns gate core rail
+    set core_rest [mean $rows $core [expr {$start - 0.1e-6}] $start]
+    set rail_rest [mean $rows $rail [expr {$start - 0.1e-6}] $start]
+    set total [capacitance $rows $core $gate $start [expr {$start + 3e-9}] $core_rest]
+    set cmiller [capacitance $rows $rail $gate $start [expr {$start + 3e-9}] $rail_rest]
+    set change [expr {[value_at $rows $gate [expr {$start + 0.1e-6}]] - [value_at $rows $gate $start]}]
+    set held [expr {[mean $rows $core [expr {$start + 20e-9}] [expr {$start + 190e-9}]] - $core_rest}]
+    return [dict create cmiller $cmiller cgate [expr {max($total - $cmiller, 0.0)}] ggate [expr {max($held/$change, 0.0)}]]
+}
+
+# A pull law from a ramp: the core's current, less its rest level, its Miller capacitance's share
+# and the linear path, against the deviation. SIGN is 1 for a droop and -1 for a rise.
+proc fit::pull_law {rows start stop columns sign stage cmiller} {
+    lassign $columns vout core
+    set rest_vout [mean $rows $vout [expr {$start - 50e-9}] $start]
+    set rest_core [mean $rows $core [expr {$start - 50e-9}] $start]
+    set step 0.25e-9
+    set grid [resample $rows [list $vout $core] $start $stop $step]
+    set times [lmap row $grid {lindex $row 0}]
+    set errors [lmap row $grid {expr {$rest_vout - [lindex $row 1]}}]
+    set linear [linear_current $stage $times $errors]
+    set deviations {}
+    set currents {}
+    set previous [lindex $grid 0 1]
+    foreach row $grid error $errors share $linear {
+        set displacement [expr {$cmiller*($previous - [lindex $row 1])/$step}]
+        lappend deviations [expr {$sign*$error}]
+        lappend currents [expr {$sign*([lindex $row 2] - $rest_core - $displacement - $share)}]
+        set previous [lindex $row 1]
+    }
+    return [fit_law [lrange $times 1 end] [lrange $deviations 1 end] [lrange $currents 1 end]]
+}
+
+# The reference regulator's answer to a small load step: VOUT less its level before, on a 2 ns grid.
+proc fit::kick_response {rows start} {
+    set rest [mean $rows 1 [expr {$start - 0.2e-6}] $start]
+    set grid [resample $rows {1} $start [expr {$start + 0.8e-6}] 2e-9]
+    return [lmap row $grid {list [expr {[lindex $row 0] - $start}] [expr {[lindex $row 1] - $rest}]}]
+}
+
+# Both responses lie on the same grid, so they are compared point by point.
+proc fit::response_cost {measured modelled} {
+    if {[llength $measured] != [llength $modelled]} {
+        error "the responses have [llength $measured] and [llength $modelled] points"
+    }
+    set error 0.0
+    set size 0.0
+    foreach point $measured other $modelled {
+        set value [lindex $point 1]
+        set error [expr {$error + ($value - [lindex $other 1])**2}]
+        set size [expr {$size + $value**2}]
+    }
+    if {$size <= 0} {
+        error "the small load step does not move VOUT"
+    }
+    return [expr {sqrt($error/$size)}]
+}
+
+# LINEAR PATH IN THE LOOP
+# gm2 and the direct share are what the twins cannot see, because the inner loops through the gate
+# and the outer Miller capacitors are open there. They are fitted to the closed loop's answer to a
+# small load step at each load, with the model's pulls idle.
+# The model powers up faster than the bench does, because only its rest point matters here.
+proc fit::kick_deck {settings parameters level} {
+    variable reference
+    variable light_kick
+    variable heavy_kick
+    set vdd [dict get $settings vdd]
+    set kick [expr {$level eq "light" ? $light_kick : $heavy_kick}]
+    set base [expr {$level eq "light" ? 0 : 9.95e-3}]
+    set model [join [lmap {name value} $parameters {format "+ %s=%.6g" $name $value}] \n]
+    return "reedrail model small load step
+.model reedrail_fit reedrail
+$model
+vsupply supply 0 dc 0 pwl(0 0 2u $vdd)
+rsupply supply vin 1
+vrefsrc refsrc 0 dc 0 pwl(0 0 2u $reference)
+rref refsrc vref 10k
+rlight vout 0 [expr {$reference/50e-6}]
+ibase vout 0 dc 0 pwl(0 0 3u 0 3.2u $base)
+ikick vout 0 dc 0 pwl(0 0 6u 0 6.02u $kick 6.42u $kick 6.44u 0)
+cload vout 0 [dict get $settings cload]
+nmodel vin 0 vref vout reedrail_fit
+
+.control
+pre_osdi [file join $fit::root build model reedrail.osdi]
+set wr_singlescale
+set wr_vecnames
+tran 2n 6.85u 0 2n
+wrdata kick.txt v(vout)
+quit 0
+.endc
+.end"
+}
+
+proc fit::kick_cost {settings parameters level measured vector} {
+    lassign $vector gm2 jump
+    dict set parameters gm2_$level [expr {exp($gm2)}]
+    dict set parameters jump_$level [expr {exp($jump)}]
+    set directory [dict get $settings dir]
+    if {[catch {simulate $directory kick [kick_deck $settings $parameters $level]}]} {
+        return 1e30
+    }
+    set rows [read_rows $directory kick.txt {time v(vout)}]
+    set modelled [kick_response $rows 6e-6]
+    return [response_cost $measured $modelled]
+}
+
+proc fit::fit_linear {settings parameters level measured} {
+    set start [list [expr {log([dict get $parameters gm2_$level])}] [expr {log([dict get $parameters jump_$level])}]]
+    lassign [minimize [list fit::kick_cost $settings $parameters $level $measured] $start {1.0 1.0} 40] vector cost
+    if {$cost > 0.5} {
+        error "the model's answer to the small load step at $level load misses by [format %.0f [expr {100*$cost}]] percent rms"
+    }
+    lassign $vector gm2 jump
+    return [dict create gm2 [expr {exp($gm2)}] jump [expr {exp($jump)}] miss $cost]
+}
+
 # MAIN
+proc fit::write_parameters {path parameters} {
+    set stream [open $path w]
+    puts $stream ".model reedrail_fit reedrail"
+    puts $stream [join [lmap {name value} $parameters {format "+ %s=%.6g" $name $value}] \n]
+    close $stream
+}
+
 proc fit::main {} {
     variable root
-    variable caps
+    variable at
+    variable cint
+    variable reference
+    set us 1e-6
     set settings [environment]
     set directory [dict get $settings dir]
-    set osdi [expr {[info exists ::env(REEDRAIL_OSDI)] ? $::env(REEDRAIL_OSDI) : [file join $root build model reedrail.osdi]}]
+    set osdi [file join $root build model reedrail.osdi]
     if {![file exists $osdi]} {
         error "$osdi is missing, so the model cannot run"
     }
+    set transistors ".include [dict get $settings header]\n.include [dict get $settings netlist]\n.include $root/spice/reedrail.spice"
+    set vdd [dict get $settings vdd]
     set thermal [expr {1.380649e-23*([dict get $settings temp] + 273.15)/1.602176634e-19}]
 
-    set netlist_text [read_text [dict get $settings netlist]]
-    foreach path [regexp -all -inline -line {^\.include\s+(\S+)} $netlist_text] {
-        if {[string match .include* $path]} continue
-        append netlist_text \n [read_text $path]
-    }
-    set sizes [mim_sizes $netlist_text $caps]
-
     # CHARACTERISATION
-    set text [simulate $directory fit_characterisation [characterisation_deck $settings $sizes]]
-    set names {vout_light vout_heavy vg_light vg_heavy first_light second_light first_heavy second_heavy
-        supply_vg gate_sink gate_source}
-    foreach level {light heavy} {
-        foreach figure {gm13 gm14 gm12 gm12d gm11 gm11d id12 id8 gm8 gm9 gm7 cgg13 cgg14} {
-            lappend names ${figure}_$level
-        }
-        foreach figure {pass_gate_c pass_miller_c pass_drain_c} {
-            lappend names ${figure}_$level
-        }
-    }
-    foreach name [dict keys $sizes] {
-        lappend names cap_[string tolower $name]
-    }
-    set figures [figures $text $names]
-    set capacitance [dict create]
-    foreach name [dict keys $sizes] {
-        dict set capacitance $name [dict get $figures cap_[string tolower $name]]
-    }
+    simulate $directory characterisation [characterisation_deck $settings]
+    set reference_rows [read_rows $directory reference.txt {time v(vout) v(xdut.xreg.vg)}]
+    set light [read_rows $directory light.txt {time v(vout1) v(xtwin1.vg) core rail sense pass}]
+    set heavy [read_rows $directory heavy.txt {time v(vout2) v(xtwin2.vg) core rail sense}]
+    set rest [rest_levels $reference_rows]
 
-    set loop [table [read_text [file join $directory fit_loop.txt]] {frequency loop_light loop_heavy}]
-    dict set figures unity_light [unity_crossing [lmap row $loop {lrange $row 0 1}]]
-    dict set figures unity_heavy [unity_crossing [lmap row $loop {list [lindex $row 0] [lindex $row 2]}]]
-
-    set vdd [dict get $settings vdd]
+    set text [simulate $directory pass [pass_deck $settings [dict get $rest gate_light] [dict get $rest gate_heavy]]]
+    set capacitance [figures $text {gate_c_light miller_c_light drain_c_light gate_c_heavy miller_c_heavy drain_c_heavy}]
     set points {}
     foreach {name vout} {high 1.2 low 1.0} {
-        foreach row [table [read_text [file join $directory fit_pass_$name.txt]] {v-sweep current}] {
-            lassign $row vg current
-            lappend points [list [expr {$vdd - $vg}] [expr {$vdd - $vout}] $current]
+        foreach row [read_rows $directory pass_$name.txt {v-sweep current}] {
+            lassign $row gate current
+            lappend points [list [expr {$vdd - $gate}] [expr {$vdd - $vout}] $current]
         }
     }
     set pass [fit_pass $points $thermal]
 
-    set parameters [parameters $figures $capacitance $pass $thermal]
-    check_parameters $parameters
-    set stream [open [file join $directory reedrail_fit.param] w]
-    puts $stream ".model reedrail_fit reedrail"
-    puts $stream [join [lmap {name value} $parameters {format "+ %s=%.6g" $name $value}] \n]
-    close $stream
+    # PARAMETERS, EACH FROM ITS MEASUREMENT
+    set p [dict create]
 
-    # LOAD STEP, MODEL AND TRANSISTORS
-    set model_text [simulate $directory step_model [step_deck $settings \
-        "nmodel vin 0 vref vout reedrail_fit\n.include $directory/reedrail_fit.param" "" "pre_osdi $osdi"]]
-    set model [dict get [figures $model_text {undershoot_v}] undershoot_v]
-    set transistor_text [simulate $directory step_transistors [step_deck $settings \
-        "xdut vin 0 vref vout reedrail" \
-        ".include [dict get $settings header]\n.include [dict get $settings netlist]\n.include $root/spice/reedrail.spice"]]
-    set transistors [dict get [figures $transistor_text {undershoot_v}] undershoot_v]
+    # Pass device: DC curves of the device alone, capacitances at the two rest gates.
+    foreach name {ispec vth slope lambda} {
+        dict set p $name [dict get $pass $name]
+    }
+    dict set p thermal $thermal
+    dict set p vsg_light [expr {$vdd - [dict get $rest gate_light]}]
+    dict set p vsg_heavy [expr {$vdd - [dict get $rest gate_heavy]}]
+    foreach level {light heavy} {
+        dict set p cgs_$level [expr {[dict get $capacitance gate_c_$level] - [dict get $capacitance miller_c_$level]}]
+    }
+    dict set p cgd [expr {0.5*([dict get $capacitance miller_c_light] + [dict get $capacitance miller_c_heavy])}]
+    dict set p cdb [expr {0.5*([dict get $capacitance drain_c_light] + [dict get $capacitance drain_c_heavy]) - [dict get $p cgd]}]
+
+    # Core capacitance and the gate pin's answer: the twins' gate steps.
+    set light_gate [gate_step $light [expr {[dict get $at gate_step]*$us}] {2 3 4}]
+    set heavy_gate [gate_step $heavy [expr {[dict get $at heavy_gate]*$us}] {2 3 4}]
+    dict set p cmiller [dict get $light_gate cmiller]
+    dict set p cgate [dict get $light_gate cgate]
+    dict set p ggate_light [dict get $light_gate ggate]
+    dict set p ggate_heavy [dict get $heavy_gate ggate]
+
+    # Rail pins: the start of the droop ramp, below the pull-down's threshold, less the Miller part.
+    set start [expr {[dict get $at droop_ramp]*$us}]
+    set rail_rest [mean $light 4 [expr {$start - 50e-9}] $start]
+    set rail [capacitance $light 4 1 $start [expr {$start + 8e-9}] $rail_rest]
+    dict set p crail [expr {max(-$rail - [dict get $p cmiller], 0.0)}]
+
+    # Offsets: the reference regulator at rest at both loads.
+    dict set p offset_light [expr {[dict get $rest vout_light] - $reference}]
+    dict set p offset_heavy [expr {[dict get $rest vout_heavy] - $reference}]
+
+    # Adaptive bias: the sense pin settles after the 100 mV gate step.
+    dict set p load_light $fit::light
+    dict set p load_heavy $fit::heavy
+    set start [expr {([dict get $at bias_step] + 0.02)*$us}]
+    dict set p tau_bias [time_constant $light 5 $start [expr {$start + 1.5e-6}] 0.3e-6]
+
+    # First stage: the twins' 2 mV droops. The integrator's scale is the model's own.
+    dict set p cint $cint
+    dict set p reach $fit::reach
+    set stages [dict create]
+    foreach level {light heavy} rows [list $light $heavy] name {light_step heavy_step} columns {{1 5} {1 5}} {
+        set stage [first_stage $rows [expr {[dict get $at $name]*$us}] $columns]
+        dict set p iq1_$level [dict get $stage iq1]
+        dict set p gm1_$level [dict get $stage gm1]
+        # A start for the loop fit: gm2 as if the outer Miller capacitor were 1 pF.
+        dict set p gm2_$level [expr {1e-12*[dict get $stage gm1]/$cint}]
+        dict set p jump_$level [dict get $stage gm1]
+    }
+
+    # Pulls idle while the linear path is fitted.
+    foreach prefix {down up} {
+        foreach {name value} {threshold 0.1 knee 0.01 gain 1e-6 limit 1e-9 lag 1e-9 memory 1e-7} {
+            dict set p ${prefix}_$name $value
+        }
+    }
+
+    # Linear path: the reference regulator's small load steps.
+    set misses [dict create]
+    foreach level {light heavy} {
+        set measured [kick_response $reference_rows [expr {[dict get $at ${level}_load_step]*$us}]]
+        set linear [fit_linear $settings $p $level $measured]
+        dict set p gm2_$level [dict get $linear gm2]
+        dict set p jump_$level [dict get $linear jump]
+        dict set misses $level [dict get $linear miss]
+    }
+
+    # Pulls: the twins' ramps, with the linear path as fitted taken out.
+    set laws [dict create]
+    foreach {prefix rows name columns sign level} [list down $light droop_ramp {1 3} 1 light up $heavy rise_ramp {1 3} -1 heavy] {
+        set stage [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] gm2 [dict get $p gm2_$level] jump [dict get $p jump_$level]]
+        set start [expr {[dict get $at $name]*$us}]
+        set law [pull_law $rows $start [expr {$start + 60e-9}] $columns $sign $stage [dict get $p cmiller]]
+        dict set laws $prefix $law
+        foreach key {threshold knee gain limit lag memory} {
+            dict set p ${prefix}_$key [dict get $law $key]
+        }
+    }
+    check_parameters $p
+    write_parameters [file join $directory reedrail_fit.param] $p
+
+    # LOAD STEP, TRANSISTORS AND MODEL
+    set model_preamble ".include $directory/reedrail_fit.param"
+    set text [simulate $directory step_transistors [step_deck $settings transistors "xdut vin 0 vref vout reedrail" $transistors]]
+    set measured [figures $text {undershoot_v overshoot_v}]
+    set text [simulate $directory step_model [step_deck $settings model "nmodel vin 0 vref vout reedrail_fit" $model_preamble "pre_osdi $osdi"]]
+    set model [figures $text {undershoot_v overshoot_v}]
+
+    # SUPPLY REJECTION OF THE MODEL
+    set text [simulate $directory psr_model [psr_deck $settings 10m [dict get $settings cload] $model_preamble "pre_osdi $osdi" psr_model.txt]]
+    set rejection [figures $text {psr_1k_db psr_100k_db}]
 
     # FIGURES
-    puts "model_undershoot_mv = [format %.2f [expr {1000*$model}]]"
-    puts "transistor_undershoot_mv = [format %.2f [expr {1000*$transistors}]]"
-    puts "pass_fit_rms_pct = [format %.2f [expr {100*(exp([dict get $pass rms]) - 1)}]]"
-    puts "undershoot_error_pct = [format %.2f [undershoot_error $model $transistors]]"
+    set printed [list \
+        transistor_undershoot_mv [expr {1e3*[dict get $measured undershoot_v]}] \
+        model_undershoot_mv [expr {1e3*[dict get $model undershoot_v]}] \
+        transistor_overshoot_mv [expr {1e3*[dict get $measured overshoot_v]}] \
+        model_overshoot_mv [expr {1e3*[dict get $model overshoot_v]}] \
+        model_psr_1k_db [dict get $rejection psr_1k_db] \
+        model_psr_100k_db [dict get $rejection psr_100k_db] \
+        light_kick_miss_pct [expr {100*[dict get $misses light]}] \
+        heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}]]
+    foreach prefix {down up} {
+        set law [dict get $laws $prefix]
+        lappend printed ${prefix}_threshold_mv [expr {1e3*[dict get $law threshold]}] \
+            ${prefix}_gain_ua_per_mv [expr {1e3*[dict get $law gain]}] ${prefix}_limit_ua [expr {1e6*[dict get $law limit]}] \
+            ${prefix}_lag_ns [expr {1e9*[dict get $law lag]}] ${prefix}_memory_ns [expr {1e9*[dict get $law memory]}] \
+            ${prefix}_fit_rms_ua [expr {1e6*[dict get $law rms]}]
+    }
+    foreach {name scale} {cmiller 1e12 cgate 1e12 crail 1e12 cgd 1e12 tau_bias 1e9 gm1_light 1e6 gm1_heavy 1e6
+            gm2_light 1e6 gm2_heavy 1e6 jump_light 1e6 jump_heavy 1e6 ggate_light 1e6 ggate_heavy 1e6} {
+        set unit [dict get {1e12 pf 1e9 ns 1e6 ua_per_v} $scale]
+        set label [string map {tau_bias tau_bias} $name]
+        lappend printed ${label}_$unit [expr {$scale*[dict get $p $name]}]
+    }
+    lappend printed pass_fit_rms_pct [expr {100*(exp([dict get $pass rms]) - 1)}] \
+        undershoot_error_pct [undershoot_error [dict get $model undershoot_v] [dict get $measured undershoot_v]]
+    foreach {name value} $printed {
+        puts "$name = [format %.4g $value]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,43 +1,17 @@
-// Behavioural model of the reedrail regulator, three transconductance stages after equation 1 of Boanloo and Yavari.
+// Behavioural model of the reedrail regulator: pass device, error amplifier and step pulls on the gate.
 `include "disciplines.vams"
 `include "constants.vams"
 
 module reedrail(vin, vss, vref, vout);
     inout vin, vss, vref, vout;
     electrical vin, vss, vref, vout;
-    electrical v1;    // first-stage output (V1 and V1N move together)
-    electrical vg;    // pass gate
-    electrical fa;    // cascode current-buffer input for Ca and Cb
-    electrical fq;    // current-buffer input for CQ
-    electrical load;  // filtered pass current for the adaptive bias, 1 V per mA
-
-    // FIRST STAGE
-    parameter real gm1_light = 1e-6 from (0:inf);
-    parameter real gm1_heavy = 1e-5 from (0:inf);
-    parameter real iq1_light = 1e-7 from (0:inf);  // class-AB rest current into V1
-    parameter real iq1_heavy = 1e-6 from (0:inf);
-    parameter real load_light = 50e-6 from (0:inf);
-    parameter real load_heavy = 10e-3 from (0:inf);
-    parameter real tau_bias = 1e-9 from (0:inf);    // adaptive bias lag
-    parameter real r1 = 1e8 from (0:inf);
-    parameter real c1 = 50e-15 from (0:inf);
-
-    // COMPENSATION
-    parameter real cm = 1e-12 from [0:inf);   // outer Miller, V1 to VOUT
-    parameter real ca = 0.2e-12 from [0:inf); // Ca plus Cb into the cascodes
-    parameter real gma = 1e-6 from (0:inf);
-    parameter real cq = 50e-15 from [0:inf);
-    parameter real gmf = 1e-6 from (0:inf);
-    parameter real cgd = 1.2e-12 from [0:inf); // inner Miller and the pass device's own Cgd
-
-    // SECOND STAGE
-    parameter real gm2 = 1e-5 from (0:inf);
-    parameter real iq2 = 3e-7 from (0:inf);     // summing-stage rest current
-    parameter real isink = 1e-4 from (0:inf);   // VG slew limits
-    parameter real isource = 1e-4 from (0:inf);
-    parameter real r2 = 1e7 from (0:inf);
-    parameter real supply_share = 0.5 from [0:1];  // part of 1/R2 returned to VIN
-    parameter real c2 = 1e-12 from (0:inf);     // VG to VIN
+    electrical vg;           // pass gate
+    electrical v1;           // first-stage integrator
+    electrical load;         // pass current seen by the adaptive bias, 1 V per mA
+    electrical base_down;    // droop detector's memory of the rail
+    electrical base_up;      // release detector's memory of the rail
+    electrical down;         // droop pull-down current, 1 V per uA
+    electrical up;           // release pull-up current, 1 V per uA
 
     // PASS DEVICE
     parameter real ispec = 1e-3 from (0:inf);
@@ -45,10 +19,73 @@ module reedrail(vin, vss, vref, vout);
     parameter real slope = 1.3 from (1:inf);
     parameter real thermal = 0.0259 from (0:inf);
     parameter real lambda = 0.1 from [0:inf);
-    parameter real cout = 1e-12 from [0:inf);
+    parameter real vsg_light = 0.5;
+    parameter real vsg_heavy = 1.0;
+    parameter real cgs_light = 1e-12 from [0:inf);
+    parameter real cgs_heavy = 1e-12 from [0:inf);
+    parameter real cgd = 0.1e-12 from [0:inf);
+    parameter real cdb = 0.5e-12 from [0:inf);
+
+    // CORE CAPACITANCE
+    parameter real crail = 0.3e-12 from [0:inf);    // rail pins to ground
+    parameter real cgate = 0.3e-12 from [0:inf);    // gate pin to ground
+    parameter real cmiller = 0.8e-12 from [0:inf);  // gate pin to rail
+
+    // ADAPTIVE BIAS
+    parameter real load_light = 50e-6 from (0:inf);
+    parameter real load_heavy = 10e-3 from (0:inf);
+    parameter real tau_bias = 100e-9 from (0:inf);
+
+    // ERROR AMPLIFIER
+    // The error is the rail's droop below the reference plus the loop's offset. The first stage is a
+    // class-AB transconductance into an integrator, and the gate current is the integrator's output
+    // through gm2 plus a direct share (jump) from the outer Miller path.
+    parameter real offset_light = 0.0;
+    parameter real offset_heavy = 0.0;
+    parameter real iq1_light = 1e-7 from (0:inf);
+    parameter real iq1_heavy = 1e-6 from (0:inf);
+    parameter real gm1_light = 1e-6 from (0:inf);
+    parameter real gm1_heavy = 1e-5 from (0:inf);
+    parameter real gm2_light = 1e-6 from [0:inf);
+    parameter real gm2_heavy = 1e-6 from [0:inf);
+    parameter real jump_light = 0.0 from [0:inf);
+    parameter real jump_heavy = 0.0 from [0:inf);
+    parameter real ggate_light = 0.0 from [0:inf);  // the core's answer to its own gate
+    parameter real ggate_heavy = 0.0 from [0:inf);
+    parameter real cint = 1e-12 from (0:inf);
+    parameter real reach = 4 from (0:inf);         // first stage's exponent, at most
+
+    // DROOP PULL-DOWN
+    parameter real down_threshold = 0.1;
+    parameter real down_knee = 0.01 from (0:inf);
+    parameter real down_gain = 1e-3 from (0:inf);
+    parameter real down_limit = 50e-6 from (0:inf);
+    parameter real down_lag = 3e-9 from (0:inf);
+    parameter real down_memory = 100e-9 from (0:inf);
+
+    // RELEASE PULL-UP
+    parameter real up_threshold = 0.1;
+    parameter real up_knee = 0.01 from (0:inf);
+    parameter real up_gain = 1e-3 from (0:inf);
+    parameter real up_limit = 50e-6 from (0:inf);
+    parameter real up_lag = 3e-9 from (0:inf);
+    parameter real up_memory = 100e-9 from (0:inf);
 
     real vsg, vsd, forward, reverse, ipass;
-    real gm1, iq1, share, x1, i1, x2, i2, drive;
+    real cgs_slope, span;
+    real share, offset, iq1, gm1, gm2, jump, ggate;
+    real error, x1, i1, deviation, detected, target;
+
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        begin
+            if (x/width > 40)
+                softplus = x;
+            else
+                softplus = width*ln(1 + exp(x/width));
+        end
+    endfunction
 
     analog begin
         // PASS DEVICE
@@ -57,43 +94,61 @@ module reedrail(vin, vss, vref, vout);
         vsd = V(vin, vout);
         forward = pow(ln(1 + limexp((vsg - vth)/(2*slope*thermal))), 2);
         reverse = pow(ln(1 + limexp((vsg - vth - slope*vsd)/(2*slope*thermal))), 2);
-        ipass = ispec*(forward - reverse)*(1 + lambda*vsd);
+        ipass = ispec*(forward - reverse)*(1 + lambda*abs(vsd));
         I(vin, vout) <+ ipass;
-        I(vout, vss) <+ cout*ddt(V(vout, vss));
+
+        // The gate-source capacitance grows from weak to strong inversion, so it follows VSG between
+        // the two measured loads, written as a charge.
+        cgs_slope = (cgs_heavy - cgs_light)/(vsg_heavy - vsg_light);
+        span = min(max(vsg, vsg_light), vsg_heavy) - vsg_light;
+        I(vin, vg) <+ ddt(cgs_light*vsg + 0.5*cgs_slope*span*span + cgs_slope*span*max(vsg - vsg_heavy, 0));
+        I(vg, vout) <+ ddt(cgd*V(vg, vout));
+        I(vin, vout) <+ ddt(cdb*vsd);
+
+        // CORE CAPACITANCE
+        I(vout, vss) <+ ddt(crail*V(vout, vss));
+        I(vg, vss) <+ ddt(cgate*V(vg, vss));
+        I(vg, vout) <+ ddt(cmiller*V(vg, vout));
 
         // ADAPTIVE BIAS
         I(load, vss) <+ V(load, vss) - 1e3*ipass + tau_bias*ddt(V(load, vss));
         share = (1e-3*V(load, vss) - load_light)/(load_heavy - load_light);
         share = min(max(share, 0), 1);
-        gm1 = gm1_light + share*(gm1_heavy - gm1_light);
+        offset = offset_light + share*(offset_heavy - offset_light);
         iq1 = iq1_light + share*(iq1_heavy - iq1_light);
+        gm1 = gm1_light + share*(gm1_heavy - gm1_light);
+        gm2 = gm2_light + share*(gm2_heavy - gm2_light);
+        jump = jump_light + share*(jump_heavy - jump_light);
+        ggate = ggate_light + share*(ggate_heavy - ggate_light);
 
-        // FIRST STAGE
-        x1 = gm1*V(vout, vref)/(2*iq1);
-        i1 = iq1*(limexp(x1) - limexp(-x1));
+        // ERROR AMPLIFIER
+        // The exponent is cut softly at reach, and the integrator at the supply, because neither
+        // stage's real node can go further and the model's power-up would otherwise run away.
+        error = V(vref, vss) + offset - V(vout, vss);
+        x1 = reach*tanh(gm1*error/(2*iq1*reach));
+        i1 = iq1*(exp(x1) - exp(-x1));
         I(vss, v1) <+ i1;
-        I(v1, vss) <+ V(v1, vss)/r1 + c1*ddt(V(v1, vss));
+        I(v1, vss) <+ cint*ddt(V(v1, vss));
+        I(v1, vss) <+ 1e-3*(softplus(V(v1, vss) - V(vin, vss), 0.01) - softplus(-V(v1, vss) - V(vin, vss), 0.01));
+        I(vg, vss) <+ gm2*V(v1, vss) + jump*error + ggate*(V(vg, vin) + vsg_light);
 
-        // COMPENSATION
-        I(v1, vout) <+ cm*ddt(V(v1, vout));
-        I(vout, fa) <+ ca*ddt(V(vout, fa));
-        I(fa, vss) <+ gma*V(fa, vss);
-        I(vss, v1) <+ gma*V(fa, vss);
-        I(vg, fq) <+ cq*ddt(V(vg, fq));
-        I(fq, vss) <+ gmf*V(fq, vss);
-        I(v1, vss) <+ gmf*V(fq, vss);
-        I(vg, vout) <+ cgd*ddt(V(vg, vout));
+        // The summing stage cannot drive the gate past either rail.
+        I(vg, vss) <+ 1e-3*(softplus(V(vg, vin), 0.01) - softplus(-V(vg, vss), 0.01));
 
-        // SECOND STAGE
-        // Class AB around the rest current, limited softly to the slew currents on VG.
-        x2 = gm2*V(v1, vss)/(2*iq2);
-        drive = iq2*(limexp(x2) - limexp(-x2));
-        if (drive > 0)
-            i2 = isource*tanh(drive/isource);
-        else
-            i2 = isink*tanh(drive/isink);
-        I(vss, vg) <+ i2;
-        I(vg, vin) <+ supply_share*V(vg, vin)/r2 + c2*ddt(V(vg, vin));
-        I(vg, vss) <+ (1 - supply_share)*V(vg, vss)/r2;
+        // DROOP PULL-DOWN
+        // The detector sees the droop less its own slow memory of it, so a held droop fades.
+        deviation = error;
+        I(base_down, vss) <+ V(base_down, vss) - deviation + down_memory*ddt(V(base_down, vss));
+        detected = deviation - V(base_down, vss);
+        target = down_limit*tanh(down_gain*softplus(detected - down_threshold, down_knee)/down_limit);
+        I(down, vss) <+ V(down, vss) - 1e6*target + down_lag*ddt(V(down, vss));
+        I(vg, vss) <+ 1e-6*V(down, vss);
+
+        // RELEASE PULL-UP
+        I(base_up, vss) <+ V(base_up, vss) + deviation + up_memory*ddt(V(base_up, vss));
+        detected = -deviation - V(base_up, vss);
+        target = up_limit*tanh(up_gain*softplus(detected - up_threshold, up_knee)/up_limit);
+        I(up, vss) <+ V(up, vss) - 1e6*target + up_lag*ddt(V(up, vss));
+        I(vss, vg) <+ 1e-6*V(up, vss);
     end
 endmodule

@@ -51,30 +51,6 @@ test table-cut {a row cut short is an error} -body {
     fit::table " frequency loop_light loop_heavy\n 1.0 2.0\n" {frequency loop_light}
 } -returnCodes error -result "a table row has 2 cells, not 3"
 
-# UNITY CROSSING
-# An integrator of 200 kHz gain-bandwidth, sampled off its crossing, must read 200 kHz.
-test unity-integrator {an integrator crosses at its gain-bandwidth} -body {
-    set points {}
-    for {set k 0} {$k <= 40} {incr k} {
-        set frequency [expr {10 ** (3 + $k/10.0)}]
-        lappend points [list $frequency [expr {2e5/$frequency}]]
-    }
-    format %.6g [fit::unity_crossing $points]
-} -result 200000
-
-test unity-first {the first fall through 1 is taken, not a later one} -body {
-    format %.6g [fit::unity_crossing {{1e3 10.0} {1e4 0.1} {1e5 2.0} {1e6 0.5}}]
-} -result 3162.28
-
-test unity-recorded {the recorded loop crosses near 250 kHz at light load} -body {
-    set rows [fit::table [fit_recorded fit_loop_tt.txt] {frequency loop_light}]
-    format %.3g [fit::unity_crossing $rows]
-} -result 2.53e+05
-
-test unity-none {a loop that never falls through 1 is an error} -body {
-    fit::unity_crossing {{1e3 10.0} {1e4 5.0}}
-} -returnCodes error -result "the loop gain never falls through 1"
-
 # UNDERSHOOT ERROR
 test error-known {the error is relative to the transistors} -body {
     format %.4f [fit::undershoot_error 0.2 0.25]
@@ -112,18 +88,174 @@ test pass-too-few {a sweep that stays below 5 uA is an error} -body {
     fit::fit_pass {{0.1 0.6 1e-9} {0.2 0.6 1e-8}} 0.02585
 } -returnCodes error -result "only 0 pass-device points lie between 5 uA and 30 mA"
 
-# CAPACITORS
-test caps-read {the compensation capacitors are read with their drawn sizes} -body {
-    fit::mim_sizes [fit_recorded fit_caps.spice] {CMP CGD CQ}
-} -result {CMP {15.8 15.8} CGD {24.5 24.5} CQ {5 5}}
+# SIGNALS
+# A ramp of 1 V/us on a 2 pF capacitor: 2 uA, with uneven steps as the simulator takes them.
+proc fit_ramp {} {
+    set rows {}
+    foreach time {0 0.1e-6 0.15e-6 0.4e-6 0.45e-6 1e-6} {
+        lappend rows [list $time [expr {1e6*$time}] [expr {$time > 0 ? 2e-6 : 0.0}]]
+    }
+    return $rows
+}
 
-test caps-missing {a capacitor that is not drawn is an error} -body {
-    fit::mim_sizes [fit_recorded fit_caps.spice] {CMP CM2}
-} -returnCodes error -result "capacitor CM2 is not in the netlist"
+test window-few {a window with fewer than two points is an error} -body {
+    fit::window [fit_ramp] 0.5e-6 0.6e-6
+} -returnCodes error -result "fewer than two points lie between 5e-07 and 6e-07 s"
 
-test caps-twice {a capacitor drawn twice is an error} -body {
-    fit::mim_sizes "[fit_recorded fit_caps.spice]\nXCQ VG Y5 sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1" {CQ}
-} -returnCodes error -result "capacitor CQ appears twice"
+test mean-weighted {the mean weighs the uneven steps by time} -body {
+    format %.4f [fit::mean {{0 0.0} {0.9 0.0} {1.0 10.0}} 1 0 1.0]
+} -result 0.5000
+
+test value-between {a value between two points is interpolated} -body {
+    format %.4f [fit::value_at [fit_ramp] 1 0.3e-6]
+} -result 0.3000
+
+test value-late {a time after the last point is an error} -body {
+    fit::value_at [fit_ramp] 1 2e-6
+} -returnCodes error -result "no point lies at or after 2e-06 s"
+
+test capacitance-ramp {2 uA on a ramp of 1 V/us is 2 pF} -body {
+    format %.4g [fit::capacitance [fit_ramp] 2 1 0.1e-6 1e-6 0.0]
+} -result 2e-12
+
+test capacitance-rest {the rest current is taken out, and a falling voltage turns the sign} -body {
+    set rows [lmap row [fit_ramp] {list [lindex $row 0] [expr {-[lindex $row 1]}] [expr {-[lindex $row 2] + 1e-6}]}]
+    format %.4g [fit::capacitance $rows 2 1 0.1e-6 1e-6 1e-6]
+} -result 2e-12
+
+test capacitance-still {a voltage that does not move gives no capacitance} -body {
+    fit::capacitance {{0 1.0 1e-6} {1e-6 1.0 1e-6}} 2 1 0 1e-6 0.0
+} -returnCodes error -result "the voltage does not move between 0 and 1e-06 s"
+
+# An exponential settling of 150 ns, sampled every 5 ns.
+proc fit_settling {tau} {
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {5e-9*$k}]
+        lappend rows [list $time [expr {-0.24e-6 - 0.06e-6*(1 - exp(-$time/$tau))}]]
+    }
+    return $rows
+}
+
+test lag-known {a settling of 150 ns reads 150 ns} -body {
+    format %.2g [fit::time_constant [fit_settling 150e-9] 1 0 2e-6 0.3e-6]
+} -result 1.5e-07
+
+test lag-double {a settling twice as slow reads twice as long} -body {
+    format %.2g [fit::time_constant [fit_settling 300e-9] 1 0 2e-6 0.3e-6]
+} -result 3e-07
+
+test lag-still {a response that does not move has no time constant} -body {
+    fit::time_constant {{0 1.0} {1e-6 1.0} {1.6e-6 1.0} {2e-6 1.0}} 1 0 2e-6 0.5e-6
+} -returnCodes error -result "the response does not move, so it has no time constant"
+
+# PULL LAWS
+test law-off {below its threshold a pull stays off} -body {
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 memory 1e-3}
+    set times {0 1e-9 2e-9 3e-9}
+    format %.3g [lindex [fit::pull_current $law $times {0 0.02 0.04 0.05}] end]
+} -result 0
+
+test law-limit {far beyond its threshold a pull settles at its limit} -body {
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 memory 1e-3}
+    set times {}
+    set deviations {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend times [expr {1e-9*$k}]
+        lappend deviations [expr {$k > 0 ? 0.6 : 0.0}]
+    }
+    format %.3g [lindex [fit::pull_current $law $times $deviations] end]
+} -result 5e-05
+
+test law-recovers {a law that made a current is found again from it, threshold and all} -body {
+    set truth {threshold 0.12 knee 0.01 gain 1e-3 limit 70e-6 lag 3e-9 memory 100e-9}
+    set times {}
+    set deviations {}
+    for {set k 0} {$k <= 240} {incr k} {
+        set time [expr {0.25e-9*$k}]
+        lappend times $time
+        lappend deviations [expr {min(1e7*$time, 0.25)}]
+    }
+    set found [fit::fit_law $times $deviations [fit::pull_current $truth $times $deviations]]
+    list [format %.2f [dict get $found threshold]] [expr {[dict get $found rms] < 0.03*[dict get $found peak]}]
+} -result {0.12 1}
+
+test law-late {a current that starts 5 ns later, 50 mV further down the ramp, reads a higher threshold} -body {
+    set truth {threshold 0.12 knee 0.01 gain 1e-3 limit 70e-6 lag 3e-9 memory 100e-9}
+    set times {}
+    set deviations {}
+    set late {}
+    for {set k 0} {$k <= 240} {incr k} {
+        set time [expr {0.25e-9*$k}]
+        lappend times $time
+        lappend deviations [expr {min(1e7*$time, 0.25)}]
+        lappend late [expr {max(min(1e7*($time - 5e-9), 0.25), 0.0)}]
+    }
+    set early [fit::fit_law $times $deviations [fit::pull_current $truth $times $deviations]]
+    set delayed [fit::fit_law $times $deviations [fit::pull_current $truth $times $late]]
+    set shift [expr {[dict get $delayed threshold] - [dict get $early threshold]}]
+    expr {$shift > 0.03 && $shift < 0.07}
+} -result 1
+
+test law-never {a pull that never conducts has no law} -body {
+    fit::fit_law {0 1e-9} {0 0.1} {0 0}
+} -returnCodes error -result "the pull never conducts, so it has no law"
+
+# FIRST STAGE AND GATE PIN
+# A 2 mV droop at 1 us: the sense pin falls from 0.24 uA by 8 nA, so gm1 is 4 uA/V and iq1 0.12 uA.
+proc fit_droop {} {
+    set rows {}
+    for {set k 0} {$k <= 300} {incr k} {
+        set time [expr {5e-9*$k}]
+        set step [expr {$time > 1e-6 ? 2e-3 : 0.0}]
+        lappend rows [list $time [expr {1.2 - $step}] [expr {-0.24e-6 + 4e-6*$step}]]
+    }
+    return $rows
+}
+
+test stage-known {the sense pin's step and rest level give gm1 and iq1} -body {
+    set stage [fit::first_stage [fit_droop] 1e-6 {1 2}]
+    list [format %.3g [dict get $stage gm1]] [format %.3g [dict get $stage iq1]]
+} -result {4e-06 1.2e-07}
+
+test stage-no-droop {a droop that did not happen is an error} -body {
+    set rows [lmap row [fit_droop] {lreplace $row 1 1 1.2}]
+    fit::first_stage $rows 1e-6 {1 2}
+} -returnCodes error -result "the small droop reads 0 V, not 2 mV"
+
+# A gate falling 10 mV in 2 ns at 1 us: 1 pF on the gate pin, 0.9 pF of it to the rail, and 2.4 uA/V
+# once it is held.
+proc fit_gate {} {
+    set rows {}
+    for {set k 0} {$k <= 1200} {incr k} {
+        set ramp [expr {$k > 1000 && $k <= 1002}]
+        set gate [expr {0.975 - 0.005*min(max($k - 1000, 0), 2)}]
+        set held [expr {$k > 1002 ? -0.024e-6 : 0.0}]
+        lappend rows [list [expr {1e-9*$k}] $gate [expr {$ramp ? -5e-6 : $held}] [expr {$ramp ? -4.5e-6 : 0.0}]]
+    }
+    return $rows
+}
+
+test gate-known {the gate step gives the Miller and ground parts and the held answer} -body {
+    set found [fit::gate_step [fit_gate] 1e-6 {1 2 3}]
+    list [format %.2g [dict get $found cmiller]] [format %.2g [dict get $found cgate]] [format %.2g [dict get $found ggate]]
+} -result {9e-13 1e-13 2.4e-06}
+
+# SMALL LOAD STEP
+test response-same {a response against itself misses by nothing} -body {
+    set rows {{0 0.0} {1e-6 -0.01} {2e-6 0.005}}
+    expr {[fit::response_cost $rows $rows] < 1e-12}
+} -result 1
+
+test response-half {a response of half the size misses by half} -body {
+    set measured {{0 0.0} {1e-6 -0.01} {2e-6 0.004}}
+    set modelled {{0 0.0} {1e-6 -0.005} {2e-6 0.002}}
+    format %.3f [fit::response_cost $measured $modelled]
+} -result 0.500
+
+test response-flat {a step that does not move VOUT is an error} -body {
+    fit::response_cost {{0 0.0} {1e-6 0.0}} {{0 0.0} {1e-6 0.0}}
+} -returnCodes error -result "the small load step does not move VOUT"
 
 # ENVIRONMENT
 test environment-missing {a run without its corner is an error} -setup {
