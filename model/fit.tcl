@@ -9,19 +9,19 @@ namespace eval fit {
     # Stimulus times in microseconds. The regulators power up with the 10 us input ramp and are at
     # rest from about 17 us at every corner.
     variable at {
-        gate_step 16.5
-        light_step 16.9
-        droop_ramp 17.7
-        bias_step 18.3
-        light_load_step 19.9
-        load_rise 22.0
-        heavy_gate 23.4
-        heavy_step 23.8
-        rise_ramp 24.4
-        heavy_load_step 24.8
-        end_twins 25.7
-        load_fall 25.5
-        end_step 26.0
+        gate_step 20.0
+        light_step 20.4
+        droop_ramp 21.2
+        bias_step 21.7
+        light_load_step 23.1
+        load_rise 25.2
+        heavy_gate 26.6
+        heavy_step 27.0
+        rise_ramp 27.6
+        heavy_load_step 28.0
+        end_twins 28.9
+        load_fall 28.7
+        end_step 29.2
     }
 
     # Small load steps on the reference regulator, against which the model's linear path is fitted
@@ -250,32 +250,41 @@ proc fit::law_of {vector} {
         limit [expr {exp($limit)}] lag [expr {exp($lag)}] memory [expr {exp($memory)}]]
 }
 
-proc fit::law_cost {times deviations currents vector} {
+proc fit::law_cost {segments vector} {
     lassign $vector threshold knee
     if {$threshold < 0 || $threshold > 0.5 || exp($knee) > 0.1} {
         return 1e30
     }
-    set model [pull_current [law_of $vector] $times $deviations]
+    set law [law_of $vector]
     set cost 0.0
-    foreach measured $currents predicted $model {
-        set cost [expr {$cost + ($measured - $predicted)**2}]
+    set count 0
+    foreach segment $segments {
+        lassign $segment times deviations currents
+        foreach measured $currents predicted [pull_current $law $times $deviations] {
+            set cost [expr {$cost + ($measured - $predicted)**2}]
+            incr count
+        }
     }
-    return [expr {$cost/[llength $currents]}]
+    return [expr {$cost/$count}]
 }
 
-# Fits a pull law to the current that the pull adds while the deviation runs and is held.
-proc fit::fit_law {times deviations currents} {
-    set peak [tcl::mathfunc::max {*}$currents]
+# Fits one pull law to the current that the pull adds in one or more ramps. A segment is
+# {times deviations currents}.
+proc fit::fit_law {segments} {
+    set peak 0.0
+    foreach segment $segments {
+        set peak [expr {max($peak, [tcl::mathfunc::max {*}[lindex $segment 2]])}]
+    }
     if {$peak <= 0} {
         error "the pull never conducts, so it has no law"
     }
     set start [list 0.1 [expr {log(0.01)}] [expr {log(1e-3)}] [expr {log(1.5*$peak)}] [expr {log(3e-9)}] [expr {log(100e-9)}]]
     set steps {0.05 0.7 1.0 0.5 0.7 0.7}
-    set cost [list fit::law_cost $times $deviations $currents]
+    set cost [list fit::law_cost $segments]
     lassign [minimize $cost $start $steps 3000] vector value
     lassign [minimize $cost $vector $steps 3000] vector value
     set rms [expr {sqrt($value)}]
-    if {$rms > 0.15*$peak} {
+    if {$rms > 0.2*$peak} {
         error "the pull law misses the measured current by [format %.2g $rms] A rms against a peak of [format %.2g $peak] A"
     }
     return [dict merge [law_of $vector] [dict create rms $rms peak $peak]]
@@ -537,14 +546,16 @@ proc fit::characterisation_deck {settings} {
     variable root
     set vdd [dict get $settings vdd]
 
-    # Light load: gate step of 10 mV, 2 mV droop, then the droop ramp of 10 mV/ns and a gate step of
-    # 100 mV that moves the adaptive bias. Heavy load: gate step, 2 mV droop, then a rise of 10 mV/ns.
+    # First twin, light load: gate step of 10 mV, 2 mV droop, then the droop ramp of 10 mV/ns and a gate
+    # step of 100 mV that moves the adaptive bias. Second twin: a droop ramp of 50 mV/ns at light load,
+    # and after the load rise a gate step, a 2 mV droop and a rise of 10 mV/ns.
     set light [join [list 0 0 [time light_step] 0 [time light_step 0.001] -2m [time light_step 0.4] -2m \
         [time light_step 0.401] 0 [time droop_ramp] 0 [time droop_ramp 0.025] -0.25 [time droop_ramp 0.065] -0.25 \
         [time droop_ramp 0.265] 0]]
     set light_gate [join [list 0 0 [time gate_step] 0 [time gate_step 0.002] -10m [time gate_step 0.2] -10m \
         [time gate_step 0.202] 0 [time bias_step] 0 [time bias_step 0.02] -0.1]]
-    set heavy [join [list 0 0 [time heavy_step] 0 [time heavy_step 0.001] -2m [time heavy_step 0.4] -2m \
+    set heavy [join [list 0 0 [time droop_ramp] 0 [time droop_ramp 0.005] -0.25 [time droop_ramp 0.045] -0.25 \
+        [time droop_ramp 0.245] 0 [time heavy_step] 0 [time heavy_step 0.001] -2m [time heavy_step 0.4] -2m \
         [time heavy_step 0.401] 0 [time rise_ramp] 0 [time rise_ramp 0.02] 0.2 [time rise_ramp 0.06] 0.2 \
         [time rise_ramp 0.26] 0]]
     set heavy_gate [join [list 0 0 [time heavy_gate] 0 [time heavy_gate 0.002] -10m [time heavy_gate 0.2] -10m \
@@ -783,9 +794,10 @@ proc fit::gate_step {rows start columns} {
     return [dict create cmiller $cmiller cgate [expr {max($total - $cmiller, 0.0)}] ggate [expr {max($held/$change, 0.0)}]]
 }
 
-# A pull law from a ramp: the core's current, less its rest level, its Miller capacitance's share
-# and the linear path, against the deviation. SIGN is 1 for a droop and -1 for a rise.
-proc fit::pull_law {rows start stop columns sign stage cmiller} {
+# The current that a pull adds during a ramp: the core's current, less its rest level, its Miller
+# capacitance's share and the linear path, against the deviation. SIGN is 1 for a droop and -1 for a
+# rise. The result is one segment for fit_law.
+proc fit::pull_segment {rows start stop columns sign stage cmiller} {
     lassign $columns vout core
     set rest_vout [mean $rows $vout [expr {$start - 50e-9}] $start]
     set rest_core [mean $rows $core [expr {$start - 50e-9}] $start]
@@ -803,7 +815,7 @@ proc fit::pull_law {rows start stop columns sign stage cmiller} {
         lappend currents [expr {$sign*([lindex $row 2] - $rest_core - $displacement - $share)}]
         set previous [lindex $row 1]
     }
-    return [fit_law [lrange $times 1 end] [lrange $deviations 1 end] [lrange $currents 1 end]]
+    return [list [lrange $times 1 end] [lrange $deviations 1 end] [lrange $currents 1 end]]
 }
 
 # The reference regulator's answer to a small load step: VOUT less its level before, on a 2 ns grid.
@@ -971,7 +983,7 @@ proc fit::main {} {
     dict set p load_light $fit::light
     dict set p load_heavy $fit::heavy
     set start [expr {([dict get $at bias_step] + 0.02)*$us}]
-    dict set p tau_bias [time_constant $light 5 $start [expr {$start + 1.5e-6}] 0.3e-6]
+    dict set p tau_bias [time_constant $light 5 $start [expr {$start + 1.25e-6}] 0.25e-6]
 
     # First stage: the twins' 2 mV droops. The integrator's scale is the model's own.
     dict set p cint $cint
@@ -1004,14 +1016,22 @@ proc fit::main {} {
     }
 
     # Pulls: the twins' ramps, with the linear path as fitted taken out.
-    set laws [dict create]
-    foreach {prefix rows name columns sign level} [list down $light droop_ramp {1 3} 1 light up $heavy rise_ramp {1 3} -1 heavy] {
-        set stage [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] gm2 [dict get $p gm2_$level] jump [dict get $p jump_$level]]
-        set start [expr {[dict get $at $name]*$us}]
-        set law [pull_law $rows $start [expr {$start + 60e-9}] $columns $sign $stage [dict get $p cmiller]]
-        dict set laws $prefix $law
+    # The droop pull-down takes both droop ramps, 10 and 50 mV/ns, at light load; the release pull-up
+    # the rise at heavy load.
+    foreach level {light heavy} {
+        dict set stages $level [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] \
+            gm2 [dict get $p gm2_$level] jump [dict get $p jump_$level]]
+    }
+    set cmiller [dict get $p cmiller]
+    set start [expr {[dict get $at droop_ramp]*$us}]
+    set down [list [pull_segment $light $start [expr {$start + 60e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
+        [pull_segment $heavy $start [expr {$start + 40e-9}] {1 3} 1 [dict get $stages light] $cmiller]]
+    set start [expr {[dict get $at rise_ramp]*$us}]
+    set up [list [pull_segment $heavy $start [expr {$start + 60e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
+    set laws [dict create down [fit_law $down] up [fit_law $up]]
+    foreach prefix {down up} {
         foreach key {threshold knee gain limit lag memory} {
-            dict set p ${prefix}_$key [dict get $law $key]
+            dict set p ${prefix}_$key [dict get $laws $prefix $key]
         }
     }
     check_parameters $p

@@ -176,7 +176,7 @@ test law-recovers {a law that made a current is found again from it, threshold a
         lappend times $time
         lappend deviations [expr {min(1e7*$time, 0.25)}]
     }
-    set found [fit::fit_law $times $deviations [fit::pull_current $truth $times $deviations]]
+    set found [fit::fit_law [list [list $times $deviations [fit::pull_current $truth $times $deviations]]]]
     list [format %.2f [dict get $found threshold]] [expr {[dict get $found rms] < 0.03*[dict get $found peak]}]
 } -result {0.12 1}
 
@@ -191,14 +191,14 @@ test law-late {a current that starts 5 ns later, 50 mV further down the ramp, re
         lappend deviations [expr {min(1e7*$time, 0.25)}]
         lappend late [expr {max(min(1e7*($time - 5e-9), 0.25), 0.0)}]
     }
-    set early [fit::fit_law $times $deviations [fit::pull_current $truth $times $deviations]]
-    set delayed [fit::fit_law $times $deviations [fit::pull_current $truth $times $late]]
+    set early [fit::fit_law [list [list $times $deviations [fit::pull_current $truth $times $deviations]]]]
+    set delayed [fit::fit_law [list [list $times $deviations [fit::pull_current $truth $times $late]]]]
     set shift [expr {[dict get $delayed threshold] - [dict get $early threshold]}]
     expr {$shift > 0.03 && $shift < 0.07}
 } -result 1
 
 test law-never {a pull that never conducts has no law} -body {
-    fit::fit_law {0 1e-9} {0 0.1} {0 0}
+    fit::fit_law {{{0 1e-9} {0 0.1} {0 0}}}
 } -returnCodes error -result "the pull never conducts, so it has no law"
 
 # FIRST STAGE AND GATE PIN
