@@ -170,27 +170,6 @@ proc fit::capacitance {rows current voltage start stop rest} {
     return [expr {$charge/$change}]
 }
 
-# Least-squares line through a column against time from START; returns {intercept slope}.
-proc fit::line {rows column start stop} {
-    set inside [window $rows $start $stop]
-    set count [llength $inside]
-    lassign {0.0 0.0 0.0 0.0} sx sy sxx sxy
-    foreach row $inside {
-        set x [expr {[lindex $row 0] - $start}]
-        set y [lindex $row $column]
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x*$x}]
-        set sxy [expr {$sxy + $x*$y}]
-    }
-    set denominator [expr {$count*$sxx - $sx*$sx}]
-    if {$denominator <= 0} {
-        error "a line needs points at two times at least"
-    }
-    set slope [expr {($count*$sxy - $sx*$sy)/$denominator}]
-    return [list [expr {($sy - $slope*$sx)/$count}] $slope]
-}
-
 # Time constant of a settling column: the area between it and its final value over the step.
 proc fit::time_constant {rows column start stop settled} {
     set final [mean $rows $column [expr {$stop - $settled}] $stop]
@@ -242,6 +221,12 @@ proc fit::pull_current {law times deviations} {
         set previous $time
     }
     return $currents
+}
+
+# The law's settled current at a held deviation, with no memory.
+proc fit::law_at {law deviation} {
+    dict with law {}
+    return [expr {$limit*tanh($gain*[softplus [expr {$deviation - $threshold}] $knee]/$limit)}]
 }
 
 proc fit::law_of {vector} {
@@ -373,12 +358,14 @@ proc fit::minimize {cost start steps {iterations 2000}} {
 }
 
 # PASS DEVICE
-# EKV drain current with forward and reverse parts, the same expression as reedrail.va.
+# EKV drain current with forward and reverse parts and DIBL as a threshold shift, the same expression
+# as reedrail.va. Parameters are {log(ispec) vth slope dibl lambda}.
 proc fit::pass_current {parameters vsg vsd thermal} {
-    lassign $parameters log_ispec vth slope lambda
+    lassign $parameters log_ispec vth slope dibl lambda
+    set threshold [expr {$vth - $dibl*abs($vsd)}]
     set scale [expr {2*$slope*$thermal}]
-    set forward [expr {log1p_exp(($vsg - $vth)/$scale)**2}]
-    set reverse [expr {log1p_exp(($vsg - $vth - $slope*$vsd)/$scale)**2}]
+    set forward [expr {log1p_exp(($vsg - $threshold)/$scale)**2}]
+    set reverse [expr {log1p_exp(($vsg - $threshold - $slope*$vsd)/$scale)**2}]
     return [expr {exp($log_ispec)*($forward - $reverse)*(1 + $lambda*abs($vsd))}]
 }
 
@@ -390,8 +377,8 @@ proc tcl::mathfunc::log1p_exp {x} {
 }
 
 proc fit::pass_cost {points thermal parameters} {
-    lassign $parameters log_ispec vth slope lambda
-    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0} {
+    lassign $parameters log_ispec vth slope dibl lambda
+    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0 || $dibl < 0 || $dibl > 0.5} {
         return 1e30
     }
     set cost 0.0
@@ -418,15 +405,15 @@ proc fit::fit_pass {points thermal} {
     if {[llength $used] < 8} {
         error "only [llength $used] pass-device points lie between 5 uA and 30 mA"
     }
-    set start [list [expr {log(1e-3)}] 0.6 1.3 0.1]
-    set steps {1.0 0.1 0.2 0.1}
-    lassign [minimize [list fit::pass_cost $used $thermal] $start $steps] parameters cost
-    set rms [expr {sqrt($cost/[llength $used])}]
+    set cost [list fit::pass_cost $used $thermal]
+    lassign [minimize $cost [list [expr {log(1e-3)}] 0.6 1.3 0.05 0.1] {1.0 0.1 0.2 0.05 0.1} 4000] parameters value
+    lassign [minimize $cost $parameters {0.5 0.05 0.1 0.02 0.05} 4000] parameters value
+    set rms [expr {sqrt($value/[llength $used])}]
     if {$rms > 0.2} {
         error "the pass-device fit misses by [format %.0f [expr {100*(exp($rms) - 1)}]] percent rms"
     }
-    lassign $parameters log_ispec vth slope lambda
-    return [dict create ispec [expr {exp($log_ispec)}] vth $vth slope $slope lambda $lambda rms $rms]
+    lassign $parameters log_ispec vth slope dibl lambda
+    return [dict create ispec [expr {exp($log_ispec)}] vth $vth slope $slope dibl $dibl lambda $lambda rms $rms]
 }
 
 # UNDERSHOOT ERROR
@@ -606,20 +593,21 @@ quit 0
 .end"
 }
 
-# The pass device alone: DC curves and its capacitances at the two gate levels of the regulator.
+# The pass device alone: DC curves and its capacitances at the two gate levels of the regulator. The
+# gate-drain part is read from the gate's current with the drain driven, because the drain's current
+# with the gate driven also carries the channel charge that BSIM gives the drain.
 proc fit::pass_deck {settings gate_light gate_heavy} {
     set vdd [dict get $settings vdd]
     set lines {}
     foreach level {light heavy} gate [list $gate_light $gate_heavy] {
         lappend lines "alter vgate dc = $gate" \
             "alter @vgate\[acmag\] = 1" "alter @vdrain\[acmag\] = 0" "ac lin 2 1meg 2meg" \
-            "let gate_c = abs(imag(i(vgate)))/(2*pi*frequency)" \
-            "let miller_c = abs(imag(i(vdrain)))/(2*pi*frequency)" \
-            "let gate_c_$level = mean(gate_c)" "let miller_c_$level = mean(miller_c)" \
-            "echo \"gate_c_$level = \$&gate_c_$level\"" "echo \"miller_c_$level = \$&miller_c_$level\"" \
+            "let gate_c = abs(imag(i(vgate)))/(2*pi*frequency)" "let gate_c_$level = mean(gate_c)" \
+            "echo \"gate_c_$level = \$&gate_c_$level\"" \
             "alter @vgate\[acmag\] = 0" "alter @vdrain\[acmag\] = 1" "ac lin 2 1meg 2meg" \
+            "let miller_c = abs(imag(i(vgate)))/(2*pi*frequency)" "let miller_c_$level = mean(miller_c)" \
             "let drain_c = abs(imag(i(vdrain)))/(2*pi*frequency)" "let drain_c_$level = mean(drain_c)" \
-            "echo \"drain_c_$level = \$&drain_c_$level\""
+            "echo \"miller_c_$level = \$&miller_c_$level\"" "echo \"drain_c_$level = \$&drain_c_$level\""
     }
     return "reedrail model characterisation: the pass device alone
 .include [dict get $settings header]
@@ -949,7 +937,7 @@ proc fit::main {} {
     set p [dict create]
 
     # Pass device: DC curves of the device alone, capacitances at the two rest gates.
-    foreach name {ispec vth slope lambda} {
+    foreach name {ispec vth slope dibl lambda} {
         dict set p $name [dict get $pass $name]
     }
     dict set p thermal $thermal
@@ -1063,7 +1051,7 @@ proc fit::main {} {
         lappend printed ${prefix}_threshold_mv [expr {1e3*[dict get $law threshold]}] \
             ${prefix}_gain_ua_per_mv [expr {1e3*[dict get $law gain]}] ${prefix}_limit_ua [expr {1e6*[dict get $law limit]}] \
             ${prefix}_lag_ns [expr {1e9*[dict get $law lag]}] ${prefix}_memory_ns [expr {1e9*[dict get $law memory]}] \
-            ${prefix}_fit_rms_ua [expr {1e6*[dict get $law rms]}]
+            ${prefix}_fit_rms_ua [expr {1e6*[dict get $law rms]}] ${prefix}_at_200mv_ua [expr {1e6*[law_at $law 0.2]}]
     }
     foreach {name scale} {cmiller 1e12 cgate 1e12 crail 1e12 cgd 1e12 tau_bias 1e9 gm1_light 1e6 gm1_heavy 1e6
             gm2_light 1e6 gm2_heavy 1e6 jump_light 1e6 jump_heavy 1e6 ggate_light 1e6 ggate_heavy 1e6} {

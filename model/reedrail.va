@@ -18,6 +18,7 @@ module reedrail(vin, vss, vref, vout);
     parameter real vth = 0.5;
     parameter real slope = 1.3 from (1:inf);
     parameter real thermal = 0.0259 from (0:inf);
+    parameter real dibl = 0.05 from [0:inf);
     parameter real lambda = 0.1 from [0:inf);
     parameter real vsg_light = 0.5;
     parameter real vsg_heavy = 1.0;
@@ -71,7 +72,7 @@ module reedrail(vin, vss, vref, vout);
     parameter real up_lag = 3e-9 from (0:inf);
     parameter real up_memory = 100e-9 from (0:inf);
 
-    real vsg, vsd, forward, reverse, ipass;
+    real vsg, vsd, threshold, forward, reverse, ipass;
     real cgs_slope, span;
     real share, offset, iq1, gm1, gm2, jump, ggate;
     real error, x1, i1, deviation, detected, target;
@@ -89,11 +90,13 @@ module reedrail(vin, vss, vref, vout);
 
     analog begin
         // PASS DEVICE
-        // EKV forward and reverse currents, so the device runs into triode at low VSD.
+        // EKV forward and reverse currents, so the device runs into triode at low VSD, with DIBL as a
+        // threshold shift because the channel is only 0.15 um long.
         vsg = V(vin, vg);
         vsd = V(vin, vout);
-        forward = pow(ln(1 + limexp((vsg - vth)/(2*slope*thermal))), 2);
-        reverse = pow(ln(1 + limexp((vsg - vth - slope*vsd)/(2*slope*thermal))), 2);
+        threshold = vth - dibl*abs(vsd);
+        forward = pow(ln(1 + limexp((vsg - threshold)/(2*slope*thermal))), 2);
+        reverse = pow(ln(1 + limexp((vsg - threshold - slope*vsd)/(2*slope*thermal))), 2);
         ipass = ispec*(forward - reverse)*(1 + lambda*abs(vsd));
         I(vin, vout) <+ ipass;
 

@@ -71,7 +71,7 @@ test error-garbled {an undershoot that is no number is an error} -body {
 # PASS DEVICE
 test pass-recovers {a curve made by the model's own expression gives back its parameters} -body {
     set thermal 0.02585
-    set truth [list [expr {log(2e-3)}] 0.55 1.4 0.3]
+    set truth [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.3]
     set points {}
     foreach vsd {0.6 0.8} {
         for {set k 0} {$k <= 60} {incr k} {
@@ -81,8 +81,13 @@ test pass-recovers {a curve made by the model's own expression gives back its pa
     }
     set found [fit::fit_pass $points $thermal]
     list [format %.2g [dict get $found ispec]] [format %.2f [dict get $found vth]] \
-        [format %.2f [dict get $found slope]] [format %.2f [dict get $found lambda]]
-} -result {0.002 0.55 1.40 0.30}
+        [format %.2f [dict get $found slope]] [format %.2f [dict get $found dibl]] [format %.1f [dict get $found lambda]]
+} -result {0.002 0.55 1.40 0.08 0.3}
+
+test pass-dibl {a longer drain-source voltage gives more current at the same gate} -body {
+    set parameters [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.0]
+    expr {[fit::pass_current $parameters 0.4 0.8 0.02585] > 1.4*[fit::pass_current $parameters 0.4 0.6 0.02585]}
+} -result 1
 
 test pass-too-few {a sweep that stays below 5 uA is an error} -body {
     fit::fit_pass {{0.1 0.6 1e-9} {0.2 0.6 1e-8}} 0.02585
@@ -166,6 +171,16 @@ test law-limit {far beyond its threshold a pull settles at its limit} -body {
     }
     format %.3g [lindex [fit::pull_current $law $times $deviations] end]
 } -result 5e-05
+
+test law-held {a held deviation 100 mV past the threshold, at 1 mA/V, gives nearly 100 uA against a limit of 1 mA} -body {
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 1e-3 lag 1e-9 memory 1e-6}
+    format %.3g [fit::law_at $law 0.2]
+} -result 9.97e-05
+
+test law-held-limit {a held deviation far past the threshold gives the limit} -body {
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 20e-6 lag 1e-9 memory 1e-6}
+    format %.3g [fit::law_at $law 0.3]
+} -result 2e-05
 
 test law-recovers {a law that made a current is found again from it, threshold and all} -body {
     set truth {threshold 0.12 knee 0.01 gain 1e-3 limit 70e-6 lag 3e-9 memory 100e-9}
