@@ -106,5 +106,49 @@ check: netlists layout build/model/reedrail.osdi test
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# DATASHEET PLOTS
+# Every bench writes its curves into its own run folder under build/plots. A missed row is a result
+# to draw, so only a missing curve stops the target. The model's spectra (make model-psr) and the
+# mismatch values (make mismatch300) are inputs that this target does not make.
+.PHONY: plots
+PLOT := tclsh tools/plots.tcl
+PLOT_RUNS := build/plots/spec
+PLOT_MODEL_PSR := build/model_psr
+PLOT_MISMATCH := records/mismatch300_values.csv
+PLOT_RUN = make plots, commit $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d)
+PLOT_NETLISTS := extracted core, other blocks as schematics
+
+plots: netlists layout
+	-signoff sim records/plots.toml stability loadstep psr startup load_sweep dropout_sweep --samples 0 -j 3 --out build/plots
+	$(PLOT) loop_gain doc/plots/loop_gain.png "$(PLOT_RUN); $(PLOT_NETLISTS)" \
+	  "tt, 50 uA=$(PLOT_RUNS)/stability/tt_cload_100p_iload_50u/loop_gain.txt" \
+	  "tt, 10 mA=$(PLOT_RUNS)/stability/tt_cload_100p_iload_10m/loop_gain.txt" \
+	  "ss_hot, 50 uA=$(PLOT_RUNS)/stability/ss_hot_cload_100p_iload_50u/loop_gain.txt" \
+	  "ss_hot, 10 mA=$(PLOT_RUNS)/stability/ss_hot_cload_100p_iload_10m/loop_gain.txt"
+	$(PLOT) load_step doc/plots/load_step.png "$(PLOT_RUN); $(PLOT_NETLISTS)" \
+	  "tt, 100 pF=$(PLOT_RUNS)/loadstep/tt_cload_100p/loadstep_rise.txt,$(PLOT_RUNS)/loadstep/tt_cload_100p/loadstep_fall.txt" \
+	  "ss_hot, 100 pF=$(PLOT_RUNS)/loadstep/ss_hot_cload_100p/loadstep_rise.txt,$(PLOT_RUNS)/loadstep/ss_hot_cload_100p/loadstep_fall.txt" \
+	  "ss_hot, 0 pF=$(PLOT_RUNS)/loadstep/ss_hot_cload_0/loadstep_rise.txt,$(PLOT_RUNS)/loadstep/ss_hot_cload_0/loadstep_fall.txt"
+	$(PLOT) startup doc/plots/startup.png "$(PLOT_RUN); $(PLOT_NETLISTS)" \
+	  "tt, 50 uA=$(PLOT_RUNS)/startup/tt_cload_100p_iload_50u/startup.txt" \
+	  "tt, 10 mA=$(PLOT_RUNS)/startup/tt_cload_100p_iload_10m/startup.txt" \
+	  "ss_cold, 50 uA=$(PLOT_RUNS)/startup/ss_cold_cload_100p_iload_50u/startup.txt" \
+	  "ss_cold, 10 mA=$(PLOT_RUNS)/startup/ss_cold_cload_100p_iload_10m/startup.txt"
+	$(PLOT) dropout doc/plots/dropout.png "$(PLOT_RUN); $(PLOT_NETLISTS)" \
+	  "tt=$(PLOT_RUNS)/dropout_sweep/tt_vdd_1.95/dropout.txt" \
+	  "ss_hot=$(PLOT_RUNS)/dropout_sweep/ss_hot_vdd_1.95/dropout.txt" \
+	  "ss_cold=$(PLOT_RUNS)/dropout_sweep/ss_cold_vdd_1.95/dropout.txt"
+	$(PLOT) load_regulation doc/plots/load_regulation.png "$(PLOT_RUN); $(PLOT_NETLISTS)" \
+	  "tt, 1.8 V=$(PLOT_RUNS)/load_sweep/tt/load_sweep.txt" \
+	  "ss_cold, 1.5 V=$(PLOT_RUNS)/load_sweep/ss_cold/load_sweep.txt" \
+	  "ss_hot, 1.5 V=$(PLOT_RUNS)/load_sweep/ss_hot/load_sweep.txt" \
+	  "ff_cold, 1.95 V=$(PLOT_RUNS)/load_sweep/ff_cold/load_sweep.txt" \
+	  "ff_hot, 1.95 V=$(PLOT_RUNS)/load_sweep/ff_hot/load_sweep.txt"
+	$(PLOT) psr doc/plots/psr.png "$(PLOT_RUN); transistors: $(PLOT_NETLISTS); model: $(PLOT_MODEL_PSR) (make model-psr)" \
+	  "tt, 10 mA=$(PLOT_RUNS)/psr/tt_cload_100p_iload_10m/psr.txt,$(PLOT_MODEL_PSR)/tt_10m_100p.txt" \
+	  "tt, 50 uA=$(PLOT_RUNS)/psr/tt_cload_100p_iload_50u/psr.txt,$(PLOT_MODEL_PSR)/tt_50u_100p.txt"
+	$(PLOT) mismatch_histogram doc/plots/mismatch_histogram.png "$(PLOT_RUN)" \
+	  $(PLOT_MISMATCH) signoff/reedrail.limits.toml mismatch
+
 clean:
 	rm -rf build

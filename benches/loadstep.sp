@@ -96,6 +96,21 @@ echo "vg_swing_mv = $&vg_swing_mv"
 echo "settled_pp_mv = $&settled_pp_mv"
 let rest_pp_mv = 1000*rest_pp
 echo "rest_pp_mv = $&rest_pp_mv"
+
+* PLOT DATA
+* cutout makes its window the current plot, so the transient is selected again before the second one.
+set wr_singlescale
+set wr_vecnames
+set transient = $curplot
+let cut-tstart = 59.9u
+let cut-tstop = 60.5u
+cutout v(vout)
+wrdata loadstep_rise.txt v(vout)
+setplot $transient
+let cut-tstart = 79.9u
+let cut-tstop = 80.8u
+cutout v(vout)
+wrdata loadstep_fall.txt v(vout)
 quit 0
 .endc
 

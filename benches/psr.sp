@@ -72,6 +72,11 @@ echo "vrefb_100k_db = $&vrefb_100k"
 echo "vsg_100k_db = $&vsg_100k"
 echo "v1_100k_db = $&v1_100k"
 echo "v1n_100k_db = $&v1n_100k"
+
+* PLOT DATA
+set wr_singlescale
+set wr_vecnames
+wrdata psr.txt rejection
 quit 0
 .endc
 

@@ -162,6 +162,11 @@ if const.cload gt 0
   echo "zout_peak_mhz = $&zout_peak_mhz"
   echo "zout_peak_ohm = $&zout_peak_ohm"
 end
+
+* PLOT DATA
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_deg
 quit 0
 .endc
 

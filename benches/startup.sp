@@ -22,7 +22,7 @@ set num_threads=1
 * The start-up device is named once, here, because its kind may change. Its current is taken as a magnitude.
 set startup_device = @m.xdut.xreg.xbias.xmst.msky130_fd_pr__nfet_01v8[id]
 set bias_device = @m.xdut.xreg.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-save v(vout) $bias_device $startup_device
+save v(vin) v(vout) $bias_device $startup_device
 tran 10n 80u 0 50n
 let bias = $bias_device
 let startup = abs($startup_device)
@@ -90,6 +90,11 @@ echo "vout_settle_us = $&vout_settle"
 echo "bias_settle_us = $&bias_settle"
 echo "startup_na = $&startup_na"
 echo "bias_ratio = $&bias_ratio"
+
+* PLOT DATA
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vin) v(vout) bias
 quit 0
 .endc
 
