@@ -286,7 +286,7 @@ proc plots::load_step {curves run} {
     lappend script $label \
         "set multiplot layout 1,2 margins 0.11,0.97,$bottom,0.92 spacing 0.09,0" \
         "set grid" "set xlabel \"time (us)\"" "set format x \"%.1f\"" "set xtics 0.2" \
-        "set ylabel \"VOUT (V)\"" "set title \"load rising, 50 uA to 10 mA\"" "set key top left" \
+        "set ylabel \"VOUT (V)\"" "set title \"load rising, 50 uA to 10 mA\"" "set key bottom right" \
         "plot [join $rising {, }]" \
         "unset ylabel" "set title \"load falling, 10 mA to 50 uA\"" \
         "plot [join $falling {, }]" "unset multiplot"
