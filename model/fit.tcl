@@ -196,8 +196,9 @@ proc fit::resample {rows columns start stop step} {
 }
 
 # PULL LAWS
-# The same law as reedrail.va: the detector takes the deviation less its slow memory of it, passes
-# what lies beyond a smoothed threshold through a gain that saturates, and lags the result.
+# The same law as reedrail.va. The detector takes the deviation less its slow memory of it, and its
+# node follows that with a lag whose rate is limited (slew), because the real node charges from a
+# finite current. What lies beyond a smoothed threshold passes through a gain that saturates.
 proc fit::softplus {x width} {
     if {$x/$width > 40} {
         return $x
@@ -208,33 +209,37 @@ proc fit::softplus {x width} {
 proc fit::pull_current {law times deviations} {
     dict with law {}
     set memory_state [lindex $deviations 0]
-    set current 0.0
+    set node 0.0
     set currents {}
     set previous [lindex $times 0]
     foreach time $times deviation $deviations {
         set step [expr {$time - $previous}]
         set memory_state [expr {$memory_state + ($deviation - $memory_state)*(1 - exp(-$step/$memory))}]
         set detected [expr {$deviation - $memory_state}]
-        set target [expr {$limit*tanh($gain*[softplus [expr {$detected - $threshold}] $knee]/$limit)}]
-        set current [expr {$current + ($target - $current)*(1 - exp(-$step/$lag))}]
-        lappend currents $current
+        set count [expr {max(1, int(ceil($step/0.05e-9)))}]
+        set substep [expr {$step/$count}]
+        for {set k 0} {$k < $count} {incr k} {
+            set node [expr {$node + $substep*$slew*tanh(($detected - $node)/($slew*$lag))}]
+        }
+        lappend currents [expr {$limit*tanh($gain*[softplus [expr {$node - $threshold}] $knee]/$limit)}]
         set previous $time
     }
     return $currents
 }
 
-# The law's settled current at a held deviation, with no memory.
+# The law's current at a held deviation, with its node settled and no memory.
 proc fit::law_at {law deviation} {
     dict with law {}
     return [expr {$limit*tanh($gain*[softplus [expr {$deviation - $threshold}] $knee]/$limit)}]
 }
 
 proc fit::law_of {vector} {
-    lassign $vector threshold knee gain limit lag memory
+    lassign $vector threshold knee gain limit lag slew memory
     return [dict create threshold $threshold knee [expr {exp($knee)}] gain [expr {exp($gain)}] \
-        limit [expr {exp($limit)}] lag [expr {exp($lag)}] memory [expr {exp($memory)}]]
+        limit [expr {exp($limit)}] lag [expr {exp($lag)}] slew [expr {exp($slew)}] memory [expr {exp($memory)}]]
 }
 
+# Each segment weighs the same, however many points it has.
 proc fit::law_cost {segments vector} {
     lassign $vector threshold knee
     if {$threshold < 0 || $threshold > 0.5 || exp($knee) > 0.1} {
@@ -242,15 +247,15 @@ proc fit::law_cost {segments vector} {
     }
     set law [law_of $vector]
     set cost 0.0
-    set count 0
     foreach segment $segments {
         lassign $segment times deviations currents
+        set part 0.0
         foreach measured $currents predicted [pull_current $law $times $deviations] {
-            set cost [expr {$cost + ($measured - $predicted)**2}]
-            incr count
+            set part [expr {$part + ($measured - $predicted)**2}]
         }
+        set cost [expr {$cost + $part/[llength $currents]}]
     }
-    return [expr {$cost/$count}]
+    return [expr {$cost/[llength $segments]}]
 }
 
 # Fits one pull law to the current that the pull adds in one or more ramps. A segment is
@@ -263,11 +268,12 @@ proc fit::fit_law {segments} {
     if {$peak <= 0} {
         error "the pull never conducts, so it has no law"
     }
-    set start [list 0.1 [expr {log(0.01)}] [expr {log(1e-3)}] [expr {log(1.5*$peak)}] [expr {log(3e-9)}] [expr {log(100e-9)}]]
-    set steps {0.05 0.7 1.0 0.5 0.7 0.7}
+    set start [list 0.12 [expr {log(0.01)}] [expr {log(1e-3)}] [expr {log($peak)}] [expr {log(1e-9)}] \
+        [expr {log(2e7)}] [expr {log(60e-9)}]]
+    set steps {0.05 0.7 1.0 0.5 0.7 0.7 0.7}
     set cost [list fit::law_cost $segments]
-    lassign [minimize $cost $start $steps 3000] vector value
-    lassign [minimize $cost $vector $steps 3000] vector value
+    lassign [minimize $cost $start $steps 1500] vector value
+    lassign [minimize $cost $vector $steps 1500] vector value
     set rms [expr {sqrt($value)}]
     if {$rms > 0.2*$peak} {
         error "the pull law misses the measured current by [format %.2g $rms] A rms against a peak of [format %.2g $peak] A"
@@ -988,7 +994,7 @@ proc fit::main {} {
 
     # Pulls idle while the linear path is fitted.
     foreach prefix {down up} {
-        foreach {name value} {threshold 0.1 knee 0.01 gain 1e-6 limit 1e-9 lag 1e-9 memory 1e-7} {
+        foreach {name value} {threshold 0.1 knee 0.01 gain 1e-6 limit 1e-9 lag 1e-9 slew 1e7 memory 1e-7} {
             dict set p ${prefix}_$name $value
         }
     }
@@ -1012,13 +1018,13 @@ proc fit::main {} {
     }
     set cmiller [dict get $p cmiller]
     set start [expr {[dict get $at droop_ramp]*$us}]
-    set down [list [pull_segment $light $start [expr {$start + 60e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
-        [pull_segment $heavy $start [expr {$start + 40e-9}] {1 3} 1 [dict get $stages light] $cmiller]]
+    set down [list [pull_segment $light $start [expr {$start + 40e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
+        [pull_segment $heavy $start [expr {$start + 20e-9}] {1 3} 1 [dict get $stages light] $cmiller]]
     set start [expr {[dict get $at rise_ramp]*$us}]
-    set up [list [pull_segment $heavy $start [expr {$start + 60e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
+    set up [list [pull_segment $heavy $start [expr {$start + 40e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
     set laws [dict create down [fit_law $down] up [fit_law $up]]
     foreach prefix {down up} {
-        foreach key {threshold knee gain limit lag memory} {
+        foreach key {threshold knee gain limit lag slew memory} {
             dict set p ${prefix}_$key [dict get $laws $prefix $key]
         }
     }
@@ -1050,7 +1056,8 @@ proc fit::main {} {
         set law [dict get $laws $prefix]
         lappend printed ${prefix}_threshold_mv [expr {1e3*[dict get $law threshold]}] \
             ${prefix}_gain_ua_per_mv [expr {1e3*[dict get $law gain]}] ${prefix}_limit_ua [expr {1e6*[dict get $law limit]}] \
-            ${prefix}_lag_ns [expr {1e9*[dict get $law lag]}] ${prefix}_memory_ns [expr {1e9*[dict get $law memory]}] \
+            ${prefix}_lag_ns [expr {1e9*[dict get $law lag]}] ${prefix}_slew_mv_per_ns [expr {1e-6*[dict get $law slew]}] \
+            ${prefix}_memory_ns [expr {1e9*[dict get $law memory]}] \
             ${prefix}_fit_rms_ua [expr {1e6*[dict get $law rms]}] ${prefix}_at_200mv_ua [expr {1e6*[law_at $law 0.2]}]
     }
     foreach {name scale} {cmiller 1e12 cgate 1e12 crail 1e12 cgd 1e12 tau_bias 1e9 gm1_light 1e6 gm1_heavy 1e6

@@ -10,8 +10,8 @@ module reedrail(vin, vss, vref, vout);
     electrical load;         // pass current seen by the adaptive bias, 1 V per mA
     electrical base_down;    // droop detector's memory of the rail
     electrical base_up;      // release detector's memory of the rail
-    electrical down;         // droop pull-down current, 1 V per uA
-    electrical up;           // release pull-up current, 1 V per uA
+    electrical node_down;    // droop detector's node
+    electrical node_up;      // release detector's node
 
     // PASS DEVICE
     parameter real ispec = 1e-3 from (0:inf);
@@ -62,6 +62,7 @@ module reedrail(vin, vss, vref, vout);
     parameter real down_gain = 1e-3 from (0:inf);
     parameter real down_limit = 50e-6 from (0:inf);
     parameter real down_lag = 3e-9 from (0:inf);
+    parameter real down_slew = 2e7 from (0:inf);
     parameter real down_memory = 100e-9 from (0:inf);
 
     // RELEASE PULL-UP
@@ -70,6 +71,7 @@ module reedrail(vin, vss, vref, vout);
     parameter real up_gain = 1e-3 from (0:inf);
     parameter real up_limit = 50e-6 from (0:inf);
     parameter real up_lag = 3e-9 from (0:inf);
+    parameter real up_slew = 2e7 from (0:inf);
     parameter real up_memory = 100e-9 from (0:inf);
 
     real vsg, vsd, threshold, forward, reverse, ipass;
@@ -139,19 +141,22 @@ module reedrail(vin, vss, vref, vout);
         I(vg, vss) <+ 1e-3*(softplus(V(vg, vin), 0.01) - softplus(-V(vg, vss), 0.01));
 
         // DROOP PULL-DOWN
-        // The detector sees the droop less its own slow memory of it, so a held droop fades.
+        // The detector sees the droop less its own slow memory of it, so a held droop fades. Its node
+        // follows with a lag whose rate is limited, and the pull acts on what lies beyond the threshold.
         deviation = error;
         I(base_down, vss) <+ V(base_down, vss) - deviation + down_memory*ddt(V(base_down, vss));
         detected = deviation - V(base_down, vss);
-        target = down_limit*tanh(down_gain*softplus(detected - down_threshold, down_knee)/down_limit);
-        I(down, vss) <+ V(down, vss) - 1e6*target + down_lag*ddt(V(down, vss));
-        I(vg, vss) <+ 1e-6*V(down, vss);
+        I(node_down, vss) <+ 1e-9*(ddt(V(node_down, vss))
+            - down_slew*tanh((detected - V(node_down, vss))/(down_slew*down_lag)));
+        target = down_limit*tanh(down_gain*softplus(V(node_down, vss) - down_threshold, down_knee)/down_limit);
+        I(vg, vss) <+ target;
 
         // RELEASE PULL-UP
         I(base_up, vss) <+ V(base_up, vss) + deviation + up_memory*ddt(V(base_up, vss));
         detected = -deviation - V(base_up, vss);
-        target = up_limit*tanh(up_gain*softplus(detected - up_threshold, up_knee)/up_limit);
-        I(up, vss) <+ V(up, vss) - 1e6*target + up_lag*ddt(V(up, vss));
-        I(vss, vg) <+ 1e-6*V(up, vss);
+        I(node_up, vss) <+ 1e-9*(ddt(V(node_up, vss))
+            - up_slew*tanh((detected - V(node_up, vss))/(up_slew*up_lag)));
+        target = up_limit*tanh(up_gain*softplus(V(node_up, vss) - up_threshold, up_knee)/up_limit);
+        I(vss, vg) <+ target;
     end
 endmodule

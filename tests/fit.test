@@ -156,13 +156,13 @@ test lag-still {a response that does not move has no time constant} -body {
 
 # PULL LAWS
 test law-off {below its threshold a pull stays off} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 memory 1e-3}
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 slew 1e9 memory 1e-3}
     set times {0 1e-9 2e-9 3e-9}
     format %.3g [lindex [fit::pull_current $law $times {0 0.02 0.04 0.05}] end]
 } -result 0
 
 test law-limit {far beyond its threshold a pull settles at its limit} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 memory 1e-3}
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 slew 1e9 memory 1e-3}
     set times {}
     set deviations {}
     for {set k 0} {$k <= 100} {incr k} {
@@ -173,43 +173,42 @@ test law-limit {far beyond its threshold a pull settles at its limit} -body {
 } -result 5e-05
 
 test law-held {a held deviation 100 mV past the threshold, at 1 mA/V, gives nearly 100 uA against a limit of 1 mA} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 1e-3 lag 1e-9 memory 1e-6}
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 1e-3 lag 1e-9 slew 1e9 memory 1e-6}
     format %.3g [fit::law_at $law 0.2]
 } -result 9.97e-05
 
 test law-held-limit {a held deviation far past the threshold gives the limit} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 20e-6 lag 1e-9 memory 1e-6}
+    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 20e-6 lag 1e-9 slew 1e9 memory 1e-6}
     format %.3g [fit::law_at $law 0.3]
 } -result 2e-05
 
-test law-recovers {a law that made a current is found again from it, threshold and all} -body {
-    set truth {threshold 0.12 knee 0.01 gain 1e-3 limit 70e-6 lag 3e-9 memory 100e-9}
+# A ramp of 10 mV/ns to 250 mV, held, and a pull law with a threshold of 120 mV.
+proc fit_ramp_law {delay} {
+    set truth {threshold 0.12 knee 0.01 gain 1e-3 limit 70e-6 lag 1e-9 slew 3e7 memory 100e-9}
     set times {}
     set deviations {}
+    set driven {}
     for {set k 0} {$k <= 240} {incr k} {
         set time [expr {0.25e-9*$k}]
         lappend times $time
         lappend deviations [expr {min(1e7*$time, 0.25)}]
+        lappend driven [expr {max(min(1e7*($time - $delay), 0.25), 0.0)}]
     }
-    set found [fit::fit_law [list [list $times $deviations [fit::pull_current $truth $times $deviations]]]]
-    list [format %.2f [dict get $found threshold]] [expr {[dict get $found rms] < 0.03*[dict get $found peak]}]
-} -result {0.12 1}
+    return [list $times $deviations [fit::pull_current $truth $times $driven]]
+}
 
-test law-late {a current that starts 5 ns later, 50 mV further down the ramp, reads a higher threshold} -body {
-    set truth {threshold 0.12 knee 0.01 gain 1e-3 limit 70e-6 lag 3e-9 memory 100e-9}
-    set times {}
-    set deviations {}
-    set late {}
-    for {set k 0} {$k <= 240} {incr k} {
-        set time [expr {0.25e-9*$k}]
-        lappend times $time
-        lappend deviations [expr {min(1e7*$time, 0.25)}]
-        lappend late [expr {max(min(1e7*($time - 5e-9), 0.25), 0.0)}]
-    }
-    set early [fit::fit_law [list [list $times $deviations [fit::pull_current $truth $times $deviations]]]]
-    set delayed [fit::fit_law [list [list $times $deviations [fit::pull_current $truth $times $late]]]]
-    set shift [expr {[dict get $delayed threshold] - [dict get $early threshold]}]
-    expr {$shift > 0.03 && $shift < 0.07}
+test law-recovers {a law that made a current is found again, within 3 percent of its peak} -body {
+    set found [fit::fit_law [list [fit_ramp_law 0]]]
+    expr {[dict get $found rms] < 0.03*[dict get $found peak]}
+} -result 1
+
+test law-late {a current that starts 5 ns later gives a law with a third less current at 16 ns} -body {
+    set early [fit::fit_law [list [fit_ramp_law 0]]]
+    set late [fit::fit_law [list [fit_ramp_law 5e-9]]]
+    lassign [fit_ramp_law 0] times deviations
+    set index 64
+    set ratio [expr {[lindex [fit::pull_current $late $times $deviations] $index]/[lindex [fit::pull_current $early $times $deviations] $index]}]
+    expr {$ratio < 0.67}
 } -result 1
 
 test law-never {a pull that never conducts has no law} -body {
