@@ -14,19 +14,21 @@ namespace eval fit {
         droop_ramp 21.2
         bias_step 21.7
         light_load_step 23.1
-        load_rise 25.2
-        heavy_gate 26.6
-        heavy_step 27.0
-        rise_ramp 27.6
-        heavy_load_step 28.0
-        end_twins 28.9
-        load_fall 28.7
-        end_step 29.2
+        medium_load_step 23.95
+        load_rise 25.6
+        heavy_gate 27.0
+        heavy_step 27.4
+        rise_ramp 28.0
+        heavy_load_step 28.4
+        end_twins 29.3
+        load_fall 29.1
+        end_step 29.6
     }
 
     # Small load steps on the reference regulator, against which the model's linear path is fitted
     variable light_kick 25e-6
     variable heavy_kick -1e-3
+    variable medium_kick 200e-6
 
     # The first-stage integrator has no capacitance of its own in the measurement, which sees only
     # gm1 gm2/cint, so its node is scaled to 1 pF.
@@ -294,7 +296,8 @@ proc fit::linear_current {stage times errors} {
     foreach time $times error $errors {
         set x [expr {$reach*tanh($gm1*$error/(2*$iq1*$reach))}]
         set integrator [expr {$integrator + ($time - $previous)*$iq1*(exp($x) - exp(-$x))/$cint}]
-        lappend currents [expr {$gm2*$integrator + $jump*$error}]
+        set x2 [expr {$reach*tanh($integrator/(2*$span*$reach))}]
+        lappend currents [expr {$gm2*$span*(exp($x2) - exp(-$x2)) + $jump*$error}]
         set previous $time
     }
     return $currents
@@ -399,17 +402,18 @@ proc fit::pass_cost {points thermal parameters} {
     return $cost
 }
 
-# Points are {vsg vsd current}. Only 5 uA to 30 mA count, the range a load step crosses.
+# Points are {vsg vsd current}. Only 20 uA to 12 mA count, the range that the regulator's loads and
+# load steps cross, because the EKV expression cannot follow this short device over decades more.
 proc fit::fit_pass {points thermal} {
     set used {}
     foreach point $points {
         lassign $point vsg vsd current
-        if {$current >= 5e-6 && $current <= 30e-3} {
+        if {$current >= 20e-6 && $current <= 12e-3} {
             lappend used $point
         }
     }
     if {[llength $used] < 8} {
-        error "only [llength $used] pass-device points lie between 5 uA and 30 mA"
+        error "only [llength $used] pass-device points lie between 20 uA and 12 mA"
     }
     set cost [list fit::pass_cost $used $thermal]
     lassign [minimize $cost [list [expr {log(1e-3)}] 0.6 1.3 0.05 0.1] {1.0 0.1 0.2 0.05 0.1} 4000] parameters value
@@ -506,14 +510,19 @@ proc fit::step_source {} {
 }
 
 # The small load steps of the reference regulator, 20 ns edges, held 0.4 us.
+# The load steps of the reference regulator, 20 ns edges, held 0.4 us.
 proc fit::kick_points {} {
-    variable light_kick
-    variable heavy_kick
     set points {0 0}
-    foreach {name size} [list light_load_step $light_kick heavy_load_step $heavy_kick] {
-        lappend points [time $name] 0 [time $name 0.02] $size [time $name 0.42] $size [time $name 0.44] 0
+    foreach kind {light medium heavy} {
+        set size [kick_size $kind]
+        lappend points [time ${kind}_load_step] 0 [time ${kind}_load_step 0.02] $size \
+            [time ${kind}_load_step 0.42] $size [time ${kind}_load_step 0.44] 0
     }
     return [join $points]
+}
+
+proc fit::kick_size {kind} {
+    return [set fit::${kind}_kick]
 }
 
 # A twin copies the reference regulator's gate and rail, so it rests at exactly the same point. A
@@ -842,15 +851,13 @@ proc fit::response_cost {measured modelled} {
 # and the outer Miller capacitors are open there. They are fitted to the closed loop's answer to a
 # small load step at each load, with the model's pulls idle.
 # The model powers up faster than the bench does, because only its rest point matters here.
-proc fit::kick_deck {settings parameters level} {
+proc fit::kick_deck {settings parameters kind} {
     variable reference
-    variable light_kick
-    variable heavy_kick
     set vdd [dict get $settings vdd]
-    set kick [expr {$level eq "light" ? $light_kick : $heavy_kick}]
-    set base [expr {$level eq "light" ? 0 : 9.95e-3}]
+    set kick [kick_size $kind]
+    set base [expr {$kind eq "heavy" ? 9.95e-3 : 0}]
     set model [join [lmap {name value} $parameters {format "+ %s=%.6g" $name $value}] \n]
-    return "reedrail model small load step
+    return "reedrail model load step of the fit
 .model reedrail_fit reedrail
 $model
 vsupply supply 0 dc 0 pwl(0 0 2u $vdd)
@@ -874,27 +881,32 @@ quit 0
 .end"
 }
 
-proc fit::kick_cost {settings parameters level measured vector} {
-    lassign $vector gm2 jump
-    dict set parameters gm2_$level [expr {exp($gm2)}]
-    dict set parameters jump_$level [expr {exp($jump)}]
+# How far the model's answer to one of the reference regulator's load steps misses, with NAMES of
+# parameters set to the exponentials of VECTOR.
+proc fit::kick_cost {settings parameters kind measured names vector} {
+    foreach name $names value $vector {
+        dict set parameters $name [expr {exp($value)}]
+    }
     set directory [dict get $settings dir]
-    if {[catch {simulate $directory kick [kick_deck $settings $parameters $level]}]} {
+    if {[catch {simulate $directory kick [kick_deck $settings $parameters $kind]}]} {
         return 1e30
     }
     set rows [read_rows $directory kick.txt {time v(vout)}]
-    set modelled [kick_response $rows 6e-6]
-    return [response_cost $measured $modelled]
+    return [response_cost $measured [kick_response $rows 6e-6]]
 }
 
-proc fit::fit_linear {settings parameters level measured} {
-    set start [list [expr {log([dict get $parameters gm2_$level])}] [expr {log([dict get $parameters jump_$level])}]]
-    lassign [minimize [list fit::kick_cost $settings $parameters $level $measured] $start {1.0 1.0} 40] vector cost
+proc fit::fit_kick {settings parameters kind measured names iterations} {
+    set start [lmap name $names {expr {log([dict get $parameters $name])}}]
+    set steps [lmap name $names {expr {1.0}}]
+    lassign [minimize [list fit::kick_cost $settings $parameters $kind $measured $names] $start $steps $iterations] vector cost
     if {$cost > 0.5} {
-        error "the model's answer to the small load step at $level load misses by [format %.0f [expr {100*$cost}]] percent rms"
+        error "the model's answer to the $kind load step misses by [format %.0f [expr {100*$cost}]] percent rms"
     }
-    lassign $vector gm2 jump
-    return [dict create gm2 [expr {exp($gm2)}] jump [expr {exp($jump)}] miss $cost]
+    set found [dict create miss $cost]
+    foreach name $names value $vector {
+        dict set found $name [expr {exp($value)}]
+    }
+    return $found
 }
 
 # MAIN
@@ -992,7 +1004,8 @@ proc fit::main {} {
         dict set p jump_$level [dict get $stage gm1]
     }
 
-    # Pulls idle while the linear path is fitted.
+    # Pulls idle while the small steps fit the linear path.
+    dict set p span 1.0
     foreach prefix {down up} {
         foreach {name value} {threshold 0.1 knee 0.01 gain 1e-6 limit 1e-9 lag 1e-9 slew 1e7 memory 1e-7} {
             dict set p ${prefix}_$name $value
@@ -1003,29 +1016,39 @@ proc fit::main {} {
     set misses [dict create]
     foreach level {light heavy} {
         set measured [kick_response $reference_rows [expr {[dict get $at ${level}_load_step]*$us}]]
-        set linear [fit_linear $settings $p $level $measured]
-        dict set p gm2_$level [dict get $linear gm2]
-        dict set p jump_$level [dict get $linear jump]
+        set linear [fit_kick $settings $p $level $measured [list gm2_$level jump_$level] 40]
+        dict set p gm2_$level [dict get $linear gm2_$level]
+        dict set p jump_$level [dict get $linear jump_$level]
         dict set misses $level [dict get $linear miss]
     }
 
-    # Pulls: the twins' ramps, with the linear path as fitted taken out.
-    # The droop pull-down takes both droop ramps, 10 and 50 mV/ns, at light load; the release pull-up
-    # the rise at heavy load.
-    foreach level {light heavy} {
-        dict set stages $level [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] \
-            gm2 [dict get $p gm2_$level] jump [dict get $p jump_$level]]
-    }
+    # Pulls: the twins' ramps, with the linear path as fitted taken out. The droop pull-down takes both
+    # droop ramps, 10 and 50 mV/ns, at light load, and the release pull-up the rise at heavy load. Only
+    # the onset of each is fitted, up to just past its peak.
     set cmiller [dict get $p cmiller]
-    set start [expr {[dict get $at droop_ramp]*$us}]
-    set down [list [pull_segment $light $start [expr {$start + 40e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
-        [pull_segment $heavy $start [expr {$start + 20e-9}] {1 3} 1 [dict get $stages light] $cmiller]]
-    set start [expr {[dict get $at rise_ramp]*$us}]
-    set up [list [pull_segment $heavy $start [expr {$start + 40e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
-    set laws [dict create down [fit_law $down] up [fit_law $up]]
-    foreach prefix {down up} {
-        foreach key {threshold knee gain limit lag slew memory} {
-            dict set p ${prefix}_$key [dict get $laws $prefix $key]
+    set droop [expr {[dict get $at droop_ramp]*$us}]
+    set rise [expr {[dict get $at rise_ramp]*$us}]
+    set medium [kick_response $reference_rows [expr {[dict get $at medium_load_step]*$us}]]
+    foreach pass {first second} {
+        foreach level {light heavy} {
+            dict set stages $level [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] \
+                gm2 [dict get $p gm2_$level] jump [dict get $p jump_$level] span [dict get $p span]]
+        }
+        set down [list [pull_segment $light $droop [expr {$droop + 28e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
+            [pull_segment $heavy $droop [expr {$droop + 10e-9}] {1 3} 1 [dict get $stages light] $cmiller]]
+        set up [list [pull_segment $heavy $rise [expr {$rise + 40e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
+        set laws [dict create down [fit_law $down] up [fit_law $up]]
+        foreach prefix {down up} {
+            foreach key {threshold knee gain limit lag slew memory} {
+                dict set p ${prefix}_$key [dict get $laws $prefix $key]
+            }
+        }
+
+        # Class-AB range of the summing stage: the larger load step at light load, pulls included.
+        if {$pass eq "first"} {
+            set found [fit_kick $settings $p medium $medium {span} 20]
+            dict set p span [dict get $found span]
+            dict set misses medium [dict get $found miss]
         }
     }
     check_parameters $p
@@ -1051,7 +1074,9 @@ proc fit::main {} {
         model_psr_1k_db [dict get $rejection psr_1k_db] \
         model_psr_100k_db [dict get $rejection psr_100k_db] \
         light_kick_miss_pct [expr {100*[dict get $misses light]}] \
-        heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}]]
+        medium_kick_miss_pct [expr {100*[dict get $misses medium]}] \
+        heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}] \
+        span_v [dict get $p span]]
     foreach prefix {down up} {
         set law [dict get $laws $prefix]
         lappend printed ${prefix}_threshold_mv [expr {1e3*[dict get $law threshold]}] \

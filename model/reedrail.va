@@ -54,7 +54,8 @@ module reedrail(vin, vss, vref, vout);
     parameter real ggate_light = 0.0 from [0:inf);  // the core's answer to its own gate
     parameter real ggate_heavy = 0.0 from [0:inf);
     parameter real cint = 1e-12 from (0:inf);
-    parameter real reach = 4 from (0:inf);         // first stage's exponent, at most
+    parameter real reach = 4 from (0:inf);         // either stage's exponent, at most
+    parameter real span = 1.0 from (0:inf);        // summing stage's class-AB range on the integrator
 
     // DROOP PULL-DOWN
     parameter real down_threshold = 0.1;
@@ -75,9 +76,9 @@ module reedrail(vin, vss, vref, vout);
     parameter real up_memory = 100e-9 from (0:inf);
 
     real vsg, vsd, threshold, forward, reverse, ipass;
-    real cgs_slope, span;
+    real cgs_slope, inversion;
     real share, offset, iq1, gm1, gm2, jump, ggate;
-    real error, x1, i1, deviation, detected, target;
+    real error, x1, i1, x2, deviation, detected, target;
 
     analog function real softplus;
         input x, width;
@@ -105,8 +106,8 @@ module reedrail(vin, vss, vref, vout);
         // The gate-source capacitance grows from weak to strong inversion, so it follows VSG between
         // the two measured loads, written as a charge.
         cgs_slope = (cgs_heavy - cgs_light)/(vsg_heavy - vsg_light);
-        span = min(max(vsg, vsg_light), vsg_heavy) - vsg_light;
-        I(vin, vg) <+ ddt(cgs_light*vsg + 0.5*cgs_slope*span*span + cgs_slope*span*max(vsg - vsg_heavy, 0));
+        inversion = min(max(vsg, vsg_light), vsg_heavy) - vsg_light;
+        I(vin, vg) <+ ddt(cgs_light*vsg + 0.5*cgs_slope*inversion*inversion + cgs_slope*inversion*max(vsg - vsg_heavy, 0));
         I(vg, vout) <+ ddt(cgd*V(vg, vout));
         I(vin, vout) <+ ddt(cdb*vsd);
 
@@ -135,7 +136,10 @@ module reedrail(vin, vss, vref, vout);
         I(vss, v1) <+ i1;
         I(v1, vss) <+ cint*ddt(V(v1, vss));
         I(v1, vss) <+ 1e-3*(softplus(V(v1, vss) - V(vin, vss), 0.01) - softplus(-V(v1, vss) - V(vin, vss), 0.01));
-        I(vg, vss) <+ gm2*V(v1, vss) + jump*error + ggate*(V(vg, vin) + vsg_light);
+        // The summing stage is class AB, so its current grows exponentially once the integrator leaves
+        // its range.
+        x2 = reach*tanh(V(v1, vss)/(2*span*reach));
+        I(vg, vss) <+ gm2*span*(exp(x2) - exp(-x2)) + jump*error + ggate*(V(vg, vin) + vsg_light);
 
         // The summing stage cannot drive the gate past either rail.
         I(vg, vss) <+ 1e-3*(softplus(V(vg, vin), 0.01) - softplus(-V(vg, vss), 0.01));

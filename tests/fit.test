@@ -89,9 +89,9 @@ test pass-dibl {a longer drain-source voltage gives more current at the same gat
     expr {[fit::pass_current $parameters 0.4 0.8 0.02585] > 1.4*[fit::pass_current $parameters 0.4 0.6 0.02585]}
 } -result 1
 
-test pass-too-few {a sweep that stays below 5 uA is an error} -body {
-    fit::fit_pass {{0.1 0.6 1e-9} {0.2 0.6 1e-8}} 0.02585
-} -returnCodes error -result "only 0 pass-device points lie between 5 uA and 30 mA"
+test pass-too-few {a sweep that stays below 20 uA is an error} -body {
+    fit::fit_pass {{0.1 0.6 1e-9} {0.2 0.6 1e-8} {0.3 0.6 19e-6}} 0.02585
+} -returnCodes error -result "only 0 pass-device points lie between 20 uA and 12 mA"
 
 # SIGNALS
 # A ramp of 1 V/us on a 2 pF capacitor: 2 uA, with uneven steps as the simulator takes them.
