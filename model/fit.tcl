@@ -13,8 +13,8 @@ namespace eval fit {
         light_step 20.4
         droop_ramp 21.2
         bias_step 21.7
+        medium_step 20.3
         light_load_step 23.1
-        medium_load_step 23.95
         load_rise 25.6
         heavy_gate 27.0
         heavy_step 27.4
@@ -28,7 +28,6 @@ namespace eval fit {
     # Small load steps on the reference regulator, against which the model's linear path is fitted
     variable light_kick 25e-6
     variable heavy_kick -1e-3
-    variable medium_kick 200e-6
 
     # The first-stage integrator has no capacitance of its own in the measurement, which sees only
     # gm1 gm2/cint, so its node is scaled to 1 pF.
@@ -513,7 +512,7 @@ proc fit::step_source {} {
 # The load steps of the reference regulator, 20 ns edges, held 0.4 us.
 proc fit::kick_points {} {
     set points {0 0}
-    foreach kind {light medium heavy} {
+    foreach kind {light heavy} {
         set size [kick_size $kind]
         lappend points [time ${kind}_load_step] 0 [time ${kind}_load_step 0.02] $size \
             [time ${kind}_load_step 0.42] $size [time ${kind}_load_step 0.44] 0
@@ -549,14 +548,16 @@ proc fit::characterisation_deck {settings} {
     set vdd [dict get $settings vdd]
 
     # First twin, light load: gate step of 10 mV, 2 mV droop, then the droop ramp of 10 mV/ns and a gate
-    # step of 100 mV that moves the adaptive bias. Second twin: a droop ramp of 50 mV/ns at light load,
-    # and after the load rise a gate step, a 2 mV droop and a rise of 10 mV/ns.
+    # step of 100 mV that moves the adaptive bias. Second twin: a droop of 60 mV held for 0.3 us and a
+    # droop ramp of 50 mV/ns at light load, and after the load rise a gate step, a 2 mV droop and a rise
+    # of 10 mV/ns.
     set light [join [list 0 0 [time light_step] 0 [time light_step 0.001] -2m [time light_step 0.4] -2m \
         [time light_step 0.401] 0 [time droop_ramp] 0 [time droop_ramp 0.025] -0.25 [time droop_ramp 0.065] -0.25 \
         [time droop_ramp 0.265] 0]]
     set light_gate [join [list 0 0 [time gate_step] 0 [time gate_step 0.002] -10m [time gate_step 0.2] -10m \
         [time gate_step 0.202] 0 [time bias_step] 0 [time bias_step 0.02] -0.1]]
-    set heavy [join [list 0 0 [time droop_ramp] 0 [time droop_ramp 0.005] -0.25 [time droop_ramp 0.045] -0.25 \
+    set heavy [join [list 0 0 [time medium_step] 0 [time medium_step 0.001] -60m [time medium_step 0.3] -60m \
+        [time medium_step 0.301] 0 [time droop_ramp] 0 [time droop_ramp 0.005] -0.25 [time droop_ramp 0.045] -0.25 \
         [time droop_ramp 0.245] 0 [time heavy_step] 0 [time heavy_step 0.001] -2m [time heavy_step 0.4] -2m \
         [time heavy_step 0.401] 0 [time rise_ramp] 0 [time rise_ramp 0.02] 0.2 [time rise_ramp 0.06] 0.2 \
         [time rise_ramp 0.26] 0]]
@@ -821,6 +822,29 @@ proc fit::pull_segment {rows start stop columns sign stage cmiller} {
     return [list [lrange $times 1 end] [lrange $deviations 1 end] [lrange $currents 1 end]]
 }
 
+# The summing stage's class-AB range: the core's gate current through a held droop of a twin, from
+# 20 ns after its edge, against the linear path's.
+proc fit::span_cost {times errors currents skip stage vector} {
+    dict set stage span [expr {exp([lindex $vector 0])}]
+    set cost 0.0
+    foreach measured [lrange $currents $skip end] predicted [lrange [linear_current $stage $times $errors] $skip end] {
+        set cost [expr {$cost + ($measured - $predicted)**2}]
+    }
+    return $cost
+}
+
+# The edge's displacement current is left out with the first 20 ns.
+proc fit::fit_span {rows start stage} {
+    set rest_vout [mean $rows 1 [expr {$start - 50e-9}] $start]
+    set rest_core [mean $rows 3 [expr {$start - 50e-9}] $start]
+    set grid [resample $rows {1 3} $start [expr {$start + 0.29e-6}] 1e-9]
+    set times [lmap row $grid {lindex $row 0}]
+    set errors [lmap row $grid {expr {$rest_vout - [lindex $row 1]}}]
+    set currents [lmap row $grid {expr {[lindex $row 2] - $rest_core}}]
+    lassign [minimize [list fit::span_cost $times $errors $currents 20 $stage] {0.0} {1.0} 200] vector value
+    return [expr {exp([lindex $vector 0])}]
+}
+
 # The reference regulator's answer to a small load step: VOUT less its level before, on a 2 ns grid.
 proc fit::kick_response {rows start} {
     set rest [mean $rows 1 [expr {$start - 0.2e-6}] $start]
@@ -1028,7 +1052,6 @@ proc fit::main {} {
     set cmiller [dict get $p cmiller]
     set droop [expr {[dict get $at droop_ramp]*$us}]
     set rise [expr {[dict get $at rise_ramp]*$us}]
-    set medium [kick_response $reference_rows [expr {[dict get $at medium_load_step]*$us}]]
     foreach pass {first second} {
         foreach level {light heavy} {
             dict set stages $level [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] \
@@ -1044,11 +1067,10 @@ proc fit::main {} {
             }
         }
 
-        # Class-AB range of the summing stage: the larger load step at light load, pulls included.
+        # Class-AB range of the summing stage: the held 60 mV droop at light load.
         if {$pass eq "first"} {
-            set found [fit_kick $settings $p medium $medium {span} 20]
-            dict set p span [dict get $found span]
-            dict set misses medium [dict get $found miss]
+            set start [expr {[dict get $at medium_step]*$us}]
+            dict set p span [fit_span $heavy $start [dict get $stages light]]
         }
     }
     check_parameters $p
@@ -1074,7 +1096,6 @@ proc fit::main {} {
         model_psr_1k_db [dict get $rejection psr_1k_db] \
         model_psr_100k_db [dict get $rejection psr_100k_db] \
         light_kick_miss_pct [expr {100*[dict get $misses light]}] \
-        medium_kick_miss_pct [expr {100*[dict get $misses medium]}] \
         heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}] \
         span_v [dict get $p span]]
     foreach prefix {down up} {

@@ -1,0 +1,90 @@
+Behavioural model
+=================
+
+model/reedrail.va models the whole regulator between VIN, VSS, VREF and VOUT. It is compiled with
+OpenVAF and is continuous in time. The model bench (``tclsh model/fit.tcl``, bench ``model`` of
+signoff/reedrail.toml) fits it at every corner from the transistors, the extracted core included, and
+then runs the same load step on the model and on the transistors. Its row, model_agreement, holds the
+undershoot of the two within 20 percent at 0 and 100 pF.
+
+Structure
+---------
+
+- Pass device. EKV drain current with forward and reverse parts, so it enters triode at low VSD, and
+  DIBL as a threshold shift. Its gate-source capacitance follows VSG between the two rest loads, and
+  its gate-drain and drain capacitances are constant.
+- Core capacitance. The core's pins carry a gate-to-rail capacitance (cmiller, mostly CGD), a gate
+  capacitance to ground (cgate) and a rail capacitance (crail).
+- Error amplifier. The error is VREF plus the loop's offset less VOUT. A class-AB first stage drives
+  an integrator, and a class-AB summing stage turns the integrator into gate current (gm2, with its
+  range span). A direct share (jump) stands for the outer Miller path, and ggate for the core's answer
+  to its own gate through CQ. gm1, gm2, jump, ggate and the offset move between their light and heavy
+  values with the adaptive bias, which follows the pass current with a lag (tau_bias).
+- Droop pull-down and release pull-up. Each is a law of its own on VG. The detector takes the rail's
+  deviation less a slow memory of it (a held droop fades), its node follows with a lag whose rate is
+  limited (slew), and the current is a saturating gain (limit) on what lies beyond a smoothed
+  threshold.
+
+The first stage's exponent and the integrator are bounded, because neither node of the circuit can
+leave its range and the model's power-up would otherwise run away. These bounds are the model's own
+and are not fitted.
+
+Fit
+---
+
+One transient of the transistors carries the characterisation. It powers up a reference regulator
+and two twins of it with the 10 us input ramp, as the benches do, so no figure rests on a DC solve
+of the bias loops. Each twin copies the reference regulator's gate and rail through ideal sources,
+so it rests at exactly the same point, and a source in series with its rail or gate applies a
+deviation. A pass device driven alike takes its own currents out of the twin's, which leaves the
+core's pin currents. A twin's loop is open, so a large ramp drives it into saturation. For that
+reason each large ramp has a twin of its own, and the small steps come first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Measurement
+   * - ispec, vth, slope, dibl, lambda
+     - DC curves of the pass device alone at VOUT of 1.2 and 1.0 V, from 20 uA to 12 mA
+   * - cgs, cgd, cdb
+     - AC of the pass device alone at the two rest gates; cgd from the gate's current with the
+       drain driven, because BSIM gives the drain part of the channel charge
+   * - cmiller, cgate, ggate
+     - 10 mV gate step of a twin at light load (charge on the gate and rail pins, then the gate
+       pin's held current), and at heavy load for ggate
+   * - crail
+     - rail pins' charge over the first 8 ns of the 10 mV/ns droop ramp, less cmiller
+   * - offset
+     - reference regulator's VOUT at rest at 50 uA and at 10 mA
+   * - iq1, gm1
+     - rest current of the sense pin and its step for a 2 mV droop of a twin, at both loads
+   * - tau_bias
+     - settling of the sense pin after a 100 mV gate step of a twin at light load
+   * - gm2, jump
+     - the reference regulator's answer to small load steps (25 uA at light load, 1 mA down at
+       heavy load), which the model repeats
+   * - span
+     - the reference regulator's answer to a 200 uA load step at light load, pulls included
+   * - down law
+     - core's gate current during droop ramps of 10 and 50 mV/ns at light load, onsets only, less
+       cmiller's share and the linear path
+   * - up law
+     - core's gate current during a rise of 10 mV/ns at heavy load, less the same shares
+
+The twins hold the gate, so the inner loops through the gate and the outer Miller capacitors are
+open there. That is why gm2 and jump are fitted on the closed loop: with the twins' slope alone the
+model rang at light load.
+
+Limits of the model
+-------------------
+
+- The pulls are fitted on straight ramps, and the closed loop's droop is a parabola at 100 pF and a
+  fast dip at 0 pF. The onset is what sets the undershoot, so only the onsets are fitted, and the
+  fade of a held droop is approximate.
+- The model's supply rejection has no path for the ripple that the reference buffer and the core's
+  own supply nodes carry, so it reads better than the transistors at 100 kHz. make model-psr records
+  how far.
+- The release is fitted at heavy load only, and the overshoot after a release is printed without a
+  bound.
