@@ -874,7 +874,8 @@ proc fit::response_cost {measured modelled} {
 # gm2 and the direct share are what the twins cannot see, because the inner loops through the gate
 # and the outer Miller capacitors are open there. They are fitted to the closed loop's answer to a
 # small load step at each load, with the model's pulls idle.
-# The model powers up faster than the bench does, because only its rest point matters here.
+# The model powers up faster than the bench does, because only its rest point matters here, and rests
+# 8 us before the step, because at light load it rings for some microseconds as the transistors do.
 proc fit::kick_deck {settings parameters kind} {
     variable reference
     set vdd [dict get $settings vdd]
@@ -890,7 +891,7 @@ vrefsrc refsrc 0 dc 0 pwl(0 0 2u $reference)
 rref refsrc vref 10k
 rlight vout 0 [expr {$reference/50e-6}]
 ibase vout 0 dc 0 pwl(0 0 3u 0 3.2u $base)
-ikick vout 0 dc 0 pwl(0 0 6u 0 6.02u $kick 6.42u $kick 6.44u 0)
+ikick vout 0 dc 0 pwl(0 0 10u 0 10.02u $kick 10.42u $kick 10.44u 0)
 cload vout 0 [dict get $settings cload]
 nmodel vin 0 vref vout reedrail_fit
 
@@ -898,7 +899,7 @@ nmodel vin 0 vref vout reedrail_fit
 pre_osdi [file join $fit::root build model reedrail.osdi]
 set wr_singlescale
 set wr_vecnames
-tran 2n 6.85u 0 2n
+tran 2n 10.85u 0 2n
 wrdata kick.txt v(vout)
 quit 0
 .endc
@@ -916,7 +917,7 @@ proc fit::kick_cost {settings parameters kind measured names vector} {
         return 1e30
     }
     set rows [read_rows $directory kick.txt {time v(vout)}]
-    return [response_cost $measured [kick_response $rows 6e-6]]
+    return [response_cost $measured [kick_response $rows 10e-6]]
 }
 
 proc fit::fit_kick {settings parameters kind measured names iterations} {
