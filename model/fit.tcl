@@ -295,8 +295,7 @@ proc fit::linear_current {stage times errors} {
     foreach time $times error $errors {
         set x [expr {$reach*tanh($gm1*$error/(2*$iq1*$reach))}]
         set integrator [expr {$integrator + ($time - $previous)*$iq1*(exp($x) - exp(-$x))/$cint}]
-        set x2 [expr {$reach*tanh($integrator/(2*$span*$reach))}]
-        lappend currents [expr {$gm2*$span*(exp($x2) - exp(-$x2)) + $jump*$error}]
+        lappend currents [expr {$gm2*$integrator + $jump*$error}]
         set previous $time
     }
     return $currents
@@ -548,9 +547,9 @@ proc fit::characterisation_deck {settings} {
     set vdd [dict get $settings vdd]
 
     # First twin, light load: gate step of 10 mV, 2 mV droop, then the droop ramp of 10 mV/ns and a gate
-    # step of 100 mV that moves the adaptive bias. Second twin: a droop of 60 mV held for 0.3 us and a
-    # droop ramp of 50 mV/ns at light load, and after the load rise a gate step, a 2 mV droop and a rise
-    # of 10 mV/ns.
+    # step of 100 mV that moves the adaptive bias. Second twin: a droop step of 60 mV held for 0.3 us
+    # and a droop ramp of 50 mV/ns at light load, and after the load rise a gate step, a 2 mV droop and
+    # a rise of 10 mV/ns.
     set light [join [list 0 0 [time light_step] 0 [time light_step 0.001] -2m [time light_step 0.4] -2m \
         [time light_step 0.401] 0 [time droop_ramp] 0 [time droop_ramp 0.025] -0.25 [time droop_ramp 0.065] -0.25 \
         [time droop_ramp 0.265] 0]]
@@ -822,29 +821,6 @@ proc fit::pull_segment {rows start stop columns sign stage cmiller} {
     return [list [lrange $times 1 end] [lrange $deviations 1 end] [lrange $currents 1 end]]
 }
 
-# The summing stage's class-AB range: the core's gate current through a held droop of a twin, from
-# 20 ns after its edge, against the linear path's.
-proc fit::span_cost {times errors currents skip stage vector} {
-    dict set stage span [expr {exp([lindex $vector 0])}]
-    set cost 0.0
-    foreach measured [lrange $currents $skip end] predicted [lrange [linear_current $stage $times $errors] $skip end] {
-        set cost [expr {$cost + ($measured - $predicted)**2}]
-    }
-    return $cost
-}
-
-# The edge's displacement current is left out with the first 20 ns.
-proc fit::fit_span {rows start stage} {
-    set rest_vout [mean $rows 1 [expr {$start - 50e-9}] $start]
-    set rest_core [mean $rows 3 [expr {$start - 50e-9}] $start]
-    set grid [resample $rows {1 3} $start [expr {$start + 0.29e-6}] 1e-9]
-    set times [lmap row $grid {lindex $row 0}]
-    set errors [lmap row $grid {expr {$rest_vout - [lindex $row 1]}}]
-    set currents [lmap row $grid {expr {[lindex $row 2] - $rest_core}}]
-    lassign [minimize [list fit::span_cost $times $errors $currents 20 $stage] {0.0} {1.0} 200] vector value
-    return [expr {exp([lindex $vector 0])}]
-}
-
 # The reference regulator's answer to a small load step: VOUT less its level before, on a 2 ns grid.
 proc fit::kick_response {rows start} {
     set rest [mean $rows 1 [expr {$start - 0.2e-6}] $start]
@@ -1030,7 +1006,6 @@ proc fit::main {} {
     }
 
     # Pulls idle while the small steps fit the linear path.
-    dict set p span 1.0
     foreach prefix {down up} {
         foreach {name value} {threshold 0.1 knee 0.01 gain 1e-6 limit 1e-9 lag 1e-9 slew 1e7 memory 1e-7} {
             dict set p ${prefix}_$name $value
@@ -1047,31 +1022,25 @@ proc fit::main {} {
         dict set misses $level [dict get $linear miss]
     }
 
-    # Pulls: the twins' ramps, with the linear path as fitted taken out. The droop pull-down takes both
-    # droop ramps, 10 and 50 mV/ns, at light load, and the release pull-up the rise at heavy load. Only
-    # the onset of each is fitted, up to just past its peak.
+    # Pulls: the twins' ramps and steps, with the linear path as fitted taken out. The droop pull-down
+    # takes the droop ramps of 10 and 50 mV/ns and the held 60 mV droop at light load, and the release
+    # pull-up the rise at heavy load.
     set cmiller [dict get $p cmiller]
+    foreach level {light heavy} {
+        dict set stages $level [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] \
+            gm2 [dict get $p gm2_$level] jump [dict get $p jump_$level]]
+    }
     set droop [expr {[dict get $at droop_ramp]*$us}]
+    set medium [expr {[dict get $at medium_step]*$us}]
     set rise [expr {[dict get $at rise_ramp]*$us}]
-    foreach pass {first second} {
-        foreach level {light heavy} {
-            dict set stages $level [dict create iq1 [dict get $p iq1_$level] gm1 [dict get $p gm1_$level] \
-                gm2 [dict get $p gm2_$level] jump [dict get $p jump_$level] span [dict get $p span]]
-        }
-        set down [list [pull_segment $light $droop [expr {$droop + 28e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
-            [pull_segment $heavy $droop [expr {$droop + 10e-9}] {1 3} 1 [dict get $stages light] $cmiller]]
-        set up [list [pull_segment $heavy $rise [expr {$rise + 40e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
-        set laws [dict create down [fit_law $down] up [fit_law $up]]
-        foreach prefix {down up} {
-            foreach key {threshold knee gain limit lag slew memory} {
-                dict set p ${prefix}_$key [dict get $laws $prefix $key]
-            }
-        }
-
-        # Class-AB range of the summing stage: the held 60 mV droop at light load.
-        if {$pass eq "first"} {
-            set start [expr {[dict get $at medium_step]*$us}]
-            dict set p span [fit_span $heavy $start [dict get $stages light]]
+    set down [list [pull_segment $light $droop [expr {$droop + 60e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
+        [pull_segment $heavy $droop [expr {$droop + 20e-9}] {1 3} 1 [dict get $stages light] $cmiller] \
+        [pull_segment $heavy $medium [expr {$medium + 150e-9}] {1 3} 1 [dict get $stages light] $cmiller]]
+    set up [list [pull_segment $heavy $rise [expr {$rise + 40e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
+    set laws [dict create down [fit_law $down] up [fit_law $up]]
+    foreach prefix {down up} {
+        foreach key {threshold knee gain limit lag slew memory} {
+            dict set p ${prefix}_$key [dict get $laws $prefix $key]
         }
     }
     check_parameters $p
@@ -1097,8 +1066,7 @@ proc fit::main {} {
         model_psr_1k_db [dict get $rejection psr_1k_db] \
         model_psr_100k_db [dict get $rejection psr_100k_db] \
         light_kick_miss_pct [expr {100*[dict get $misses light]}] \
-        heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}] \
-        span_v [dict get $p span]]
+        heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}]]
     foreach prefix {down up} {
         set law [dict get $laws $prefix]
         lappend printed ${prefix}_threshold_mv [expr {1e3*[dict get $law threshold]}] \
@@ -1109,9 +1077,7 @@ proc fit::main {} {
     }
     foreach {name scale} {cmiller 1e12 cgate 1e12 crail 1e12 cgd 1e12 tau_bias 1e9 gm1_light 1e6 gm1_heavy 1e6
             gm2_light 1e6 gm2_heavy 1e6 jump_light 1e6 jump_heavy 1e6 ggate_light 1e6 ggate_heavy 1e6} {
-        set unit [dict get {1e12 pf 1e9 ns 1e6 ua_per_v} $scale]
-        set label [string map {tau_bias tau_bias} $name]
-        lappend printed ${label}_$unit [expr {$scale*[dict get $p $name]}]
+        lappend printed ${name}_[dict get {1e12 pf 1e9 ns 1e6 ua_per_v} $scale] [expr {$scale*[dict get $p $name]}]
     }
     lappend printed pass_fit_rms_pct [expr {100*(exp([dict get $pass rms]) - 1)}] \
         undershoot_error_pct [undershoot_error [dict get $model undershoot_v] [dict get $measured undershoot_v]]

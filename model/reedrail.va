@@ -54,8 +54,7 @@ module reedrail(vin, vss, vref, vout);
     parameter real ggate_light = 0.0 from [0:inf);  // the core's answer to its own gate
     parameter real ggate_heavy = 0.0 from [0:inf);
     parameter real cint = 1e-12 from (0:inf);
-    parameter real reach = 4 from (0:inf);         // either stage's exponent, at most
-    parameter real span = 1.0 from (0:inf);        // summing stage's class-AB range on the integrator
+    parameter real reach = 4 from (0:inf);         // first stage's exponent, at most
 
     // DROOP PULL-DOWN
     parameter real down_threshold = 0.1;
@@ -78,7 +77,7 @@ module reedrail(vin, vss, vref, vout);
     real vsg, vsd, threshold, forward, reverse, ipass;
     real cgs_slope, inversion;
     real share, offset, iq1, gm1, gm2, jump, ggate;
-    real error, x1, i1, x2, deviation, detected, target;
+    real error, x1, i1, deviation, detected, target;
 
     analog function real softplus;
         input x, width;
@@ -136,10 +135,7 @@ module reedrail(vin, vss, vref, vout);
         I(vss, v1) <+ i1;
         I(v1, vss) <+ cint*ddt(V(v1, vss));
         I(v1, vss) <+ 1e-3*(softplus(V(v1, vss) - V(vin, vss), 0.01) - softplus(-V(v1, vss) - V(vin, vss), 0.01));
-        // The summing stage is class AB, so its current grows exponentially once the integrator leaves
-        // its range.
-        x2 = reach*tanh(V(v1, vss)/(2*span*reach));
-        I(vg, vss) <+ gm2*span*(exp(x2) - exp(-x2)) + jump*error + ggate*(V(vg, vin) + vsg_light);
+        I(vg, vss) <+ gm2*V(v1, vss) + jump*error + ggate*(V(vg, vin) + vsg_light);
 
         // The summing stage cannot drive the gate past either rail.
         I(vg, vss) <+ 1e-3*(softplus(V(vg, vin), 0.01) - softplus(-V(vg, vss), 0.01));
