@@ -416,3 +416,39 @@ cell was dropped at the origin before it was moved. Any smaller CGD lowered the 
 the top-plate straps no longer had 3.3 um each below the top channel, which stopped the script.
 Generated cells are now dropped far from the drawing, and the highest straps may rise above the
 top channel, so a change of size redraws with no edit to the layout.
+
+Model twins left in saturation by their first ramp
+--------------------------------------------------
+The first characterisation applied every ramp to one twin of the regulator, whose gate is held and
+whose loop is therefore open. After the first 250 mV droop the twin's integrator stayed at its limit,
+and the core's gate current read 5.6 uA and then 27 uA at rest, so every later ramp was measured from
+a wrong point. Each large ramp now has a twin of its own, and the small steps come before it.
+
+Model ringing at light load with the twins' linear path
+-------------------------------------------------------
+With gm2 and the direct share taken from the twins' 2 mV droop alone, the model's loop at 50 uA and
+100 pF rang in a limit cycle of about 0.5 V. The twins hold the gate, which opens the inner loops
+through the gate and the outer Miller capacitors, so that measurement cannot set the closed loop. gm2
+and the direct share are now fitted to the reference regulator's answer to small load steps, and the
+core's held answer to its own gate (ggate) is taken from the twins' gate steps.
+
+Model dip too shallow at 0 pF
+-----------------------------
+The pass device's gate-drain capacitance was first read from the drain's current with the gate
+driven. BSIM gives the drain part of the channel charge, so that read 0.15 pF against 0.02 pF from
+the gate's side, and the model's gate followed a falling rail too closely (0.74 of its fall against
+0.57 in the transistors). The model's undershoot at tt and 0 pF read 128 mV against 186 mV. The
+capacitance is now read from the gate's current with the drain driven.
+
+Pull-down law fitted on one ramp rate
+-------------------------------------
+A law fitted on the 10 mV/ns ramp alone turned the model's pull-down on within 2 ns of its threshold.
+At 0 pF the rail falls at some 35 mV/ns, and the transistors' pull-down is still off 4 ns into a
+50 mV/ns ramp. The detector's node now slews at a fitted rate, and the law is fitted on ramps of 10
+and 50 mV/ns and on a held 60 mV droop step together.
+
+Characterisation started before the slow corners rested
+-------------------------------------------------------
+At ss_cold with 100 pF the regulator's output sat at 0.68 V until 13.5 us and settled near 18 us, so
+a 2 mV droop applied at 16.9 us read as -29 mV. The characterisation's first step is now at 20 us,
+and the reference regulator's small load steps have 1.7 us or more to ring out before the next.
