@@ -15,15 +15,15 @@ namespace eval fit {
         droop_ramp 21.2
         bias_step 21.7
         light_load_step 23.1
-        large_load_step 23.95
-        load_rise 26.0
-        heavy_gate 27.4
-        heavy_step 27.8
-        rise_ramp 28.4
-        heavy_load_step 28.8
-        end_twins 29.7
-        load_fall 29.5
-        end_step 30.0
+        large_load_step 24.5
+        load_rise 26.6
+        heavy_gate 28.0
+        heavy_step 28.4
+        rise_ramp 29.0
+        heavy_load_step 29.4
+        end_twins 30.3
+        load_fall 30.1
+        end_step 30.6
     }
 
     # Load steps of the reference regulator, against which the model's loop is fitted: size in A,

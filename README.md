@@ -138,7 +138,8 @@ The function and headroom rows also run at both ends of the input range at every
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, OpenVAF, Tcl with tcllib, the sky130A kit under PDK_ROOT, and `signoff`,
+The project needs ngspice 45, xschem, Magic, OpenVAF, Tcl with tcllib, gnuplot (Debian's gnuplot-nox,
+for the plots and their test), the sky130A kit under PDK_ROOT, and `signoff`,
 the sign-off command installed on the project's machines. signoff runs the benches at every corner and
 holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
@@ -148,19 +149,24 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 ```
 make layout   # the core's layout, build/layout/reedrail_core.mag and .gds
 make sim      # the whole regulator at the typical corner, regulation bench
+make plots    # the datasheet's curves in doc/plots/, from simulation output
 make check    # the test command: unit tests, then signoff run on every configuration in signoff/
 ```
 
-.ci/run installs the Debian packages that the build uses and calls `make check`. Five records are
-too long for CI and are make targets. make crossings was made on 2026-12-25 on the extracted core
-with the compensation set on it. The other four were made on 2026-12-24 on the schematic of the
-circuit with M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
+.ci/run installs the Debian packages that the build uses and calls `make check`. The records below
+are too long for CI and are make targets. make crossings was made on 2026-12-25 on the extracted core
+with the compensation set on it, make mismatch300 on 2026-12-25 on the extracted core at commit
+1871fff, and the model's two records on the model of this release. make loadsweep, make
+loadstep-sweep and make compensation-share were made on 2026-12-24 on the schematic of the circuit
+with M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
 
 | target | record | result |
 |---|---|---|
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
+| make mismatch300 | doc/mismatch300.md, records/mismatch300_values.csv | 300 samples each, extracted core: VOUT at 10 mA at ss_cold from 1.1834 to 1.2142 V, none outside 1.15 to 1.25 V; ground current at tt 7 of 300 over 6 uA (worst 6.816 uA); rejection at 100 kHz at ss_hot 6 of 300 outside -25 dB (worst -24.682 dB) |
+| make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF at every corner's fit, with the transistors' figures at 0, 10, 30 and 100 pF |
+| make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, with the transistors' spectrum at tt and ss_hot |
 | make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and not at 10 uA |
-| make mismatch300 | doc/mismatch300.md | 300 mismatch samples of the regulation bench at ss_cold and 1.5 V; VOUT at 10 mA from 1.184 to 1.218 V |
 | make loadstep-sweep | doc/loadstep_sweep.md | 223.7 mV at ss_hot with 0 pF and 147.0 mV with 100 pF; the rail is quiet at rest at every point |
 | make compensation-share | doc/compensation_share.rst | without CQ, CA and CB the margin at ff_hot, 50 uA and 100 pF is 16.9 degrees; without CQ the closed loop peaks by 15.0 dB |
 
@@ -173,14 +179,14 @@ every row; the runs' summaries name the core as extracted and only the other blo
 |---|---|
 | xschem/ | leaf schematics, typed out by draw.tcl from the device tables in xschem/tables/ |
 | spice/ | reedrail_core.spice and reedrail.spice, hand-written |
-| benches/ | the ngspice testbenches: regulation, stability, loadstep, psr, startup, refbuf, and kit_gm for the compensation arithmetic |
+| benches/ | the ngspice testbenches: regulation, stability, loadstep, psr, startup, refbuf, kit_gm for the compensation arithmetic, and dropout_sweep and load_sweep for the plots |
 | layout/ | the Magic Tcl scripts of reedrail_core: lib.tcl, gm.tcl, control.tcl, bias.tcl and the top script |
 | signoff/ | reedrail.toml, reedrail_core.toml, the locked limits, pending |
 | tests/ | unit tests of our own measurement code (tests/all.tcl), cases/ with their inputs, faults/ with the planted faults |
-| tools/ | loadsweep.tcl, loadstep_sweep.tcl and compensation_share.tcl, the generators of three records, and layout_picture.py |
-| model/ | reedrail.va and fit.tcl, a first cut of the Verilog-A model that is not yet in sign-off |
-| records/ | crossings.toml, loadstep_sweep.toml and compensation_share.toml, the configurations of three records |
-| doc/ | compensation.rst, layout.rst, design_review.rst, failures.rst, the records and layout.png |
+| tools/ | the generators of the records (loadsweep.tcl, loadstep_sweep.tcl, compensation_share.tcl, mismatch_count.tcl, model_records.tcl), plots.tcl for make plots, and layout_picture.py |
+| model/ | reedrail.va, the Verilog-A model, and fit.tcl, the model bench that fits it at each corner (doc/model.rst) |
+| records/ | crossings.toml, loadstep_sweep.toml, compensation_share.toml and plots.toml, the configurations of records and plots, and mismatch300_values.csv |
+| doc/ | datasheet.rst, model.rst, compensation.rst, layout.rst, design_review.rst, failures.rst, the records, plots/ and layout.png |
 
 The loop gain in stability.sp and refbuf.sp is measured by Tian's double injection. The margin is the
 worst angle between the locus and -1 over every unity crossing, with the phase referred to a point
