@@ -11,28 +11,23 @@ namespace eval fit {
     variable at {
         gate_step 20.0
         light_step 20.4
-        medium_step 20.3
         droop_ramp 21.2
         bias_step 21.7
+        medium_step 20.3
         light_load_step 23.1
-        large_load_step 24.5
-        load_rise 26.6
-        heavy_gate 28.0
-        heavy_step 28.4
-        rise_ramp 29.0
-        heavy_load_step 29.4
-        end_twins 30.3
-        load_fall 30.1
-        end_step 30.6
+        load_rise 25.6
+        heavy_gate 27.0
+        heavy_step 27.4
+        rise_ramp 28.0
+        heavy_load_step 28.4
+        end_twins 29.3
+        load_fall 29.1
+        end_step 29.6
     }
 
-    # Load steps of the reference regulator, against which the model's loop is fitted: size in A,
-    # edge and hold in us, and the window read after the step's start
-    variable kicks {
-        light {size 25e-6 edge 0.02 hold 0.4 window 0.8}
-        heavy {size -1e-3 edge 0.02 hold 0.4 window 0.8}
-        large {size 2e-3 edge 0.1 hold 0.5 window 0.55}
-    }
+    # Small load steps on the reference regulator, against which the model's linear path is fitted
+    variable light_kick 25e-6
+    variable heavy_kick -1e-3
 
     # The first-stage integrator has no capacitance of its own in the measurement, which sees only
     # gm1 gm2/cint, so its node is scaled to 1 pF.
@@ -370,15 +365,15 @@ proc fit::minimize {cost start steps {iterations 2000}} {
 }
 
 # PASS DEVICE
-# EKV drain current with forward and reverse parts, DIBL as a threshold shift and a loss in strong
-# inversion, the same expression as reedrail.va. Parameters are {log(ispec) vth slope dibl lambda theta}.
+# EKV drain current with forward and reverse parts and DIBL as a threshold shift, the same expression
+# as reedrail.va. Parameters are {log(ispec) vth slope dibl lambda}.
 proc fit::pass_current {parameters vsg vsd thermal} {
-    lassign $parameters log_ispec vth slope dibl lambda theta
+    lassign $parameters log_ispec vth slope dibl lambda
     set threshold [expr {$vth - $dibl*abs($vsd)}]
     set scale [expr {2*$slope*$thermal}]
-    set forward [expr {log1p_exp(($vsg - $threshold)/$scale)}]
-    set reverse [expr {log1p_exp(($vsg - $threshold - $slope*$vsd)/$scale)}]
-    return [expr {exp($log_ispec)*($forward**2 - $reverse**2)*(1 + $lambda*abs($vsd))/(1 + $theta*$forward)}]
+    set forward [expr {log1p_exp(($vsg - $threshold)/$scale)**2}]
+    set reverse [expr {log1p_exp(($vsg - $threshold - $slope*$vsd)/$scale)**2}]
+    return [expr {exp($log_ispec)*($forward - $reverse)*(1 + $lambda*abs($vsd))}]
 }
 
 proc tcl::mathfunc::log1p_exp {x} {
@@ -389,8 +384,8 @@ proc tcl::mathfunc::log1p_exp {x} {
 }
 
 proc fit::pass_cost {points thermal parameters} {
-    lassign $parameters log_ispec vth slope dibl lambda theta
-    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0 || $dibl < 0 || $dibl > 0.5 || $theta < 0} {
+    lassign $parameters log_ispec vth slope dibl lambda
+    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0 || $dibl < 0 || $dibl > 0.5} {
         return 1e30
     }
     set cost 0.0
@@ -419,16 +414,14 @@ proc fit::fit_pass {points thermal} {
         error "only [llength $used] pass-device points lie between 20 uA and 12 mA"
     }
     set cost [list fit::pass_cost $used $thermal]
-    lassign [minimize $cost [list [expr {log(1e-3)}] 0.6 1.3 0.05 0.1 0.0] {1.0 0.1 0.2 0.05 0.1 0.1} 4000] parameters value
-    foreach round {1 2 3} {
-        lassign [minimize $cost $parameters {0.5 0.05 0.1 0.02 0.05 0.05} 4000] parameters value
-    }
+    lassign [minimize $cost [list [expr {log(1e-3)}] 0.6 1.3 0.05 0.1] {1.0 0.1 0.2 0.05 0.1} 4000] parameters value
+    lassign [minimize $cost $parameters {0.5 0.05 0.1 0.02 0.05} 4000] parameters value
     set rms [expr {sqrt($value/[llength $used])}]
     if {$rms > 0.2} {
         error "the pass-device fit misses by [format %.0f [expr {100*(exp($rms) - 1)}]] percent rms"
     }
-    lassign $parameters log_ispec vth slope dibl lambda theta
-    return [dict create ispec [expr {exp($log_ispec)}] vth $vth slope $slope dibl $dibl lambda $lambda theta $theta rms $rms]
+    lassign $parameters log_ispec vth slope dibl lambda
+    return [dict create ispec [expr {exp($log_ispec)}] vth $vth slope $slope dibl $dibl lambda $lambda rms $rms]
 }
 
 # UNDERSHOOT ERROR
@@ -514,15 +507,20 @@ proc fit::step_source {} {
     return "istep vout 0 dc 0 pwl(0 0 [time load_rise] 0 [time load_rise 0.2] 9.95m [time load_fall] 9.95m [time load_fall 0.2] 0)"
 }
 
+# The small load steps of the reference regulator, 20 ns edges, held 0.4 us.
+# The load steps of the reference regulator, 20 ns edges, held 0.4 us.
 proc fit::kick_points {} {
-    variable kicks
     set points {0 0}
-    foreach kind {light large heavy} {
-        dict with kicks $kind {}
-        lappend points [time ${kind}_load_step] 0 [time ${kind}_load_step $edge] $size \
-            [time ${kind}_load_step [expr {$edge + $hold}]] $size [time ${kind}_load_step [expr {2*$edge + $hold}]] 0
+    foreach kind {light heavy} {
+        set size [kick_size $kind]
+        lappend points [time ${kind}_load_step] 0 [time ${kind}_load_step 0.02] $size \
+            [time ${kind}_load_step 0.42] $size [time ${kind}_load_step 0.44] 0
     }
     return [join $points]
+}
+
+proc fit::kick_size {kind} {
+    return [set fit::${kind}_kick]
 }
 
 # A twin copies the reference regulator's gate and rail, so it rests at exactly the same point. A
@@ -823,10 +821,10 @@ proc fit::pull_segment {rows start stop columns sign stage cmiller} {
     return [list [lrange $times 1 end] [lrange $deviations 1 end] [lrange $currents 1 end]]
 }
 
-# The reference regulator's answer to a load step: VOUT less its level before, on a 2 ns grid.
-proc fit::kick_response {rows start window} {
+# The reference regulator's answer to a small load step: VOUT less its level before, on a 2 ns grid.
+proc fit::kick_response {rows start} {
     set rest [mean $rows 1 [expr {$start - 0.2e-6}] $start]
-    set grid [resample $rows {1} $start [expr {$start + $window}] 2e-9]
+    set grid [resample $rows {1} $start [expr {$start + 0.8e-6}] 2e-9]
     return [lmap row $grid {list [expr {[lindex $row 0] - $start}] [expr {[lindex $row 1] - $rest}]}]
 }
 
@@ -856,9 +854,8 @@ proc fit::response_cost {measured modelled} {
 # 8 us before the step, because at light load it rings for some microseconds as the transistors do.
 proc fit::kick_deck {settings parameters kind} {
     variable reference
-    variable kicks
     set vdd [dict get $settings vdd]
-    dict with kicks $kind {}
+    set kick [kick_size $kind]
     set base [expr {$kind eq "heavy" ? 9.95e-3 : 0}]
     set model [join [lmap {name value} $parameters {format "+ %s=%.6g" $name $value}] \n]
     return "reedrail model load step of the fit
@@ -870,7 +867,7 @@ vrefsrc refsrc 0 dc 0 pwl(0 0 2u $reference)
 rref refsrc vref 10k
 rlight vout 0 [expr {$reference/50e-6}]
 ibase vout 0 dc 0 pwl(0 0 3u 0 3.2u $base)
-ikick vout 0 dc 0 pwl(0 0 10u 0 [expr {10 + $edge}]u $size [expr {10 + $edge + $hold}]u $size [expr {10 + 2*$edge + $hold}]u 0)
+ikick vout 0 dc 0 pwl(0 0 10u 0 10.02u $kick 10.42u $kick 10.44u 0)
 cload vout 0 [dict get $settings cload]
 nmodel vin 0 vref vout reedrail_fit
 
@@ -896,7 +893,7 @@ proc fit::kick_cost {settings parameters kind measured names vector} {
         return 1e30
     }
     set rows [read_rows $directory kick.txt {time v(vout)}]
-    return [response_cost $measured [kick_response $rows 10e-6 [expr {1e-6*[dict get $fit::kicks $kind window]}]]]
+    return [response_cost $measured [kick_response $rows 10e-6]]
 }
 
 proc fit::fit_kick {settings parameters kind measured names iterations} {
@@ -924,7 +921,6 @@ proc fit::write_parameters {path parameters} {
 proc fit::main {} {
     variable root
     variable at
-    variable kicks
     variable cint
     variable reference
     set us 1e-6
@@ -960,7 +956,7 @@ proc fit::main {} {
     set p [dict create]
 
     # Pass device: DC curves of the device alone, capacitances at the two rest gates.
-    foreach name {ispec vth slope dibl lambda theta} {
+    foreach name {ispec vth slope dibl lambda} {
         dict set p $name [dict get $pass $name]
     }
     dict set p thermal $thermal
@@ -1019,8 +1015,7 @@ proc fit::main {} {
     # Linear path: the reference regulator's small load steps.
     set misses [dict create]
     foreach level {light heavy} {
-        set measured [kick_response $reference_rows [expr {[dict get $at ${level}_load_step]*$us}] \
-            [expr {[dict get $kicks $level window]*$us}]]
+        set measured [kick_response $reference_rows [expr {[dict get $at ${level}_load_step]*$us}]]
         set linear [fit_kick $settings $p $level $measured [list gm2_$level jump_$level] 40]
         dict set p gm2_$level [dict get $linear gm2_$level]
         dict set p jump_$level [dict get $linear jump_$level]
@@ -1048,16 +1043,6 @@ proc fit::main {} {
             dict set p ${prefix}_$key [dict get $laws $prefix $key]
         }
     }
-
-    # Strength of the pull-down in the closed loop: the reference regulator's 2 mA load step with
-    # 100 ns edges at light load. The twins hold the gate and ramp the rail straight, and the closed
-    # loop does neither.
-    dict set p down_scale 1.0
-    set measured [kick_response $reference_rows [expr {[dict get $at large_load_step]*$us}] \
-        [expr {[dict get $kicks large window]*$us}]]
-    set found [fit_kick $settings $p large $measured {down_scale} 16]
-    dict set p down_scale [dict get $found down_scale]
-    dict set misses large [dict get $found miss]
     check_parameters $p
     write_parameters [file join $directory reedrail_fit.param] $p
 
@@ -1081,9 +1066,7 @@ proc fit::main {} {
         model_psr_1k_db [dict get $rejection psr_1k_db] \
         model_psr_100k_db [dict get $rejection psr_100k_db] \
         light_kick_miss_pct [expr {100*[dict get $misses light]}] \
-        heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}] \
-        large_kick_miss_pct [expr {100*[dict get $misses large]}] \
-        down_scale [dict get $p down_scale]]
+        heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}]]
     foreach prefix {down up} {
         set law [dict get $laws $prefix]
         lappend printed ${prefix}_threshold_mv [expr {1e3*[dict get $law threshold]}] \

@@ -20,7 +20,6 @@ module reedrail(vin, vss, vref, vout);
     parameter real thermal = 0.0259 from (0:inf);
     parameter real dibl = 0.05 from [0:inf);
     parameter real lambda = 0.1 from [0:inf);
-    parameter real theta = 0.0 from [0:inf);        // mobility and velocity loss in strong inversion
     parameter real vsg_light = 0.5;
     parameter real vsg_heavy = 1.0;
     parameter real cgs_light = 1e-12 from [0:inf);
@@ -65,7 +64,6 @@ module reedrail(vin, vss, vref, vout);
     parameter real down_lag = 3e-9 from (0:inf);
     parameter real down_slew = 2e7 from (0:inf);
     parameter real down_memory = 100e-9 from (0:inf);
-    parameter real down_scale = 1.0 from (0:inf);   // strength in the closed loop against the twins'
 
     // RELEASE PULL-UP
     parameter real up_threshold = 0.1;
@@ -99,9 +97,9 @@ module reedrail(vin, vss, vref, vout);
         vsg = V(vin, vg);
         vsd = V(vin, vout);
         threshold = vth - dibl*abs(vsd);
-        forward = ln(1 + limexp((vsg - threshold)/(2*slope*thermal)));
-        reverse = ln(1 + limexp((vsg - threshold - slope*vsd)/(2*slope*thermal)));
-        ipass = ispec*(forward*forward - reverse*reverse)*(1 + lambda*abs(vsd))/(1 + theta*forward);
+        forward = pow(ln(1 + limexp((vsg - threshold)/(2*slope*thermal))), 2);
+        reverse = pow(ln(1 + limexp((vsg - threshold - slope*vsd)/(2*slope*thermal))), 2);
+        ipass = ispec*(forward - reverse)*(1 + lambda*abs(vsd));
         I(vin, vout) <+ ipass;
 
         // The gate-source capacitance grows from weak to strong inversion, so it follows VSG between
@@ -137,11 +135,7 @@ module reedrail(vin, vss, vref, vout);
         I(vss, v1) <+ i1;
         I(v1, vss) <+ cint*ddt(V(v1, vss));
         I(v1, vss) <+ 1e-3*(softplus(V(v1, vss) - V(vin, vss), 0.01) - softplus(-V(v1, vss) - V(vin, vss), 0.01));
-        I(vg, vss) <+ gm2*V(v1, vss) + jump*error;
-
-        // The gate's own movement reaches the integrator through CQ and the current buffer, so the
-        // integrator follows the gate by ggate/gm2 and the core answers a held gate step with ggate.
-        I(vss, v1) <+ ggate/gm2*cint*ddt(V(vg, vss));
+        I(vg, vss) <+ gm2*V(v1, vss) + jump*error + ggate*(V(vg, vin) + vsg_light);
 
         // The summing stage cannot drive the gate past either rail.
         I(vg, vss) <+ 1e-3*(softplus(V(vg, vin), 0.01) - softplus(-V(vg, vss), 0.01));
@@ -154,7 +148,7 @@ module reedrail(vin, vss, vref, vout);
         detected = deviation - V(base_down, vss);
         I(node_down, vss) <+ 1e-9*(ddt(V(node_down, vss))
             - down_slew*tanh((detected - V(node_down, vss))/(down_slew*down_lag)));
-        target = down_scale*down_limit*tanh(down_gain*softplus(V(node_down, vss) - down_threshold, down_knee)/down_limit);
+        target = down_limit*tanh(down_gain*softplus(V(node_down, vss) - down_threshold, down_knee)/down_limit);
         I(vg, vss) <+ target;
 
         // RELEASE PULL-UP

@@ -71,7 +71,7 @@ test error-garbled {an undershoot that is no number is an error} -body {
 # PASS DEVICE
 test pass-recovers {a curve made by the model's own expression gives back its parameters} -body {
     set thermal 0.02585
-    set truth [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.3 0.2]
+    set truth [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.3]
     set points {}
     foreach vsd {0.6 0.8} {
         for {set k 0} {$k <= 60} {incr k} {
@@ -81,21 +81,13 @@ test pass-recovers {a curve made by the model's own expression gives back its pa
     }
     set found [fit::fit_pass $points $thermal]
     list [format %.2g [dict get $found ispec]] [format %.2f [dict get $found vth]] \
-        [format %.2f [dict get $found slope]] [format %.2f [dict get $found dibl]] [format %.1f [dict get $found lambda]] \
-        [format %.1f [dict get $found theta]]
-} -result {0.002 0.55 1.40 0.08 0.3 0.2}
+        [format %.2f [dict get $found slope]] [format %.2f [dict get $found dibl]] [format %.1f [dict get $found lambda]]
+} -result {0.002 0.55 1.40 0.08 0.3}
 
 test pass-dibl {a longer drain-source voltage gives more current at the same gate} -body {
-    set parameters [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.0 0.0]
+    set parameters [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.0]
     expr {[fit::pass_current $parameters 0.4 0.8 0.02585] > 1.4*[fit::pass_current $parameters 0.4 0.6 0.02585]}
 } -result 1
-
-test pass-theta {the strong-inversion loss lowers the current at a high gate and not at a low one} -body {
-    set plain [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.0 0.0]
-    set lossy [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.0 0.5]
-    list [expr {[fit::pass_current $lossy 1.2 0.6 0.02585] < 0.5*[fit::pass_current $plain 1.2 0.6 0.02585]}] \
-        [expr {[fit::pass_current $lossy 0.3 0.6 0.02585] > 0.9*[fit::pass_current $plain 0.3 0.6 0.02585]}]
-} -result {1 1}
 
 test pass-too-few {a sweep that stays below 20 uA is an error} -body {
     fit::fit_pass {{0.1 0.6 1e-9} {0.2 0.6 1e-8} {0.3 0.6 19e-6}} 0.02585
