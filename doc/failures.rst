@@ -452,3 +452,20 @@ Characterisation started before the slow corners rested
 At ss_cold with 100 pF the regulator's output sat at 0.68 V until 13.5 us and settled near 18 us, so
 a 2 mV droop applied at 16.9 us read as -29 mV. The characterisation's first step is now at 20 us,
 and the reference regulator's small load steps have 1.7 us or more to ring out before the next.
+
+Model agreement traded between 0 and 100 pF
+-------------------------------------------
+The twins measure the pull-down with the gate held and the rail ramped straight, and the closed loop
+does neither. Every law fitted on them left at least one point of the model's row outside 20 percent,
+each fit at other points. The best, the one in the model now, reads 20.0 % at ff_hot with 0 pF and
+23.2 % at ss_hot with 100 pF, and 0.5 to 14.1 % elsewhere. These did worse:
+- a strong-inversion loss in the pass device's current and the gate's answer carried through the
+  integrator instead of a conductance (24.5 % at ss_hot with 100 pF, 19.8 % at ff_hot with 0 pF);
+- the slow ramp weighted double (18.9 % and 25.2 %), or each ramp weighted by how near its rate lies
+  to the rail's (32.1 % and 18.5 %);
+- the law's search started from six points and the best kept, which fits the twins more closely
+  (28.2 % and 20.6 %, and 21.0 % at tt with 100 pF);
+- a scale on the pull-down fitted to a 2 mA load step of the closed loop, which the model could not
+  follow at all (53 to 113 percent rms).
+At ss_hot with 100 pF the model's first dip matches, and its gate ends the dip 30 mV higher than the
+transistors', so the rail cannot recover before the load ramp ends and the second dip sets the figure.
