@@ -457,8 +457,9 @@ Model agreement traded between 0 and 100 pF
 -------------------------------------------
 The twins measure the pull-down with the gate held and the rail ramped straight, and the closed loop
 does neither. Every law fitted on them left at least one point of the model's row outside 20 percent,
-each fit at other points. The best, the one in the model now, reads 20.0 % at ff_hot with 0 pF and
-23.2 % at ss_hot with 100 pF, and 0.5 to 14.1 % elsewhere. These did worse:
+and each variant moved the misses between points. The best, the one in the model now, reads 20.0 %
+at ff_hot with 0 pF and 23.2 % at ss_hot with 100 pF, and 0.5 to 14.1 % elsewhere. These did worse
+at one of the two points or both (figures at ss_hot with 100 pF, then at ff_hot with 0 pF):
 - a strong-inversion loss in the pass device's current and the gate's answer carried through the
   integrator instead of a conductance (24.5 % at ss_hot with 100 pF, 19.8 % at ff_hot with 0 pF);
 - the slow ramp weighted double (18.9 % and 25.2 %), or each ramp weighted by how near its rate lies

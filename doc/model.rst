@@ -16,10 +16,10 @@ Structure
 - Core capacitance. The core's pins carry a gate-to-rail capacitance (cmiller, mostly CGD), a gate
   capacitance to ground (cgate) and a rail capacitance (crail).
 - Error amplifier. The error is VREF plus the loop's offset less VOUT. A class-AB first stage drives
-  an integrator, and a class-AB summing stage turns the integrator into gate current (gm2, with its
-  range span). A direct share (jump) stands for the outer Miller path, and ggate for the core's answer
-  to its own gate through CQ. gm1, gm2, jump, ggate and the offset move between their light and heavy
-  values with the adaptive bias, which follows the pass current with a lag (tau_bias).
+  an integrator, which gm2 turns into gate current. A direct share (jump) stands for the outer Miller
+  path, and a conductance (ggate) for the core's answer to its own gate through CQ. gm1, gm2, jump,
+  ggate and the offset move between their light and heavy values with the adaptive bias, which
+  follows the pass current with a lag (tau_bias).
 - Droop pull-down and release pull-up. Each is a law of its own on VG. The detector takes the rail's
   deviation less a slow memory of it (a held droop fades), its node follows with a lag whose rate is
   limited (slew), and the current is a saturating gain (limit) on what lies beyond a smoothed
@@ -65,11 +65,9 @@ reason each large ramp has a twin of its own, and the small steps come first.
    * - gm2, jump
      - the reference regulator's answer to small load steps (25 uA at light load, 1 mA down at
        heavy load), which the model repeats
-   * - span
-     - the reference regulator's answer to a 200 uA load step at light load, pulls included
    * - down law
-     - core's gate current during droop ramps of 10 and 50 mV/ns at light load, onsets only, less
-       cmiller's share and the linear path
+     - core's gate current during droop ramps of 10 and 50 mV/ns and a held 60 mV droop step at
+       light load, less cmiller's share and the linear path
    * - up law
      - core's gate current during a rise of 10 mV/ns at heavy load, less the same shares
 
@@ -80,9 +78,11 @@ model rang at light load.
 Limits of the model
 -------------------
 
-- The pulls are fitted on straight ramps, and the closed loop's droop is a parabola at 100 pF and a
-  fast dip at 0 pF. The onset is what sets the undershoot, so only the onsets are fitted, and the
-  fade of a held droop is approximate.
+- The pulls are fitted on a twin whose gate is held and whose rail is ramped straight. The closed
+  loop's droop is a parabola at 100 pF and a fast dip at 0 pF, and its gate falls by some 0.3 V while
+  the pull-down acts. The law fitted on the twins is weaker than the closed loop's at 100 pF at
+  ss_hot and turns on earlier than the transistors' at 0 pF at ff_hot, and the row misses at those
+  two points (Design failures, "Model agreement traded between 0 and 100 pF").
 - The model's supply rejection has no path for the ripple that the reference buffer and the core's
   own supply nodes carry, so it reads better than the transistors at 100 kHz. make model-psr records
   how far.
