@@ -76,12 +76,14 @@ is written by `make layout-picture` (tools/layout_picture.py) from the GDS that 
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make check`) on a fresh clone of commit 1884f01 on
+Every figure below comes from one run of .ci/run (`make check`) on a fresh clone of commit d901663 on
 2026-12-25. The core is simulated as extracted from its layout, and the reference buffer, the bias
-generator and the pass device as schematics, in every row. The table is copied from the
-build/signoff/reedrail/spec/table.md that the run leaves, with signoff's status words "on the
-schematic" taken out, because its summary names only those three blocks as schematics. Each row is
-judged at the five corners below unless it names fewer, and "worst" is the worst figure over them.
+generator and the pass device as schematics, in every transistor row; the model's rows come from the
+Verilog-A model fitted in the same run. The table is copied from the build/signoff/reedrail/spec/table.md
+that the run leaves, with signoff's status words "on the schematic" taken out, because its summary
+names only those three blocks as schematics. Each row is judged at the five corners below unless it
+names fewer, and "worst" is the worst figure over them. The datasheet, doc/datasheet.rst, carries the
+same figures with the typical ones beside them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -92,14 +94,14 @@ judged at the five corners below unless it names fewer, and "worst" is the worst
 | every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.2121 V | ss_cold vdd=1.5 sample 21 | met |
 | supply rejection at 100 kHz and 10 mA | at most -25 | -26.172 dB | ss_hot cload=100p iload=10m | met |
 | output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 256.58 uV/mA | ff_hot | met |
-| ground current at 10 mA load and 1.8 V input | at most 40 | 19.417 uA | tt vdd=1.8 | met  (stretch) |
-| supply rejection at 1 kHz | at most -45 | -53.469 dB | tt cload=0 iload=50u | met  (stretch) |
+| ground current at 10 mA load and 1.8 V input | at most 40 | 19.417 uA | tt vdd=1.8 | met (stretch) |
+| supply rejection at 1 kHz | at most -45 | -53.469 dB | tt cload=0 iload=50u | met (stretch) |
 | largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.878 mV | tt vdd=1.8 | met |
 | largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.219 mV | ff_hot vdd=1.5 | met |
 | time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 6.6456 us | ss_cold cload=100p iload=50u | met |
 | time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 7.1384 us | ss_cold cload=100p iload=10m | met |
 | phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 72.183 deg | ff_hot iload=10m | met |
-| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | none | - | not measured |
+| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | 23.21 % | ss_hot cload=100p | missed |
 | smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 278.7 mV | ss_cold vdd=1.95 | met |
 | peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00058205 mV | ff_cold vdd=1.5 | met |
 | peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0007961 mV | tt cload=100p | met |
@@ -112,17 +114,39 @@ judged at the five corners below unless it names fewer, and "worst" is the worst
 | ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.9149 uA | tt vdd=1.8 sample 7 | met |
 | supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -25.189 dB | ss_hot cload=100p iload=10m sample 25 | met |
 | peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.4913 dB | ff_hot cload=100p iload=50u | met |
+| gate-to-rail capacitance of the core as the model fits it, mostly CGD, which sets how far the gate follows a falling rail | at least 0.55 | 0.6706 pF | ff_cold cload=100p | met |
 
 The same run signs off reedrail_core alone (signoff/reedrail_core.toml, SIGNOFF PASS): zero DRC
 errors in both decks, an LVS match, 18414 um2 of area, 1198 fF of wiring capacitance, and a phase
-margin of 66.5 degrees at 50 uA and 100 pF at its worst corner (ss_hot).
+margin of 66.5 degrees at 50 uA and 100 pF at its worst corner. All four planted circuit faults of
+signoff/reedrail.toml are caught, among them cgd_at_cq_size, which the model's row on its fitted
+gate-to-rail capacitance catches, and the layout fault of the core is caught by LVS.
+
+The model bench of the same run, the model against the transistors on the load step:
+
+| corner | cload | transistors, undershoot | model, undershoot | error | transistors, overshoot | model, overshoot |
+|---|---|---|---|---|---|---|
+| tt | 0 pF | 185.8 mV | 184.9 mV | 0.522 % | 201.1 mV | 260 mV |
+| tt | 100 pF | 161.6 mV | 170.8 mV | 5.662 % | 113.7 mV | 158 mV |
+| ss_cold | 0 pF | 168.9 mV | 192.7 mV | 14.1 % | 178.7 mV | 252.4 mV |
+| ss_cold | 100 pF | 171.9 mV | 176.9 mV | 2.91 % | 105.3 mV | 190.8 mV |
+| ss_hot | 0 pF | 223.6 mV | 217.4 mV | 2.776 % | 232.8 mV | 264.5 mV |
+| ss_hot | 100 pF | 192.3 mV | 236.9 mV | 23.21 % | 134.3 mV | 212.6 mV |
+| ff_cold | 0 pF | 152.6 mV | 134.2 mV | 12.05 % | 169 mV | 200.8 mV |
+| ff_cold | 100 pF | 136.3 mV | 150.6 mV | 10.53 % | 99 mV | 118.3 mV |
+| ff_hot | 0 pF | 208.1 mV | 166.5 mV | 20.01 % | 228.1 mV | 273.4 mV |
+| ff_hot | 100 pF | 164.1 mV | 172 mV | 4.8 % | 126.4 mV | 165.5 mV |
 
 Every row but two is met. The load step misses at four corners on the extracted core, 192.5 mV at
 ss_hot. It read 147.0 mV on the schematic, and the extracted core with no wiring capacitance at all
 still reads 162.8 mV, because the narrow fingers of M16 are weaker at ss than the schematic's single
-instance (doc/failures.rst). The model's agreement has no figure, because the model bench is not in
-sign-off yet. Both stand in signoff/pending. Two rows have little room: supply rejection over
-mismatch (-25.2 dB against -25) and ground current over mismatch (5.91 uA against 6).
+instance (Design failures, "Load step on the extracted core"). The model agrees with the transistors
+within 20 percent at eight of its ten points and misses at ss_hot with 100 pF (23.2 %) and, by
+0.01 %, at ff_hot with 0 pF (20.01 %), for the reason given in Behavioural model, "Limits of the
+model". Both rows stand in
+signoff/pending. Two rows have little room: supply rejection over mismatch (-25.2 dB against -25)
+and ground current over mismatch (5.91 uA against 6), and their 300-sample records (make
+mismatch300) count 6 and 7 samples of 300 outside the limit.
 
 ## Corners
 
