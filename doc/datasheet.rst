@@ -168,13 +168,11 @@ headroom are also run at both ends of the input range at every corner, and the d
 Electrical characteristics
 --------------------------
 
-The worst and mismatch columns come from one CI run (.ci/run, ``make check``) on a fresh clone of
-commit 1884f01 on 2026-12-25. The tt column comes from ``signoff sim signoff/reedrail.toml
-regulation stability psr startup refbuf loadstep --corner tt --samples 0`` on commit 1871fff on
-2026-12-25, which changes only the layout scripts' code against 1884f01 and reads the same as the CI
-run wherever tt is the worst corner. In both runs the core is simulated as extracted from its
+Every column comes from one CI run (.ci/run, ``make check``) on a fresh clone of commit d901663 on
+2026-12-25, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
+except where a row names a longer record. In that run the core is simulated as extracted from its
 layout, and the reference buffer, the bias generator and the pass device as schematics. Mismatch
-figures are the worst of the 30 samples that sign-off runs, unless they name a longer run.
+figures are the worst of the 30 samples that sign-off runs, unless they name the 300-sample record.
 
 .. list-table::
    :header-rows: 1
@@ -212,22 +210,22 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - ss_cold, 1.5 V
      - not run at tt
      - ss_cold only
-     - 1.2121 V (sample 21), and 1.184 to 1.218 V over 300 samples (note 1)
+     - 1.2121 V (sample 21), and 1.1834 to 1.2142 V over 300 samples (note 1)
      - 1.15 to 1.25 V
-     - extracted core, note 1 on the schematic
+     - extracted core
    * - load regulation
      - 50 uA to 10 mA
      - 105 uV/mA
      - 257 uV/mA (ff_hot)
-     - up to 1.07 mV/mA over 300 samples (note 1)
+     - not recorded
      - 1 mV/mA
-     - extracted core, note 1 on the schematic
+     - extracted core
    * - ground current
      - 50 uA, 1.8 V
      - 5.00 uA
      - tt only
-     - 5.91 uA (sample 7), and over 300 samples a mean of 5.07 uA, sigma 0.43 uA, worst
-       6.816 uA (note 2)
+     - 5.91 uA (sample 7), and over 300 samples a mean of 5.07 uA, sigma 0.44 uA, worst
+       6.816 uA, 7 of 300 over 6 uA (note 1)
      - 6 uA
      - extracted core
    * - ground current (stretch)
@@ -242,7 +240,7 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - -28.6 dB
      - -26.2 dB (ss_hot, 100 pF)
      - -25.19 dB at ss_hot (sample 25), and over 300 samples a mean of -26.18 dB, sigma
-       0.54 dB, worst -24.68 dB (note 2)
+       0.55 dB, worst -24.68 dB, 6 of 300 outside -25 dB (note 1)
      - -25 dB
      - extracted core
    * - supply rejection at 100 kHz
@@ -317,47 +315,48 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - extracted core
    * - model against transistors, load-step undershoot
      - 0 and 100 pF
-     - to be filled from the model bench
-     - to be filled from the model bench
+     - 0.5 % (0 pF), 5.7 % (100 pF)
+     - 23.2 % (ss_hot, 100 pF), and 20.01 % at ff_hot with 0 pF, both missed
      - not applicable
      - 20 percent
+     - model and extracted core
+   * - model's load-step undershoot
+     - 0 and 100 pF
+     - 184.9 mV (0 pF), 170.8 mV (100 pF)
+     - 236.9 mV (ss_hot, 100 pF)
+     - not applicable
+     - none
      - model
-   * - model's own figures (load step over 0 to 100 pF, supply rejection from 10 Hz to 100 MHz)
-     - 50 uA and 10 mA
-     - to be filled from the model bench
-     - to be filled from the model bench
+   * - model's supply rejection
+     - 10 mA, at 1 kHz and 100 kHz
+     - -92.8 dB and -52.6 dB (100 pF)
+     - -51.4 dB at 1 kHz (ff_hot, 100 pF), -43.5 dB at 100 kHz (ss_hot)
      - not applicable
      - none
      - model
 
 Notes to the table:
 
-#. ``make mismatch300`` (Mismatch, 300 samples), 300 samples of the regulation bench at ss_cold and
-   1.5 V, made on 2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor
-   values (commit 2e1da21), before the core was drawn. The load regulation of each sample is not
-   judged by any row, and how many samples exceed 1 mV/mA was not counted. The worst is sample 13
-   (Compensation, Mismatch).
-#. The 300-sample runs of the review of the drawn core ("Design review of the architecture plan",
-   Review of the drawn core, G2 and G3), on the extracted core with the regulation bench at tt and
-   1.8 V and the psr bench at ss_hot, 10 mA and 100 pF. The review does not record their commit or
-   date. Their nominal and 30-sample figures match those of the CI run above at the precision
-   that the review gives.
+#. ``make mismatch300`` (Mismatch, 300 samples), 300 samples each of the regulation bench at ss_cold
+   and 1.5 V and at tt and 1.8 V, and of the psr bench at ss_hot, 10 mA and 100 pF, made on
+   2026-12-25 on the extracted core with the circuit and benches of commit 1871fff, which the
+   circuit of this run matches.
 
-The yield against the specification is below 100 percent. Over the 300 samples of note 2, 7 dice
+The yield against the specification is below 100 percent. Over the 300 samples of note 1, 7 dice
 draw more than 6 uA at tt (293 of 300 pass, 97.7 percent), and 6 dice miss -25 dB at 100 kHz at
-ss_hot, 10 mA and 100 pF (294 of 300 pass, 98.0 percent). The two sign-off rows over mismatch run
-30 samples and pass, so they do not see this tail. On the schematic of note 1 the output at ss_cold
-and 1.5 V held 1.15 to 1.25 V on all 300 samples, and at least one sample exceeded the load
-regulation that the specification sets on the nominal die. No other row has been run over more
-than 30 samples.
+ss_hot, 10 mA and 100 pF (294 of 300 pass, 98.0 percent). The limits lie 2.1 and 2.2 sigma from the
+means. The two sign-off rows over mismatch run 30 samples and pass, so they do not see this tail.
+The output at ss_cold and 1.5 V holds 1.15 to 1.25 V on all 300 samples, 8.4 sigma inside. No other
+row has been run over more than 30 samples.
 
 The inner rows of sign-off are all met in the CI run. They hold the common-gate sinks' headroom
 (278.7 mV at ss_cold, 1.95 V, against 100 mV), the reference buffer's headroom (246.3 mV against
 100 mV) and phase margin (72.2 degrees against 45), the ripple on VREFB at 100 kHz (-54.6 dB
 against -33 dB), the rail after the load step (0.0008 mV peak to peak against 2 mV), the start-up
 branch current (0.0036 nA against 1 nA) and the final bias current (0.784 of its 100 nA design
-value at worst, against 0.7 to 1.5). The same run signs off reedrail_core alone with zero DRC
-errors in both decks, an LVS match and 66.5 degrees of margin at 50 uA and 100 pF (ss_hot).
+value at worst, against 0.7 to 1.5), and the model's fitted gate-to-rail capacitance (0.67 pF at
+ff_cold against at least 0.55 pF). The same run signs off reedrail_core alone with zero DRC errors
+in both decks, an LVS match and 66.5 degrees of margin at 50 uA and 100 pF.
 
 Typical curves
 --------------
@@ -402,12 +401,16 @@ pictures are committed.
 Behavioural model
 -----------------
 
-model/reedrail.va is a Verilog-A model of the whole regulator, compiled with OpenVAF. It follows
-equation 1 of the paper with three transconductance stages, the CM, Ca, Cb and CQ network with
-CGD beside it, a pass device whose gm follows the load, slew limits on VG and a supply path. The
-model bench fits it at every corner from simulations of the transistors at that corner. The model
-is being rebuilt, and its bench is not yet in sign-off, so its agreement with the transistors and
-its own figures are to be filled from the model bench.
+model/reedrail.va is a Verilog-A model of the whole regulator, compiled with OpenVAF: an EKV pass
+device with its capacitances, the core's pin capacitances, a class-AB first stage into an
+integrator, the adaptive bias with its lag, and a droop pull-down and a release pull-up on VG as
+laws of their own. The model bench (``tclsh model/fit.tcl``) fits every parameter at each corner
+from the transistors, the extracted core included, and runs the same load step on both (Behavioural
+model, Fit). Its agreement on the undershoot is within 20 percent at eight of ten points and
+misses at ss_hot with 100 pF and at ff_hot with 0 pF (table above). The model reads the supply
+rejection at 100 kHz and 10 mA 17 to 24 dB better than the transistors in the CI run, so its spectrum
+is no design figure (``make model-psr`` records how far it lies off). The load step over 0 to 100 pF
+on the model is recorded by ``make model-loadsweep``.
 
 Porting note
 ------------
@@ -550,17 +553,9 @@ The rows and parts that stand open in sign-off:
        circuit change.
      - 192.5 mV at ss_hot (ss_cold 171.1 mV, ff_hot 164.1 mV)
    * - model_agreement
-     - No model bench is in sign-off yet.
-     - Not measured. A scratch run of the first model read 34 percent at tt and 26 percent at
-       ff_hot with 100 pF and could not simulate 0 pF.
-   * - model
-     - A first cut that misses agreement. The load-step sweeps and the supply-rejection spectrum
-       on the model are not written.
-     - none
-   * - faults
-     - Three circuit faults and one layout fault are planted, and none is shown to move a figure
-       of the model.
-     - none
+     - Missed at ss_hot with 100 pF and at ff_hot with 0 pF. The pull-down law fitted on twins with
+       the gate held is weaker than the closed loop's at 100 pF and turns on earlier at 0 pF.
+     - 23.2 % at ss_hot with 100 pF, 20.01 % at ff_hot with 0 pF, 0.5 to 14.1 % elsewhere
    * - loop measure
      - The margin assumes a stable open loop, and a test loop whose open and closed loops are both
        unstable reads 117.8 degrees.

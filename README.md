@@ -143,8 +143,7 @@ still reads 162.8 mV, because the narrow fingers of M16 are weaker at ss than th
 instance (Design failures, "Load step on the extracted core"). The model agrees with the transistors
 within 20 percent at eight of its ten points and misses at ss_hot with 100 pF (23.2 %) and, by
 0.01 %, at ff_hot with 0 pF (20.01 %), for the reason given in Behavioural model, "Limits of the
-model". Both rows stand in
-signoff/pending. Two rows have little room: supply rejection over mismatch (-25.2 dB against -25)
+model". Both rows stand in signoff/pending. Two rows have little room: supply rejection over mismatch (-25.2 dB against -25)
 and ground current over mismatch (5.91 uA against 6), and their 300-sample records (make
 mismatch300) count 6 and 7 samples of 300 outside the limit.
 
