@@ -739,7 +739,8 @@ quit 0
 
 proc fit::check_parameters {parameters} {
     dict for {name value} $parameters {
-        if {![string is double -strict $value]} {
+        # Tcl takes nan and inf for doubles, so they are named here.
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "fitted $name is $value"
         }
         if {$value < 0 && ![string match offset_* $name] && ![string match *threshold $name] && $name ne "vth"} {

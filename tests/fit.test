@@ -271,6 +271,28 @@ test response-flat {a step that does not move VOUT is an error} -body {
     fit::response_cost {{0 0.0} {1e-6 0.0}} {{0 0.0} {1e-6 0.0}}
 } -returnCodes error -result "the small load step does not move VOUT"
 
+# PARAMETER CHECK
+proc fit_parameters {} {
+    return {gm1_light 4e-6 gm1_heavy 8e-6 iq1_light 1e-7 iq1_heavy 1e-6 tau_bias 3e-7 down_lag 1e-9
+        up_lag 3e-9 down_limit 5e-5 up_limit 2e-5 offset_light -0.001 down_threshold 0.1 cmiller 8e-13}
+}
+
+test check-offset {a negative offset is a fit, not an error} -body {
+    fit::check_parameters [fit_parameters]
+} -result {}
+
+test check-negative {a negative capacitance is an error} -body {
+    fit::check_parameters [dict replace [fit_parameters] cmiller -1e-13]
+} -returnCodes error -result "fitted cmiller is -1e-13, below zero"
+
+test check-zero-lag {a pull with no lag is an error} -body {
+    fit::check_parameters [dict replace [fit_parameters] down_lag 0.0]
+} -returnCodes error -result "fitted down_lag is 0.0"
+
+test check-garbled {a parameter that is no number is an error} -body {
+    fit::check_parameters [dict replace [fit_parameters] tau_bias nan]
+} -returnCodes error -result "fitted tau_bias is nan"
+
 # ENVIRONMENT
 test environment-missing {a run without its corner is an error} -setup {
     set saved [array get ::env SIGNOFF_*]
