@@ -396,7 +396,7 @@ pictures are committed.
 .. figure:: layout.png
 
    reedrail_core as drawn (147.7 um by 124.6 um), from the GDS of ``make layout`` by ``make
-   layout-picture``. Commit to be filled.
+   layout-picture`` on 2026-12-25, from the layout scripts of commit 1871fff, unchanged since.
 
 Behavioural model
 -----------------
