@@ -128,6 +128,34 @@ check: netlists layout build/model/reedrail.osdi test
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# MODEL RECORDS
+# The model bench at 0, 10, 30 and 100 pF at every corner gives the fits and the transistors' load
+# steps. It reruns only when the model, the circuit or the configuration changes, because it takes
+# about 25 minutes of three cores. A failed fit is a result to record, so signoff's verdict is ignored
+# and the records name every run that left no figure.
+.PHONY: model-fits model-loadsweep model-psr
+MODEL_FITS := build/model_fits
+MODEL_PSR_TRANSISTORS := build/model_psr_transistors
+MODEL_LIMITS := signoff/reedrail.limits.toml
+MODEL_AGREEMENT_PCT := 20
+MODEL_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- model xschem spice layout benches signoff), with uncommitted changes to the model or the circuit)
+MODEL_RUN = commit $(MODEL_COMMIT), $(shell date -u +%Y-%m-%d)
+
+$(MODEL_FITS)/made: model/fit.tcl model/reedrail.va build/model/reedrail.osdi $(CELLS:%=build/netlist/%.spice) build/layout/reedrail_core.gds signoff/reedrail.toml $(MODEL_LIMITS)
+	-signoff sim signoff/reedrail.toml model --samples 0 -j 3 --at cload=0,10p,30p,100p --out $(MODEL_FITS)
+	echo 'make model-fits, $(MODEL_RUN)' > $@
+
+model-fits: $(MODEL_FITS)/made
+	tclsh tools/model_records.tcl check $(MODEL_FITS) $(MODEL_LIMITS)
+
+model-loadsweep: model-fits
+	tclsh tools/model_records.tcl loadsweep $(MODEL_FITS) $(MODEL_LIMITS) $(MODEL_AGREEMENT_PCT) "make model-loadsweep, $(MODEL_RUN)" doc/model_loadsweep.md
+
+# the transistors' spectra at tt and ss_hot; a missed row is a result to record
+model-psr: model-fits
+	-signoff sim signoff/reedrail.toml psr --corner tt,ss_hot --samples 0 --at iload=50u,10m --at cload=0,100p -j 3 --out $(MODEL_PSR_TRANSISTORS)
+	tclsh tools/model_records.tcl psr $(MODEL_FITS) $(MODEL_PSR_TRANSISTORS) $(MODEL_LIMITS) build/model_psr "make model-psr, $(MODEL_RUN)" doc/model_psr.md
+
 # DATASHEET PLOTS
 # Every bench writes its curves into its own run folder under build/plots. A missed row is a result
 # to draw, so only a missing curve stops the target. The model's spectra (make model-psr) and the
