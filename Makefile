@@ -132,7 +132,8 @@ check: netlists layout build/model/reedrail.osdi test
 # The model bench at 0, 10, 30 and 100 pF at every corner gives the fits and the transistors' load
 # steps. It reruns only when the model, the circuit or the configuration changes, because it takes
 # about 25 minutes of three cores. A failed fit is a result to record, so signoff's verdict is ignored
-# and the records name every run that left no figure.
+# and the records name every run that left no figure. A run that was cut short leaves neither its
+# figures nor a reason, so the check fails and the next make runs the bench again.
 .PHONY: model-fits model-loadsweep model-psr
 MODEL_FITS := build/model_fits
 MODEL_PSR_TRANSISTORS := build/model_psr_transistors
@@ -141,12 +142,12 @@ MODEL_AGREEMENT_PCT := 20
 MODEL_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- model xschem spice layout benches signoff), with uncommitted changes to the model or the circuit)
 MODEL_RUN = commit $(MODEL_COMMIT), $(shell date -u +%Y-%m-%d)
 
-$(MODEL_FITS)/made: model/fit.tcl model/reedrail.va build/model/reedrail.osdi $(CELLS:%=build/netlist/%.spice) build/layout/reedrail_core.gds signoff/reedrail.toml $(MODEL_LIMITS)
+$(MODEL_FITS)/made: model/fit.tcl model/reedrail.va build/model/reedrail.osdi spice/reedrail.spice $(CELLS:%=build/netlist/%.spice) build/layout/reedrail_core.gds signoff/reedrail.toml $(MODEL_LIMITS)
 	-signoff sim signoff/reedrail.toml model --samples 0 -j 3 --at cload=0,10p,30p,100p --out $(MODEL_FITS)
+	tclsh tools/model_records.tcl check $(MODEL_FITS) $(MODEL_LIMITS)
 	echo 'make model-fits, $(MODEL_RUN)' > $@
 
 model-fits: $(MODEL_FITS)/made
-	tclsh tools/model_records.tcl check $(MODEL_FITS) $(MODEL_LIMITS)
 
 model-loadsweep: model-fits
 	tclsh tools/model_records.tcl loadsweep $(MODEL_FITS) $(MODEL_LIMITS) $(MODEL_AGREEMENT_PCT) "make model-loadsweep, $(MODEL_RUN)" doc/model_loadsweep.md
