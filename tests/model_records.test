@@ -99,6 +99,22 @@ test records-spectrum-below {a frequency below the sweep is an error} -body {
     model_records::at_frequency [model_records::spectrum [model_records_case model_records_spectrum.txt] psr_db] 10
 } -returnCodes error -result "the spectrum does not reach 10 Hz"
 
+test records-rest-regulated {a model at rest within the window gives its VOUT} -body {
+    model_records::rest_check "vout_rest_v = 1.2009\npsr_1k_db = -92.3"
+} -result 1.2009
+
+test records-rest-high {a model that rests near VIN is refused} -body {
+    model_records::rest_check "vout_rest_v = 1.4991"
+} -returnCodes error -result "the model rests at VOUT = 1.499 V, outside 1.17 to 1.23 V"
+
+test records-rest-low {a model that rests near ground is refused} -body {
+    model_records::rest_check "vout_rest_v = 0.3102"
+} -returnCodes error -result "the model rests at VOUT = 0.3102 V, outside 1.17 to 1.23 V"
+
+test records-rest-missing {a run that printed no rest is an error} -body {
+    model_records::rest_check "psr_1k_db = -92.3"
+} -returnCodes error -result "vout_rest_v was not printed"
+
 # POINTS
 test records-quantity {SPICE numbers are read with their scale} -body {
     lmap value {10p 0.0 50u 1meg 1e-11 2.5m} {format %.6g [model_records::quantity $value]}
@@ -165,6 +181,19 @@ test records-match-extra {a run at a point not intended is an error} -body {
 test records-match-twice {two runs at one point are an error} -body {
     model_records::match {{tt cload=0} a {tt cload=0} b} {{tt cload=0}}
 } -returnCodes error -result "two runs hold tt cload=0: a and b"
+
+# OVERSHOOT
+test records-overshoot-above {a model overshoot of 150 mV against 100 mV is 50 percent above} -body {
+    model_records::overshoot_gap 150.0 100.0
+} -result 50.0
+
+test records-overshoot-below {the pair swapped is a third below} -body {
+    format %.2f [model_records::overshoot_gap 100.0 150.0]
+} -result -33.33
+
+test records-overshoot-none {no transistor overshoot leaves no gap} -body {
+    model_records::overshoot_gap 100.0 0.0
+} -returnCodes error -result "the transistor overshoot is 0.0 mV, so no relative gap exists"
 
 # LARGEST
 test records-largest-first {the largest error is taken when it comes first} -body {

@@ -14,6 +14,9 @@ namespace eval model_records {
 
     # A gap of 6 dB is a factor of 2 in the ripple on VOUT.
     variable psr_gap_db 6
+
+    # The load-step decks refuse a rest outside this window, and so does the rejection here.
+    variable rest_window {1.17 1.23}
 }
 
 # READING
@@ -234,10 +237,25 @@ proc model_records::model_step {directory name param vdd cload} {
         overshoot [expr {1e3*[dict get $figures overshoot_v]}]]
 }
 
+# The model's DC solution can settle off regulation, and the rejection deck does not print it. The
+# loader therefore solves the same operating point before the deck does and prints VOUT, and a
+# spectrum around a rest outside the window is refused.
+proc model_records::rest_check {text} {
+    variable rest_window
+    set rest [dict get [fit::figures $text {vout_rest_v}] vout_rest_v]
+    lassign $rest_window low high
+    if {$rest < $low || $rest > $high} {
+        error "the model rests at VOUT = [format %.4g $rest] V, outside $low to $high V"
+    }
+    return $rest
+}
+
 # The model's spectrum goes to TABLE with the header that make plots reads.
 proc model_records::model_spectrum {directory name param vdd load cload table} {
     set settings [dict create vdd $vdd]
-    fit::simulate $directory $name [fit::psr_deck $settings $load $cload ".include $param" [loader] $name.txt]
+    set loader "[loader]\nop\nlet vout_rest = v(vout)\necho \"vout_rest_v = \$&vout_rest\""
+    set text [fit::simulate $directory $name [fit::psr_deck $settings $load $cload ".include $param" $loader $name.txt]]
+    rest_check $text
     set rows [spectrum [file join $directory $name.txt] rejection]
     set stream [open $table w]
     puts $stream "frequency psr_db"
@@ -246,6 +264,14 @@ proc model_records::model_spectrum {directory name param vdd load cload table} {
     }
     close $stream
     return $rows
+}
+
+# Model less transistors, in percent of the transistors' overshoot
+proc model_records::overshoot_gap {model transistors} {
+    if {$transistors <= 0} {
+        error "the transistor overshoot is $transistors mV, so no relative gap exists"
+    }
+    return [expr {100.0*($model - $transistors)/$transistors}]
 }
 
 # WRITING
@@ -316,6 +342,9 @@ proc model_records::loadsweep {fits limits limit run out} {
             if {[dict exists $entry model_undershoot] && [dict exists $entry transistor_undershoot]} {
                 dict set entry error [fit::undershoot_error [dict get $entry model_undershoot] [dict get $entry transistor_undershoot]]
             }
+            if {[dict exists $entry model_overshoot] && [dict exists $entry transistor_overshoot]} {
+                dict set entry overshoot_gap [overshoot_gap [dict get $entry model_overshoot] [dict get $entry transistor_overshoot]]
+            }
             lappend entries $entry
         }
         foreach load $fit_loads {
@@ -353,7 +382,7 @@ proc model_records::loadsweep {fits limits limit run out} {
             if {[dict get $entry corner] ne $corner} continue
             set bench_point [expr {[dict get $entry cload] in [lmap load $fit_loads {picofarads $load}]}]
             if {$bench_point} {
-                set error [cell $entry error]
+                set error [cell $entry error %.2f]
                 set transistor_under [cell $entry transistor_undershoot]
                 set transistor_over [cell $entry transistor_overshoot]
             } else {
@@ -380,9 +409,26 @@ proc model_records::loadsweep {fits limits limit run out} {
         lappend lines "No capacitance has figures of both, so the fit at 100 pF is not compared with the transistors." ""
     } else {
         lappend lines "The error exceeds [format %g $limit] percent at $missed of the $compared points that have figures of both."
-        lappend lines "The largest is [format %.1f [dict get $worst error]] percent, at [dict get $worst corner] with [dict get $worst cload] pF,\
+        lappend lines "The largest is [format %.2f [dict get $worst error]] percent, at [dict get $worst corner] with [dict get $worst cload] pF,\
             where the model reads [format %.1f [dict get $worst model_undershoot]] mV and the transistors\
             [format %.1f [dict get $worst transistor_undershoot]] mV." ""
+    }
+
+    set above 0
+    set both 0
+    foreach entry $entries {
+        if {![dict exists $entry overshoot_gap]} continue
+        incr both
+        if {[dict get $entry overshoot_gap] > 0} {
+            incr above
+        }
+    }
+    set worst [largest $entries overshoot_gap]
+    if {$worst ne ""} {
+        lappend lines "The overshoot has no limit in the specification. The model's is above the transistors' at $above of\
+            the $both points that have both, and the largest gap is [format %+.1f [dict get $worst overshoot_gap]] percent, at\
+            [dict get $worst corner] with [dict get $worst cload] pF ([format %.1f [dict get $worst model_overshoot]] mV\
+            against [format %.1f [dict get $worst transistor_overshoot]] mV)." ""
     }
 
     lappend lines "## With each capacitance's own fit" ""
@@ -391,7 +437,7 @@ proc model_records::loadsweep {fits limits limit run out} {
     lappend lines "| corner | rail capacitance (pF) | undershoot, model (mV) | undershoot, transistors (mV) | undershoot error (%) | overshoot, model (mV) | overshoot, transistors (mV) |"
     lappend lines "|---|---|---|---|---|---|---|"
     foreach row $bench_rows {
-        set error [cell $row undershoot_error_pct]
+        set error [cell $row undershoot_error_pct %.2f]
         if {[dict exists $row undershoot_error_pct] && [dict get $row undershoot_error_pct] > $limit} {
             append error " (miss)"
         }
@@ -400,7 +446,7 @@ proc model_records::loadsweep {fits limits limit run out} {
     lappend lines ""
     set worst [largest $bench_rows undershoot_error_pct]
     if {$worst ne ""} {
-        lappend lines "The largest error with each capacitance's own fit is [format %.1f [dict get $worst undershoot_error_pct]] percent, at\
+        lappend lines "The largest error with each capacitance's own fit is [format %.2f [dict get $worst undershoot_error_pct]] percent, at\
             [dict get $worst corner] with [dict get $worst cload] pF." ""
     }
     if {[llength $failures] > 0} {
@@ -429,14 +475,15 @@ proc model_records::psr {fits transistors limits tables run out} {
     variable psr_caps
     variable psr_frequencies
     variable psr_gap_db
+    variable rest_window
     set corners [corners $limits]
     set runs [runs [file join $fits spec model] $corners [intended $corners [list cload $fit_loads]]]
     set transistor_runs [runs [file join $transistors spec psr] $corners [intended $psr_corners [list cload $psr_caps iload $psr_loads]]]
     set made [made $fits]
     osdi
-    set tables [file normalize $tables]
-    file delete -force $tables
-    file mkdir [file join $tables runs]
+    set tables_folder [file normalize $tables]
+    file delete -force $tables_folder
+    file mkdir [file join $tables_folder runs]
 
     set entries {}
     set failures {}
@@ -451,9 +498,9 @@ proc model_records::psr {fits transistors limits tables run out} {
                 set entry [dict create corner $corner load $load cload $cload]
                 set name ${corner}_${load}_$cload
                 if {[dict get $fit fitted]} {
-                    if {[catch {model_spectrum [file join $tables runs] $name [dict get $fit param] [supply $directory] $load $cload \
-                            [file join $tables $name.txt]} rows]} {
-                        lappend failures "$corner, [load_words $load], [picofarads $cload] pF: the model gave no spectrum ($rows)"
+                    if {[catch {model_spectrum [file join $tables_folder runs] $name [dict get $fit param] [supply $directory] $load $cload \
+                            [file join $tables_folder $name.txt]} rows]} {
+                        lappend failures "$corner, [load_words $load], [picofarads $cload] pF: no spectrum, because $rows"
                     } else {
                         foreach frequency $psr_frequencies {
                             dict set entry model_$frequency [at_frequency $rows $frequency]
@@ -485,7 +532,8 @@ proc model_records::psr {fits transistors limits tables run out} {
     lappend lines "We drive VIN of the Verilog-A model with ripple from 10 Hz to 100 MHz, at a steady 50 uA and 10 mA with"
     lappend lines "0 and 100 pF on the rail, with every corner's parameters fitted at 100 pF. At tt and ss_hot the"
     lappend lines "transistors take the same points in the supply rejection bench, which sweeps to 10 MHz. Figures are"
-    lappend lines "VOUT over VIN in dB, so the lower figure is the better rejection." ""
+    lappend lines "VOUT over VIN in dB, so the lower figure is the better rejection. The model's DC solution can settle"
+    lappend lines "off regulation, so a point where the model rests outside [join $rest_window { to }] V gives no spectrum." ""
     lappend lines "Written by $run. The fits come from $made, in $fits,"
     lappend lines "and the transistors' spectra from the runs in $transistors. The transistor figures come from the"
     lappend lines "extracted core with the other blocks as schematics, and all others from the model. The model's"
