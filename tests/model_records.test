@@ -195,6 +195,12 @@ test records-overshoot-none {no transistor overshoot leaves no gap} -body {
     model_records::overshoot_gap 100.0 0.0
 } -returnCodes error -result "the transistor overshoot is 0.0 mV, so no relative gap exists"
 
+# CELLS
+test records-cell {a figure is rounded, a missing one named, and a rounded zero has no sign} -body {
+    list [model_records::cell {gap -11.34} gap] [model_records::cell {gap 4.8} gap %.2f] [model_records::cell {} gap] \
+        [model_records::cell {gap -0.04} gap]
+} -result {-11.3 4.80 {no figure} 0.0}
+
 # LARGEST
 test records-largest-first {the largest error is taken when it comes first} -body {
     dict get [model_records::largest {{corner ss_hot error 31.0} {corner tt error 12.5} {corner ff_hot}} error] corner

@@ -283,7 +283,12 @@ proc model_records::cell {entry field {format %.1f}} {
     if {![dict exists $entry $field]} {
         return "no figure"
     }
-    return [format $format [dict get $entry $field]]
+    set text [format $format [dict get $entry $field]]
+    # A value that rounds to zero is printed without its sign.
+    if {[regexp {^-0\.?0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
 }
 
 proc model_records::write {path lines} {
@@ -425,8 +430,8 @@ proc model_records::loadsweep {fits limits limit run out} {
     }
     set worst [largest $entries overshoot_gap]
     if {$worst ne ""} {
-        lappend lines "The overshoot has no limit in the specification. The model's is above the transistors' at $above of\
-            the $both points that have both, and the largest gap is [format %+.1f [dict get $worst overshoot_gap]] percent, at\
+        lappend lines "The overshoot has no limit in the specification. The model overshoots more than the transistors at\
+            $above of the $both points that have both, and the largest gap is [format %+.1f [dict get $worst overshoot_gap]] percent, at\
             [dict get $worst corner] with [dict get $worst cload] pF ([format %.1f [dict get $worst model_overshoot]] mV\
             against [format %.1f [dict get $worst transistor_overshoot]] mV)." ""
     }
