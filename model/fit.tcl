@@ -699,7 +699,9 @@ quit 0
 .end"
 }
 
-# Supply rejection of the model at a steady load, from 10 Hz to 100 MHz.
+# Supply rejection of the model at a steady load, from 10 Hz to 100 MHz. The load is a resistor,
+# because with an ideal current source the model's DC solution could land far off regulation, and a
+# rest outside 1.17 to 1.23 V prints no figure.
 proc fit::psr_deck {settings load cload preamble loader table} {
     variable reference
     set vdd [dict get $settings vdd]
@@ -709,13 +711,19 @@ $preamble
 vsupply supply 0 dc $vdd ac 1
 rsupply supply vin 1
 vref vref 0 dc $reference
-iload vout 0 dc $load
+rload vout 0 [expr {$reference/[number $load]}]
 cload vout 0 $cload
 nmodel vin 0 vref vout reedrail_fit
 
 .control
 $loader
 op
+let vout_rest = v(vout)
+echo \"vout_rest_v = \$&vout_rest\"
+if (vout_rest lt 1.17) + (vout_rest gt 1.23) gt 0
+  echo \"Error: the model rests at \$&vout_rest V, outside 1.17 to 1.23 V\"
+  quit 1
+end
 ac dec 20 10 100meg
 let rejection = db(v(vout)/v(vin))
 let missing = 1e30
@@ -845,6 +853,19 @@ proc fit::response_cost {measured modelled} {
         error "the small load step does not move VOUT"
     }
     return [expr {sqrt($error/$size)}]
+}
+
+# A SPICE number with an engineering suffix, as signoff passes a row's value.
+proc fit::number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]} {
+        error "'$text' is no SPICE number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$value*$scale}]
 }
 
 # LINEAR PATH IN THE LOOP

@@ -271,6 +271,15 @@ test response-flat {a step that does not move VOUT is an error} -body {
     fit::response_cost {{0 0.0} {1e-6 0.0}} {{0 0.0} {1e-6 0.0}}
 } -returnCodes error -result "the small load step does not move VOUT"
 
+# NUMBERS
+test number-suffix {engineering suffixes are read} -body {
+    list [fit::number 100p] [fit::number 0] [fit::number 0.0] [fit::number 10m] [fit::number 2meg]
+} -result {1e-10 0.0 0.0 0.01 2000000.0}
+
+test number-garbled {a value that is no number is an error} -body {
+    fit::number 100pF
+} -returnCodes error -result "'100pF' is no SPICE number"
+
 # PARAMETER CHECK
 proc fit_parameters {} {
     return {gm1_light 4e-6 gm1_heavy 8e-6 iq1_light 1e-7 iq1_heavy 1e-6 tau_bias 3e-7 down_lag 1e-9

@@ -237,9 +237,8 @@ proc model_records::model_step {directory name param vdd cload} {
         overshoot [expr {1e3*[dict get $figures overshoot_v]}]]
 }
 
-# The model's DC solution can settle off regulation, and the rejection deck does not print it. The
-# loader therefore solves the same operating point before the deck does and prints VOUT, and a
-# spectrum around a rest outside the window is refused.
+# The model's DC solution can settle off regulation. The rejection deck prints VOUT at rest and stops
+# outside 1.17 to 1.23 V, and a spectrum around a rest outside the window is refused here too.
 proc model_records::rest_check {text} {
     variable rest_window
     set rest [dict get [fit::figures $text {vout_rest_v}] vout_rest_v]
@@ -253,8 +252,7 @@ proc model_records::rest_check {text} {
 # The model's spectrum goes to TABLE with the header that make plots reads.
 proc model_records::model_spectrum {directory name param vdd load cload table} {
     set settings [dict create vdd $vdd]
-    set loader "[loader]\nop\nlet vout_rest = v(vout)\necho \"vout_rest_v = \$&vout_rest\""
-    set text [fit::simulate $directory $name [fit::psr_deck $settings $load $cload ".include $param" $loader $name.txt]]
+    set text [fit::simulate $directory $name [fit::psr_deck $settings $load $cload ".include $param" [loader] $name.txt]]
     rest_check $text
     set rows [spectrum [file join $directory $name.txt] rejection]
     set stream [open $table w]
