@@ -361,37 +361,40 @@ in both decks, an LVS match and 66.5 degrees of margin at 50 uA and 100 pF.
 Typical curves
 --------------
 
-The curves are written by ``make plots``. The run of each (command, corner, date, commit, and
-whether it is the model, the schematic or the extracted core) is to be filled in here when the
-pictures are committed.
+The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit 5b5d2bc, 2026-12-25,
+each from its bench run through ``signoff sim records/plots.toml``. The transistor curves come from
+the extracted core with the other blocks as schematics. The model's curves come from ``make
+model-psr``, and the histogram from the 300-sample record of ``make mismatch300``.
 
 .. figure:: plots/loop_gain.png
 
-   Loop gain and phase at the VSENSE break, at 50 uA and 10 mA. Run to be filled.
+   Loop gain and phase at the VSENSE break, at 50 uA and 10 mA with 100 pF, at tt and ss_hot.
 
 .. figure:: plots/load_step.png
 
-   VOUT through the 50 uA to 10 mA step and back with 200 ns edges. Run to be filled.
+   VOUT through the 50 uA to 10 mA step and back with 200 ns edges, with 100 pF at tt and ss_hot
+   and with 0 pF at ss_hot.
 
 .. figure:: plots/psr.png
 
-   Supply rejection on VOUT against frequency. Run to be filled.
+   Supply rejection on VOUT against frequency at tt, 50 uA and 10 mA with 100 pF, transistors
+   against the model. The model reads far better rejection than the transistors below 1 MHz.
 
 .. figure:: plots/startup.png
 
-   VOUT and the bias current through the 10 us input ramp. Run to be filled.
+   VIN, VOUT and the bias current through the 10 us input ramp, at tt and ss_cold, 50 uA and 10 mA.
 
 .. figure:: plots/dropout.png
 
-   VOUT against VIN at the low end of the input range. Run to be filled.
+   VOUT against VIN at 10 mA, VIN falling slowly from 1.95 V, at tt, ss_hot and ss_cold.
 
 .. figure:: plots/load_regulation.png
 
-   VOUT against load current from 50 uA to 10 mA. Run to be filled.
+   VOUT against load current from 50 uA to 10 mA, raised slowly, at every corner.
 
 .. figure:: plots/mismatch_histogram.png
 
-   Spread of a figure over mismatch samples. Run to be filled.
+   VOUT at 10 mA over 300 mismatch samples at ss_cold and 1.5 V, with the 1.15 and 1.25 V limits.
 
 .. figure:: layout.png
 
