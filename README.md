@@ -179,7 +179,8 @@ make check    # the test command: unit tests, then signoff run on every configur
 .ci/run installs the Debian packages that the build uses and calls `make check`. The records below
 are too long for CI and are make targets. make crossings was made on 2026-12-25 on the extracted core
 with the compensation set on it, make mismatch300 on 2026-12-25 on the extracted core at commit
-1871fff, and the model's two records on the model of this release. make loadsweep, make
+1871fff, and the model's two records on 2026-12-25 from the fits of make model-fits at commit
+3c722dd, whose model and circuit this release keeps. make loadsweep, make
 loadstep-sweep and make compensation-share were made on 2026-12-24 on the schematic of the circuit
 with M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
 
@@ -187,8 +188,8 @@ with M16H and the earlier capacitor values (commit 2e1da21), before the core was
 |---|---|---|
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
 | make mismatch300 | doc/mismatch300.md, records/mismatch300_values.csv | 300 samples each, extracted core: VOUT at 10 mA at ss_cold from 1.1834 to 1.2142 V, none outside 1.15 to 1.25 V; ground current at tt 7 of 300 over 6 uA (worst 6.816 uA); rejection at 100 kHz at ss_hot 6 of 300 outside -25 dB (worst -24.682 dB) |
-| make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF at every corner's fit, with the transistors' figures at 0, 10, 30 and 100 pF |
-| make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, with the transistors' spectrum at tt and ss_hot |
+| make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF with every corner's fit at 100 pF, against the transistors at 0, 10, 30 and 100 pF: undershoot within 20 percent at 17 of 20 points (misses at ss_hot with 100 pF and at ff_hot with 0 and 10 pF), and the model's overshoot larger at all 20 |
+| make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, against the transistors at tt and ss_hot: the model reads 18 to 29 dB better at 1 kHz and 100 kHz, so its spectrum is no design figure |
 | make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and not at 10 uA |
 | make loadstep-sweep | doc/loadstep_sweep.md | 223.7 mV at ss_hot with 0 pF and 147.0 mV with 100 pF; the rail is quiet at rest at every point |
 | make compensation-share | doc/compensation_share.rst | without CQ, CA and CB the margin at ff_hot, 50 uA and 100 pF is 16.9 degrees; without CQ the closed loop peaks by 15.0 dB |
