@@ -168,7 +168,7 @@ headroom are also run at both ends of the input range at every corner, and the d
 Electrical characteristics
 --------------------------
 
-Every column comes from one CI run (.ci/run, ``make check``) on a fresh clone of commit d901663 on
+Every column comes from one CI run (.ci/run, ``make check``) on a fresh clone of commit 9a5fb8b on
 2026-12-25, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
 except where a row names a longer record. In that run the core is simulated as extracted from its
 layout, and the reference buffer, the bias generator and the pass device as schematics. Mismatch
@@ -330,7 +330,7 @@ figures are the worst of the 30 samples that sign-off runs, unless they name the
    * - model's supply rejection
      - 10 mA, at 1 kHz and 100 kHz
      - -92.8 dB and -52.6 dB (100 pF)
-     - -51.4 dB at 1 kHz (ff_hot, 100 pF), -43.5 dB at 100 kHz (ss_hot)
+     - -83.7 dB at 1 kHz and -43.5 dB at 100 kHz (ss_hot)
      - not applicable
      - none
      - model

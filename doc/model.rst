@@ -84,7 +84,7 @@ Limits of the model
   ss_hot and turns on earlier than the transistors' at 0 pF at ff_hot, and the row misses at those
   two points (Design failures, "Model agreement traded between 0 and 100 pF").
 - The model's supply rejection at 100 kHz and 10 mA reads 17 to 24 dB better than the transistors'
-  in the CI run of d901663. Its gate follows VIN only through the fitted capacitances, and the
+  in the CI run of 9a5fb8b. Its gate follows VIN only through the fitted capacitances, and the
   ripple that the reference buffer and the core's own supply nodes carry has no path in it. make
   model-psr records how far it lies off.
 - The release is fitted at heavy load only, and the overshoot after a release is printed without a

@@ -76,7 +76,7 @@ is written by `make layout-picture` (tools/layout_picture.py) from the GDS that 
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make check`) on a fresh clone of commit d901663 on
+Every figure below comes from one run of .ci/run (`make check`) on a fresh clone of commit 9a5fb8b on
 2026-12-25. The core is simulated as extracted from its layout, and the reference buffer, the bias
 generator and the pass device as schematics, in every transistor row; the model's rows come from the
 Verilog-A model fitted in the same run. The table is copied from the build/signoff/reedrail/spec/table.md
@@ -122,7 +122,8 @@ margin of 66.5 degrees at 50 uA and 100 pF at its worst corner. All four planted
 signoff/reedrail.toml are caught, among them cgd_at_cq_size, which the model's row on its fitted
 gate-to-rail capacitance catches, and the layout fault of the core is caught by LVS.
 
-The model bench of the same run, the model against the transistors on the load step:
+The model bench of the same run, the model against the transistors on the load step (identical to
+the run of d901663 before it):
 
 | corner | cload | transistors, undershoot | model, undershoot | error | transistors, overshoot | model, overshoot |
 |---|---|---|---|---|---|---|
