@@ -460,6 +460,7 @@ does neither. Every law fitted on them left at least one point of the model's ro
 and each variant moved the misses between points. The best, the one in the model now, reads 20.0 %
 at ff_hot with 0 pF and 23.2 % at ss_hot with 100 pF, and 0.5 to 14.1 % elsewhere. These did worse
 at one of the two points or both (figures at ss_hot with 100 pF, then at ff_hot with 0 pF):
+
 - a strong-inversion loss in the pass device's current and the gate's answer carried through the
   integrator instead of a conductance (24.5 % at ss_hot with 100 pF, 19.8 % at ff_hot with 0 pF);
 - the slow ramp weighted double (18.9 % and 25.2 %), or each ramp weighted by how near its rate lies
@@ -468,5 +469,6 @@ at one of the two points or both (figures at ss_hot with 100 pF, then at ff_hot 
   (28.2 % and 20.6 %, and 21.0 % at tt with 100 pF);
 - a scale on the pull-down fitted to a 2 mA load step of the closed loop, which the model could not
   follow at all (53 to 113 percent rms).
+
 At ss_hot with 100 pF the model's first dip matches, and its gate ends the dip 30 mV higher than the
 transistors', so the rail cannot recover before the load ramp ends and the second dip sets the figure.
