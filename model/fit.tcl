@@ -855,17 +855,17 @@ proc fit::response_cost {measured modelled} {
     return [expr {sqrt($error/$size)}]
 }
 
-# A SPICE number with an engineering suffix, as signoff passes a row's value.
+# A SPICE number with an engineering suffix, as signoff and the decks spell it (0.0, 10p, 50u, 1e-11)
 proc fit::number {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
         error "'$text' is no SPICE number"
     }
     set scale 1.0
     if {$suffix ne ""} {
         set scale [dict get $scales [string tolower $suffix]]
     }
-    return [expr {$value*$scale}]
+    return [expr {double($value)*$scale}]
 }
 
 # LINEAR PATH IN THE LOOP

@@ -117,11 +117,11 @@ test records-rest-missing {a run that printed no rest is an error} -body {
 
 # POINTS
 test records-quantity {SPICE numbers are read with their scale} -body {
-    lmap value {10p 0.0 50u 1meg 1e-11 2.5m} {format %.6g [model_records::quantity $value]}
+    lmap value {10p 0.0 50u 1meg 1e-11 2.5m} {format %.6g [fit::number $value]}
 } -result {1e-11 0 5e-05 1e+06 1e-11 0.0025}
 
 test records-quantity-garbled {a word that is no SPICE number is an error} -body {
-    model_records::quantity 10pf
+    fit::number 10pf
 } -returnCodes error -result "'10pf' is no SPICE number"
 
 test records-folder {a run folder gives its corner and parameters as numbers} -body {

@@ -30,19 +30,6 @@ proc model_records::text {path} {
     return $text
 }
 
-# A SPICE number with its scale suffix, as signoff and the decks spell it (0.0, 10p, 50u, 1e-11)
-proc model_records::quantity {value} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $value -> number suffix]} {
-        error "'$value' is no SPICE number"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {double($number)*$scale}]
-}
-
 proc model_records::corners {limits} {
     set corners {}
     set inside 0
@@ -68,7 +55,7 @@ proc model_records::corners {limits} {
 proc model_records::point_key {corner parameters} {
     set words [list $corner]
     foreach {name value} [lsort -stride 2 -index 0 $parameters] {
-        lappend words "$name=[format %.6g [quantity $value]]"
+        lappend words "$name=[format %.6g [fit::number $value]]"
     }
     return [join $words]
 }
@@ -274,7 +261,7 @@ proc model_records::overshoot_gap {model transistors} {
 
 # WRITING
 proc model_records::picofarads {value} {
-    return [format %g [expr {1e12*[quantity $value]}]]
+    return [format %g [expr {1e12*[fit::number $value]}]]
 }
 
 proc model_records::cell {entry field {format %.1f}} {
@@ -452,14 +439,19 @@ proc model_records::loadsweep {fits limits limit run out} {
         lappend lines "The largest error with each capacitance's own fit is [format %.2f [dict get $worst undershoot_error_pct]] percent, at\
             [dict get $worst corner] with [dict get $worst cload] pF." ""
     }
-    if {[llength $failures] > 0} {
-        lappend lines "## Runs without a figure" ""
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-        lappend lines ""
+    write $out [concat $lines [failure_lines $failures]]
+}
+
+# The runs that left no figure, as a section of a record
+proc model_records::failure_lines {failures} {
+    if {[llength $failures] == 0} {
+        return {}
     }
-    write $out $lines
+    set lines [list "## Runs without a figure" ""]
+    foreach failure $failures {
+        lappend lines "- $failure"
+    }
+    return [concat $lines [list ""]]
 }
 
 # SUPPLY REJECTION RECORD
@@ -620,14 +612,7 @@ proc model_records::psr {fits transistors limits tables run out} {
         lappend lines $line
     }
     lappend lines ""
-    if {[llength $failures] > 0} {
-        lappend lines "## Runs without a figure" ""
-        foreach failure $failures {
-            lappend lines "- $failure"
-        }
-        lappend lines ""
-    }
-    write $out $lines
+    write $out [concat $lines [failure_lines $failures]]
 }
 
 # MAIN
