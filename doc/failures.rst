@@ -472,3 +472,10 @@ at one of the two points or both (figures at ss_hot with 100 pF, then at ff_hot 
 
 At ss_hot with 100 pF the model's first dip matches, and its gate ends the dip 30 mV higher than the
 transistors', so the rail cannot recover before the load ramp ends and the second dip sets the figure.
+
+Model's rejection printed from a failed operating point
+-------------------------------------------------------
+The model bench's rejection deck loaded the model with an ideal 10 mA source. At ff_hot the model's
+DC solution failed to converge and landed near -1e10 V, and the deck still printed a rejection of
+-51 dB at 1 kHz from that point. The deck now loads the model with a resistor, prints VOUT at rest
+and stops when it lies outside 1.17 to 1.23 V. At ff_hot with 100 pF it now reads -89.0 dB.
