@@ -3,7 +3,7 @@ CELLS := reedrail_refbuf reedrail_bias reedrail_core reedrail_pass
 XHOME := $(CURDIR)/build/xhome
 XSCHEM := HOME=$(XHOME) xschem --rcfile xschem/xschemrc -q -x -n -s
 
-.PHONY: all netlists schematics layout layout-picture sim test check loadsweep mismatch300 crossings loadstep-sweep compensation-share clean
+.PHONY: all netlists schematics layout layout-picture sim test check loadsweep mismatch300 release-mismatch crossings loadstep-sweep compensation-share clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -107,6 +107,29 @@ mismatch300: netlists layout
 	  printf '\n## Output at ss_cold and 1.5 V input\n\n'; cat $(MISMATCH300)/ss_cold/spec/table.md; \
 	  printf '\n## Ground current at tt and 1.8 V input\n\n'; cat $(MISMATCH300)/tt/spec/table.md; \
 	  printf '\n## Supply rejection at ss_hot, 10 mA and 100 pF\n\n'; cat $(MISMATCH300)/ss_hot/spec/table.md; } > doc/mismatch300.md
+
+# 30 mismatch samples of the rail after a load release at ss_hot, with 30 and 100 pF, the light load
+# drawn by an ideal sink and by 24 kohm. A sample left in a cycle is a result to record, so only a
+# missing or incomplete table stops the target.
+RELEASE_MISMATCH := build/release_mismatch
+
+release-mismatch: netlists layout
+	-signoff sim records/release_mismatch.toml release --samples 30 -j $$(nproc) --out $(RELEASE_MISMATCH)
+	test -s $(RELEASE_MISMATCH)/spec/table.md
+	tclsh tools/mismatch_count.tcl 30 \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_30p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_30p_resistor "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_100p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_100p_resistor "max 2" > $(RELEASE_MISMATCH)/counts.md
+	{ printf '# Load release over mismatch\n\n'; \
+	  printf 'Written by make release-mismatch on %s from the tables that signoff sim leaves in $(RELEASE_MISMATCH)/spec/,\n' "$$(date +%F)"; \
+	  printf 'with the circuit and benches of commit %s and signoff'"'"'s fixed seeds 1 to 30. The bench is benches/release.sp\n' '$(MISMATCH300_COMMIT)'; \
+	  printf 'at ss_hot: 50 uA to 10 mA and back with 200 ns edges, 20 us at 10 mA, and the rail read from 15 to 20 us\n'; \
+	  printf 'after the release. Every figure comes from the extracted core with the other blocks as schematics,\n'; \
+	  printf 'although signoff'"'"'s status words say "on the schematic" for every row. A rail at rest reads a few\n'; \
+	  printf 'microvolts, and one left in a cycle reads 100 mV or more.\n\n'; \
+	  cat $(RELEASE_MISMATCH)/counts.md; \
+	  printf '\n## Every point\n\n'; cat $(RELEASE_MISMATCH)/spec/table.md; } > doc/release_mismatch.md
 
 # peak deviation at 0 to 100 pF and after 1 to 20 us at 50 uA between steps, at every corner; a missed
 # row is a result to record, so only a missing table stops the target
