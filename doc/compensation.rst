@@ -330,35 +330,43 @@ Step detectors M15 and M16
 --------------------------
 
 M16 pulls VG down when the rail droops and M15 pulls it up when the rail jumps. Both are off
-at rest, and both read the rail through two coupling capacitors, CGP and CGN.
+at rest. They read the rail through two coupling capacitors, CGP (0.38 pF) onto GP and CGN
+(0.10 pF) onto GN, and each detector uses only the sense gate whose diode takes the current of
+its own edge.
 
-* GP is held by the diode MGP at 200 nA and GN by the diode MGN at 200 nA. CGP and CGN
-  couple a fall of VOUT onto both nodes, so on a droop the PMOS copies of MGP conduct more
-  and the NMOS copies of MGN conduct less.
-* N16 is fed by M16P (five copies of MGP, 1.0 uA) and drained by M16K (nine copies of MGN,
-  1.8 uA). At rest M16K wins, and the follower M16F supplies the difference and holds N16
-  about 100 mV below the level at which M16 conducts. A droop turns M16P up and M16K down
-  together, so the surplus of M16P appears after some 25 mV of droop. The surplus flows into
-  the diode M16D, and M16 (24 copies of M16D) sinks it from VG.
+* GP is held by the PMOS diode MGP at 200 nA. When the rail falls, CGP draws its current
+  through MGP, so GP stays within a few tens of mV of rest and MGP's current follows the slope
+  of the fall. GN is the NMOS mirror image and follows the slope of a rise.
+* N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) and drained by M16K, a fixed 1.4 uA
+  from NBIAS in fingers of MGPB's size. At rest M16K wins, and the follower M16F supplies the
+  difference and holds N16 below the level at which M16 conducts. A fall faster than about
+  0.4 mV/ns (0.14 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H, the
+  surplus flows into the diode M16D, and M16 (16 copies of M16D) sinks it from VG. When the rail
+  stops falling, MGP's extra current dies away with GP's own time constant of some 20 ns, and M16
+  lets go without waiting for the rail to climb back.
 * M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE
   sits above VREFB. It sinks from N16 and holds M16 off on the slow fall after a release.
-* M16H copies M14 and sinks from N16 while the summing stage pulls VG up, so M16 cannot fight
-  the pull-up after an overshoot.
+* M16H copies M14 at about four times its current, which is what M11 pulls up, and sinks from
+  N16 while the summing stage pulls VG up, so M16 cannot fight the pull-up after an overshoot.
 * The cascode M16C holds M16's drain near the VDS of M16D, so the rest current does not
   follow VG through the short channel.
-* M15 is the mirror image on N15 (M15N, one copy of MGN, against M15K, three copies of MGP),
-  with the follower M15F and the diode M15D, and it sources into VG through M15C.
+* M15 is the mirror image on N15: M15N, one copy of MGN, against M15K, a fixed 600 nA from
+  PBIAS, with the follower M15F and the diode M15D. It sources into VG through M15C.
 * The follower references (M16B1/M16B2 and M15B1/M15B2) run from stacks of four series
   devices at about 25 nA.
 
-CGN was 0.58 pF and is now 0.34 pF. GN carries the gates of M16K, MGN and M15N, and a larger CGN couples more of
-the rail's fall onto it, so M16 fires earlier. Going from 0.29 to 0.58 pF took the ss_hot
-step from 156.4 to 154.3 mV on the nested Miller loop. It draws no current at rest.
+The other sense gate of each edge must stay out of its detector. On a fall GN follows the rail
+down with its diode off and recovers only at its 200 nA bias, and on a rise GP does the same
+upward. A copy of that gate holds its detector on for some 15 ns after the rail has turned,
+long enough to overshoot the rail at 50 uA, and the pull-up of the summing stage then turns the
+pass device off and lets the rail fall into the next pulse. The quiet_after_release row reads
+the rail 15 to 20 us after a release to 50 uA drawn by an ideal sink at 0 to 100 pF, and make
+release-mismatch runs 30 samples at ss_hot ("Load release over mismatch").
 
-Every ratio is built from equal fingers. The follower keeps M16 off only while M16K
-outweighs M16P. If mismatch reverses the ratio, the surplus flows into M16D at rest and M16
-sinks some microamps from VG, so the ratio (1.8 for M16 with M16Q's help, 3.0 for M15) is set
-by mismatch and not by speed.
+The ratio of M16K to M16P sets the dead zone and the margin against mismatch. If mismatch
+raises M16P above M16K, M16Q and M16H together, the surplus flows into M16D at rest and M16
+sinks some microamps from VG. M16K is a long-channel copy of the bias, so most of the spread
+comes from the M16P/MGP mirror.
 
 The currents of the pull devices in the same runs (50 uA, 100 pF) are:
 

@@ -119,10 +119,13 @@ Operating conditions
    * - load current
      - 50 uA to 10 mA
      - a resistor through the power-up (24 kohm for 50 uA, 120 ohm for 10 mA), and an ideal
-       source added once the rail is up
+       source added once the rail is up. The release bench draws the 50 uA from an ideal sink
+       instead, turned on at 20 us, because a resistor adds 42 uS of damping to the rail that a
+       current-source load does not give
    * - load edges
      - 200 ns
-     - 50 uA to 10 mA and back at 60 and 80 us (loadstep), a 10 us ramp at 100 us (regulation)
+     - 50 uA to 10 mA and back at 60 and 80 us (loadstep) and at 30 and 50 us (release), a
+       10 us ramp at 100 us (regulation)
    * - rail capacitance
      - 0 to 100 pF
      - on VOUT, in addition to the bare rail of about 0.35 pF
@@ -475,10 +478,16 @@ topology and its three compensation techniques and changed the following.
        the first M15 and M16 never fired. M16Q holds M16 off while the rail is high after a release.
      - Design review findings R1 and F3, Design failures ("Load step of 219 to 313 mV", "Load
        release set by M16 firing late")
-   * - M16H, a twin of M14 on N16
+   * - M16H, about four times M14, on N16
      - The rail at ss_hot with 10 and 30 pF sat in a 170 mV cycle at rest, M16 fighting the
        summing stage's pull-up.
      - Design failures ("Limit cycle at rest at ss_hot with 10 and 30 pF")
+   * - each step detector on the sense gate of its own edge, M16K and M15K from the bias lines,
+       M16 at 16 fingers
+     - A copy of the other sense gate held the detector on after the rail had turned, and the rail
+       stayed in a 150 to 260 mV cycle after a release to 50 uA from an ideal sink.
+     - Design review findings G5, Design failures ("Limit cycle after a load release at light
+       load")
    * - MPG, a 7 um2 gate capacitor on PG
      - On the extracted core the local loop of CQ through M7, the M5/M6 mirror and M8 rang
        (10.9 degrees on one mismatch sample).
@@ -495,7 +504,7 @@ topology and its three compensation techniques and changed the following.
 
 The ground current at 50 uA is 5.00 uA at tt against the paper's 1.83 uA at 30 uA, and on the
 schematic the step detectors drew about 3 uA of it (Compensation, "Step detectors M15 and M16"). The
-compensation takes 2.96 pF of cap_mim_m3_1 with the sense capacitors, against the paper's 0.5 pF.
+compensation takes 2.95 pF of cap_mim_m3_1 with the sense capacitors, against the paper's 0.5 pF.
 
 The paper's stability conditions of Section 2.2 were recomputed with SKY130 transconductances in
 Compensation ("The paper's conditions, recomputed"). That arithmetic was made at tt and 50 uA on

@@ -219,3 +219,9 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
        with MHC and MHN kept symmetric. The layout notes now say what the row is.
      - open until the GmH pair is redrawn interleaved. The kit has no gradient model, so no row or
        run can show the offset.
+   * - G5
+     - Release to 50 uA from an ideal sink, 10 to 30 pF: the rail cycles at 150 to 260 mV (16 of
+       30 samples at ss_hot).
+     - severe
+     - M16K, M15K on bias currents; CGP 0.38 pF; M16 at 16 fingers.
+     - quiet_after_release, make release-mismatch

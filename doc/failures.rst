@@ -479,3 +479,44 @@ The model bench's rejection deck loaded the model with an ideal 10 mA source. At
 DC solution failed to converge and landed near -1e10 V, and the deck still printed a rejection of
 -51 dB at 1 kHz from that point. The deck now loads the model with a resistor, prints VOUT at rest
 and stops when it lies outside 1.17 to 1.23 V. At ff_hot with 100 pF it now reads -89.0 dB.
+
+Limit cycle after a load release at light load
+----------------------------------------------
+With the light load drawn by an ideal current sink, the rail on the extracted core stayed in a cycle
+of 150 to 260 mV at 5 to 11 MHz after a release from 10 mA to 50 uA: 188.9 mV at ff_hot with 10 pF
+in the release bench, and 16 of 30 mismatch samples at ss_hot with 30 pF (157 to 265 mV). The
+24 kohm light load of the other benches damps the nominal dice, and quiet_after_step read only the
+nominal die at 100 pF, so no row saw it.
+
+Every period had three parts. M16 fired late in a fall and went on pulling VG down after the rail
+had turned, so the pass device overshot the rail. The summing stage's pull-up M11 then drove VG
+above its rest level and turned the pass device off, and the rail fell at the load's 50 uA until
+M16 fired again. M16 kept pulling because M16K copied GN. On a fall GN follows the rail down with
+its diode off and recovers only at its 200 nA bias, so after a long fall M16K stayed off and the
+rest current of M16P alone drove M16 at some 24 uA until the rail had climbed back.
+
+These were tried on copies of the extracted netlist, in a shortened release bench that reads the
+rail 3 to 8 us after the release, at ff_hot with 10 pF, at tt and ss at 85 C and 1.95 V with
+10 pF and on eight cycling mismatch samples at ss_hot with 30 pF:
+
+- M16H at four times its size rested at ff_hot, but three ss_hot samples still cycled at 228 to
+  262 mV. The load step at ss_hot rose from 192.3 to 196.5 mV.
+- M16 at 16 of its 24 fingers left two of eleven cases in a cycle (206 and 18 mV), and at 12
+  fingers rested but read 207.3 mV of load step at ss_hot.
+- An ideal clamp that held VG at most 0.1 V above its rest level left a 121 mV cycle.
+- M16K on a fixed current, so that M16 reads GP alone, rested, but the load step rose to 253 mV
+  at ss_hot and 186 mV at ff_cold. CGP at 0.28 pF brought it to 203 and 143 mV, and at 0.42 pF
+  to 193 and 135 mV, but one sample then rang for 7 us.
+- With M15K also on a fixed current, CGP at 0.38 pF and CGN at 0.10 pF, one sample still cycled
+  at 180 mV. Four fingers of M16H (W=1, L=1) ended it on every case run, but the output
+  impedance at ff_hot, 50 uA and 100 pF then peaked by 6.28 dB against the 6 dB of
+  output_peaking. The NBIAS track, new in the channel under the detector rows, also lay beside
+  V1N and was moved away.
+- A single short M16H (W=1, L=0.25) held the peaking at 5.88 dB, but two samples cycled again.
+  Eight regular-threshold M16H fingers did the same. Fewer M16 fingers lower the detector's gain
+  without touching the peaking: at 20 fingers one sample still cycled, and 18 fingers rested on
+  every case run.
+
+The circuit now has M16K and M15K as fixed currents from NBIAS and PBIAS, so that each detector
+reads only the sense gate that follows its own edge's slope, CGP at 0.38 pF and CGN at 0.10 pF
+(the MIM of the two is unchanged), a short M16H, and M16 and M16C at 16 fingers.

@@ -12,7 +12,7 @@ Floorplan
 ---------
 
 The core is three cells stacked bottom to top, 2 um apart, with the columns of the shared nets on
-the right. It measures 147.7 um by 124.6 um.
+the right. It measures 147.7 um by 128.2 um.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,9 @@ Matching
   is mirrored and not common-centroid, and a gradient across the row gives it an offset. MHC and
   MHN flank the centre tap.
 * M1/M3 and M2/M4 are interdigitated, and M5/M6 interleaved by fingers (M5 M6 M6, tap, M5 M5 M6).
-* The detector ratios are interleaved from equal fingers with each diode at the centre of its
-  copies: MGN with M16K and M15N, MGP with M16P and M15K, M16D inside M16, M15D inside M15.
+* MGN stands beside M15N, its only copy, and MGP between the fingers of M16P. M16D stands
+  inside M16, and M15D inside M15. M16K and M15K are copies of the bias lines and stand in the
+  detector rows beside the devices they feed.
 * The four Ma1 fingers sit together at the top edge, beside the pass device. CMP and CMN sit side
   by side.
 

@@ -177,20 +177,19 @@ set stack16 {{tap n VIN 2 up} M16BS1 {M16BS2 "" 1} M16BS3 {M16BS4 "" 1} {tap n V
 
 # PULL-DOWN AND GN DETECTOR
 # Every device on N16 sits in one stretch of the row, so that N16, the slowest node of the droop
-# path, carries little wiring. M16K is drawn in three pieces around MGN and M15N, which keeps its
-# centroid between the two, and each piece shares its drain diffusion between fingers.
-set outputs {{tap p VSS 2} {M16 12} M16D {M16 12} {M16K 4} M15N {M16K 1} MGN {M16K 4}
+# path, carries little wiring. M16K, a sink from NBIAS, stands between M16 and the GN detector.
+set outputs {{tap p VSS 2} {M16 8} M16D {M16 8} {M16K "" 0 down} M15N MGN
     {M16F "" 1 down} {M16Q "" 0 down} {M16H "" 0 down} {tap p VSS 2}}
 set outputp {{MGNB "" 0 down} {tap n VIN 2}}
 
 # PULL-UP, CASCODES AND GP DETECTOR
 # M16C stands over M16, the GP detector over the GN detector, and the pull-up over the clamps of
-# the pull-down. MGP, M16P and M15K share one centroid. The last well tap is longer than the others,
-# which keeps the detector pads of this row clear of those below in the channel between them.
+# the pull-down. MGP stands between the fingers of M16P, and M15K, a source from PBIAS, beside
+# the pull-up. The last well tap is longer than the others, which keeps the detector pads of this
+# row clear of those below in the channel between them.
 set cascode {{tap p VSS 2 up} M16C}
-set inputp {{tap n VIN 2 up} M15F
-    {M16P 2 1 down} {M15K 2 1 down} {MGP "" 1 down} {M16P 2 1 down} {M15K 1 1 down} {M16P 1 1 down}
-    {tap n VIN 2 up} {M15 4 1 down} {M15D "" 1 down} {M15 4 1 down} M15C {tap n VIN 3.3 up}}
+set inputp {{tap n VIN 2 up} M15F {M16P 2 1 down} {MGP "" 1 down} {M16P 3 1 down}
+    {tap n VIN 2 up} {M15 4 1 down} {M15D "" 1 down} {M15 4 1 down} M15C {M15K "" 1} {tap n VIN 3.3 up}}
 set inputn {{MGPB "" 1} {tap p VSS 2 up}}
 
 # CLASS AB CONTROL, SUMMING STAGE AND RELEASE CLAMP STACK
@@ -206,7 +205,7 @@ set summing {{tap p VSS 2 up} {M12 2 1 down} {M12D "" 1 down} {M12 2 1 down} {M1
 # track, with N15 above it, which follows N16 part of the way on a step and so loads it less than a
 # fixed net would. Strips of li and met1 join neighbouring gates and drains of one net within a row,
 # so that N16, GN, GP and N15 need few stubs. The replica
-# starts under the GN detector, and the clamp stack follows it under M16F.
+# starts under M16K, and the clamp stack follows it under M16F.
 set outputrow [list outputs $outputs outputp $outputp]
 set stackrow [list replica16 $replica16 stack16 $stack16]
 set detector [expr {$right - [parts_width $outputrow] + [parts_width [list head [lrange $outputs 0 3]]] + [um 0.5]}]
@@ -214,22 +213,22 @@ set row1 [parts_row [expr {3 * $pitch}] [expr {$detector - [um 3] + [parts_width
 joined_channel 0 {F16S2 F16S4 B16} $row1
 
 set bottom [parts_top stack16 replica16]
-set nets {F16S3 PBIAS F16 VSS VIN D2 V1N}
+set nets {F16S3 PBIAS F16 VSS NBIAS VIN D2 V1N}
 set row2 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right $outputrow]
 set row2 [without $row2 [concat [bridge_gates $outputrow $row2 1 3 {1 2}] \
-    [bridge_gates $outputrow $row2 4 8 {4 5 6 7}] [bridge_drains $outputrow $row2 9 11 {10 11}]]]
+    [bridge_gates $outputrow $row2 5 6 {5}] [bridge_drains $outputrow $row2 7 9 {8 9}]]]
 joined_channel $bottom $nets [concat $row1 $row2]
 
 set bottom [parts_top outputs outputp]
 set nets {N16 N15 X16 GN GP X15}
 set inputrow [list cascode $cascode inputp $inputp inputn $inputn]
 set row3 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right $inputrow]
-set row3 [without $row3 [concat [bridge_gates $inputrow $row3 4 9 {4 5 6 7 8}] \
-    [diode_link $inputrow $row3 6] [bridge_gates $inputrow $row3 11 13 {12 13}]]]
+set row3 [without $row3 [concat [bridge_gates $inputrow $row3 4 6 {4 5}] \
+    [diode_link $inputrow $row3 5] [bridge_gates $inputrow $row3 8 10 {9 10}]]]
 joined_channel $bottom $nets [concat $row2 $row3]
 
 set bottom [parts_top cascode inputp inputn]
-set nets {NCAS PCAS NBIAS VIN VSS VG F15 F15S3 N13 N14 V1 VBP VBN SBD}
+set nets {NCAS PCAS NBIAS PBIAS VIN VSS VG F15 F15S3 N13 N14 V1 VBP VBN SBD}
 set row4 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right \
     [list replica15 $replica15 controln $controln controlp $controlp summing $summing]]
 joined_channel $bottom $nets [concat $row3 $row4]

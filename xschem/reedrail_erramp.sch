@@ -244,26 +244,26 @@ C {lab_pin.sym} 420 2050 0 1 {name=l147 lab=VIN}
 C {lab_pin.sym} 420 2080 0 1 {name=l148 lab=VIN}
 T {pulls VG up, x4} 340 2125 0 0 0.2 0.2 {}
 T {STEP SENSE} 360 2250 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2340 0 0 {name=CGP model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2340 0 0 {name=CGP model=cap_mim_m3_1 W=13.6 L=13.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 2310 0 0 {name=l149 lab=GP}
 C {lab_pin.sym} 400 2370 0 0 {name=l150 lab=VOUT}
-T {0.14 pF, falls with the rail} 340 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2340 0 0 {name=MGPB L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.38 pF, the fall's slope into MGP} 340 2385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2340 0 0 {name=MGPB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 2310 0 1 {name=l151 lab=GP}
 C {lab_pin.sym} 800 2340 0 0 {name=l152 lab=NBIAS}
 C {lab_pin.sym} 840 2370 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 840 2340 0 1 {name=l154 lab=VSS}
-T {200 nA, sets GP} 760 2385 0 0 0.2 0.2 {}
+T {200 nA, sets GP, one finger of M16K's size} 760 2385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 2340 0 0 {name=MGP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2370 0 1 {name=l155 lab=GP}
 C {lab_pin.sym} 1220 2340 0 0 {name=l156 lab=GP}
 C {lab_pin.sym} 1260 2310 0 1 {name=l157 lab=VIN}
 C {lab_pin.sym} 1260 2340 0 1 {name=l158 lab=VIN}
 T {GP diode, W=2 fingers for matching} 1180 2385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2340 0 0 {name=CGN model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 2340 0 0 {name=CGN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 2310 0 0 {name=l159 lab=GN}
 C {lab_pin.sym} 1660 2370 0 0 {name=l160 lab=VOUT}
-T {0.34 pF, falls with the rail} 1600 2385 0 0 0.2 0.2 {}
+T {0.1 pF, the rise's slope into MGN} 1600 2385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 2340 0 0 {name=MGNB L=4 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 2370 0 1 {name=l161 lab=GN}
 C {lab_pin.sym} 2060 2340 0 0 {name=l162 lab=PBIAS}
@@ -283,24 +283,24 @@ C {lab_pin.sym} 380 2860 0 0 {name=l170 lab=GP}
 C {lab_pin.sym} 420 2830 0 1 {name=l171 lab=VIN}
 C {lab_pin.sym} 420 2860 0 1 {name=l172 lab=VIN}
 T {5x MGP, 1 uA at rest} 340 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2860 0 0 {name=M16K L=0.5 W=18 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2860 0 0 {name=M16K L=4 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 2830 0 1 {name=l173 lab=N16}
-C {lab_pin.sym} 800 2860 0 0 {name=l174 lab=GN}
+C {lab_pin.sym} 800 2860 0 0 {name=l174 lab=NBIAS}
 C {lab_pin.sym} 840 2890 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 840 2860 0 1 {name=l176 lab=VSS}
-T {9x MGN, outweighs M16P at rest} 760 2905 0 0 0.2 0.2 {}
+T {7x MGPB, 1.4 uA, outweighs M16P at rest} 760 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 2860 0 0 {name=M16Q L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2830 0 1 {name=l177 lab=N16}
 C {lab_pin.sym} 1220 2860 0 0 {name=l178 lab=D2}
 C {lab_pin.sym} 1260 2890 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1260 2860 0 1 {name=l180 lab=VSS}
 T {2x M2, level hold-off, 0.2 uA at rest} 1180 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 2860 0 0 {name=M16H L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 2860 0 0 {name=M16H L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 2830 0 1 {name=l181 lab=N16}
 C {lab_pin.sym} 1640 2860 0 0 {name=l182 lab=V1N}
 C {lab_pin.sym} 1680 2890 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1680 2860 0 1 {name=l184 lab=VSS}
-T {twin of M14, off-hold while M11 pulls up} 1600 2905 0 0 0.2 0.2 {}
+T {about 4x M14, off-hold while M11 pulls up} 1600 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 2860 0 0 {name=M16BS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 2890 0 1 {name=l185 lab=F16}
 C {lab_pin.sym} 2060 2860 0 0 {name=l186 lab=PBIAS}
@@ -349,18 +349,18 @@ C {lab_pin.sym} 800 3380 0 0 {name=l214 lab=N16}
 C {lab_pin.sym} 840 3410 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 840 3380 0 1 {name=l216 lab=VSS}
 T {takes the surplus of M16P} 760 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 3380 0 0 {name=M16C L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 3380 0 0 {name=M16C L=0.15 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 3350 0 1 {name=l217 lab=VG}
 C {lab_pin.sym} 1220 3380 0 0 {name=l218 lab=NCAS}
 C {lab_pin.sym} 1260 3410 0 1 {name=l219 lab=X16}
 C {lab_pin.sym} 1260 3380 0 1 {name=l220 lab=VSS}
 T {cascode, holds M16 at its diode's VDS} 1180 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 3380 0 0 {name=M16 L=0.15 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 3380 0 0 {name=M16 L=0.15 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 3350 0 1 {name=l221 lab=X16}
 C {lab_pin.sym} 1640 3380 0 0 {name=l222 lab=N16}
 C {lab_pin.sym} 1680 3410 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1680 3380 0 1 {name=l224 lab=VSS}
-T {24x M16D, under 50 nA at rest} 1600 3425 0 0 0.2 0.2 {}
+T {16x M16D, under 50 nA at rest} 1600 3425 0 0 0.2 0.2 {}
 T {RELEASE PULL-UP} 360 3550 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3640 0 0 {name=M15N L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 3610 0 1 {name=l225 lab=N15}
@@ -368,12 +368,12 @@ C {lab_pin.sym} 380 3640 0 0 {name=l226 lab=GN}
 C {lab_pin.sym} 420 3670 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 420 3640 0 1 {name=l228 lab=VSS}
 T {copies MGN, 200 nA at rest} 340 3685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 3640 0 0 {name=M15K L=0.35 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 3640 0 0 {name=M15K L=4 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 3670 0 1 {name=l229 lab=N15}
-C {lab_pin.sym} 800 3640 0 0 {name=l230 lab=GP}
+C {lab_pin.sym} 800 3640 0 0 {name=l230 lab=PBIAS}
 C {lab_pin.sym} 840 3610 0 1 {name=l231 lab=VIN}
 C {lab_pin.sym} 840 3640 0 1 {name=l232 lab=VIN}
-T {3x MGP, outweighs M15N at rest} 760 3685 0 0 0.2 0.2 {}
+T {600 nA from PBIAS, outweighs M15N at rest} 760 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 3640 0 0 {name=M15BS1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 3610 0 1 {name=l233 lab=F15}
 C {lab_pin.sym} 1220 3640 0 0 {name=l234 lab=NBIAS}

@@ -72,46 +72,49 @@ fet M12 nfet_01v8 {VG N13 VSS VSS} -w 2 -l 0.5 -nf 4 -note "pulls VG down, x4"
 fet M11D pfet_01v8 {N14 N14 VIN VIN} -w 0.5 -l 0.5 -note "mirror diode"
 fet M11 pfet_01v8 {VG N14 VIN VIN} -w 2 -l 0.5 -nf 4 -note "pulls VG up, x4"
 
-# Both step detectors read the rail through CGP and CGN. Each sets a copy from one sense gate
-# against a larger copy from the other, so its node stays put until the rail has moved by some
-# 25 mV, and then both halves push the same way. Below a ratio of 1 the detector conducts at rest,
-# and mismatch spreads the ratio with a sigma of about 0.22 in its logarithm. A follower holds each
-# idle node just below turn-on, because charging it up from the rail cost more than 10 ns.
-# The sense diodes stay at 200 nA. At lower current the sense gates recover slowly, M16 fires on
-# the 0.5 V/us fall after a release, and the rail went into a 120 mV cycle.
+# Each detector reads the rail on the sense gate whose diode takes the current of its own edge,
+# GP on a fall and GN on a rise. The diode holds that gate within a few tens of mV of rest, so the
+# copy follows the rail's slope and lets go as soon as the rail turns. The other gate follows the
+# rail's level with nothing to stop it and recovers only at its 200 nA bias, so a detector built
+# on it stays on after the rail has turned, long enough to overshoot the rail at light load. The
+# sense diodes stay at 200 nA, because slower sense gates let M16 fire on the slow fall after a
+# release.
 group "STEP SENSE"
-cap CGP cap_mim_m3_1 {GP VOUT} -w 8.3 -l 8.3 -note "0.14 pF, falls with the rail"
-fet MGPB nfet_01v8 {GP NBIAS VSS VSS} -w 2 -l 4 -nf 2 -note "200 nA, sets GP"
+cap CGP cap_mim_m3_1 {GP VOUT} -w 13.6 -l 13.6 -note "0.38 pF, the fall's slope into MGP"
+fet MGPB nfet_01v8 {GP NBIAS VSS VSS} -w 2 -l 4 -note "200 nA, sets GP, one finger of M16K's size"
 fet MGP pfet_01v8 {GP GP VIN VIN} -w 2 -l 0.35 -note "GP diode, W=2 fingers for matching"
-cap CGN cap_mim_m3_1 {GN VOUT} -w 13 -l 13 -note "0.34 pF, falls with the rail"
+cap CGN cap_mim_m3_1 {GN VOUT} -w 7 -l 7 -note "0.1 pF, the rise's slope into MGN"
 fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
 fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
+
+# M16K and M15K are fixed currents from NBIAS and PBIAS. M16K is built from fingers of MGPB's
+# size, so that its ratio to M16P holds over the corners.
 
 # M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE sits
 # above VREFB. It sinks from N16 and keeps M16 off on the slow fall after a release, where M16
 # otherwise pulled VG down while the rail was still 50 mV high and set the release peak.
 
-# M16H copies M14 and holds M16 off while the summing stage pulls VG up. Without it the rail at
-# ss_hot with 10 to 30 pF stayed in a 170 mV cycle at 12.5 MHz after a large kick. Each M16 pulse
-# overshot the rail, the overshoot cut MFN off and left V1N high, M11 then held the pass device off,
-# and the rail fell into the next pulse, so M11 and M16 each averaged about 6 uA. M16H's rest
-# current widens the dead zone, so M16B1 has one finger and the clamp sets N16 some 25 mV higher.
+# M16H copies M14 at about four times its current, which is what M11 pulls up, and holds M16 off
+# while the summing stage pulls VG up, so that M16 cannot fight the pull-up after an overshoot. A
+# short device keeps its load on V1N small, because the output impedance's peaking at ff_hot
+# follows it. Its rest current widens the dead zone, so M16B1 has one finger and the clamp sets
+# N16 some 25 mV higher.
 group "DROOP PULL-DOWN"
 fet M16P pfet_01v8 {N16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
-fet M16K nfet_01v8 {N16 GN VSS VSS} -w 18 -l 0.5 -nf 9 -note "9x MGN, outweighs M16P at rest"
+fet M16K nfet_01v8 {N16 NBIAS VSS VSS} -w 14 -l 4 -nf 7 -note "7x MGPB, 1.4 uA, outweighs M16P at rest"
 fet M16Q nfet_01v8 {N16 D2 VSS VSS} -w 4 -l 1 -nf 4 -note "2x M2, level hold-off, 0.2 uA at rest"
-fet M16H nfet_01v8_lvt {N16 V1N VSS VSS} -w 1 -l 1 -note "twin of M14, off-hold while M11 pulls up"
+fet M16H nfet_01v8_lvt {N16 V1N VSS VSS} -w 1 -l 0.25 -note "about 4x M14, off-hold while M11 pulls up"
 series_stack M16BS pfet_01v8 F16 PBIAS VIN 4 2 4 "25 nA into the clamp stack, 4 in series"
 fet M16B1 nfet_01v8 {F16 F16 B16 VSS} -w 1 -l 0.5 -note "replica of M16F, one finger pays for M16H's dead zone"
 fet M16B2 nfet_01v8 {B16 B16 VSS VSS} -w 1 -l 0.15 -note "replica of M16D"
 fet M16F nfet_01v8 {VIN F16 N16 VSS} -w 1 -l 0.5 -note "clamp, feeds M16K's surplus"
 fet M16D nfet_01v8 {N16 N16 VSS VSS} -w 1 -l 0.15 -note "takes the surplus of M16P"
-fet M16C nfet_01v8 {VG NCAS X16 VSS} -w 24 -l 0.15 -nf 24 -note "cascode, holds M16 at its diode's VDS"
-fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 24 -l 0.15 -nf 24 -note "24x M16D, under 50 nA at rest"
+fet M16C nfet_01v8 {VG NCAS X16 VSS} -w 16 -l 0.15 -nf 16 -note "cascode, holds M16 at its diode's VDS"
+fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 16 -l 0.15 -nf 16 -note "16x M16D, under 50 nA at rest"
 
 group "RELEASE PULL-UP"
 fet M15N nfet_01v8 {N15 GN VSS VSS} -w 2 -l 0.5 -note "copies MGN, 200 nA at rest"
-fet M15K pfet_01v8 {N15 GP VIN VIN} -w 6 -l 0.35 -nf 3 -note "3x MGP, outweighs M15N at rest"
+fet M15K pfet_01v8 {N15 PBIAS VIN VIN} -w 12 -l 4 -nf 3 -note "600 nA from PBIAS, outweighs M15N at rest"
 series_stack M15BS nfet_01v8 F15 NBIAS VSS 4 1 4 "25 nA out of the clamp stack, 4 in series"
 fet M15B1 pfet_01v8 {F15 F15 B15 VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15F, 2 fingers"
 fet M15B2 pfet_01v8 {B15 B15 VIN VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15D, 2 fingers"

@@ -54,8 +54,8 @@ the paper (doc/compensation.rst).
 
 The compensation capacitors (CMP and CMN 0.5 pF each, CGD 0.7 pF, CQ 0.3 pF, CA and CB 0.1 pF each)
 come to 2.49 pF of cap_mim_m3_1 with the buffer's Cbuffer. The two sense capacitors of the step
-detectors (CGP 0.14 pF and CGN 0.34 pF) add coupling outside the loop, so the regulator holds 2.96 pF
-of MIM in all by area, within the 3 pF budget, and 2.67 pF of it is in the core. These values were
+detectors (CGP 0.38 pF and CGN 0.10 pF) add coupling outside the loop, so the regulator holds 2.95 pF
+of MIM in all by area, within the 3 pF budget, and 2.66 pF of it is in the core. These values were
 set on the extracted core. The current buffers that carry CA, CB and CQ run at about 150 nA, and on
 the schematic of the earlier values the margin at ff_hot, 50 uA and 100 pF fell to 16.9 degrees
 without those three capacitors, so the loop depends on the paper's compensation. CGD stays as an inner Miller capacitor, because the Q-reduction condition of the
@@ -66,7 +66,7 @@ paper asks for about 1 pF of CQ at these transconductances.
 ![reedrail_core](doc/layout.png)
 
 reedrail_core is drawn by the Magic Tcl scripts in layout/ from the device tables, as three cells
-stacked under one top script (doc/layout.rst). It measures 147.7 um by 124.6 um, within the 150 um
+stacked under one top script (doc/layout.rst). It measures 147.7 um by 128.2 um, within the 150 um
 square of the plan, and signoff/reedrail_core.toml holds it to zero DRC errors in the kit's KLayout
 deck and Magic's full rules, an LVS match and its own phase-margin row. Every configuration simulates
 the extracted core, with the other blocks as schematics. In the gm row the GmL pair (MLA, MLB) shares
