@@ -368,7 +368,9 @@ raises M16P above M16K, M16Q and M16H together, the surplus flows into M16D at r
 sinks some microamps from VG. M16K is a long-channel copy of the bias, so most of the spread
 comes from the M16P/MGP mirror.
 
-The currents of the pull devices in the same runs (50 uA, 100 pF) are:
+The currents of the pull devices on the load step at 50 uA and 100 pF (the loadstep bench's
+stimulus, scratch copies of the extracted core of commit f52341e with 0 V probes in the drains of
+M15C and M16C) are:
 
 .. list-table::
    :header-rows: 1
@@ -380,37 +382,38 @@ The currents of the pull devices in the same runs (50 uA, 100 pF) are:
      - M16 peak on the release
      - M15 peak on the release
    * - tt
-     - 23 nA
-     - 3 nA
-     - 33.6 uA
-     - 9.2 uA
-     - 2.6 uA
-   * - ss_cold
-     - 10 nA
-     - 0 nA
-     - 25.8 uA
-     - 10.6 uA
-     - 1.4 uA
-   * - ss_hot
      - 26 nA
-     - 2 nA
-     - 48.3 uA
-     - 12.4 uA
-     - 3.0 uA
+     - 7 nA
+     - 34.6 uA
+     - 3.8 uA
+     - 0.1 uA
+   * - ss_cold
+     - 7 nA
+     - 0 nA
+     - 17.5 uA
+     - 3.2 uA
+     - 0.1 uA
+   * - ss_hot
+     - 21 nA
+     - 5 nA
+     - 38.5 uA
+     - 3.3 uA
+     - 0.1 uA
    * - ff_cold
-     - 17 nA
-     - 6 nA
-     - 20.6 uA
-     - 5.6 uA
-     - 1.9 uA
+     - 30 nA
+     - 12 nA
+     - 27.6 uA
+     - 3.2 uA
+     - 0.1 uA
    * - ff_hot
-     - 50 nA
-     - 4 nA
-     - 35.0 uA
-     - 4.5 uA
-     - 2.3 uA
+     - 73 nA
+     - 8 nA
+     - 43.1 uA
+     - 0.8 uA
+     - 0.1 uA
 
-The detectors draw about 3 uA from VIN, most of the ground current at 50 uA.
+On a release into 100 pF the rail rises at about 0.5 V/us, too slowly for M15, and the summing
+stage brings VG up alone.
 
 Supply rejection
 ----------------

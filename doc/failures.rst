@@ -520,3 +520,12 @@ rail 3 to 8 us after the release, at ff_hot with 10 pF, at tt and ss at 85 C and
 The circuit now has M16K and M15K as fixed currents from NBIAS and PBIAS, so that each detector
 reads only the sense gate that follows its own edge's slope, CGP at 0.38 pF and CGN at 0.10 pF
 (the MIM of the two is unchanged), a short M16H, and M16 and M16C at 16 fingers.
+
+Latch-up tap distance after the detectors were redrawn
+------------------------------------------------------
+M16K and M15K, redrawn as single long-channel devices, took the place of shorter pieces and
+pushed the far fingers of M16K and the second half of M15 more than 15 um from the nearest tap of
+their own kind, which the core's DRC reports as LU.2 and LU.3. The layout was changed without the
+core's DRC being run again. A p tap now stands between M16K and M15N and an n tap between M15C and
+M15K. The p tap is 1.5 um long, which keeps its stub in the channel below clear of the well tap of
+the clamp stack under it.

@@ -178,7 +178,7 @@ set stack16 {{tap n VIN 2 up} M16BS1 {M16BS2 "" 1} M16BS3 {M16BS4 "" 1} {tap n V
 # PULL-DOWN AND GN DETECTOR
 # Every device on N16 sits in one stretch of the row, so that N16, the slowest node of the droop
 # path, carries little wiring. M16K, a sink from NBIAS, stands between M16 and the GN detector.
-set outputs {{tap p VSS 2} {M16 8} M16D {M16 8} {M16K "" 0 down} M15N MGN
+set outputs {{tap p VSS 2} {M16 8} M16D {M16 8} {M16K "" 0 down} {tap p VSS 1.5} M15N MGN
     {M16F "" 1 down} {M16Q "" 0 down} {M16H "" 0 down} {tap p VSS 2}}
 set outputp {{MGNB "" 0 down} {tap n VIN 2}}
 
@@ -189,7 +189,8 @@ set outputp {{MGNB "" 0 down} {tap n VIN 2}}
 # row clear of those below in the channel between them.
 set cascode {{tap p VSS 2 up} M16C}
 set inputp {{tap n VIN 2 up} M15F {M16P 2 1 down} {MGP "" 1 down} {M16P 3 1 down}
-    {tap n VIN 2 up} {M15 4 1 down} {M15D "" 1 down} {M15 4 1 down} M15C {M15K "" 1} {tap n VIN 3.3 up}}
+    {tap n VIN 2 up} {M15 4 1 down} {M15D "" 1 down} {M15 4 1 down} M15C
+    {tap n VIN 2 up} {M15K "" 1} {tap n VIN 3.3 up}}
 set inputn {{MGPB "" 1} {tap p VSS 2 up}}
 
 # CLASS AB CONTROL, SUMMING STAGE AND RELEASE CLAMP STACK
@@ -216,7 +217,7 @@ set bottom [parts_top stack16 replica16]
 set nets {F16S3 PBIAS F16 VSS NBIAS VIN D2 V1N}
 set row2 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right $outputrow]
 set row2 [without $row2 [concat [bridge_gates $outputrow $row2 1 3 {1 2}] \
-    [bridge_gates $outputrow $row2 5 6 {5}] [bridge_drains $outputrow $row2 7 9 {8 9}]]]
+    [bridge_gates $outputrow $row2 6 7 {6}] [bridge_drains $outputrow $row2 8 10 {9 10}]]]
 joined_channel $bottom $nets [concat $row1 $row2]
 
 set bottom [parts_top outputs outputp]

@@ -360,7 +360,7 @@ C {lab_pin.sym} 1680 3350 0 1 {name=l221 lab=X16}
 C {lab_pin.sym} 1640 3380 0 0 {name=l222 lab=N16}
 C {lab_pin.sym} 1680 3410 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1680 3380 0 1 {name=l224 lab=VSS}
-T {16x M16D, under 50 nA at rest} 1600 3425 0 0 0.2 0.2 {}
+T {16x M16D, under 80 nA at rest} 1600 3425 0 0 0.2 0.2 {}
 T {RELEASE PULL-UP} 360 3550 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3640 0 0 {name=M15N L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 3610 0 1 {name=l225 lab=N15}

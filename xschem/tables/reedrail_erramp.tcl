@@ -110,7 +110,7 @@ fet M16B2 nfet_01v8 {B16 B16 VSS VSS} -w 1 -l 0.15 -note "replica of M16D"
 fet M16F nfet_01v8 {VIN F16 N16 VSS} -w 1 -l 0.5 -note "clamp, feeds M16K's surplus"
 fet M16D nfet_01v8 {N16 N16 VSS VSS} -w 1 -l 0.15 -note "takes the surplus of M16P"
 fet M16C nfet_01v8 {VG NCAS X16 VSS} -w 16 -l 0.15 -nf 16 -note "cascode, holds M16 at its diode's VDS"
-fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 16 -l 0.15 -nf 16 -note "16x M16D, under 50 nA at rest"
+fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 16 -l 0.15 -nf 16 -note "16x M16D, under 80 nA at rest"
 
 group "RELEASE PULL-UP"
 fet M15N nfet_01v8 {N15 GN VSS VSS} -w 2 -l 0.5 -note "copies MGN, 200 nA at rest"
