@@ -369,8 +369,8 @@ sinks some microamps from VG. M16K is a long-channel copy of the bias, so most o
 comes from the M16P/MGP mirror.
 
 The currents of the pull devices on the load step at 50 uA and 100 pF (the loadstep bench's
-stimulus, scratch copies of the extracted core of commit f52341e with 0 V probes in the drains of
-M15C and M16C) are:
+stimulus, run on copies of the extracted core of commit 490b735 with 0 V probes in the drains of
+M15C and M16C, outside the project's benches) are:
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +384,7 @@ M15C and M16C) are:
    * - tt
      - 26 nA
      - 7 nA
-     - 34.6 uA
+     - 34.3 uA
      - 3.8 uA
      - 0.1 uA
    * - ss_cold
@@ -396,19 +396,19 @@ M15C and M16C) are:
    * - ss_hot
      - 21 nA
      - 5 nA
-     - 38.5 uA
+     - 38.4 uA
      - 3.3 uA
      - 0.1 uA
    * - ff_cold
      - 30 nA
      - 12 nA
-     - 27.6 uA
+     - 27.3 uA
      - 3.2 uA
      - 0.1 uA
    * - ff_hot
      - 73 nA
      - 8 nA
-     - 43.1 uA
+     - 42.5 uA
      - 0.8 uA
      - 0.1 uA
 

@@ -529,3 +529,17 @@ their own kind, which the core's DRC reports as LU.2 and LU.3. The layout was ch
 core's DRC being run again. A p tap now stands between M16K and M15N and an n tap between M15C and
 M15K. The p tap is 1.5 um long, which keeps its stub in the channel below clear of the well tap of
 the clamp stack under it.
+
+Supply rejection over mismatch at the edge of its limit
+-------------------------------------------------------
+With two taps added to the core, the extraction numbered the devices in another order, and the
+30 fixed seeds drew other dice: psr_100k_mismatch read -24.79 dB at ss_hot (3 of 30 samples
+outside -25 dB) against -25.19 dB before, with the nominal die unchanged at -26.15 dB. The row
+had sat about 2 sigma inside its limit (the 300-sample record had 6 of 300 outside), so it passed
+or failed by the draw. MAL and MAH now copy 4/10 of the pass-current replica into each
+common-gate cell instead of 3/10, which raises gm1 at 10 mA. On copies of the extracted netlist
+the 30 samples at ss_hot moved from a mean of -26.12 dB (worst -24.79) to -27.61 dB (worst
+-26.31), and at ss_cold from -27.74 to -29.30 dB. An earlier try at 4/10 had cost two ss_cold
+samples their mirror headroom ("Supply rejection limited by the adaptive share at ss_cold"); the
+mirror M5/M6 has been enlarged since, and the 30 ss_cold samples hold. The worst phase margin at
+10 mA fell from 59.6 to 55.5 degrees (ss_cold, 100 pF).

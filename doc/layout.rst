@@ -37,7 +37,9 @@ channel holds one met3 track for each net, in an order written by hand. Every te
 track on a met2 stub. A net shared between cells runs on a met4 column at a fixed x
 (``::columnplan`` in lib.tcl), and the top script joins each column over the whole stack. The top
 plates of the capacitors reach their columns on met5. The supply columns are 1.6 um wide. Every
-port is labelled on its column in the top cell.
+port is labelled on its column in the top cell. Taps stand among the devices of every row, so that
+no diffusion lies more than 15 um from a tap of its substrate or well (the kit's latch-up rules
+LU.2 and LU.3); a long device such as M16K or M15K has a tap beside it.
 
 Matching
 --------

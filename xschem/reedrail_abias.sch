@@ -68,15 +68,15 @@ C {lab_pin.sym} 380 520 0 0 {name=l34 lab=AN}
 C {lab_pin.sym} 420 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 520 0 1 {name=l36 lab=VSS}
 T {diode, 25 nA to 5 uA} 340 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 520 0 0 {name=MAL L=2 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 520 0 0 {name=MAL L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 490 0 1 {name=l37 lab=ABL}
 C {lab_pin.sym} 800 520 0 0 {name=l38 lab=AN}
 C {lab_pin.sym} 840 550 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 840 520 0 1 {name=l40 lab=VSS}
-T {3/10 into GmL, 1.5 uA at 10 mA, for PSR at 100 kHz} 760 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 520 0 0 {name=MAH L=2 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/10 into GmL, 2 uA at 10 mA, for PSR at 100 kHz} 760 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 520 0 0 {name=MAH L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 490 0 1 {name=l41 lab=ABH}
 C {lab_pin.sym} 1220 520 0 0 {name=l42 lab=AN}
 C {lab_pin.sym} 1260 550 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1260 520 0 1 {name=l44 lab=VSS}
-T {3/10 into GmH, 1.5 uA at 10 mA, for PSR at 100 kHz} 1180 565 0 0 0.2 0.2 {}
+T {4/10 into GmH, 2 uA at 10 mA, for PSR at 100 kHz} 1180 565 0 0 0.2 0.2 {}

@@ -19,5 +19,5 @@ fet MAK nfet_01v8 {AC AC VSS VSS} -w 0.42 -l 8 -note "keeps MA4 on, a few nA"
 
 group "COPY MIRROR"
 fet MA3 nfet_01v8 {AN AN VSS VSS} -w 10 -l 2 -nf 10 -note "diode, 25 nA to 5 uA"
-fet MAL nfet_01v8 {ABL AN VSS VSS} -w 3 -l 2 -nf 3 -note "3/10 into GmL, 1.5 uA at 10 mA, for PSR at 100 kHz"
-fet MAH nfet_01v8 {ABH AN VSS VSS} -w 3 -l 2 -nf 3 -note "3/10 into GmH, 1.5 uA at 10 mA, for PSR at 100 kHz"
+fet MAL nfet_01v8 {ABL AN VSS VSS} -w 4 -l 2 -nf 4 -note "4/10 into GmL, 2 uA at 10 mA, for PSR at 100 kHz"
+fet MAH nfet_01v8 {ABH AN VSS VSS} -w 4 -l 2 -nf 4 -note "4/10 into GmH, 2 uA at 10 mA, for PSR at 100 kHz"

@@ -178,16 +178,19 @@ make check    # the test command: unit tests, then signoff run on every configur
 ```
 
 .ci/run installs the Debian packages that the build uses and calls `make check`. The records below
-are too long for CI and are make targets. make crossings was made on 2026-12-25 on the extracted core
-with the compensation set on it, make mismatch300 on 2026-12-25 on the extracted core at commit
-1871fff, and the model's two records on 2026-12-25 from the fits of make model-fits at commit
-3c722dd, whose model and circuit this release keeps. make loadsweep, make
-loadstep-sweep and make compensation-share were made on 2026-12-24 on the schematic of the circuit
-with M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
+are too long for CI and are make targets. make release-mismatch was made on 2026-12-25 on the
+extracted core of commit 490b735, the circuit of this release. The others were made before the step
+detectors were last changed (M16K and M15K on fixed bias currents, CGP and CGN resized, M16 at 16
+fingers) and have not been run again on this circuit: make crossings and make mismatch300 on
+2026-12-25 on the extracted core at commit 1871fff, the model's two records on 2026-12-25 from the
+fits of make model-fits at commit 3c722dd, and make loadsweep, make loadstep-sweep and make
+compensation-share on 2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor
+values (commit 2e1da21), before the core was drawn:
 
 | target | record | result |
 |---|---|---|
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
+| make release-mismatch | doc/release_mismatch.md | 30 samples at ss_hot after a release to 50 uA, with 30 and 100 pF, the 50 uA from an ideal sink and through 24 kohm, extracted core: all 120 at rest, at most 0.0025 mV peak to peak against 2 mV |
 | make mismatch300 | doc/mismatch300.md, records/mismatch300_values.csv | 300 samples each, extracted core: VOUT at 10 mA at ss_cold from 1.1834 to 1.2142 V, none outside 1.15 to 1.25 V; ground current at tt 7 of 300 over 6 uA (worst 6.816 uA); rejection at 100 kHz at ss_hot 6 of 300 outside -25 dB (worst -24.682 dB) |
 | make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF with every corner's fit at 100 pF, against the transistors at 0, 10, 30 and 100 pF: undershoot within 20 percent at 17 of 20 points (misses at ss_hot with 100 pF and at ff_hot with 0 and 10 pF), and the model's overshoot larger at all 20 |
 | make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, against the transistors at tt and ss_hot: the model reads 18 to 29 dB better at 1 kHz and 100 kHz, so its spectrum is no design figure |
@@ -204,13 +207,13 @@ every row; the runs' summaries name the core as extracted and only the other blo
 |---|---|
 | xschem/ | leaf schematics, typed out by draw.tcl from the device tables in xschem/tables/ |
 | spice/ | reedrail_core.spice and reedrail.spice, hand-written |
-| benches/ | the ngspice testbenches: regulation, stability, loadstep, psr, startup, refbuf, kit_gm for the compensation arithmetic, and dropout_sweep and load_sweep for the plots |
+| benches/ | the ngspice testbenches: regulation, stability, loadstep, release, psr, startup, refbuf, loadstep_repeat for the load-step sweep, kit_gm and pass_cgg for the compensation arithmetic, and dropout_sweep and load_sweep for the plots |
 | layout/ | the Magic Tcl scripts of reedrail_core: lib.tcl, gm.tcl, control.tcl, bias.tcl and the top script |
 | signoff/ | reedrail.toml, reedrail_core.toml, the locked limits, pending |
 | tests/ | unit tests of our own measurement code (tests/all.tcl), cases/ with their inputs, faults/ with the planted faults |
 | tools/ | the generators of the records (loadsweep.tcl, loadstep_sweep.tcl, compensation_share.tcl, mismatch_count.tcl, model_records.tcl), plots.tcl for make plots, and layout_picture.py |
 | model/ | reedrail.va, the Verilog-A model, and fit.tcl, the model bench that fits it at each corner (doc/model.rst) |
-| records/ | crossings.toml, loadstep_sweep.toml, compensation_share.toml and plots.toml, the configurations of records and plots, and mismatch300_values.csv |
+| records/ | crossings.toml, loadstep_sweep.toml, compensation_share.toml, release_mismatch.toml and plots.toml, the configurations of records and plots, and mismatch300_values.csv |
 | doc/ | datasheet.rst, model.rst, compensation.rst, layout.rst, design_review.rst, failures.rst, the records, plots/ and layout.png |
 
 The loop gain in stability.sp and refbuf.sp is measured by Tian's double injection. The margin is the
