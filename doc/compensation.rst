@@ -41,7 +41,7 @@ cap_mim_m3_1, so reedrail_pass holds only the pass device and its wire loads.
      - inner Miller across the pass device
 
 The sum is 2.20 pF by area at 2 fF/um2. With the reference buffer's 0.29 pF it is 2.49 pF, and
-with the step detectors' sense capacitors CGP (0.14 pF) and CGN (0.34 pF) it is 2.96 pF, inside
+with the step detectors' sense capacitors CGP (0.38 pF) and CGN (0.10 pF) it is 2.96 pF, inside
 the 3 pF budget however the budget is read. The kit model adds some edge capacitance to each.
 A pfet_01v8_lvt gate capacitor of 7 um2 (MPG) sits on PG, the gate of the M5/M6 mirror.
 
@@ -51,7 +51,8 @@ ss_cold, 10 mA and 100 pF, and one mismatch sample at ff_cold read 10.9 degrees 
 impedance peaking by 31 dB at 2.2 MHz, a local loop of CQ through M7, the mirror and M8 that the
 wiring on PCAS and PG made ring. The larger CM, the gate capacitor on PG and the smaller CGD
 brought the worst nominal margin to 59.5 degrees and the worst of 30 samples at ss_cold and
-ff_cold to 56.2 degrees. CGN gave up 0.24 pF to keep the budget. Unless a section says otherwise,
+ff_cold to 56.2 degrees; with 4/10 of the adaptive copy in each Gm cell the worst nominal margin
+is now 55.5 degrees, at ss_cold, 10 mA and 100 pF (CI run of commit f19987e). Unless a section says otherwise,
 the arithmetic and the tables below were made on the schematic of the earlier values and are
 kept as the record of that design.
 
@@ -418,54 +419,46 @@ stage brings VG up alone.
 Supply rejection
 ----------------
 
-The psr bench (``signoff sim signoff/reedrail.toml psr --corner CORNER --samples 0 -j 1``)
-gives the rejection below, on the schematic. The 100 kHz columns were read again in the CI
-sign-off run of the circuit with M16H and moved by less than 0.1 dB. The 1 kHz column is from
-the circuit before M16H.
+The psr bench gives the rejection below at 10 mA and 100 pF, on the extracted core, in the CI run
+of commit f19987e (build/signoff/reedrail/spec/values.csv). At 1 kHz, which the bench reads at tt
+only, the rail rejects -53.7 dB at 50 uA and -64.8 dB at 10 mA.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - VOUT at 100 kHz, 10 mA
-     - VOUT at 1 kHz, 50 uA
      - VREFB at 100 kHz, 10 mA
    * - tt
-     - -31.3 dB
-     - -56.0 dB
+     - -30.2 dB
      - -58.7 dB
    * - ss_cold
-     - -29.8 dB
-     - -53.4 dB
-     - -54.6 dB
+     - -29.5 dB
+     - -52.4 dB
    * - ss_hot
-     - -28.2 dB
-     - -54.7 dB
-     - -59.1 dB
+     - -27.7 dB
+     - -58.1 dB
    * - ff_cold
-     - -32.4 dB
-     - -57.5 dB
-     - -57.9 dB
+     - -30.8 dB
+     - -57.4 dB
    * - ff_hot
-     - -31.3 dB
-     - -58.4 dB
-     - -55.4 dB
+     - -29.7 dB
+     - -54.8 dB
 
-The figures at 0 and 100 pF agree within 0.1 dB. Every corner is at least 3 dB inside the
-specification's -25 dB at 100 kHz, ss_hot by 3.2 dB. The ripple reaches the rail mostly through
+The figures at 0 and 100 pF agree within 0.1 dB. Every corner is at least 2.6 dB inside the
+specification's -25 dB at 100 kHz, ss_hot the least. The ripple reaches the rail mostly through
 V1, which the class-AB stacks tie to VIN, so the rejection at 100 kHz follows the loop gain
-there. GmL runs at W/L 5 (W=10 L=2) for that gain at 10 mA. The adaptive share into each Gm
-cell is 3/10 of the copy. CQ also carries ripple from VG into V1, which is one bound on its
-value.
+there. GmL runs at W/L 5 (W=10 L=2) for that gain at 10 mA, and MAL and MAH copy 4/10 of the
+replica current into each Gm cell, 2 uA at 10 mA. At 3/10 the ss_hot figure was 1.5 dB weaker and
+its 30 mismatch samples reached -24.79 dB. CQ also carries ripple from VG into V1, which is one
+bound on its value.
 
 Mismatch
 --------
 
-The rows over mismatch use 30 fixed-seed samples. The figures below are from
-``signoff sim signoff/reedrail.toml stability --corner ss_cold,ff_cold --samples 30 --at iload=50u``,
-``signoff sim signoff/reedrail.toml regulation --corner tt --samples 30 --at vdd=1.8`` and
-``signoff sim signoff/reedrail.toml psr --corner ss_hot --samples 30 --at iload=10m``, on the
-schematic.
+The rows over mismatch use 30 fixed-seed samples. The figures below are from the CI run of commit
+f19987e, on the extracted core. The seeds draw per device in the extracted netlist's order, so a
+change of layout that renumbers the devices draws other dice.
 
 .. list-table::
    :header-rows: 1
@@ -476,28 +469,31 @@ schematic.
      - limit
    * - phase_margin_mismatch
      - ss_cold, 50 uA, 100 pF
-     - 52.9 to 74.8 deg (sigma 5.8 deg)
+     - 56.2 (sample 5) to 78.8 deg, mean 67.9, sigma 5.4 deg
      - at least 45 deg
    * - phase_margin_mismatch
      - ff_cold, 50 uA, 100 pF
-     - 47.5 (sample 15) to 72.6 deg (sigma 6.5 deg)
+     - 64.5 (sample 22) to 78.8 deg, mean 72.5, sigma 3.5 deg
      - at least 45 deg
    * - ground_current_mismatch
      - tt, 1.8 V, 50 uA
-     - 3.97 to 5.98 uA (sample 17)
+     - 4.07 to 5.47 uA (sample 17), mean 4.72, sigma 0.42 uA
      - at most 6 uA
    * - psr_100k_mismatch
      - ss_hot, 10 mA, 100 pF
-     - -29.5 to -27.0 dB (sample 3)
+     - -28.63 to -26.72 dB (sample 15), mean -27.68, sigma 0.53 dB
      - at most -25 dB
 
-The ground-current row has 0.02 uA of room, and most of the spread comes from the step
-detectors' ratios. The 300-sample record at ss_cold and 1.5 V ("Mismatch, 300 samples") puts
-VOUT at 10 mA between 1.184 and 1.218 V. That run also prints the load regulation of each sample,
+The ground-current limit lies 3.0 sigma from the mean of these samples and the rejection limit
+5.0 sigma, and most of the current's spread comes from the step detectors' ratios. The 300-sample
+record at ss_cold and 1.5 V ("Mismatch, 300 samples"), made on the circuit before the step
+detectors and the adaptive share were changed, puts VOUT at 10 mA between 1.184 and 1.218 V. That
+run also prints the load regulation of each sample,
 which no row judges over mismatch. It reaches 1.07 mV/mA on its worst sample (sample 13) against
 the 1 mV/mA that the specification sets on the nominal die. The cause was not traced.
 
-The sink headroom row holds at ss_cold with 10 mA (282.5 mV at 1.95 V, regulation bench).
+The sink headroom row holds at ss_cold with 10 mA (257.6 mV at 1.95 V, regulation bench, CI run of
+commit f19987e).
 
 Attempts at the paper's compensation
 ------------------------------------

@@ -171,11 +171,11 @@ headroom are also run at both ends of the input range at every corner, and the d
 Electrical characteristics
 --------------------------
 
-Every column comes from one CI run (.ci/run, ``make check``) on a fresh clone of commit 9a5fb8b on
-2026-12-25, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
+Every column comes from one CI run (.ci/run, ``make check``) on a fresh clone of commit f19987e on
+2026-12-25 and 26, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
 except where a row names a longer record. In that run the core is simulated as extracted from its
 layout, and the reference buffer, the bias generator and the pass device as schematics. Mismatch
-figures are the worst of the 30 samples that sign-off runs, unless they name the 300-sample record.
+figures are the worst of the 30 samples that sign-off runs, unless they name a longer record.
 
 .. list-table::
    :header-rows: 1
@@ -190,22 +190,22 @@ figures are the worst of the 30 samples that sign-off runs, unless they name the
      - source
    * - output error from 1.2 V
      - 50 uA and 10 mA, 1.8 V
-     - 0.88 mV
+     - 0.87 mV
      - tt only
      - not recorded
      - 18 mV
      - extracted core
    * - output error from 1.2 V
      - 50 uA and 10 mA, 1.5 and 1.95 V
-     - 1.06 mV
-     - 3.22 mV (ff_hot, 1.5 V)
+     - 1.04 mV
+     - 3.13 mV (ff_hot, 1.5 V)
      - not recorded
      - 30 mV
      - extracted core
    * - output at 10 mA
      - 1.5 V
-     - 1.200 V
-     - 1.1995 V (ss_cold)
+     - 1.1999 V
+     - 1.1994 V (ss_cold)
      - next row
      - at least 1.17 V
      - extracted core
@@ -213,127 +213,137 @@ figures are the worst of the 30 samples that sign-off runs, unless they name the
      - ss_cold, 1.5 V
      - not run at tt
      - ss_cold only
-     - 1.2121 V (sample 21), and 1.1834 to 1.2142 V over 300 samples (note 1)
+     - 1.181 V (sample 21); over 300 samples of the earlier circuit 1.1834 to 1.2142 V (note 1)
      - 1.15 to 1.25 V
      - extracted core
    * - load regulation
      - 50 uA to 10 mA
-     - 105 uV/mA
-     - 257 uV/mA (ff_hot)
+     - 115 uV/mA
+     - 269 uV/mA (ff_hot)
      - not recorded
      - 1 mV/mA
      - extracted core
    * - ground current
      - 50 uA, 1.8 V
-     - 5.00 uA
+     - 4.74 uA
      - tt only
-     - 5.91 uA (sample 7), and over 300 samples a mean of 5.07 uA, sigma 0.44 uA, worst
-       6.816 uA, 7 of 300 over 6 uA (note 1)
+     - 5.47 uA (sample 17); over 300 samples of the earlier circuit a mean of 5.07 uA, sigma 0.44
+       uA, 7 of 300 over 6 uA (note 1)
      - 6 uA
      - extracted core
    * - ground current (stretch)
      - 10 mA, 1.8 V
-     - 19.4 uA
+     - 22.1 uA
      - tt only
      - not recorded
      - 40 uA
      - extracted core
    * - supply rejection at 100 kHz
      - 10 mA, 0 and 100 pF
-     - -28.6 dB
-     - -26.2 dB (ss_hot, 100 pF)
-     - -25.19 dB at ss_hot (sample 25), and over 300 samples a mean of -26.18 dB, sigma
-       0.55 dB, worst -24.68 dB, 6 of 300 outside -25 dB (note 1)
+     - -30.2 dB
+     - -27.7 dB (ss_hot)
+     - -26.72 dB at ss_hot (sample 15); over 300 samples of the earlier circuit a mean of -26.18 dB,
+       sigma 0.55 dB, 6 of 300 outside -25 dB (note 1)
      - -25 dB
      - extracted core
    * - supply rejection at 100 kHz
      - 50 uA, 0 and 100 pF
-     - -13.1 dB
+     - -13.3 dB
      - not measured
      - not measured
      - none
      - extracted core
    * - supply rejection at 1 kHz (stretch)
      - 50 uA and 10 mA, 0 and 100 pF
-     - -53.5 dB (50 uA, 0 pF)
+     - -53.7 dB (50 uA)
      - tt only
      - not measured
      - -45 dB
      - extracted core
    * - loop phase margin
      - 50 uA and 10 mA, 0 and 100 pF
-     - 66.9 deg (10 mA, 100 pF)
-     - 59.5 deg (ss_cold, 10 mA, 100 pF)
-     - 56.2 deg at ss_cold and ff_cold, 50 uA, 100 pF (ss_cold sample 26)
+     - 64.9 deg (10 mA, 100 pF)
+     - 55.5 deg (ss_cold, 10 mA, 100 pF)
+     - 56.2 deg at ss_cold, 50 uA, 100 pF (sample 5), and 64.5 deg at ff_cold (sample 22)
      - at least 45 deg
      - extracted core
    * - unity-gain frequency
      - 100 pF
-     - 0.27 MHz at 50 uA, 1.66 MHz at 10 mA
+     - 0.28 MHz at 50 uA, 1.99 MHz at 10 mA
      - not recorded
      - not recorded
      - none
      - extracted core
    * - closed-loop output impedance over the bare 100 pF, peak
      - 50 uA and 10 mA, 100 pF
-     - 4.7 dB (50 uA)
-     - 5.49 dB (ff_hot, 50 uA)
+     - 4.8 dB (50 uA)
+     - 5.80 dB (ff_hot, 50 uA)
      - not recorded
      - 6 dB
      - extracted core
    * - peak output deviation on a load step
      - 50 uA to 10 mA and back, 200 ns edges, 100 pF
-     - 161.6 mV
-     - 192.5 mV (ss_hot), missed at every corner but ff_cold (136.3 mV)
+     - 156.5 mV
+     - 185.8 mV (ss_hot), missed at every corner but ff_cold (133.3 mV)
      - not measured
      - 150 mV
      - extracted core
    * - peak-to-peak output at steady load
      - 50 uA and 10 mA, 100 pF
-     - 0.00013 mV
-     - 0.00058 mV (ff_cold, 1.5 V)
+     - 0.0001 mV
+     - 0.0003 mV (ss_cold, 1.5 V)
      - not recorded
      - 2 mV
      - extracted core
    * - peak-to-peak output at 50 uA after the power-up
      - 0, 10, 30 and 100 pF
      - under 0.0001 mV
-     - 0.0011 mV (ss_cold, 100 pF)
+     - 0.0010 mV (ss_cold, 100 pF)
      - not measured
+     - 2 mV
+     - extracted core
+   * - peak-to-peak output 15 to 20 us after a release to 50 uA from an ideal sink
+     - 0, 10, 20, 30 and 100 pF
+     - 0.0014 mV
+     - 0.0014 mV (tt, 0 pF)
+     - at ss_hot (note 2): on this circuit one of 30 samples with 30 pF and the sink in a 178 mV
+       cycle (sample 21), the 100 pF samples at most 0.0023 mV; on the circuit of commit 490b735
+       all 120 at rest
      - 2 mV
      - extracted core
    * - output settling after the input ramp, into 1.17 to 1.23 V
      - 50 uA and 10 mA, 100 pF
-     - 1.88 us
-     - 6.65 us (ss_cold, 50 uA)
+     - 2.07 us
+     - 4.80 us (ss_cold, 50 uA)
      - not measured
      - 20 us
      - extracted core
    * - bias settling after the input ramp, within 10 percent
      - 50 uA and 10 mA, 100 pF
-     - 4.56 us
-     - 7.14 us (ss_cold, 10 mA)
+     - 5.46 us
+     - 7.74 us (ss_cold, 10 mA)
      - not measured
      - 20 us
      - extracted core
    * - model against transistors, load-step undershoot
      - 0 and 100 pF
-     - 0.5 % (0 pF), 5.7 % (100 pF)
-     - 23.2 % (ss_hot, 100 pF), and 20.01 % at ff_hot with 0 pF, both missed
+     - 8.5 % (0 pF), 4.7 % (100 pF)
+     - 27.2 % (ff_cold, 100 pF), missed also at ss_cold with 0 pF (24.6 %) and 100 pF (20.3 %) and
+       at ff_hot with 0 pF (22.8 %)
      - not applicable
      - 20 percent
      - model and extracted core
    * - model's load-step undershoot
      - 0 and 100 pF
-     - 184.9 mV (0 pF), 170.8 mV (100 pF)
-     - 236.9 mV (ss_hot, 100 pF)
+     - 153.6 mV (0 pF), 163.8 mV (100 pF)
+     - 210.2 mV (ss_hot, 0 pF)
      - not applicable
      - none
      - model
    * - model's supply rejection
      - 10 mA, at 1 kHz and 100 kHz
-     - -92.8 dB and -52.6 dB (100 pF)
-     - -83.7 dB at 1 kHz and -43.5 dB at 100 kHz (ss_hot)
+     - -94.5 dB and -54.3 dB (100 pF)
+     - -85.2 dB at 1 kHz and -45.1 dB at 100 kHz (ss_hot, 0 pF)
      - not applicable
      - none
      - model
@@ -342,32 +352,42 @@ Notes to the table:
 
 #. ``make mismatch300`` (Mismatch, 300 samples), 300 samples each of the regulation bench at ss_cold
    and 1.5 V and at tt and 1.8 V, and of the psr bench at ss_hot, 10 mA and 100 pF, made on
-   2026-12-25 on the extracted core with the circuit and benches of commit 1871fff, which the
-   circuit of this run matches.
+   2026-12-25 on the extracted core with the circuit and benches of commit 1871fff. That circuit
+   had the earlier step detectors and 3/10 of the adaptive copy in each common-gate cell, and the
+   record has not been run again on this one.
+#. ``make release-mismatch`` (Load release over mismatch), 30 samples at ss_hot of the release
+   bench with 30 and 100 pF, the 50 uA from an ideal sink and through 24 kohm. The record was made
+   on 2026-12-25 on the extracted core of commit 490b735, with 3/10 of the adaptive copy in each
+   common-gate cell. Run again on 2026-12-26 on commit f19987e it wrote no record: sample 21 with
+   30 pF and the sink stayed in a 178 mV cycle, and six runs with 30 pF and 24 kohm ran out of
+   signoff's 30-minute limit on a shared machine. The seeds draw per device in the extracted
+   netlist's order, so the two runs drew different dice.
 
-The yield against the specification is below 100 percent. Over the 300 samples of note 1, 7 dice
-draw more than 6 uA at tt (293 of 300 pass, 97.7 percent), and 6 dice miss -25 dB at 100 kHz at
-ss_hot, 10 mA and 100 pF (294 of 300 pass, 98.0 percent). The limits lie 2.1 and 2.2 sigma from the
-means. The two sign-off rows over mismatch run 30 samples and pass, so they do not see this tail.
-The output at ss_cold and 1.5 V holds 1.15 to 1.25 V on all 300 samples, 8.4 sigma inside. No other
-row has been run over more than 30 samples.
+The yield against the specification is not known to be 100 percent. The 300 samples of note 1, on
+the earlier circuit, had 7 dice over 6 uA at tt (97.7 percent pass) and 6 dice outside -25 dB at
+100 kHz at ss_hot (98.0 percent pass), 2.1 and 2.2 sigma from the means, and the output at ss_cold
+within 1.15 to 1.25 V on all 300, 8.4 sigma inside. On this circuit only the 30 samples of the CI
+run stand: 5.47 uA and -26.72 dB at worst. No other row has been run over more than 30 samples.
 
 The inner rows of sign-off are all met in the CI run. They hold the common-gate sinks' headroom
-(278.7 mV at ss_cold, 1.95 V, against 100 mV), the reference buffer's headroom (246.3 mV against
-100 mV) and phase margin (72.2 degrees against 45), the ripple on VREFB at 100 kHz (-54.6 dB
-against -33 dB), the rail after the load step (0.0008 mV peak to peak against 2 mV), the start-up
+(257.6 mV at ss_cold, 1.95 V, against 100 mV), the reference buffer's headroom (230.4 mV against
+100 mV) and phase margin (72.7 degrees against 45), the ripple on VREFB at 100 kHz (-52.4 dB
+against -33 dB), the rail after the load step (0.0014 mV peak to peak against 2 mV), the start-up
 branch current (0.0036 nA against 1 nA) and the final bias current (0.784 of its 100 nA design
 value at worst, against 0.7 to 1.5), and the model's fitted gate-to-rail capacitance (0.67 pF at
 ff_cold against at least 0.55 pF). The same run signs off reedrail_core alone with zero DRC errors
-in both decks, an LVS match and 66.5 degrees of margin at 50 uA and 100 pF.
+in both decks, an LVS match and 67.1 degrees of margin at 50 uA and 100 pF.
 
 Typical curves
 --------------
 
-The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit 5b5d2bc, 2026-12-25,
+The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit f19987e, 2026-12-25,
 each from its bench run through ``signoff sim records/plots.toml``. The transistor curves come from
-the extracted core with the other blocks as schematics. The model's curves come from ``make
-model-psr``, and the histogram from the 300-sample record of ``make mismatch300``.
+the extracted core with the other blocks as schematics. The supply-rejection figure was not redrawn:
+it needs the model's record of ``make model-psr``, which was not run again, and it stands as drawn on
+commit 5b5d2bc, on the circuit before the step detectors and the adaptive share were changed. The
+histogram comes from the 300-sample record of ``make mismatch300`` (note 1), on the same earlier
+circuit.
 
 .. figure:: plots/loop_gain.png
 
@@ -401,8 +421,8 @@ model-psr``, and the histogram from the 300-sample record of ``make mismatch300`
 
 .. figure:: layout.png
 
-   reedrail_core as drawn (147.7 um by 124.6 um), from the GDS of ``make layout`` by ``make
-   layout-picture`` on 2026-12-25, from the layout scripts of commit 1871fff, unchanged since.
+   reedrail_core as drawn (147.7 um by 128.2 um), from the GDS of ``make layout`` by ``make
+   layout-picture`` on 2026-12-26, from the layout scripts and device tables of commit f19987e.
 
 Behavioural model
 -----------------
@@ -412,8 +432,8 @@ device with its capacitances, the core's pin capacitances, a class-AB first stag
 integrator, the adaptive bias with its lag, and a droop pull-down and a release pull-up on VG as
 laws of their own. The model bench (``tclsh model/fit.tcl``) fits every parameter at each corner
 from the transistors, the extracted core included, and runs the same load step on both (Behavioural
-model, Fit). Its agreement on the undershoot is within 20 percent at eight of ten points and
-misses at ss_hot with 100 pF and at ff_hot with 0 pF (table above). The model reads the supply
+model, Fit). Its agreement on the undershoot is within 20 percent at six of ten points and
+misses at ff_cold with 100 pF, at ss_cold with 0 and 100 pF and at ff_hot with 0 pF (table above). The model reads the supply
 rejection at 100 kHz and 10 mA 17 to 24 dB better than the transistors in the CI run, so its spectrum
 is no design figure (``make model-psr`` records how far it lies off). The load step over 0 to 100 pF
 on the model is recorded by ``make model-loadsweep``.
@@ -446,10 +466,11 @@ topology and its three compensation techniques and changed the following.
      - With pfet_01v8 the diode gates would fall 100 to 240 mV once the adaptive current flows,
        and the sinks under them would leave saturation at ss_cold.
      - Design review findings R3
-   * - GmL at W/L 5, adaptive share of 3/10 into each cell
+   * - GmL at W/L 5, adaptive share of 4/10 into each cell
      - Supply rejection at 100 kHz was -24.5 dB at ss_hot, and more loop gain at 10 mA was needed.
+       At a share of 3/10 the row over mismatch sat about 2 sigma inside its limit.
      - Design failures ("Supply rejection of -24.5 dB at ss_hot", "Supply rejection limited by
-       the adaptive share at ss_cold")
+       the adaptive share at ss_cold", "Supply rejection over mismatch at the edge of its limit")
    * - Ma1 as four stacked fingers with a drain cascode to VOUT
      - An uncascoded Ma1 would sit at 1.35 V of VSD against 0.6 V on the pass device, and DIBL
        would raise its share five to fourteen times. A single 1/N finger would have a threshold
@@ -502,8 +523,7 @@ topology and its three compensation techniques and changed the following.
        and 1.5 V.
      - Design review findings R2
 
-The ground current at 50 uA is 5.00 uA at tt against the paper's 1.83 uA at 30 uA, and on the
-schematic the step detectors drew about 3 uA of it (Compensation, "Step detectors M15 and M16"). The
+The ground current at 50 uA is 4.74 uA at tt against the paper's 1.83 uA at 30 uA. The
 compensation takes 2.95 pF of cap_mim_m3_1 with the sense capacitors, against the paper's 0.5 pF.
 
 The paper's stability conditions of Section 2.2 were recomputed with SKY130 transconductances in
@@ -538,19 +558,20 @@ Limits of use
   21.7 degrees at 10 uA (Phase margin against load, ``make loadsweep``, made on 2026-12-24 on the
   schematic of the circuit with M16H and the earlier capacitor values, commit 2e1da21). It has not
   been run on the extracted core.
-* Less rail capacitance makes the load step worse. With 0 pF the step reads 232.8 mV at ss_hot
-  (``signoff sim signoff/reedrail.toml loadstep --corner ss_hot --at cload=0``, 2026-12-25,
-  commit 1871fff) and 201.1 mV at tt (the tt run above, which reads 200.0 mV at 10 pF and
-  186.6 mV at 30 pF). Both are on the extracted core.
+* Less rail capacitance makes the load step worse. With 0 pF the transistors of the model bench
+  in the CI run above read 229.1 mV at ss_hot and 197.8 mV at tt, both the overshoot on the
+  release, against 185.6 and 156.4 mV with 100 pF. Both are on the extracted core.
 * At the crossings of the supply and passive ranges that CI does not run, every row holds but the
   load step, 151.1 to 181.2 mV on the extracted core (Crossings, ``make crossings``, 2026-12-25,
-  recorded in commit 3575050).
+  recorded in commit 3575050, on the circuit before the step detectors and the adaptive share
+  were changed).
 * A second step soon after the first was recorded only on the schematic of the earlier circuit, at
   most 140.0 mV with 100 pF and 1 us between the steps (Load step against rail capacitance and
   dwell).
 * A schematic of reedrail_core reads a better load step at ss than the drawn core (147.0 mV at
-  ss_hot), because the kit's corner offsets follow the width of an instance and the schematics
-  write narrow fingers as one instance. Corner figures must be taken from the extracted core.
+  ss_hot on an earlier circuit), because the kit's corner offsets follow the width of an instance
+  and the schematics write narrow fingers as one instance. Corner figures must be taken from the
+  extracted core.
 
 The rows and parts that stand open in sign-off:
 
@@ -563,11 +584,13 @@ The rows and parts that stand open in sign-off:
    * - load_step
      - Missed on the extracted core at ss_hot, ss_cold, ff_hot and tt. The next attempt is a
        circuit change.
-     - 192.5 mV at ss_hot (ss_cold 171.1 mV, ff_hot 164.1 mV)
+     - 185.8 mV at ss_hot (ss_cold 165.6 mV, ff_hot 162.8 mV, tt 156.5 mV; ff_cold 133.3 mV is met)
    * - model_agreement
-     - Missed at ss_hot with 100 pF and at ff_hot with 0 pF. The pull-down law fitted on twins with
-       the gate held is weaker than the closed loop's at 100 pF and turns on earlier at 0 pF.
-     - 23.2 % at ss_hot with 100 pF, 20.01 % at ff_hot with 0 pF, 0.5 to 14.1 % elsewhere
+     - Missed at ff_cold with 100 pF, at ss_cold with 0 and 100 pF and at ff_hot with 0 pF. The
+       pull-down law fitted on twins with the gate held is weaker than the closed loop's at the
+       first three and turns on earlier at the last.
+     - 27.2 % at ff_cold with 100 pF, 24.6 % at ss_cold with 0 pF, 22.8 % at ff_hot with 0 pF,
+       20.3 % at ss_cold with 100 pF, 0.07 to 11.8 % elsewhere
    * - loop measure
      - The margin assumes a stable open loop, and a test loop whose open and closed loops are both
        unstable reads 117.8 degrees.

@@ -184,15 +184,16 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
        rest, which asks for a pull pair on VG that rests at its working point and is driven in
        current mode, with a mirror-image pull-up for the release. It comes with the next circuit
        change of the step detectors.
-     - open: load_step, listed in signoff/pending at 192.5 mV at ss_hot on the extracted core
+     - open: load_step, listed in signoff/pending at 185.8 mV at ss_hot on the extracted core
    * - G2
      - Extracted core, ss_hot, 10 mA, 100 pF, 300 samples. The 30-sample row passes at -25.19 dB,
        but the tail crosses -25 dB. Nominal is -26.17 dB, 1.2 dB inside the limit where F1 asked for
        3 dB. Misses go with a high VOUT, as in F1, and VG follows only about half of VIN at
        100 kHz, so the loop has little gain there.
      - severe
-     - None so far, and the circuit is unchanged. About 3 dB more loop gain at 10 mA and 100 kHz,
-       or a feedforward from VIN into VG, would restore the margin that F1 asked for.
+     - MAL and MAH copy 4/10 of the replica into each cell instead of 3/10, which raises gm1 at
+       10 mA: nominal -27.67 dB at ss_hot, 30 samples at worst -26.72 dB in CI. The 300-sample
+       record was not run again on this circuit.
      - make mismatch300 ("Mismatch, 300 samples"): 6 of 300 samples above -25 dB, worst
        -24.68 dB on sample 269, mean -26.18 dB, sigma 0.545 dB, so the limit lies 2.2 sigma from
        the mean; psr_100k_mismatch over 30 samples
@@ -202,9 +203,8 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
        sample the core rises from 3.81 to 5.30 uA, 1.43 uA of it in the GP sense branch (the MGP
        diode, W=2 L=0.35, with its copies M16P and M15K, whose ratio reads 7.3 against 5.6).
      - severe
-     - None so far, and the circuit is unchanged. The sense diodes and their copies need more gate
-       area, or copies fed from a tail that caps them near 1.5 times their rest current. The fix of
-       G1 replaces most of this branch.
+     - M15K is now a fixed current from PBIAS (G5), no longer a copy of MGP: nominal 4.74 uA, 30
+       samples at worst 5.47 uA in CI. The 300-sample record was not run again on this circuit.
      - make mismatch300 ("Mismatch, 300 samples"): 7 of 300 samples above 6 uA, worst 6.816 uA on
        sample 212, mean 5.07 uA, sigma 0.436 uA, so the limit lies 2.1 sigma from the mean;
        ground_current_mismatch over 30 samples
@@ -223,5 +223,6 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
      - Release to 50 uA from an ideal sink, 10 to 30 pF: the rail cycles at 150 to 260 mV (16 of
        30 samples at ss_hot).
      - severe
-     - M16K, M15K on bias currents; CGP 0.38 pF; M16 at 16 fingers.
+     - M16K, M15K on bias currents; CGP 0.38 pF; M16 at 16 fingers. One ss_hot die of 30 at
+       30 pF still cycles: open.
      - quiet_after_release, make release-mismatch

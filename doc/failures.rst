@@ -472,6 +472,10 @@ at one of the two points or both (figures at ss_hot with 100 pF, then at ff_hot 
 
 At ss_hot with 100 pF the model's first dip matches, and its gate ends the dip 30 mV higher than the
 transistors', so the rail cannot recover before the load ramp ends and the second dip sets the figure.
+Those figures are of the circuit before the step detectors were changed. With the same law fitted
+on the present circuit, the CI run of commit f19987e reads 27.2 % at ff_cold with 100 pF, 24.6 % at
+ss_cold with 0 pF, 22.8 % at ff_hot with 0 pF and 20.3 % at ss_cold with 100 pF, and 0.07 to
+11.8 % elsewhere.
 
 Model's rejection printed from a failed operating point
 -------------------------------------------------------
@@ -519,7 +523,13 @@ rail 3 to 8 us after the release, at ff_hot with 10 pF, at tt and ss at 85 C and
 
 The circuit now has M16K and M15K as fixed currents from NBIAS and PBIAS, so that each detector
 reads only the sense gate that follows its own edge's slope, CGP at 0.38 pF and CGN at 0.10 pF
-(the MIM of the two is unchanged), a short M16H, and M16 and M16C at 16 fingers.
+(the MIM of the two is unchanged), a short M16H, and M16 and M16C at 16 fingers. In the CI run of
+commit f19987e (extracted core) quiet_after_release reads at most 0.0014 mV at every corner with
+0 to 100 pF, and make release-mismatch on commit 490b735 found all 120
+samples at rest. On commit f19987e, with 4/10 of the adaptive copy in each common-gate cell and
+with dice drawn in a new netlist order, sample 21 at ss_hot with 30 pF and the sink stayed in a
+178 mV cycle about a mean of 1.166 V, so the cycle survives on some dice and is not yet mended. The load step reads 185.8 mV at
+ss_hot, against 192.5 mV before the change, and stays open.
 
 Latch-up tap distance after the detectors were redrawn
 ------------------------------------------------------
