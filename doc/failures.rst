@@ -522,17 +522,17 @@ rail 3 to 8 us after the release, at ff_hot with 10 pF, at tt and ss at 85 C and
   every case run.
 
 The circuit now has M16K and M15K as fixed currents from NBIAS and PBIAS, so that each detector
-reads only the sense gate that follows its own edge's slope, CGP at 0.38 pF and CGN at 0.10 pF
-(the MIM of the two is unchanged), a short M16H, and M16 and M16C at 16 fingers. In the CI run of
-commit f19987e (extracted core) quiet_after_release reads at most 0.0014 mV at every corner with
-0 to 100 pF, and make release-mismatch on commit 490b735 found all 120
-samples at rest. On commit f19987e, with 4/10 of the adaptive copy in each common-gate cell and
-with dice drawn in a new netlist order, sample 21 at ss_hot with 30 pF and the sink stayed in a
-178 mV cycle about a mean of 1.166 V. The same die with one finger each of MAL and MAH tied off,
-3/10 of the copy as before, reads 177.4 mV in that deck (a copy run outside the project's benches),
-so the die cycles whatever the share, and the record of 490b735 passed on the dice that its netlist
-order drew. The cycle survives on some dice and is not yet mended. The load step reads 185.8 mV at
-ss_hot, against 192.5 mV before the change, and stays open.
+reads only the sense gate that follows its own edge's slope, CGP at 0.38 pF and CGN at 0.10 pF (the
+MIM of the two is unchanged), a short M16H, and M16 and M16C at 16 fingers. In the CI run of commit
+f19987e (extracted core) quiet_after_release reads at most 0.0014 mV at every corner with 0 to 100
+pF, and make release-mismatch on commit 490b735 found all 120 samples at rest. On commit f19987e,
+with 4/10 of the adaptive copy in each common-gate cell and with dice drawn in a new netlist order,
+sample 21 at ss_hot with 30 pF and the sink stayed in a 178 mV cycle about a mean of 1.166 V. The
+same die with one finger each of MAL and MAH tied off, 3/10 of the copy as before, reads 177.4 mV in
+that deck (a copy run outside the project's benches), so the die cycles whatever the share, and the
+record of 490b735 passed on the dice that its netlist order drew. The cycle survives on some dice
+and is not yet mended. The load step reads 185.8 mV at ss_hot, against 192.5 mV before the change,
+and stays open.
 
 Latch-up tap distance after the detectors were redrawn
 ------------------------------------------------------

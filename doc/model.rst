@@ -83,7 +83,8 @@ Limits of the model
   the pull-down acts. In the CI run of f19987e the row misses at four points. The law fitted on the
   twins is weaker than the closed loop's at ff_cold and ss_cold with 100 pF and at ss_cold with
   0 pF, where the model's undershoot is the larger, and turns on earlier than the transistors' at
-  ff_hot with 0 pF, where it is the smaller (Design failures, "Model agreement traded between 0 and 100 pF").
+  ff_hot with 0 pF, where it is the smaller (Design failures, "Model agreement traded between 0
+  and 100 pF").
 - The model's supply rejection at 100 kHz and 10 mA reads 17 to 24 dB better than the transistors'
   in the CI run of f19987e. Its gate follows VIN only through the fitted capacitances, and the
   ripple that the reference buffer and the core's own supply nodes carry has no path in it. make

@@ -139,20 +139,20 @@ The model bench of the same run, the model against the transistors on the load s
 | ff_hot | 100 pF | 162.8 mV | 161.7 mV | 0.6941 % | 123.1 mV | 153.5 mV |
 
 Every row but two is met. The load step misses at four corners on the extracted core, 185.8 mV at
-ss_hot, 165.6 mV at ss_cold, 162.8 mV at ff_hot and 156.5 mV at tt, and meets at ff_cold with
-133.3 mV. An earlier circuit read 147.0 mV at ss_hot on the schematic, and its extracted core with
-no wiring capacitance at all still read 162.8 mV, because the narrow fingers of M16 are weaker at
-ss than the schematic's single instance (Design failures, "Load step on the extracted core"). The
-model agrees with the transistors within 20 percent at six of its ten points and misses at ff_cold
-with 100 pF (27.2 %), ss_cold with 0 pF (24.6 %), ff_hot with 0 pF (22.8 %) and ss_cold with
-100 pF (20.3 %), for the reason given in Behavioural model, "Limits of the model". Both rows stand
-in signoff/pending. The rail rests after a release to 50 uA from an ideal sink at every corner and
-rail capacitance on the nominal die (at most 0.0014 mV peak to peak against 2 mV), but not on every
-die: over the 30 mismatch samples of make release-mismatch at ss_hot, one with 30 pF stays in a
-178 mV cycle (records below). Ground current over mismatch reads 5.47 uA against 6 uA and supply
-rejection over mismatch -26.7 dB against -25 dB on the 30 samples of this run; the 300-sample record
-(make mismatch300) of the circuit before the detector and adaptive-share changes counted 7 and 6 samples of 300 outside
-those limits, and has not been run again.
+ss_hot, 165.6 mV at ss_cold, 162.8 mV at ff_hot and 156.5 mV at tt, and meets at ff_cold with 133.3
+mV. An earlier circuit read 147.0 mV at ss_hot on the schematic, and its extracted core with no
+wiring capacitance at all still read 162.8 mV, because the narrow fingers of M16 are weaker at ss
+than the schematic's single instance (Design failures, "Load step on the extracted core"). The model
+agrees with the transistors within 20 percent at six of its ten points and misses at ff_cold with
+100 pF (27.2 %), ss_cold with 0 pF (24.6 %), ff_hot with 0 pF (22.8 %) and ss_cold with 100 pF (20.3
+%), for the reason given in Behavioural model, "Limits of the model". Both rows stand in
+signoff/pending. The rail rests after a release to 50 uA from an ideal sink at every corner and rail
+capacitance on the nominal die (at most 0.0014 mV peak to peak against 2 mV), but not on every die:
+over the 30 mismatch samples of make release-mismatch at ss_hot, one with 30 pF stays in a 178 mV
+cycle (records below). Ground current over mismatch reads 5.47 uA against 6 uA and supply rejection
+over mismatch -26.7 dB against -25 dB on the 30 samples of this run; the 300-sample record (make
+mismatch300) of the circuit before the detector and adaptive-share changes counted 7 and 6 samples
+of 300 outside those limits, and has not been run again.
 
 ## Corners
 
@@ -188,14 +188,14 @@ are too long for CI and are make targets. make release-mismatch was made on 2026
 extracted core of commit 490b735, before the adaptive share into the common-gate cells went from
 3/10 to 4/10. Run again on commit f19987e, the circuit of this release, it wrote no record: sample
 21 at 30 pF with the ideal sink stayed in a 178 mV cycle, and six runs ran out of signoff's
-30-minute limit on a shared machine (listed in signoff/pending). The others were made before the step
-detectors were last changed (M16K and M15K on fixed bias currents, CGP and CGN resized, M16 at 16
-fingers) and before the adaptive share into the common-gate cells went from 3/10 to 4/10, and have
-not been run again on this circuit: make crossings and make mismatch300 on
-2026-12-25 on the extracted core at commit 1871fff, the model's two records on 2026-12-25 from the
-fits of make model-fits at commit 3c722dd, and make loadsweep, make loadstep-sweep and make
-compensation-share on 2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor
-values (commit 2e1da21), before the core was drawn:
+30-minute limit on a shared machine (listed in signoff/pending). The others were made before the
+step detectors were last changed (M16K and M15K on fixed bias currents, CGP and CGN resized, M16 at
+16 fingers) and before the adaptive share into the common-gate cells went from 3/10 to 4/10, and
+have not been run again on this circuit: make crossings and make mismatch300 on 2026-12-25 on the
+extracted core at commit 1871fff, the model's two records on 2026-12-25 from the fits of make
+model-fits at commit 3c722dd, and make loadsweep, make loadstep-sweep and make compensation-share on
+2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor values (commit
+2e1da21), before the core was drawn:
 
 | target | record | result |
 |---|---|---|
