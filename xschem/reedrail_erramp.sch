@@ -283,12 +283,12 @@ C {lab_pin.sym} 380 2860 0 0 {name=l170 lab=GP}
 C {lab_pin.sym} 420 2830 0 1 {name=l171 lab=VIN}
 C {lab_pin.sym} 420 2860 0 1 {name=l172 lab=VIN}
 T {5x MGP, 1 uA at rest} 340 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2860 0 0 {name=M16K L=4 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2860 0 0 {name=M16K L=4 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 2830 0 1 {name=l173 lab=N16}
 C {lab_pin.sym} 800 2860 0 0 {name=l174 lab=NBIAS}
 C {lab_pin.sym} 840 2890 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 840 2860 0 1 {name=l176 lab=VSS}
-T {7x MGPB, 1.4 uA, outweighs M16P at rest} 760 2905 0 0 0.2 0.2 {}
+T {8x MGPB, 1.6 uA, outweighs M16P at rest} 760 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 2860 0 0 {name=M16Q L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2830 0 1 {name=l177 lab=N16}
 C {lab_pin.sym} 1220 2860 0 0 {name=l178 lab=D2}

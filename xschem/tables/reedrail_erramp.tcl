@@ -88,7 +88,10 @@ fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
 fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
 
 # M16K and M15K are fixed currents from NBIAS and PBIAS. M16K is built from fingers of MGPB's
-# size, so that its ratio to M16P holds over the corners.
+# size, so that its ratio to M16P holds over the corners. Its excess over M16P and M16Q, some
+# 0.8 uA at rest, sets the slope of fall at which M16 fires. Mismatch of the MGP mirror spreads
+# that excess with a sigma of about 0.14 uA, and the excess stays far enough above it that no die
+# fires M16 on the fall at the 50 uA light load that follows a release.
 
 # M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE sits
 # above VREFB. It sinks from N16 and keeps M16 off on the slow fall after a release, where M16
@@ -101,7 +104,7 @@ fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for m
 # N16 some 25 mV higher.
 group "DROOP PULL-DOWN"
 fet M16P pfet_01v8 {N16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
-fet M16K nfet_01v8 {N16 NBIAS VSS VSS} -w 14 -l 4 -nf 7 -note "7x MGPB, 1.4 uA, outweighs M16P at rest"
+fet M16K nfet_01v8 {N16 NBIAS VSS VSS} -w 16 -l 4 -nf 8 -note "8x MGPB, 1.6 uA, outweighs M16P at rest"
 fet M16Q nfet_01v8 {N16 D2 VSS VSS} -w 4 -l 1 -nf 4 -note "2x M2, level hold-off, 0.2 uA at rest"
 fet M16H nfet_01v8_lvt {N16 V1N VSS VSS} -w 1 -l 0.25 -note "about 4x M14, off-hold while M11 pulls up"
 series_stack M16BS pfet_01v8 F16 PBIAS VIN 4 2 4 "25 nA into the clamp stack, 4 in series"
