@@ -338,10 +338,10 @@ its own edge.
 * GP is held by the PMOS diode MGP at 200 nA. When the rail falls, CGP draws its current
   through MGP, so GP stays within a few tens of mV of rest and MGP's current follows the slope
   of the fall. GN is the NMOS mirror image and follows the slope of a rise.
-* N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) and drained by M16K, a fixed 1.4 uA
+* N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) and drained by M16K, a fixed 1.6 uA
   from NBIAS in fingers of MGPB's size. At rest M16K wins, and the follower M16F supplies the
   difference and holds N16 below the level at which M16 conducts. A fall faster than about
-  0.4 mV/ns (0.14 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H, the
+  0.46 mV/ns at ss_hot (0.17 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H, the
   surplus flows into the diode M16D, and M16 (16 copies of M16D) sinks it from VG. When the rail
   stops falling, MGP's extra current dies away with GP's own time constant of some 20 ns, and M16
   lets go without waiting for the rail to climb back.
@@ -362,12 +362,18 @@ upward. A copy of that gate holds its detector on for some 15 ns after the rail 
 long enough to overshoot the rail at 50 uA, and the pull-up of the summing stage then turns the
 pass device off and lets the rail fall into the next pulse. The quiet_after_release row reads
 the rail 15 to 20 us after a release to 50 uA drawn by an ideal sink at 0 to 100 pF, and make
-release-mismatch runs 30 samples at ss_hot ("Load release over mismatch").
+release-mismatch runs 40 samples at tt, ss_hot and ff_hot with 20 to 100 pF ("Load release over
+mismatch").
 
 The ratio of M16K to M16P sets the dead zone and the margin against mismatch. If mismatch
 raises M16P above M16K, M16Q and M16H together, the surplus flows into M16D at rest and M16
 sinks some microamps from VG. M16K is a long-channel copy of the bias, so most of the spread
-comes from the M16P/MGP mirror.
+comes from the M16P/MGP mirror. The excess that M16F carries at rest, 0.87 uA on the nominal die
+at ss_hot (a 0 V probe in its drain, on a copy of the extracted core outside the project's
+benches), sets the slope of fall at which M16 fires, and that mirror spreads it with a sigma of
+about 0.14 uA. It is kept well above the spread, because a die whose excess falls to about
+0.3 uA fires M16 on the fall at 50 uA that follows a release, and the rail cycles (Design
+failures, "Limit cycle after a load release at light load").
 
 The currents of the pull devices on the load step at 50 uA and 100 pF (the loadstep bench's
 stimulus, run on copies of the extracted core of commit 490b735 with 0 V probes in the drains of

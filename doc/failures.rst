@@ -521,18 +521,35 @@ rail 3 to 8 us after the release, at ff_hot with 10 pF, at tt and ss at 85 C and
   without touching the peaking: at 20 fingers one sample still cycled, and 18 fingers rested on
   every case run.
 
-The circuit now has M16K and M15K as fixed currents from NBIAS and PBIAS, so that each detector
-reads only the sense gate that follows its own edge's slope, CGP at 0.38 pF and CGN at 0.10 pF (the
-MIM of the two is unchanged), a short M16H, and M16 and M16C at 16 fingers. In the CI run of commit
-f19987e (extracted core) quiet_after_release reads at most 0.0014 mV at every corner with 0 to 100
-pF, and make release-mismatch on commit 490b735 found all 120 samples at rest. On commit f19987e,
-with 4/10 of the adaptive copy in each common-gate cell and with dice drawn in a new netlist order,
-sample 21 at ss_hot with 30 pF and the sink stayed in a 178 mV cycle about a mean of 1.166 V. The
-same die with one finger each of MAL and MAH tied off, 3/10 of the copy as before, reads 177.4 mV in
-that deck (a copy run outside the project's benches), so the die cycles whatever the share, and the
-record of 490b735 passed on the dice that its netlist order drew. The cycle survives on some dice
-and is not yet mended. The load step reads 185.8 mV at ss_hot, against 192.5 mV before the change,
-and stays open.
+The detectors then took M16K and M15K as fixed currents from NBIAS and PBIAS, so that each reads
+only the sense gate that follows its own edge's slope, CGP at 0.38 pF and CGN at 0.10 pF (the MIM of
+the two is unchanged), a short M16H, and M16 and M16C at 16 fingers. The load step at ss_hot went
+from 192.5 to 185.8 mV. make release-mismatch on commit 490b735 found all 120 samples at rest, but on
+commit f19987e, whose netlist order draws other dice, sample 21 at ss_hot with 30 pF and the sink
+stayed in a 178 mV cycle, and at 177.4 mV with the adaptive share back at 3/10 (a copy of its deck).
+
+Forty samples at ss_hot with 30 pF and the sink, run by signoff sim on the release bench in a
+scratch folder on the extracted core of f19987e, found samples 21 and 39 in cycles of 178 and
+173 mV, and the same two dice cycle at tt and ff_hot. M16 fired on every period. The slope of fall
+at which M16 fires is set by the excess of M16K, M16Q and M16H over M16P at rest, which the
+follower M16F carries. A 0 V probe in M16F's drain read 0.27 to 0.85 uA over the 40 dice (mean
+0.60 uA, sigma 0.14 uA), lowest on sample 39, while the rail with the pass device off falls at
+1.7 mV/ns on 50 uA and 30 pF. Sample 21 read 0.47 uA but rests with VOUT 18 mV low. On copies of
+the extracted netlists of the two dice at ss_hot with 30 pF:
+
+- M16P at four or three fingers rested both, but the load step at 100 pF rose from 185.8 to 209.3
+  and 239.0 mV at ss_hot and from 133.3 to 151.3 and 174.1 mV at ff_cold, past the limit at the
+  one corner where it holds. M16 at 20 and 26 fingers won back less than 6 mV of it.
+- Three more fingers in the replica M16B2 set N16 40 mV lower at rest and left both dice in a
+  cycle (184 and 179 mV), so the rest level of N16 is not what lets M16 fire.
+- M16 at 14 fingers left sample 39 at 128 mV, and M16Q at six fingers left it at 173 mV.
+- M16K at eight fingers rested both dice and the other 38, for 8.0 mV more load step at ss_hot
+  and 5.5 mV at ff_cold, the least of the changes that rested both.
+
+M16K now has eight fingers, 1.6 uA, which raises the excess to 0.87 uA on the nominal die at ss_hot
+and the ground current by 0.2 uA. make release-mismatch, extended to tt, ss_hot and ff_hot with 20, 30 and 50 pF and the sink,
+and to ss_hot with 100 pF and with the 24 kohm light load, found all 480 samples at rest on
+commit 2e108a2, at most 0.0028 mV peak to peak (Load release over mismatch).
 
 Latch-up tap distance after the detectors were redrawn
 ------------------------------------------------------
