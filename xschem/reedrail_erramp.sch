@@ -455,7 +455,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4420 0 0 {name=CB model=cap_mim_m3_1 W=7.
 C {lab_pin.sym} 2080 4390 0 0 {name=l281 lab=FN}
 C {lab_pin.sym} 2080 4450 0 0 {name=l282 lab=VOUT}
 T {0.1 pF into the NMOS cascode} 2020 4465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 4650 0 0 {name=l283 lab=VG}
 C {lab_pin.sym} 400 4710 0 0 {name=l284 lab=Y5}
-T {Q reduction, 0.3 pF} 340 4725 0 0 0.2 0.2 {}
+T {Q reduction, 0.32 pF} 340 4725 0 0 0.2 0.2 {}

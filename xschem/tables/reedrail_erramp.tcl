@@ -140,6 +140,7 @@ cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
 # which is highest at 10 mA, and at 0.35 pF eight of 30 mismatch samples at ss_hot and 10 mA went
 # unstable. At 0.3 pF it carries more of the supply ripple on VG into V1, and the rejection at ss_hot
 # and 100 kHz fell from -28.2 to -27.8 dB. At 0.22 pF the output impedance at ff_hot peaks by 6.6 dB.
-# Those figures are the schematic's. On the extracted core, with CM at 0.5 pF a side and the gate
-# capacitor MPG on PG, 0.3 pF holds every mismatch sample at ss_hot and 10 mA above 60 degrees.
-cap CQ cap_mim_m3_1 {VG Y5} -w 12.2 -l 12.2 -note "Q reduction, 0.3 pF"
+# Those figures are the schematic's. On the extracted core, with CM at 0.5 pF a side, the gate
+# capacitor MPG on PG and M16K at 1.6 uA, the peak at ff_hot, 50 uA and 100 pF falls by about 0.4 dB
+# for each 0.5 um of CQ's side, and 0.32 pF holds it at 5.7 dB against the 6 dB limit.
+cap CQ cap_mim_m3_1 {VG Y5} -w 12.6 -l 12.6 -note "Q reduction, 0.32 pF"
