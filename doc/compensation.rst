@@ -33,15 +33,15 @@ cap_mim_m3_1, so reedrail_pass holds only the pass device and its wire loads.
      - cascode compensation through the current buffer gmb
    * - CQ
      - VG, Y5 (source of cascode M7)
-     - 0.30 pF
+     - 0.32 pF
      - Q reduction through the current buffer gmf and the M5/M6 mirror
    * - CGD
      - VG, VOUT
      - 0.70 pF
      - inner Miller across the pass device
 
-The sum is 2.20 pF by area at 2 fF/um2. With the reference buffer's 0.29 pF it is 2.49 pF, and
-with the step detectors' sense capacitors CGP (0.38 pF) and CGN (0.10 pF) it is 2.96 pF, inside
+The sum is 2.22 pF by area at 2 fF/um2. With the reference buffer's 0.29 pF it is 2.51 pF, and
+with the step detectors' sense capacitors CGP (0.38 pF) and CGN (0.10 pF) it is 2.97 pF, inside
 the 3 pF budget however the budget is read. The kit model adds some edge capacitance to each.
 A pfet_01v8_lvt gate capacitor of 7 um2 (MPG) sits on PG, the gate of the M5/M6 mirror.
 
@@ -51,10 +51,11 @@ ss_cold, 10 mA and 100 pF, and one mismatch sample at ff_cold read 10.9 degrees 
 impedance peaking by 31 dB at 2.2 MHz, a local loop of CQ through M7, the mirror and M8 that the
 wiring on PCAS and PG made ring. The larger CM, the gate capacitor on PG and the smaller CGD
 brought the worst nominal margin to 59.5 degrees and the worst of 30 samples at ss_cold and
-ff_cold to 56.2 degrees; with 4/10 of the adaptive copy in each Gm cell the worst nominal margin
-is now 55.5 degrees, at ss_cold, 10 mA and 100 pF (CI run of commit f19987e). Unless a section says otherwise,
-the arithmetic and the tables below were made on the schematic of the earlier values and are
-kept as the record of that design.
+ff_cold to 56.2 degrees. With 4/10 of the adaptive copy in each Gm cell, M16K at 1.6 uA and CQ at
+0.32 pF, the worst nominal margin is now 56.1 degrees, at ss_cold, 10 mA and 100 pF, and the worst
+of the 30 samples 61.1 degrees (``make check`` on commit d775544). Unless a section says otherwise,
+the arithmetic and the tables below were made on the schematic of the earlier values and are kept
+as the record of that design.
 
 The second stage is non-inverting, so the Miller pair and the two cascode capacitors are
 negative feedback through V1 and V1N to VG to VOUT. CQ must reach V1 inverted, which is why
@@ -425,9 +426,9 @@ stage brings VG up alone.
 Supply rejection
 ----------------
 
-The psr bench gives the rejection below at 10 mA and 100 pF, on the extracted core, in the CI run
-of commit f19987e (build/signoff/reedrail/spec/values.csv). At 1 kHz, which the bench reads at tt
-only, the rail rejects -53.7 dB at 50 uA and -64.8 dB at 10 mA.
+The psr bench gives the rejection below at 10 mA and 100 pF, on the extracted core, in the run
+of commit d775544 (``make check``, build/signoff/reedrail/spec/values.csv). At 1 kHz, which the
+bench reads at tt only, the rail rejects -53.6 dB at 50 uA and -64.8 dB at 10 mA.
 
 .. list-table::
    :header-rows: 1
@@ -436,22 +437,22 @@ only, the rail rejects -53.7 dB at 50 uA and -64.8 dB at 10 mA.
      - VOUT at 100 kHz, 10 mA
      - VREFB at 100 kHz, 10 mA
    * - tt
-     - -30.2 dB
+     - -30.1 dB
      - -58.7 dB
    * - ss_cold
-     - -29.5 dB
-     - -52.4 dB
+     - -29.4 dB
+     - -52.5 dB
    * - ss_hot
-     - -27.7 dB
+     - -27.5 dB
      - -58.1 dB
    * - ff_cold
-     - -30.8 dB
+     - -30.7 dB
      - -57.4 dB
    * - ff_hot
-     - -29.7 dB
+     - -29.6 dB
      - -54.8 dB
 
-The figures at 0 and 100 pF agree within 0.1 dB. Every corner is at least 2.6 dB inside the
+The figures at 0 and 100 pF agree within 0.1 dB. Every corner is at least 2.5 dB inside the
 specification's -25 dB at 100 kHz, ss_hot the least. The ripple reaches the rail mostly through
 V1, which the class-AB stacks tie to VIN, so the rejection at 100 kHz follows the loop gain
 there. GmL runs at W/L 5 (W=10 L=2) for that gain at 10 mA, and MAL and MAH copy 4/10 of the
@@ -462,8 +463,8 @@ bound on its value.
 Mismatch
 --------
 
-The rows over mismatch use 30 fixed-seed samples. The figures below are from the CI run of commit
-f19987e, on the extracted core. The seeds draw per device in the extracted netlist's order, so a
+The rows over mismatch use 30 fixed-seed samples. The figures below are from the ``make check`` run
+of commit d775544, on the extracted core. The seeds draw per device in the extracted netlist's order, so a
 change of layout that renumbers the devices draws other dice.
 
 .. list-table::
@@ -475,31 +476,31 @@ change of layout that renumbers the devices draws other dice.
      - limit
    * - phase_margin_mismatch
      - ss_cold, 50 uA, 100 pF
-     - 56.2 (sample 5) to 78.8 deg, mean 67.9, sigma 5.4 deg
+     - 61.1 (sample 25) to 76.3 deg, mean 69.1, sigma 4.2 deg
      - at least 45 deg
    * - phase_margin_mismatch
      - ff_cold, 50 uA, 100 pF
-     - 64.5 (sample 22) to 78.8 deg, mean 72.5, sigma 3.5 deg
+     - 66.6 (sample 25) to 77.2 deg, mean 72.5, sigma 3.1 deg
      - at least 45 deg
    * - ground_current_mismatch
      - tt, 1.8 V, 50 uA
-     - 4.07 to 5.47 uA (sample 17), mean 4.72, sigma 0.42 uA
+     - 4.18 to 5.83 uA (sample 5), mean 4.95, sigma 0.48 uA
      - at most 6 uA
    * - psr_100k_mismatch
      - ss_hot, 10 mA, 100 pF
-     - -28.63 to -26.72 dB (sample 15), mean -27.68, sigma 0.53 dB
+     - -28.64 to -26.16 dB (sample 1), mean -27.51, sigma 0.60 dB
      - at most -25 dB
 
-The ground-current limit lies 3.0 sigma from the mean of these samples and the rejection limit
-5.0 sigma, and most of the current's spread comes from the step detectors' ratios. The 300-sample
+The ground-current limit lies 2.2 sigma from the mean of these samples and the rejection limit
+4.2 sigma, and most of the current's spread comes from the step detectors' ratios. The 300-sample
 record at ss_cold and 1.5 V ("Mismatch, 300 samples"), made on the circuit before the step
 detectors and the adaptive share were changed, puts VOUT at 10 mA between 1.184 and 1.218 V. That
 run also prints the load regulation of each sample,
 which no row judges over mismatch. It reaches 1.07 mV/mA on its worst sample (sample 13) against
 the 1 mV/mA that the specification sets on the nominal die. The cause was not traced.
 
-The sink headroom row holds at ss_cold with 10 mA (257.6 mV at 1.95 V, regulation bench, CI run of
-commit f19987e).
+The sink headroom row holds at ss_cold with 10 mA (257.6 mV at 1.95 V, regulation bench,
+``make check`` on commit d775544).
 
 Attempts at the paper's compensation
 ------------------------------------

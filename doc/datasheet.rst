@@ -171,8 +171,8 @@ headroom are also run at both ends of the input range at every corner, and the d
 Electrical characteristics
 --------------------------
 
-Every column comes from one CI run (.ci/run, ``make check``) on a fresh clone of commit f19987e on
-2026-12-25 and 26, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
+Every column comes from one run of ``make check``, the test command that .ci/run calls, on commit
+d775544 on 2026-12-26, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
 except where a row names a longer record. In that run the core is simulated as extracted from its
 layout, and the reference buffer, the bias generator and the pass device as schematics. Mismatch
 figures are the worst of the 30 samples that sign-off runs, unless they name a longer record.
@@ -198,7 +198,7 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
    * - output error from 1.2 V
      - 50 uA and 10 mA, 1.5 and 1.95 V
      - 1.04 mV
-     - 3.13 mV (ff_hot, 1.5 V)
+     - 3.12 mV (ff_hot, 1.5 V)
      - not recorded
      - 30 mV
      - extracted core
@@ -213,58 +213,59 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - ss_cold, 1.5 V
      - not run at tt
      - ss_cold only
-     - 1.181 V (sample 21); over 300 samples of the earlier circuit 1.1834 to 1.2142 V (note 1)
+     - 1.215 V (sample 1), 1.187 V at the low end (sample 9); over 300 samples of the earlier
+       circuit 1.1834 to 1.2142 V (note 1)
      - 1.15 to 1.25 V
      - extracted core
    * - load regulation
      - 50 uA to 10 mA
      - 115 uV/mA
-     - 269 uV/mA (ff_hot)
+     - 267 uV/mA (ff_hot)
      - not recorded
      - 1 mV/mA
      - extracted core
    * - ground current
      - 50 uA, 1.8 V
-     - 4.74 uA
+     - 4.96 uA
      - tt only
-     - 5.47 uA (sample 17); over 300 samples of the earlier circuit a mean of 5.07 uA, sigma 0.44
+     - 5.83 uA (sample 5); over 300 samples of the earlier circuit a mean of 5.07 uA, sigma 0.44
        uA, 7 of 300 over 6 uA (note 1)
      - 6 uA
      - extracted core
    * - ground current (stretch)
      - 10 mA, 1.8 V
-     - 22.1 uA
+     - 22.4 uA
      - tt only
      - not recorded
      - 40 uA
      - extracted core
    * - supply rejection at 100 kHz
      - 10 mA, 0 and 100 pF
-     - -30.2 dB
-     - -27.7 dB (ss_hot)
-     - -26.72 dB at ss_hot (sample 15); over 300 samples of the earlier circuit a mean of -26.18 dB,
+     - -30.1 dB
+     - -27.5 dB (ss_hot)
+     - -26.16 dB at ss_hot (sample 1); over 300 samples of the earlier circuit a mean of -26.18 dB,
        sigma 0.55 dB, 6 of 300 outside -25 dB (note 1)
      - -25 dB
      - extracted core
    * - supply rejection at 100 kHz
      - 50 uA, 0 and 100 pF
-     - -13.3 dB
+     - -13.2 dB
      - not measured
      - not measured
      - none
      - extracted core
    * - supply rejection at 1 kHz (stretch)
      - 50 uA and 10 mA, 0 and 100 pF
-     - -53.7 dB (50 uA)
+     - -53.6 dB (50 uA)
      - tt only
      - not measured
      - -45 dB
      - extracted core
    * - loop phase margin
      - 50 uA and 10 mA, 0 and 100 pF
-     - 64.9 deg (10 mA, 100 pF)
-     - 55.5 deg (ss_cold, 10 mA, 100 pF)
-     - 56.2 deg at ss_cold, 50 uA, 100 pF (sample 5), and 64.5 deg at ff_cold (sample 22)
+     - 65.4 deg (10 mA, 100 pF)
+     - 56.1 deg (ss_cold, 10 mA, 100 pF)
+     - 61.1 deg at ss_cold, 50 uA, 100 pF (sample 25), and 66.6 deg at ff_cold (sample 25)
      - at least 45 deg
      - extracted core
    * - unity-gain frequency
@@ -276,22 +277,22 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - extracted core
    * - closed-loop output impedance over the bare 100 pF, peak
      - 50 uA and 10 mA, 100 pF
-     - 4.8 dB (50 uA)
-     - 5.80 dB (ff_hot, 50 uA)
+     - 4.7 dB (50 uA)
+     - 5.70 dB (ff_hot, 50 uA)
      - not recorded
      - 6 dB
      - extracted core
    * - peak output deviation on a load step
      - 50 uA to 10 mA and back, 200 ns edges, 100 pF
-     - 156.5 mV
-     - 185.8 mV (ss_hot), missed at every corner but ff_cold (133.3 mV)
+     - 163.2 mV
+     - 194.0 mV (ss_hot), missed at every corner but ff_cold (138.9 mV)
      - not measured
      - 150 mV
      - extracted core
    * - peak-to-peak output at steady load
      - 50 uA and 10 mA, 100 pF
      - 0.0001 mV
-     - 0.0003 mV (ss_cold, 1.5 V)
+     - 0.0020 mV (ff_cold, 1.5 V)
      - not recorded
      - 2 mV
      - extracted core
@@ -304,46 +305,46 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - extracted core
    * - peak-to-peak output 15 to 20 us after a release to 50 uA from an ideal sink
      - 0, 10, 20, 30 and 100 pF
-     - 0.0014 mV
-     - 0.0014 mV (tt, 0 pF)
-     - at ss_hot (note 2): on this circuit one of 30 samples with 30 pF and the sink in a 178 mV
-       cycle (sample 21), the 100 pF samples at most 0.0023 mV; on the circuit of commit 490b735
-       all 120 at rest
+     - 0.0016 mV
+     - 0.0016 mV (tt, 0 pF)
+     - all 480 samples at rest (note 2): at most 0.0030 mV at ss_hot (20, 30, 50 and 100 pF with
+       the sink, 30 and 100 pF through 24 kohm), 0.0028 mV at tt and 0.0014 mV at ff_hot (20, 30
+       and 50 pF with the sink)
      - 2 mV
      - extracted core
    * - output settling after the input ramp, into 1.17 to 1.23 V
      - 50 uA and 10 mA, 100 pF
-     - 2.07 us
-     - 4.80 us (ss_cold, 50 uA)
+     - 2.00 us
+     - 4.57 us (ss_cold, 50 uA)
      - not measured
      - 20 us
      - extracted core
    * - bias settling after the input ramp, within 10 percent
      - 50 uA and 10 mA, 100 pF
-     - 5.46 us
-     - 7.74 us (ss_cold, 10 mA)
+     - 5.51 us
+     - 7.76 us (ss_cold, 10 mA)
      - not measured
      - 20 us
      - extracted core
    * - model against transistors, load-step undershoot
      - 0 and 100 pF
-     - 8.5 % (0 pF), 4.7 % (100 pF)
-     - 27.2 % (ff_cold, 100 pF), missed also at ss_cold with 0 pF (24.6 %) and 100 pF (20.3 %) and
-       at ff_hot with 0 pF (22.8 %)
+     - 11.4 % (0 pF), 0.4 % (100 pF)
+     - 26.4 % (ss_cold, 0 pF); the other nine points within 20 %, the nearest ff_hot with 0 pF
+       (19.9 %)
      - not applicable
      - 20 percent
      - model and extracted core
    * - model's load-step undershoot
      - 0 and 100 pF
-     - 153.6 mV (0 pF), 163.8 mV (100 pF)
-     - 210.2 mV (ss_hot, 0 pF)
+     - 150.6 mV (0 pF), 163.7 mV (100 pF)
+     - 219.6 mV (ss_hot, 100 pF)
      - not applicable
      - none
      - model
    * - model's supply rejection
      - 10 mA, at 1 kHz and 100 kHz
-     - -94.5 dB and -54.3 dB (100 pF)
-     - -85.2 dB at 1 kHz and -45.1 dB at 100 kHz (ss_hot, 0 pF)
+     - -93.9 dB and -53.7 dB (100 pF)
+     - -84.7 dB at 1 kHz and -44.5 dB at 100 kHz (ss_hot, 0 pF)
      - not applicable
      - none
      - model
@@ -355,39 +356,38 @@ Notes to the table:
    2026-12-25 on the extracted core with the circuit and benches of commit 1871fff. That circuit
    had the earlier step detectors and 3/10 of the adaptive copy in each common-gate cell, and the
    record has not been run again on this one.
-#. ``make release-mismatch`` (Load release over mismatch), 30 samples at ss_hot of the release
-   bench with 30 and 100 pF, the 50 uA from an ideal sink and through 24 kohm. The record was made
-   on 2026-12-25 on the extracted core of commit 490b735, with 3/10 of the adaptive copy in each
-   common-gate cell. Run again on 2026-12-26 on commit f19987e it wrote no record: sample 21 with
-   30 pF and the sink stayed in a 178 mV cycle, and six runs with 30 pF and 24 kohm ran out of
-   signoff's 30-minute limit on a shared machine. The seeds draw per device in the extracted
-   netlist's order, so the two runs drew different dice.
+#. ``make release-mismatch`` (Load release over mismatch), 40 samples of the release bench at tt,
+   ss_hot and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, and at ss_hot with
+   100 pF and with the 50 uA through 24 kohm, made on 2026-12-26 on the extracted core of commit
+   d775544, the circuit of this datasheet.
 
 The yield against the specification is not known to be 100 percent. The 300 samples of note 1, on
 the earlier circuit, had 7 dice over 6 uA at tt (97.7 percent pass) and 6 dice outside -25 dB at
 100 kHz at ss_hot (98.0 percent pass), 2.1 and 2.2 sigma from the means, and the output at ss_cold
-within 1.15 to 1.25 V on all 300, 8.4 sigma inside. On this circuit only the 30 samples of the CI
-run stand: 5.47 uA and -26.72 dB at worst. No other row has been run over more than 30 samples.
+within 1.15 to 1.25 V on all 300, 8.4 sigma inside. On this circuit only the 30 samples of the
+``make check`` run stand: 5.83 uA and -26.16 dB at worst, with the ground-current limit 2.2 sigma
+from their mean. Apart from the release record of note 2, at 40 samples a point, no other row has
+been run over more than 30 samples.
 
-The inner rows of sign-off are all met in the CI run. They hold the common-gate sinks' headroom
+The inner rows of sign-off are all met in the same run. They hold the common-gate sinks' headroom
 (257.6 mV at ss_cold, 1.95 V, against 100 mV), the reference buffer's headroom (230.4 mV against
-100 mV) and phase margin (72.7 degrees against 45), the ripple on VREFB at 100 kHz (-52.4 dB
-against -33 dB), the rail after the load step (0.0014 mV peak to peak against 2 mV), the start-up
+100 mV) and phase margin (72.7 degrees against 45), the ripple on VREFB at 100 kHz (-52.5 dB
+against -33 dB), the rail after the load step (0.0016 mV peak to peak against 2 mV), the start-up
 branch current (0.0036 nA against 1 nA) and the final bias current (0.784 of its 100 nA design
 value at worst, against 0.7 to 1.5), and the model's fitted gate-to-rail capacitance (0.67 pF at
 ff_cold against at least 0.55 pF). The same run signs off reedrail_core alone with zero DRC errors
-in both decks, an LVS match and 67.1 degrees of margin at 50 uA and 100 pF.
+in both decks, an LVS match and 66.9 degrees of margin at 50 uA and 100 pF.
 
 Typical curves
 --------------
 
-The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit f19987e, 2026-12-25,
+The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit d775544, 2026-12-26,
 each from its bench run through ``signoff sim records/plots.toml``. The transistor curves come from
 the extracted core with the other blocks as schematics. The supply-rejection figure was not redrawn:
 it needs the model's record of ``make model-psr``, which was not run again, and it stands as drawn on
-commit 5b5d2bc, on the circuit before the step detectors and the adaptive share were changed. The
-histogram comes from the 300-sample record of ``make mismatch300`` (note 1), on the same earlier
-circuit.
+commit 5b5d2bc, on the circuit before the step detectors, the adaptive share, M16K and CQ were
+changed. The target stops at that figure, so the histogram, which comes from the 300-sample record
+of ``make mismatch300`` (note 1) on the same earlier circuit, stands as drawn on 2026-12-25.
 
 .. figure:: plots/loop_gain.png
 
@@ -422,7 +422,7 @@ circuit.
 .. figure:: layout.png
 
    reedrail_core as drawn (147.7 um by 128.2 um), from the GDS of ``make layout`` by ``make
-   layout-picture`` on 2026-12-26, from the layout scripts and device tables of commit f19987e.
+   layout-picture`` on 2026-12-26, from the layout scripts and device tables of commit d775544.
 
 Behavioural model
 -----------------
@@ -432,9 +432,9 @@ device with its capacitances, the core's pin capacitances, a class-AB first stag
 integrator, the adaptive bias with its lag, and a droop pull-down and a release pull-up on VG as
 laws of their own. The model bench (``tclsh model/fit.tcl``) fits every parameter at each corner
 from the transistors, the extracted core included, and runs the same load step on both (Behavioural
-model, Fit). Its agreement on the undershoot is within 20 percent at six of ten points and
-misses at ff_cold with 100 pF, at ss_cold with 0 and 100 pF and at ff_hot with 0 pF (table above). The model reads the supply
-rejection at 100 kHz and 10 mA 17 to 24 dB better than the transistors in the CI run, so its spectrum
+model, Fit). Its agreement on the undershoot is within 20 percent at nine of ten points and
+misses at ss_cold with 0 pF (table above). The model reads the supply rejection at 100 kHz and
+10 mA 17 to 24 dB better than the transistors in the same run, so its spectrum
 is no design figure (``make model-psr`` records how far it lies off). The load step over 0 to 100 pF
 on the model is recorded by ``make model-loadsweep``.
 
@@ -504,9 +504,10 @@ topology and its three compensation techniques and changed the following.
        summing stage's pull-up.
      - Design failures ("Limit cycle at rest at ss_hot with 10 and 30 pF")
    * - each step detector on the sense gate of its own edge, M16K and M15K from the bias lines,
-       M16 at 16 fingers
+       M16 at 16 fingers, M16K at 1.6 uA
      - A copy of the other sense gate held the detector on after the rail had turned, and the rail
-       stayed in a 150 to 260 mV cycle after a release to 50 uA from an ideal sink.
+       stayed in a 150 to 260 mV cycle after a release to 50 uA from an ideal sink. With M16K at
+       1.4 uA, mismatch left some dice firing M16 on the fall at 50 uA after a release.
      - Design review findings G5, Design failures ("Limit cycle after a load release at light
        load")
    * - MPG, a 7 um2 gate capacitor on PG
@@ -523,13 +524,13 @@ topology and its three compensation techniques and changed the following.
        and 1.5 V.
      - Design review findings R2
 
-The ground current at 50 uA is 4.74 uA at tt against the paper's 1.83 uA at 30 uA. The
-compensation takes 2.95 pF of cap_mim_m3_1 with the sense capacitors, against the paper's 0.5 pF.
+The ground current at 50 uA is 4.96 uA at tt against the paper's 1.83 uA at 30 uA. The
+compensation takes 2.97 pF of cap_mim_m3_1 with the sense capacitors, against the paper's 0.5 pF.
 
 The paper's stability conditions of Section 2.2 were recomputed with SKY130 transconductances in
 Compensation ("The paper's conditions, recomputed"). That arithmetic was made at tt and 50 uA on
 the schematic of the earlier values (CM 0.7 pF, CQ 0.25 pF, CGD 0.8 pF, buffers at 150 nA) and was
-not redone for the values set on the extracted core (CM 1.0 pF, CQ 0.3 pF, CGD 0.7 pF). It takes
+not redone for the values set on the extracted core (CM 1.0 pF, CQ 0.32 pF, CGD 0.7 pF). It takes
 gm1 = 2.0 uS, gm2 = 8.5 uS, gma = 2.55 uS, gmf = 2.58 uS, gmp = 0.74 mS, C2 = 0.5 pF and
 CL = 100 pF, with gmp and gm1 from benches/kit_gm.sp and the others from the stability deck's
 operating point.
@@ -559,8 +560,8 @@ Limits of use
   schematic of the circuit with M16H and the earlier capacitor values, commit 2e1da21). It has not
   been run on the extracted core.
 * Less rail capacitance makes the load step worse. With 0 pF the transistors of the model bench
-  in the CI run above read 229.1 mV at ss_hot and 197.8 mV at tt, both the overshoot on the
-  release, against 185.6 and 156.4 mV with 100 pF. Both are on the extracted core.
+  in the run above read 229.8 mV at ss_hot and 198.8 mV at tt, both the overshoot on the
+  release, against 193.8 and 163.1 mV with 100 pF. Both are on the extracted core.
 * At the crossings of the supply and passive ranges that CI does not run, every row holds but the
   load step, 151.1 to 181.2 mV on the extracted core (Crossings, ``make crossings``, 2026-12-25,
   recorded in commit 3575050, on the circuit before the step detectors and the adaptive share
@@ -582,15 +583,13 @@ The rows and parts that stand open in sign-off:
      - state
      - best figure
    * - load_step
-     - Missed on the extracted core at ss_hot, ss_cold, ff_hot and tt. The next attempt is a
+     - Missed on the extracted core at ss_hot, ff_hot, ss_cold and tt. The next attempt is a
        circuit change.
-     - 185.8 mV at ss_hot (ss_cold 165.6 mV, ff_hot 162.8 mV, tt 156.5 mV; ff_cold 133.3 mV is met)
+     - 194.0 mV at ss_hot (ff_hot 171.9 mV, ss_cold 170.7 mV, tt 163.2 mV; ff_cold 138.9 mV is met)
    * - model_agreement
-     - Missed at ff_cold with 100 pF, at ss_cold with 0 and 100 pF and at ff_hot with 0 pF. The
-       pull-down law fitted on twins with the gate held is weaker than the closed loop's at the
-       first three and turns on earlier at the last.
-     - 27.2 % at ff_cold with 100 pF, 24.6 % at ss_cold with 0 pF, 22.8 % at ff_hot with 0 pF,
-       20.3 % at ss_cold with 100 pF, 0.07 to 11.8 % elsewhere
+     - Missed at ss_cold with 0 pF, where the pull-down law fitted on twins with the gate held is
+       weaker than the closed loop's.
+     - 26.4 % at ss_cold with 0 pF, 19.9 % at ff_hot with 0 pF, 0.4 to 15.8 % elsewhere
    * - loop measure
      - The margin assumes a stable open loop, and a test loop whose open and closed loops are both
        unstable reads 117.8 degrees.

@@ -473,9 +473,10 @@ at one of the two points or both (figures at ss_hot with 100 pF, then at ff_hot 
 At ss_hot with 100 pF the model's first dip matches, and its gate ends the dip 30 mV higher than the
 transistors', so the rail cannot recover before the load ramp ends and the second dip sets the figure.
 Those figures are of the circuit before the step detectors were changed. With the same law fitted
-on the present circuit, the CI run of commit f19987e reads 27.2 % at ff_cold with 100 pF, 24.6 % at
-ss_cold with 0 pF, 22.8 % at ff_hot with 0 pF and 20.3 % at ss_cold with 100 pF, and 0.07 to
-11.8 % elsewhere.
+on the circuit of commit f19987e, CI read 27.2 % at ff_cold with 100 pF, 24.6 % at ss_cold with 0 pF,
+22.8 % at ff_hot with 0 pF and 20.3 % at ss_cold with 100 pF, and 0.07 to 11.8 % elsewhere. On
+commit d775544, with M16K at 1.6 uA and CQ at 0.32 pF, ``make check`` reads 26.4 % at ss_cold with
+0 pF, 19.9 % at ff_hot with 0 pF and 0.4 to 15.8 % elsewhere.
 
 Model's rejection printed from a failed operating point
 -------------------------------------------------------
@@ -547,9 +548,13 @@ the extracted netlists of the two dice at ss_hot with 30 pF:
   and 5.5 mV at ff_cold, the least of the changes that rested both.
 
 M16K now has eight fingers, 1.6 uA, which raises the excess to 0.87 uA on the nominal die at ss_hot
-and the ground current by 0.2 uA. make release-mismatch, extended to tt, ss_hot and ff_hot with 20, 30 and 50 pF and the sink,
-and to ss_hot with 100 pF and with the 24 kohm light load, found all 480 samples at rest on
-commit 2e108a2, at most 0.0028 mV peak to peak (Load release over mismatch).
+and the ground current by 0.2 uA. make release-mismatch, extended to tt, ss_hot and ff_hot with 20,
+30 and 50 pF and the sink, and to ss_hot with 100 pF and with the 24 kohm light load, found all 480
+samples at rest on commit 2e108a2, at most 0.0028 mV peak to peak. CQ then went to 0.32 pF ("Output
+impedance peaking with M16K at 1.6 uA"), and on commit d775544 the same record again finds all 480
+at rest, at most 0.0030 mV (Load release over mismatch). In ``make check`` on that commit the load
+step at 100 pF reads 194.0 mV at ss_hot and 138.9 mV at ff_cold, and the ground current 4.96 uA
+nominal and 5.83 uA at worst over 30 samples.
 
 Latch-up tap distance after the detectors were redrawn
 ------------------------------------------------------
@@ -573,3 +578,18 @@ the 30 samples at ss_hot moved from a mean of -26.12 dB (worst -24.79) to -27.61
 samples their mirror headroom ("Supply rejection limited by the adaptive share at ss_cold"); the
 mirror M5/M6 has been enlarged since, and the 30 ss_cold samples hold. The worst phase margin at
 10 mA fell from 59.6 to 55.5 degrees (ss_cold, 100 pF).
+
+Output impedance peaking with M16K at 1.6 uA
+--------------------------------------------
+With M16K at eight fingers, CI on a clean clone of commit b5d480d read output_peaking at 6.042 dB at
+ff_hot, 50 uA and 100 pF against the 6 dB limit, from 5.798 dB with seven fingers, and the two
+planted faults that this row catches could then catch nothing. On copies of that run's stability
+deck, seven fingers read 5.805 dB, and seven fingers with an ideal 200 nA sink on N16 read
+5.979 dB, so about two thirds of the rise comes from the larger excess at rest and the rest from
+the extra finger's capacitance on N16. Raising the follower's reference (M16B1 at W=0.5 or L=1,
+M16B2 at L=0.3) moved the peak by under 0.02 dB, M16H at W=0.5 by 0.01 dB and MPG at L=2.5 or 4.5
+by under 0.08 dB. CQ moved it most: 6.60, 5.80, 5.71 and 5.54 dB at a side of 11.5, 12.5, 12.6 and
+12.8 um. CQ is now 0.32 pF (12.6 um), and the stability bench on the extracted core of commit
+d775544 reads 5.696 dB at ff_hot and a worst margin of 56.1 degrees (ss_cold, 10 mA, 100 pF); 30
+mismatch samples at ss_hot, 10 mA and 100 pF, where CQ's own loop went unstable near 0.35 pF on the
+schematic, keep at least 59.8 degrees with no peaking (signoff sim in a scratch folder).

@@ -80,13 +80,13 @@ Limits of the model
 
 - The pulls are fitted on a twin whose gate is held and whose rail is ramped straight. The closed
   loop's droop is a parabola at 100 pF and a fast dip at 0 pF, and its gate falls by some 0.3 V while
-  the pull-down acts. In the CI run of f19987e the row misses at four points. The law fitted on the
-  twins is weaker than the closed loop's at ff_cold and ss_cold with 100 pF and at ss_cold with
-  0 pF, where the model's undershoot is the larger, and turns on earlier than the transistors' at
-  ff_hot with 0 pF, where it is the smaller (Design failures, "Model agreement traded between 0
-  and 100 pF").
+  the pull-down acts. In the ``make check`` run of d775544 the row misses at one point. The law
+  fitted on the twins is weaker than the closed loop's at ss_cold with 0 pF, where the model's
+  undershoot is the larger (26.4 %), and turns on earlier than the transistors' at ff_hot with
+  0 pF, where it is the smaller and lies just inside the limit (19.9 %) (Design failures, "Model
+  agreement traded between 0 and 100 pF").
 - The model's supply rejection at 100 kHz and 10 mA reads 17 to 24 dB better than the transistors'
-  in the CI run of f19987e. Its gate follows VIN only through the fitted capacitances, and the
+  in the ``make check`` run of d775544. Its gate follows VIN only through the fitted capacitances, and the
   ripple that the reference buffer and the core's own supply nodes carry has no path in it. make
   model-psr records how far it lies off.
 - The release is fitted at heavy load only, and the overshoot after a release is printed without a

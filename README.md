@@ -52,14 +52,15 @@ capacitors stay on VOUT. The stability testbench breaks the loop between the two
 global loop (doc/failures.rst gives the reason). The inner Miller capacitor CGD is also new against
 the paper (doc/compensation.rst).
 
-The compensation capacitors (CMP and CMN 0.5 pF each, CGD 0.7 pF, CQ 0.3 pF, CA and CB 0.1 pF each)
-come to 2.49 pF of cap_mim_m3_1 with the buffer's Cbuffer. The two sense capacitors of the step
-detectors (CGP 0.38 pF and CGN 0.10 pF) add coupling outside the loop, so the regulator holds 2.95 pF
-of MIM in all by area, within the 3 pF budget, and 2.66 pF of it is in the core. These values were
-set on the extracted core. The current buffers that carry CA, CB and CQ run at about 150 nA, and on
-the schematic of the earlier values the margin at ff_hot, 50 uA and 100 pF fell to 16.9 degrees
-without those three capacitors, so the loop depends on the paper's compensation. CGD stays as an inner Miller capacitor, because the Q-reduction condition of the
-paper asks for about 1 pF of CQ at these transconductances.
+The compensation capacitors (CMP and CMN 0.5 pF each, CGD 0.7 pF, CQ 0.32 pF, CA and CB 0.1 pF each)
+come to 2.51 pF of cap_mim_m3_1 with the buffer's Cbuffer. The two sense capacitors of the step
+detectors (CGP 0.38 pF and CGN 0.10 pF) add coupling outside the loop, so the regulator holds 2.97
+pF of MIM in all by area, within the 3 pF budget, and 2.69 pF of it is in the core. These values
+were set on the extracted core. The current buffers that carry CA, CB and CQ run at about 150 nA,
+and on the schematic of the earlier values the margin at ff_hot, 50 uA and 100 pF fell to 16.9
+degrees without those three capacitors, so the loop depends on the paper's compensation. CGD stays
+as an inner Miller capacitor, because the Q-reduction condition of the paper asks for about 1 pF of
+CQ at these transconductances.
 
 ## Layout
 
@@ -76,50 +77,50 @@ is written by `make layout-picture` (tools/layout_picture.py) from the GDS that 
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make check`) on a fresh clone of commit f19987e on
-2026-12-25 and 26. The core is simulated as extracted from its layout, and the reference buffer, the bias
-generator and the pass device as schematics, in every transistor row; the model's rows come from the
-Verilog-A model fitted in the same run. The table is copied from the build/signoff/reedrail/spec/table.md
-that the run leaves, with signoff's status words "on the schematic" taken out, because its summary
-names only those three blocks as schematics. Each row is judged at the five corners below unless it
-names fewer, and "worst" is the worst figure over them. The datasheet, doc/datasheet.rst, carries the
-same figures with the typical ones beside them.
+Every figure below comes from one run of `make check`, the test command that .ci/run calls, on
+commit d775544 on 2026-12-26. The core is simulated as extracted from its layout, and the reference
+buffer, the bias generator and the pass device as schematics, in every transistor row; the model's
+rows come from the Verilog-A model fitted in the same run. The table is copied from the
+build/signoff/reedrail/spec/table.md that the run leaves, with signoff's status words "on the
+schematic" taken out, because its summary names only those three blocks as schematics. Each row is
+judged at the five corners below unless it names fewer, and "worst" is the worst figure over them.
+The datasheet, doc/datasheet.rst, carries the same figures with the typical ones beside them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 55.526 deg | ss_cold cload=100p iload=10m | met |
-| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 185.78 mV | ss_hot cload=100p | missed |
-| ground current at 50 uA load and 1.8 V input | at most 6 | 4.7415 uA | tt vdd=1.8 | met |
+| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 56.145 deg | ss_cold cload=100p iload=10m | met |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 193.98 mV | ss_hot cload=100p | missed |
+| ground current at 50 uA load and 1.8 V input | at most 6 | 4.9619 uA | tt vdd=1.8 | met |
 | output at 1.5 V input and 10 mA | at least 1.17 | 1.1994 V | ss_cold vdd=1.5 | met |
-| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.181 V | ss_cold vdd=1.5 sample 21 | met |
-| supply rejection at 100 kHz and 10 mA | at most -25 | -27.666 dB | ss_hot cload=100p iload=10m | met |
-| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 268.74 uV/mA | ff_hot | met |
-| ground current at 10 mA load and 1.8 V input | at most 40 | 22.122 uA | tt vdd=1.8 | met (stretch) |
-| supply rejection at 1 kHz | at most -45 | -53.667 dB | tt cload=0 iload=50u | met (stretch) |
+| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.215 V | ss_cold vdd=1.5 sample 1 | met |
+| supply rejection at 100 kHz and 10 mA | at most -25 | -27.524 dB | ss_hot cload=100p iload=10m | met |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 266.83 uV/mA | ff_hot | met |
+| ground current at 10 mA load and 1.8 V input | at most 40 | 22.352 uA | tt vdd=1.8 | met (stretch) |
+| supply rejection at 1 kHz | at most -45 | -53.644 dB | tt cload=0 iload=50u | met (stretch) |
 | largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.865 mV | tt vdd=1.8 | met |
-| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.132 mV | ff_hot vdd=1.5 | met |
-| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 4.7975 us | ss_cold cload=100p iload=50u | met |
-| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 7.7388 us | ss_cold cload=100p iload=10m | met |
-| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 72.688 deg | ff_hot iload=10m | met |
-| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | 27.19 % | ff_cold cload=100p | missed |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.116 mV | ff_hot vdd=1.5 | met |
+| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 4.5679 us | ss_cold cload=100p iload=50u | met |
+| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 7.7564 us | ss_cold cload=100p iload=10m | met |
+| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 72.716 deg | ff_hot iload=10m | met |
+| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | 26.39 % | ss_cold cload=0 | missed |
 | smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 257.57 mV | ss_cold vdd=1.95 | met |
-| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00033756 mV | ss_cold vdd=1.5 | met |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0013759 mV | tt cload=100p | met |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA drawn by an ideal current sink, across the rail capacitance | at most 2 | 0.0014367 mV | tt cload=0 isink=50u | met |
-| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 0.00096577 mV | ss_cold cload=100p | met |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00196 mV | ff_cold vdd=1.5 | met |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0015523 mV | tt cload=100p | met |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA drawn by an ideal current sink, across the rail capacitance | at most 2 | 0.0016252 mV | tt cload=0 isink=50u | met |
+| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 0.0010255 mV | ss_cold cload=100p | met |
 | first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 230.39 mV | ss_cold iload=10m | met |
-| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -52.426 dB | ss_cold cload=100p iload=10m | met |
+| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -52.463 dB | ss_cold cload=100p iload=10m | met |
 | start-up branch current at the end of the power-up | at most 1 | 0.0035505 nA | ff_hot cload=100p iload=50u | met |
-| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.78412  | ss_cold cload=100p iload=10m | met |
-| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 56.167 deg | ss_cold cload=100p iload=50u sample 5 | met |
-| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.4729 uA | tt vdd=1.8 sample 17 | met |
-| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -26.724 dB | ss_hot cload=100p iload=10m sample 15 | met |
-| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.798 dB | ff_hot cload=100p iload=50u | met |
-| gate-to-rail capacitance of the core as the model fits it, mostly CGD, which sets how far the gate follows a falling rail | at least 0.55 | 0.6711 pF | ff_cold cload=100p | met |
+| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.78412 | ss_cold cload=100p iload=10m | met |
+| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 61.074 deg | ss_cold cload=100p iload=50u sample 25 | met |
+| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.8304 uA | tt vdd=1.8 sample 5 | met |
+| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -26.155 dB | ss_hot cload=100p iload=10m sample 1 | met |
+| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.6956 dB | ff_hot cload=100p iload=50u | met |
+| gate-to-rail capacitance of the core as the model fits it, mostly CGD, which sets how far the gate follows a falling rail | at least 0.55 | 0.6713 pF | ff_cold cload=100p | met |
 
 The same run signs off reedrail_core alone (signoff/reedrail_core.toml, SIGNOFF PASS): zero DRC
-errors in both decks, an LVS match, 18945 um2 of area, 1255 fF of wiring capacitance, and a phase
-margin of 67.1 degrees at 50 uA and 100 pF at its worst corner (ss_hot). All four planted circuit
+errors in both decks, an LVS match, 18945 um2 of area, 1261 fF of wiring capacitance, and a phase
+margin of 66.9 degrees at 50 uA and 100 pF at its worst corner (ss_hot). All four planted circuit
 faults of signoff/reedrail.toml are caught, among them cgd_at_cq_size, which the model's row on its
 fitted gate-to-rail capacitance catches, and the layout fault of the core is caught by LVS.
 
@@ -127,32 +128,33 @@ The model bench of the same run, the model against the transistors on the load s
 
 | corner | cload | transistors, undershoot | model, undershoot | error | transistors, overshoot | model, overshoot |
 |---|---|---|---|---|---|---|
-| tt | 0 pF | 167.8 mV | 153.6 mV | 8.51 % | 197.8 mV | 247.9 mV |
-| tt | 100 pF | 156.4 mV | 163.8 mV | 4.729 % | 110.2 mV | 147.1 mV |
-| ss_cold | 0 pF | 153.9 mV | 191.8 mV | 24.62 % | 172.2 mV | 263.2 mV |
-| ss_cold | 100 pF | 166.3 mV | 200 mV | 20.32 % | 98.49 mV | 197.4 mV |
-| ss_hot | 0 pF | 201.1 mV | 210.2 mV | 4.564 % | 229.1 mV | 278.1 mV |
-| ss_hot | 100 pF | 185.6 mV | 207.5 mV | 11.81 % | 129.2 mV | 215 mV |
-| ff_cold | 0 pF | 138.4 mV | 138.5 mV | 0.07299 % | 165.9 mV | 193.9 mV |
-| ff_cold | 100 pF | 133.3 mV | 169.5 mV | 27.19 % | 96.19 mV | 109.3 mV |
-| ff_hot | 0 pF | 189.5 mV | 146.4 mV | 22.75 % | 225.2 mV | 268.7 mV |
-| ff_hot | 100 pF | 162.8 mV | 161.7 mV | 0.6941 % | 123.1 mV | 153.5 mV |
+| tt | 0 pF | 169.9 mV | 150.6 mV | 11.36 % | 198.8 mV | 254.9 mV |
+| tt | 100 pF | 163.1 mV | 163.7 mV | 0.3936 % | 111.3 mV | 149.5 mV |
+| ss_cold | 0 pF | 155.4 mV | 196.4 mV | 26.39 % | 173.1 mV | 261.6 mV |
+| ss_cold | 100 pF | 171.5 mV | 198.6 mV | 15.84 % | 99.45 mV | 191.3 mV |
+| ss_hot | 0 pF | 206.1 mV | 213.2 mV | 3.434 % | 229.8 mV | 278.7 mV |
+| ss_hot | 100 pF | 193.8 mV | 219.6 mV | 13.32 % | 130.2 mV | 223.3 mV |
+| ff_cold | 0 pF | 141.1 mV | 137.2 mV | 2.771 % | 166.9 mV | 195.7 mV |
+| ff_cold | 100 pF | 138.9 mV | 137 mV | 1.419 % | 97.21 mV | 110.8 mV |
+| ff_hot | 0 pF | 193.5 mV | 155 mV | 19.92 % | 226.3 mV | 271.8 mV |
+| ff_hot | 100 pF | 171.9 mV | 169.3 mV | 1.511 % | 124.3 mV | 158.6 mV |
 
-Every row but two is met. The load step misses at four corners on the extracted core, 185.8 mV at
-ss_hot, 165.6 mV at ss_cold, 162.8 mV at ff_hot and 156.5 mV at tt, and meets at ff_cold with 133.3
+Every row but two is met. The load step misses at four corners on the extracted core, 194.0 mV at
+ss_hot, 171.9 mV at ff_hot, 170.7 mV at ss_cold and 163.2 mV at tt, and meets at ff_cold with 138.9
 mV. An earlier circuit read 147.0 mV at ss_hot on the schematic, and its extracted core with no
 wiring capacitance at all still read 162.8 mV, because the narrow fingers of M16 are weaker at ss
-than the schematic's single instance (Design failures, "Load step on the extracted core"). The model
-agrees with the transistors within 20 percent at six of its ten points and misses at ff_cold with
-100 pF (27.2 %), ss_cold with 0 pF (24.6 %), ff_hot with 0 pF (22.8 %) and ss_cold with 100 pF (20.3
-%), for the reason given in Behavioural model, "Limits of the model". Both rows stand in
+than the schematic's single instance (Design failures, "Load step on the extracted core"). The
+droop detector's threshold, which holds the rail out of a cycle after a release on every die, costs
+part of it (Design failures, "Limit cycle after a load release at light load"). The model agrees
+with the transistors within 20 percent at nine of its ten points and misses at ss_cold with 0 pF
+(26.4 %), for the reason given in Behavioural model, "Limits of the model". Both rows stand in
 signoff/pending. The rail rests after a release to 50 uA from an ideal sink at every corner and rail
-capacitance on the nominal die (at most 0.0014 mV peak to peak against 2 mV), but not on every die:
-over the 30 mismatch samples of make release-mismatch at ss_hot, one with 30 pF stays in a 178 mV
-cycle (records below). Ground current over mismatch reads 5.47 uA against 6 uA and supply rejection
-over mismatch -26.7 dB against -25 dB on the 30 samples of this run; the 300-sample record (make
-mismatch300) of the circuit before the detector and adaptive-share changes counted 7 and 6 samples
-of 300 outside those limits, and has not been run again.
+capacitance on the nominal die (at most 0.0016 mV peak to peak against 2 mV), and on every one of
+the mismatch samples of make release-mismatch (records below). Ground current over mismatch reads
+5.83 uA against 6 uA and supply rejection over mismatch -26.2 dB against -25 dB on the 30 samples
+of this run; the 300-sample record (make mismatch300) of the circuit before the detector and
+adaptive-share changes counted 7 and 6 samples of 300 outside those limits, and has not been run
+again.
 
 ## Corners
 
@@ -184,23 +186,20 @@ make check    # the test command: unit tests, then signoff run on every configur
 ```
 
 .ci/run installs the Debian packages that the build uses and calls `make check`. The records below
-are too long for CI and are make targets. make release-mismatch was made on 2026-12-25 on the
-extracted core of commit 490b735, before the adaptive share into the common-gate cells went from
-3/10 to 4/10. Run again on commit f19987e, the circuit of this release, it wrote no record: sample
-21 at 30 pF with the ideal sink stayed in a 178 mV cycle, and six runs ran out of signoff's
-30-minute limit on a shared machine (listed in signoff/pending). The others were made before the
-step detectors were last changed (M16K and M15K on fixed bias currents, CGP and CGN resized, M16 at
-16 fingers) and before the adaptive share into the common-gate cells went from 3/10 to 4/10, and
-have not been run again on this circuit: make crossings and make mismatch300 on 2026-12-25 on the
-extracted core at commit 1871fff, the model's two records on 2026-12-25 from the fits of make
-model-fits at commit 3c722dd, and make loadsweep, make loadstep-sweep and make compensation-share on
-2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor values (commit
-2e1da21), before the core was drawn:
+are too long for CI and are make targets. make release-mismatch was made on 2026-12-26 on the
+extracted core of commit d775544, the circuit of this release. The others were made before the step
+detectors were last changed (M16K and M15K on fixed bias currents, CGP and CGN resized, M16 at 16
+fingers, M16K at eight fingers), before CQ went from 0.3 to 0.32 pF and before the adaptive share
+into the common-gate cells went from 3/10 to 4/10, and have not been run again on this circuit: make
+crossings and make mismatch300 on 2026-12-25 on the extracted core at commit 1871fff, the model's
+two records on 2026-12-25 from the fits of make model-fits at commit 3c722dd, and make loadsweep,
+make loadstep-sweep and make compensation-share on 2026-12-24 on the schematic of the circuit with
+M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
 
 | target | record | result |
 |---|---|---|
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
-| make release-mismatch | doc/release_mismatch.md | 30 samples at ss_hot after a release to 50 uA, with 30 and 100 pF, the 50 uA from an ideal sink and through 24 kohm, extracted core of commit 490b735: all 120 at rest, at most 0.0025 mV peak to peak against 2 mV; on commit f19987e one sample of 30 pF with the sink in a 178 mV cycle and no record written |
+| make release-mismatch | doc/release_mismatch.md | 40 samples after a release to 50 uA at tt, ss_hot and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, and at ss_hot with 100 pF and through 24 kohm, extracted core of commit d775544: all 480 at rest, at most 0.0030 mV peak to peak against 2 mV |
 | make mismatch300 | doc/mismatch300.md, records/mismatch300_values.csv | 300 samples each, extracted core: VOUT at 10 mA at ss_cold from 1.1834 to 1.2142 V, none outside 1.15 to 1.25 V; ground current at tt 7 of 300 over 6 uA (worst 6.816 uA); rejection at 100 kHz at ss_hot 6 of 300 outside -25 dB (worst -24.682 dB) |
 | make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF with every corner's fit at 100 pF, against the transistors at 0, 10, 30 and 100 pF: undershoot within 20 percent at 17 of 20 points (misses at ss_hot with 100 pF and at ff_hot with 0 and 10 pF), and the model's overshoot larger at all 20 |
 | make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, against the transistors at tt and ss_hot: the model reads 18 to 29 dB better at 1 kHz and 100 kHz, so its spectrum is no design figure |
