@@ -339,13 +339,13 @@ its own edge.
 * GP is held by the PMOS diode MGP at 200 nA. When the rail falls, CGP draws its current
   through MGP, so GP stays within a few tens of mV of rest and MGP's current follows the slope
   of the fall. GN is the NMOS mirror image and follows the slope of a rise.
-* N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) and drained by M16K, a fixed 1.6 uA
-  from NBIAS in fingers of MGPB's size. At rest M16K wins, and the follower M16F supplies the
-  difference and holds N16 below the level at which M16 conducts. A fall faster than about
-  0.46 mV/ns at ss_hot (0.17 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H, the
-  surplus flows into the diode M16D, and M16 (16 copies of M16D) sinks it from VG. When the rail
-  stops falling, MGP's extra current dies away with GP's own time constant of some 20 ns, and M16
-  lets go without waiting for the rail to climb back.
+* N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) and drained by M16K, a fixed 1.6 uA from
+  NBIAS in fingers of MGPB's size. At rest M16K wins, and the follower M16F supplies the difference
+  and holds N16 below the level at which M16 conducts. A fall faster than about 0.46 mV/ns at ss_hot
+  (0.17 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H, the surplus flows into
+  the diode M16D, and M16 (16 copies of M16D) sinks it from VG. When the rail stops falling, MGP's
+  extra current dies away with GP's own time constant of some 20 ns, and M16 lets go without waiting
+  for the rail to climb back.
 * M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE
   sits above VREFB. It sinks from N16 and holds M16 off on the slow fall after a release.
 * M16H copies M14 at about four times its current, which is what M11 pulls up, and sinks from
@@ -464,8 +464,8 @@ Mismatch
 --------
 
 The rows over mismatch use 30 fixed-seed samples. The figures below are from the ``make check`` run
-of commit d775544, on the extracted core. The seeds draw per device in the extracted netlist's order, so a
-change of layout that renumbers the devices draws other dice.
+of commit d775544, on the extracted core. The seeds draw per device in the extracted netlist's
+order, so a change of layout that renumbers the devices draws other dice.
 
 .. list-table::
    :header-rows: 1

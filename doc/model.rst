@@ -86,8 +86,8 @@ Limits of the model
   0 pF, where it is the smaller and lies just inside the limit (19.9 %) (Design failures, "Model
   agreement traded between 0 and 100 pF").
 - The model's supply rejection at 100 kHz and 10 mA reads 17 to 24 dB better than the transistors'
-  in the ``make check`` run of d775544. Its gate follows VIN only through the fitted capacitances, and the
-  ripple that the reference buffer and the core's own supply nodes carry has no path in it. make
-  model-psr records how far it lies off.
+  in the ``make check`` run of d775544. Its gate follows VIN only through the fitted capacitances,
+  and the ripple that the reference buffer and the core's own supply nodes carry has no path in it.
+  make model-psr records how far it lies off.
 - The release is fitted at heavy load only, and the overshoot after a release is printed without a
   bound.

@@ -88,10 +88,10 @@ fet MGNB pfet_01v8 {GN PBIAS VIN VIN} -w 4 -l 4 -nf 2 -note "200 nA, sets GN"
 fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for matching"
 
 # M16K and M15K are fixed currents from NBIAS and PBIAS. M16K is built from fingers of MGPB's
-# size, so that its ratio to M16P holds over the corners. Its excess over M16P and M16Q, some
-# 0.8 uA at rest, sets the slope of fall at which M16 fires. Mismatch of the MGP mirror spreads
-# that excess with a sigma of about 0.14 uA, and the excess stays far enough above it that no die
-# fires M16 on the fall at the 50 uA light load that follows a release.
+# size, so that its ratio to M16P holds over the corners. The excess of M16K, M16Q and M16H over
+# M16P, some 0.8 uA at rest, sets the slope of fall at which M16 fires. Mismatch of the MGP mirror
+# spreads that excess with a sigma of about 0.14 uA, and the excess stays far enough above it that
+# no die fires M16 on the fall at the 50 uA light load that follows a release.
 
 # M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE sits
 # above VREFB. It sinks from N16 and keeps M16 off on the slow fall after a release, where M16
@@ -142,5 +142,6 @@ cap CB cap_mim_m3_1 {FN VOUT} -w 7.1 -l 7.1 -note "0.1 pF into the NMOS cascode"
 # and 100 kHz fell from -28.2 to -27.8 dB. At 0.22 pF the output impedance at ff_hot peaks by 6.6 dB.
 # Those figures are the schematic's. On the extracted core, with CM at 0.5 pF a side, the gate
 # capacitor MPG on PG and M16K at 1.6 uA, the peak at ff_hot, 50 uA and 100 pF falls by about 0.4 dB
-# for each 0.5 um of CQ's side, and 0.32 pF holds it at 5.7 dB against the 6 dB limit.
+# for each 0.5 um of CQ's side, and 0.32 pF holds it at 5.7 dB against the 6 dB limit while 30
+# mismatch samples at ss_hot and 10 mA keep 59.8 degrees or more.
 cap CQ cap_mim_m3_1 {VG Y5} -w 12.6 -l 12.6 -note "Q reduction, 0.32 pF"
