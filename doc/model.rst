@@ -10,9 +10,10 @@ undershoot of the two within 20 percent at 0 and 100 pF.
 Structure
 ---------
 
-- Pass device. EKV drain current with forward and reverse parts, so it enters triode at low VSD, and
-  DIBL as a threshold shift. Its gate-source capacitance follows VSG between the two rest loads, and
-  its gate-drain and drain capacitances are constant.
+- Pass device. EKV drain current with forward and reverse parts, so it enters triode at low VSD,
+  DIBL as a threshold shift and a mobility that falls with the overdrive (theta). Its gate-source
+  capacitance follows VSG between the two rest loads, and its gate-drain and drain capacitances are
+  constant.
 - Core capacitance. The core's pins carry a gate-to-rail capacitance (cmiller, mostly CGD), a gate
   capacitance to ground (cgate) and a rail capacitance (crail).
 - Error amplifier. The error is VREF plus the loop's offset less VOUT. A class-AB first stage drives
@@ -20,10 +21,21 @@ Structure
   path, and a conductance (ggate) for the core's answer to its own gate through CQ. gm1, gm2, jump,
   ggate and the offset move between their light and heavy values with the adaptive bias, which
   follows the pass current with a lag (tau_bias).
-- Droop pull-down and release pull-up. Each is a law of its own on VG. The detector takes the rail's
-  deviation less a slow memory of it (a held droop fades), its node follows with a lag whose rate is
-  limited (slew), and the current is a saturating gain (limit) on what lies beyond a smoothed
-  threshold.
+- Droop pull-down and release pull-up. Each is a law of its own on VG, built as the step detectors
+  are (M16 reading GP, M15 reading GN):
+
+  - Sense gate. The sense capacitor moves the gate by a share of the rail's fall (for the pull-up,
+    its rise), and the gate's diode pulls it back. The gate is counted in units of the diode's slope,
+    so the diode's current over its rest (the ratio) is its exponential: sensitivity is the
+    capacitor's share over that slope, and recovery the bias over the gate's capacitance and the
+    slope. The diode answers a fall exponentially and a rise at no more than its bias's slew, so
+    the gate forgets a fast fall quickly and a rise after it slowly.
+  - Hold and firing node. The copy of the ratio is set against the fixed hold current (threshold,
+    in units of the copy's rest: M16K, M16Q and M16H against M16P). What is left charges the
+    firing node (firing per second) between two diodes: the clamp, which feeds the hold's surplus
+    at rest, and the output diode, which takes the copy's surplus once the node has crossed its dead
+    zone. The node is scaled so that the dead zone is 1, and width is both diodes' slope.
+  - Output. The gate current is a gain on the output diode's current that saturates at a limit.
 
 The first stage's exponent and the integrator are bounded, because neither node of the circuit can
 leave its range and the model's power-up would otherwise run away. These bounds are the model's own
@@ -46,7 +58,7 @@ reason each large ramp has a twin of its own, and the small steps come first.
 
    * - Parameter
      - Measurement
-   * - ispec, vth, slope, dibl, lambda
+   * - ispec, vth, slope, dibl, lambda, theta
      - DC curves of the pass device alone at VOUT of 1.2 and 1.0 V, from 20 uA to 12 mA
    * - cgs, cgd, cdb
      - AC of the pass device alone at the two rest gates; cgd from the gate's current with the
@@ -67,7 +79,8 @@ reason each large ramp has a twin of its own, and the small steps come first.
        heavy load), which the model repeats
    * - down law
      - core's gate current during droop ramps of 10 and 50 mV/ns and a held 60 mV droop step at
-       light load, less cmiller's share and the linear path
+       light load, less cmiller's share and the linear path; each segment's miss counts against its
+       own peak, so the held step's few microamperes weigh as much as a ramp's tens
    * - up law
      - core's gate current during a rise of 10 mV/ns at heavy load, less the same shares
 

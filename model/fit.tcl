@@ -197,64 +197,123 @@ proc fit::resample {rows columns start stop step} {
 }
 
 # PULL LAWS
-# The same law as reedrail.va. The detector takes the deviation less its slow memory of it, and its
-# node follows that with a lag whose rate is limited (slew), because the real node charges from a
-# finite current. What lies beyond a smoothed threshold passes through a gain that saturates.
-proc fit::softplus {x width} {
-    if {$x/$width > 40} {
-        return $x
+# The same law as reedrail.va, built as the step detectors are. A capacitor couples a share of the
+# rail's movement onto the sense gate, and the gate's diode pulls it back: exponentially harder the
+# further the rail has pushed it into conduction, and at no more than its bias's slew when the rail
+# has pushed it off. The diode's current over its rest (the ratio) is copied against a fixed hold
+# current (the threshold). What the copy and the hold leave over charges the firing node, which
+# lies between two diodes: the clamp, which feeds the hold's surplus at rest, and the output
+# diode, which takes the copy's surplus once the node has crossed its dead zone. The node is
+# scaled so that the dead zone is 1, and width is both diodes' slope in that unit. The pull is a
+# gain on the output diode's current, which saturates at a limit. The deviation is the droop for
+# the pull-down and the rise for the pull-up.
+#
+# The sense gate's displacement is counted in units of its diode's slope, so that the ratio is its
+# exponential. It moves by sensitivity (the capacitor's share of the rail over the diode's slope)
+# per volt of deviation, and back at recovery (ratio - 1), the diode's current less its bias over
+# the gate's capacitance and the diode's slope. Both nodes are stepped semi-implicitly, because
+# their diodes answer exponentially.
+
+# Where the firing node settles with the copy's surplus SURPLUS over the hold (negative at rest).
+proc fit::node_rest {surplus width} {
+    set low [expr {-60.0*$width}]
+    set high [expr {1 + 60.0*$width}]
+    for {set k 0} {$k < 80} {incr k} {
+        set node [expr {0.5*($low + $high)}]
+        if {$surplus + exp(-$node/$width) - exp(($node - 1)/$width) > 0} {
+            set low $node
+        } else {
+            set high $node
+        }
     }
-    return [expr {$width*log(1 + exp($x/$width))}]
+    return [expr {0.5*($low + $high)}]
 }
 
+# The pull at NODE.
+proc fit::pull_at {law node} {
+    dict with law {}
+    return [expr {$limit*tanh($gain*exp(min(($node - 1)/$width, 60.0))/$limit)}]
+}
+
+# The pull's current, less its rest, along DEVIATIONS at TIMES.
 proc fit::pull_current {law times deviations} {
     dict with law {}
-    set memory_state [lindex $deviations 0]
-    set node 0.0
+    set sense 0.0
+    set node [node_rest [expr {1 - $threshold}] $width]
+    set rest [pull_at $law $node]
     set currents {}
     set previous [lindex $times 0]
+    set last [lindex $deviations 0]
     foreach time $times deviation $deviations {
         set step [expr {$time - $previous}]
-        set memory_state [expr {$memory_state + ($deviation - $memory_state)*(1 - exp(-$step/$memory))}]
-        set detected [expr {$deviation - $memory_state}]
-        set count [expr {max(1, int(ceil($step/0.05e-9)))}]
-        set substep [expr {$step/$count}]
+        set count [expr {max(1, int(ceil($step/0.125e-9)))}]
+        set span [expr {$step/$count}]
+        set change [expr {$sensitivity*($deviation - $last)/$count}]
         for {set k 0} {$k < $count} {incr k} {
-            set node [expr {$node + $substep*$slew*tanh(($detected - $node)/($slew*$lag))}]
+            set ratio [expr {exp(min($sense, 60.0))}]
+            set sense [expr {$sense + ($change - $span*$recovery*($ratio - 1))/(1 + $span*$recovery*$ratio)}]
+            set ratio [expr {exp(min($sense, 60.0))}]
+            set clamp [expr {exp(min(-$node/$width, 60.0))}]
+            set output [expr {exp(min(($node - 1)/$width, 60.0))}]
+            set node [expr {$node + $span*$firing*($ratio - $threshold + $clamp - $output)
+                /(1 + $span*$firing*($clamp + $output)/$width)}]
         }
-        lappend currents [expr {$limit*tanh($gain*[softplus [expr {$node - $threshold}] $knee]/$limit)}]
+        lappend currents [expr {[pull_at $law $node] - $rest}]
         set previous $time
+        set last $deviation
     }
     return $currents
 }
 
-# The law's current at a held deviation, with its node settled and no memory.
-proc fit::law_at {law deviation} {
+# The law's current, less its rest, on a steady ramp of SLOPE (V/s) once both nodes have settled.
+proc fit::law_at {law slope} {
     dict with law {}
-    return [expr {$limit*tanh($gain*[softplus [expr {$deviation - $threshold}] $knee]/$limit)}]
+    set rest [pull_at $law [node_rest [expr {1 - $threshold}] $width]]
+    set ratio [expr {1 + $sensitivity*$slope/$recovery}]
+    return [expr {[pull_at $law [node_rest [expr {$ratio - $threshold}] $width]] - $rest}]
 }
 
 proc fit::law_of {vector} {
-    lassign $vector threshold knee gain limit lag slew memory
-    return [dict create threshold $threshold knee [expr {exp($knee)}] gain [expr {exp($gain)}] \
-        limit [expr {exp($limit)}] lag [expr {exp($lag)}] slew [expr {exp($slew)}] memory [expr {exp($memory)}]]
+    lassign $vector threshold gain limit firing width sensitivity recovery
+    return [dict create threshold $threshold gain [expr {exp($gain)}] limit [expr {exp($limit)}] \
+        firing [expr {exp($firing)}] width $width sensitivity [expr {exp($sensitivity)}] recovery [expr {exp($recovery)}]]
 }
 
-# Each segment weighs the same, however many points it has.
-proc fit::law_cost {segments vector} {
-    lassign $vector threshold knee
-    if {$threshold < 0 || $threshold > 0.5 || exp($knee) > 0.1} {
-        return 1e30
-    }
-    set law [law_of $vector]
-    set cost 0.0
+# Root mean square of the law's miss over the segments, each segment weighing the same.
+proc fit::law_rms {segments law} {
+    set sum 0.0
     foreach segment $segments {
         lassign $segment times deviations currents
         set part 0.0
         foreach measured $currents predicted [pull_current $law $times $deviations] {
             set part [expr {$part + ($measured - $predicted)**2}]
         }
-        set cost [expr {$cost + $part/[llength $currents]}]
+        set sum [expr {$sum + $part/[llength $currents]}]
+    }
+    return [expr {sqrt($sum/[llength $segments])}]
+}
+
+# Each segment weighs the same, however many points it has, and its miss counts against its own
+# peak, so that a held droop's few microamperes weigh as much as a fast ramp's tens. The bounds
+# keep the law inside the circuit's range: a hold current above the copy's rest, diodes at least
+# three slopes apart across the dead zone, and a limit under 10 mA.
+proc fit::law_cost {segments vector} {
+    lassign $vector threshold gain limit firing width sensitivity recovery
+    if {$threshold < 1 || $threshold > 50 || $width < 0.02 || $width > 0.3 || exp($limit) > 1e-2
+            || exp($sensitivity) < 1 || exp($sensitivity) > 200 || exp($recovery) < 1e4 || exp($recovery) > 1e10
+            || exp($firing) < 1e5 || exp($firing) > 1e11} {
+        return 1e30
+    }
+    set law [law_of $vector]
+    set cost 0.0
+    foreach segment $segments {
+        lassign $segment times deviations currents
+        set scale [expr {max([tcl::mathfunc::max {*}$currents], 1e-9)**2}]
+        set part 0.0
+        foreach measured $currents predicted [pull_current $law $times $deviations] {
+            set part [expr {$part + ($measured - $predicted)**2}]
+        }
+        set cost [expr {$cost + $part/[llength $currents]/$scale}]
     }
     return [expr {$cost/[llength $segments]}]
 }
@@ -269,13 +328,13 @@ proc fit::fit_law {segments} {
     if {$peak <= 0} {
         error "the pull never conducts, so it has no law"
     }
-    set start [list 0.12 [expr {log(0.01)}] [expr {log(1e-3)}] [expr {log($peak)}] [expr {log(1e-9)}] \
-        [expr {log(2e7)}] [expr {log(60e-9)}]]
-    set steps {0.05 0.7 1.0 0.5 0.7 0.7 0.7}
+    set start [list 2.0 [expr {log(0.1*$peak)}] [expr {log($peak)}] [expr {log(3e8)}] 0.2 \
+        [expr {log(20)}] [expr {log(1e7)}]]
+    set steps {0.5 1.0 0.5 1.0 0.1 0.5 0.7}
     set cost [list fit::law_cost $segments]
     lassign [minimize $cost $start $steps 1500] vector value
     lassign [minimize $cost $vector $steps 1500] vector value
-    set rms [expr {sqrt($value)}]
+    set rms [law_rms $segments [law_of $vector]]
     if {$rms > 0.2*$peak} {
         error "the pull law misses the measured current by [format %.2g $rms] A rms against a peak of [format %.2g $peak] A"
     }
@@ -365,15 +424,17 @@ proc fit::minimize {cost start steps {iterations 2000}} {
 }
 
 # PASS DEVICE
-# EKV drain current with forward and reverse parts and DIBL as a threshold shift, the same expression
-# as reedrail.va. Parameters are {log(ispec) vth slope dibl lambda}.
+# EKV drain current with forward and reverse parts, DIBL as a threshold shift and mobility falling
+# with the overdrive, the same expression as reedrail.va. Parameters are
+# {log(ispec) vth slope dibl lambda theta}.
 proc fit::pass_current {parameters vsg vsd thermal} {
-    lassign $parameters log_ispec vth slope dibl lambda
+    lassign $parameters log_ispec vth slope dibl lambda theta
     set threshold [expr {$vth - $dibl*abs($vsd)}]
     set scale [expr {2*$slope*$thermal}]
+    set overdrive [expr {$scale*log1p_exp(($vsg - $threshold)/$scale)}]
     set forward [expr {log1p_exp(($vsg - $threshold)/$scale)**2}]
     set reverse [expr {log1p_exp(($vsg - $threshold - $slope*$vsd)/$scale)**2}]
-    return [expr {exp($log_ispec)*($forward - $reverse)*(1 + $lambda*abs($vsd))}]
+    return [expr {exp($log_ispec)*($forward - $reverse)*(1 + $lambda*abs($vsd))/(1 + $theta*$overdrive)}]
 }
 
 proc tcl::mathfunc::log1p_exp {x} {
@@ -384,8 +445,8 @@ proc tcl::mathfunc::log1p_exp {x} {
 }
 
 proc fit::pass_cost {points thermal parameters} {
-    lassign $parameters log_ispec vth slope dibl lambda
-    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0 || $dibl < 0 || $dibl > 0.5} {
+    lassign $parameters log_ispec vth slope dibl lambda theta
+    if {$slope <= 1.0 || $slope > 3.0 || $lambda < 0 || $dibl < 0 || $dibl > 0.5 || $theta < 0 || $theta > 50} {
         return 1e30
     }
     set cost 0.0
@@ -414,14 +475,14 @@ proc fit::fit_pass {points thermal} {
         error "only [llength $used] pass-device points lie between 20 uA and 12 mA"
     }
     set cost [list fit::pass_cost $used $thermal]
-    lassign [minimize $cost [list [expr {log(1e-3)}] 0.6 1.3 0.05 0.1] {1.0 0.1 0.2 0.05 0.1} 4000] parameters value
-    lassign [minimize $cost $parameters {0.5 0.05 0.1 0.02 0.05} 4000] parameters value
+    lassign [minimize $cost [list [expr {log(1e-3)}] 0.6 1.3 0.05 0.1 0.5] {1.0 0.1 0.2 0.05 0.1 0.5} 4000] parameters value
+    lassign [minimize $cost $parameters {0.5 0.05 0.1 0.02 0.05 0.2} 4000] parameters value
     set rms [expr {sqrt($value/[llength $used])}]
     if {$rms > 0.2} {
         error "the pass-device fit misses by [format %.0f [expr {100*(exp($rms) - 1)}]] percent rms"
     }
-    lassign $parameters log_ispec vth slope dibl lambda
-    return [dict create ispec [expr {exp($log_ispec)}] vth $vth slope $slope dibl $dibl lambda $lambda rms $rms]
+    lassign $parameters log_ispec vth slope dibl lambda theta
+    return [dict create ispec [expr {exp($log_ispec)}] vth $vth slope $slope dibl $dibl lambda $lambda theta $theta rms $rms]
 }
 
 # UNDERSHOOT ERROR
@@ -751,11 +812,12 @@ proc fit::check_parameters {parameters} {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "fitted $name is $value"
         }
-        if {$value < 0 && ![string match offset_* $name] && ![string match *threshold $name] && $name ne "vth"} {
+        if {$value < 0 && ![string match offset_* $name] && $name ne "vth"} {
             error "fitted $name is $value, below zero"
         }
     }
-    foreach name {gm1_light gm1_heavy iq1_light iq1_heavy tau_bias down_lag up_lag down_limit up_limit} {
+    foreach name {gm1_light gm1_heavy iq1_light iq1_heavy tau_bias down_firing up_firing down_limit up_limit
+            down_width up_width down_sensitivity up_sensitivity down_recovery up_recovery} {
         if {[dict get $parameters $name] <= 0} {
             error "fitted $name is [dict get $parameters $name]"
         }
@@ -978,7 +1040,7 @@ proc fit::main {} {
     set p [dict create]
 
     # Pass device: DC curves of the device alone, capacitances at the two rest gates.
-    foreach name {ispec vth slope dibl lambda} {
+    foreach name {ispec vth slope dibl lambda theta} {
         dict set p $name [dict get $pass $name]
     }
     dict set p thermal $thermal
@@ -1029,7 +1091,7 @@ proc fit::main {} {
 
     # Pulls idle while the small steps fit the linear path.
     foreach prefix {down up} {
-        foreach {name value} {threshold 0.1 knee 0.01 gain 1e-6 limit 1e-9 lag 1e-9 slew 1e7 memory 1e-7} {
+        foreach {name value} {threshold 50 gain 1e-12 limit 1e-12 firing 1e8 width 0.2 sensitivity 20 recovery 1e7} {
             dict set p ${prefix}_$name $value
         }
     }
@@ -1061,7 +1123,7 @@ proc fit::main {} {
     set up [list [pull_segment $heavy $rise [expr {$rise + 40e-9}] {1 3} -1 [dict get $stages heavy] $cmiller]]
     set laws [dict create down [fit_law $down] up [fit_law $up]]
     foreach prefix {down up} {
-        foreach key {threshold knee gain limit lag slew memory} {
+        foreach key {threshold gain limit firing width sensitivity recovery} {
             dict set p ${prefix}_$key [dict get $laws $prefix $key]
         }
     }
@@ -1091,11 +1153,11 @@ proc fit::main {} {
         heavy_kick_miss_pct [expr {100*[dict get $misses heavy]}]]
     foreach prefix {down up} {
         set law [dict get $laws $prefix]
-        lappend printed ${prefix}_threshold_mv [expr {1e3*[dict get $law threshold]}] \
-            ${prefix}_gain_ua_per_mv [expr {1e3*[dict get $law gain]}] ${prefix}_limit_ua [expr {1e6*[dict get $law limit]}] \
-            ${prefix}_lag_ns [expr {1e9*[dict get $law lag]}] ${prefix}_slew_mv_per_ns [expr {1e-6*[dict get $law slew]}] \
-            ${prefix}_memory_ns [expr {1e9*[dict get $law memory]}] \
-            ${prefix}_fit_rms_ua [expr {1e6*[dict get $law rms]}] ${prefix}_at_200mv_ua [expr {1e6*[law_at $law 0.2]}]
+        lappend printed ${prefix}_threshold [dict get $law threshold] ${prefix}_gain_ua [expr {1e6*[dict get $law gain]}] \
+            ${prefix}_limit_ua [expr {1e6*[dict get $law limit]}] ${prefix}_firing_per_ns [expr {1e-9*[dict get $law firing]}] \
+            ${prefix}_width [dict get $law width] ${prefix}_sensitivity_per_v [dict get $law sensitivity] \
+            ${prefix}_recovery_per_us [expr {1e-6*[dict get $law recovery]}] \
+            ${prefix}_fit_rms_ua [expr {1e6*[dict get $law rms]}] ${prefix}_at_10mv_per_ns_ua [expr {1e6*[law_at $law 1e7]}]
     }
     foreach {name scale} {cmiller 1e12 cgate 1e12 crail 1e12 cgd 1e12 tau_bias 1e9 gm1_light 1e6 gm1_heavy 1e6
             gm2_light 1e6 gm2_heavy 1e6 jump_light 1e6 jump_heavy 1e6 ggate_light 1e6 ggate_heavy 1e6} {

@@ -8,10 +8,10 @@ module reedrail(vin, vss, vref, vout);
     electrical vg;           // pass gate
     electrical v1;           // first-stage integrator
     electrical load;         // pass current seen by the adaptive bias, 1 V per mA
-    electrical base_down;    // droop detector's memory of the rail
-    electrical base_up;      // release detector's memory of the rail
-    electrical node_down;    // droop detector's node
-    electrical node_up;      // release detector's node
+    electrical sense_down;   // droop detector's sense gate, its displacement in units of its diode's slope
+    electrical sense_up;     // release detector's sense gate, alike
+    electrical node_down;    // droop detector's firing node, its dead zone from 0 to 1
+    electrical node_up;      // release detector's firing node
 
     // PASS DEVICE
     parameter real ispec = 1e-3 from (0:inf);
@@ -20,6 +20,7 @@ module reedrail(vin, vss, vref, vout);
     parameter real thermal = 0.0259 from (0:inf);
     parameter real dibl = 0.05 from [0:inf);
     parameter real lambda = 0.1 from [0:inf);
+    parameter real theta = 0.0 from [0:inf);       // mobility loss, per volt of overdrive
     parameter real vsg_light = 0.5;
     parameter real vsg_heavy = 1.0;
     parameter real cgs_light = 1e-12 from [0:inf);
@@ -57,27 +58,34 @@ module reedrail(vin, vss, vref, vout);
     parameter real reach = 4 from (0:inf);         // first stage's exponent, at most
 
     // DROOP PULL-DOWN
-    parameter real down_threshold = 0.1;
-    parameter real down_knee = 0.01 from (0:inf);
-    parameter real down_gain = 1e-3 from (0:inf);
+    // The sense gate's displacement is counted in units of its diode's slope, so that the diode's
+    // current over its rest (the ratio) is its exponential. The sense capacitor moves it by
+    // sensitivity per volt of droop, and the diode pulls it back at recovery times the ratio less
+    // one. The copy of the ratio less the hold current (threshold) charges the firing node at
+    // firing per second. The node lies between the clamp, which feeds it below 0, and the output
+    // diode, which drains it above 1, both with slope width, and gain turns the output diode's
+    // current, in units of the copy's rest, into gate current.
+    parameter real down_sensitivity = 20 from (0:inf);
+    parameter real down_recovery = 1e7 from (0:inf);
+    parameter real down_threshold = 2 from (0:inf);
+    parameter real down_firing = 1e8 from (0:inf);
+    parameter real down_width = 0.2 from (0:inf);
+    parameter real down_gain = 1e-6 from [0:inf);
     parameter real down_limit = 50e-6 from (0:inf);
-    parameter real down_lag = 3e-9 from (0:inf);
-    parameter real down_slew = 2e7 from (0:inf);
-    parameter real down_memory = 100e-9 from (0:inf);
 
     // RELEASE PULL-UP
-    parameter real up_threshold = 0.1;
-    parameter real up_knee = 0.01 from (0:inf);
-    parameter real up_gain = 1e-3 from (0:inf);
+    parameter real up_sensitivity = 20 from (0:inf);
+    parameter real up_recovery = 1e7 from (0:inf);
+    parameter real up_threshold = 2 from (0:inf);
+    parameter real up_firing = 1e8 from (0:inf);
+    parameter real up_width = 0.2 from (0:inf);
+    parameter real up_gain = 1e-6 from [0:inf);
     parameter real up_limit = 50e-6 from (0:inf);
-    parameter real up_lag = 3e-9 from (0:inf);
-    parameter real up_slew = 2e7 from (0:inf);
-    parameter real up_memory = 100e-9 from (0:inf);
 
-    real vsg, vsd, threshold, forward, reverse, ipass;
+    real vsg, vsd, threshold, overdrive, forward, reverse, ipass;
     real cgs_slope, inversion;
     real share, offset, iq1, gm1, gm2, jump, ggate;
-    real error, x1, i1, deviation, detected, target;
+    real error, x1, i1, taken;
 
     analog function real softplus;
         input x, width;
@@ -93,13 +101,15 @@ module reedrail(vin, vss, vref, vout);
     analog begin
         // PASS DEVICE
         // EKV forward and reverse currents, so the device runs into triode at low VSD, with DIBL as a
-        // threshold shift because the channel is only 0.15 um long.
+        // threshold shift because the channel is only 0.15 um long. Mobility falls with the overdrive,
+        // because at 0 pF a few percent of pass current at a heavy load move the rail by tens of mV.
         vsg = V(vin, vg);
         vsd = V(vin, vout);
         threshold = vth - dibl*abs(vsd);
+        overdrive = 2*slope*thermal*ln(1 + limexp((vsg - threshold)/(2*slope*thermal)));
         forward = pow(ln(1 + limexp((vsg - threshold)/(2*slope*thermal))), 2);
         reverse = pow(ln(1 + limexp((vsg - threshold - slope*vsd)/(2*slope*thermal))), 2);
-        ipass = ispec*(forward - reverse)*(1 + lambda*abs(vsd));
+        ipass = ispec*(forward - reverse)*(1 + lambda*abs(vsd))/(1 + theta*overdrive);
         I(vin, vout) <+ ipass;
 
         // The gate-source capacitance grows from weak to strong inversion, so it follows VSG between
@@ -141,22 +151,23 @@ module reedrail(vin, vss, vref, vout);
         I(vg, vss) <+ 1e-3*(softplus(V(vg, vin), 0.01) - softplus(-V(vg, vss), 0.01));
 
         // DROOP PULL-DOWN
-        // The detector sees the droop less its own slow memory of it, so a held droop fades. Its node
-        // follows with a lag whose rate is limited, and the pull acts on what lies beyond the threshold.
-        deviation = error;
-        I(base_down, vss) <+ V(base_down, vss) - deviation + down_memory*ddt(V(base_down, vss));
-        detected = deviation - V(base_down, vss);
-        I(node_down, vss) <+ 1e-9*(ddt(V(node_down, vss))
-            - down_slew*tanh((detected - V(node_down, vss))/(down_slew*down_lag)));
-        target = down_limit*tanh(down_gain*softplus(V(node_down, vss) - down_threshold, down_knee)/down_limit);
-        I(vg, vss) <+ target;
+        // The sense gate follows the droop through its capacitor and its diode pulls it back,
+        // exponentially on a fall and at no more than the bias's slew on a rise. The copy of its
+        // ratio and the hold current leave their difference to the firing node, which the clamp
+        // feeds from below and the output diode drains from above its dead zone.
+        I(sense_down, vss) <+ 1e-9*(ddt(V(sense_down, vss)) - down_sensitivity*ddt(error)
+            + down_recovery*(limexp(V(sense_down, vss)) - 1));
+        taken = limexp((V(node_down, vss) - 1)/down_width);
+        I(node_down, vss) <+ 1e-9*(ddt(V(node_down, vss)) - down_firing*(limexp(V(sense_down, vss))
+            - down_threshold + limexp(-V(node_down, vss)/down_width) - taken));
+        I(vg, vss) <+ down_limit*tanh(down_gain*taken/down_limit);
 
         // RELEASE PULL-UP
-        I(base_up, vss) <+ V(base_up, vss) + deviation + up_memory*ddt(V(base_up, vss));
-        detected = -deviation - V(base_up, vss);
-        I(node_up, vss) <+ 1e-9*(ddt(V(node_up, vss))
-            - up_slew*tanh((detected - V(node_up, vss))/(up_slew*up_lag)));
-        target = up_limit*tanh(up_gain*softplus(V(node_up, vss) - up_threshold, up_knee)/up_limit);
-        I(vss, vg) <+ target;
+        I(sense_up, vss) <+ 1e-9*(ddt(V(sense_up, vss)) + up_sensitivity*ddt(error)
+            + up_recovery*(limexp(V(sense_up, vss)) - 1));
+        taken = limexp((V(node_up, vss) - 1)/up_width);
+        I(node_up, vss) <+ 1e-9*(ddt(V(node_up, vss)) - up_firing*(limexp(V(sense_up, vss))
+            - up_threshold + limexp(-V(node_up, vss)/up_width) - taken));
+        I(vss, vg) <+ up_limit*tanh(up_gain*taken/up_limit);
     end
 endmodule

@@ -71,7 +71,7 @@ test error-garbled {an undershoot that is no number is an error} -body {
 # PASS DEVICE
 test pass-recovers {a curve made by the model's own expression gives back its parameters} -body {
     set thermal 0.02585
-    set truth [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.3]
+    set truth [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.3 0.8]
     set points {}
     foreach vsd {0.6 0.8} {
         for {set k 0} {$k <= 60} {incr k} {
@@ -81,13 +81,20 @@ test pass-recovers {a curve made by the model's own expression gives back its pa
     }
     set found [fit::fit_pass $points $thermal]
     list [format %.2g [dict get $found ispec]] [format %.2f [dict get $found vth]] \
-        [format %.2f [dict get $found slope]] [format %.2f [dict get $found dibl]] [format %.1f [dict get $found lambda]]
-} -result {0.002 0.55 1.40 0.08 0.3}
+        [format %.2f [dict get $found slope]] [format %.2f [dict get $found dibl]] [format %.1f [dict get $found lambda]] \
+        [format %.1f [dict get $found theta]]
+} -result {0.002 0.55 1.40 0.08 0.3 0.8}
 
 test pass-dibl {a longer drain-source voltage gives more current at the same gate} -body {
-    set parameters [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.0]
+    set parameters [list [expr {log(2e-3)}] 0.55 1.4 0.08 0.0 0.0]
     expr {[fit::pass_current $parameters 0.4 0.8 0.02585] > 1.4*[fit::pass_current $parameters 0.4 0.6 0.02585]}
 } -result 1
+
+test pass-mobility {a mobility loss of 1/V halves the current at 1 V of overdrive} -body {
+    set lossless [list [expr {log(2e-3)}] 0.55 1.4 0.0 0.0 0.0]
+    set lossy [lreplace $lossless 5 5 1.0]
+    format %.3f [expr {[fit::pass_current $lossy 1.55 1.2 0.02585]/[fit::pass_current $lossless 1.55 1.2 0.02585]}]
+} -result 0.500
 
 test pass-too-few {a sweep that stays below 20 uA is an error} -body {
     fit::fit_pass {{0.1 0.6 1e-9} {0.2 0.6 1e-8} {0.3 0.6 19e-6}} 0.02585
@@ -155,45 +162,86 @@ test lag-still {a response that does not move has no time constant} -body {
 } -returnCodes error -result "the response does not move, so it has no time constant"
 
 # PULL LAWS
-test law-off {below its threshold a pull stays off} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 slew 1e9 memory 1e-3}
-    set times {0 1e-9 2e-9 3e-9}
-    format %.3g [lindex [fit::pull_current $law $times {0 0.02 0.04 0.05}] end]
+# A law whose sense gate moves 20 units a volt and recovers at 1e7/s, with a hold of 2 and 1 uA a
+# unit of the output diode.
+proc fit_law {args} {
+    return [dict merge {threshold 2 gain 1e-6 limit 1 firing 1e8 width 0.1 sensitivity 20 recovery 1e7} $args]
+}
+
+# Deviations on a 0.25 ns grid from a list of {time value} corners, in seconds and volts.
+proc fit_path {corners stop} {
+    set times {}
+    set deviations {}
+    for {set time 0.0} {$time <= $stop + 1e-13} {set time [expr {$time + 0.25e-9}]} {
+        lappend times $time
+        set value 0.0
+        set previous {0 0}
+        foreach corner $corners {
+            lassign $corner at level
+            if {$time >= $at} {
+                set value $level
+            } else {
+                lassign $previous start from
+                set value [expr {$from + ($level - $from)*($time - $start)/($at - $start)}]
+                break
+            }
+            set previous $corner
+        }
+        lappend deviations $value
+    }
+    return [list $times $deviations]
+}
+
+test law-rest {with no deviation the pull stays at rest} -body {
+    lassign [fit_path {{1e-9 0}} 20e-9] times deviations
+    format %.3g [lindex [fit::pull_current [fit_law] $times $deviations] end]
 } -result 0
 
+test law-steady {a fall of 10 mV/ns gives a ratio of 21 and 19 units over the hold} -body {
+    format %.3g [fit::law_at [fit_law] 1e7]
+} -result 1.9e-05
+
+test law-ramp {a long fall of 10 mV/ns settles at the steady pull} -body {
+    lassign [fit_path {{60e-9 0.6}} 60e-9] times deviations
+    format %.3g [lindex [fit::pull_current [fit_law] $times $deviations] end]
+} -result 1.9e-05
+
+test law-slow {a fall too slow to lift the copy over the hold leaves the pull off} -body {
+    lassign [fit_path {{60e-9 0.006}} 60e-9] times deviations
+    expr {abs([lindex [fit::pull_current [fit_law] $times $deviations] end]) < 1e-9}
+} -result 1
+
+test law-rise {a rise at the same rate leaves the droop's pull off} -body {
+    lassign [fit_path {{60e-9 -0.6}} 60e-9] times deviations
+    expr {abs([lindex [fit::pull_current [fit_law] $times $deviations] end]) < 1e-9}
+} -result 1
+
 test law-limit {far beyond its threshold a pull settles at its limit} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 50e-6 lag 1e-9 slew 1e9 memory 1e-3}
-    set times {}
-    set deviations {}
-    for {set k 0} {$k <= 100} {incr k} {
-        lappend times [expr {1e-9*$k}]
-        lappend deviations [expr {$k > 0 ? 0.6 : 0.0}]
-    }
-    format %.3g [lindex [fit::pull_current $law $times $deviations] end]
-} -result 5e-05
+    format %.3g [fit::law_at [fit_law limit 2e-6] 1e7]
+} -result 2e-06
 
-test law-held {a held deviation 100 mV past the threshold, at 1 mA/V, gives nearly 100 uA against a limit of 1 mA} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 1e-3 lag 1e-9 slew 1e9 memory 1e-6}
-    format %.3g [fit::law_at $law 0.2]
-} -result 9.97e-05
+# A droop step that puts the ratio at 3, on a sense gate that hardly recovers: one unit of surplus
+# crosses the dead zone in about 1/firing, 10 ns.
+test law-dead-zone {one unit of surplus fires the pull after about 1/firing} -body {
+    set law [fit_law recovery 1e3]
+    lassign [fit_path [list [list 0.25e-9 [expr {log(3)/20}]]] 40e-9] times deviations
+    set currents [fit::pull_current $law $times $deviations]
+    list [expr {[lindex $currents 20] < 0.1e-6}] [expr {[lindex $currents 160] > 0.9e-6}]
+} -result {1 1}
 
-test law-held-limit {a held deviation far past the threshold gives the limit} -body {
-    set law {threshold 0.1 knee 0.001 gain 1e-3 limit 20e-6 lag 1e-9 slew 1e9 memory 1e-6}
-    format %.3g [fit::law_at $law 0.3]
-} -result 2e-05
+test law-faster {twice the firing rate reaches at 5 ns about what the slower rate reaches at 10 ns} -body {
+    lassign [fit_path [list [list 0.25e-9 [expr {log(3)/20}]]] 40e-9] times deviations
+    set slow [fit::pull_current [fit_law recovery 1e3] $times $deviations]
+    set fast [fit::pull_current [fit_law recovery 1e3 firing 2e8] $times $deviations]
+    set ratio [expr {[lindex $fast 20]/[lindex $slow 40]}]
+    list [expr {[lindex $fast 20] > 2*[lindex $slow 20]}] [expr {$ratio > 0.85 && $ratio < 1.15}]
+} -result {1 1}
 
-# A ramp of 10 mV/ns to 250 mV, held, and a pull law with a threshold of 120 mV.
+# A ramp of 10 mV/ns to 250 mV, held, and a law like the droop detector's.
 proc fit_ramp_law {delay} {
-    set truth {threshold 0.12 knee 0.01 gain 1e-3 limit 70e-6 lag 1e-9 slew 3e7 memory 100e-9}
-    set times {}
-    set deviations {}
-    set driven {}
-    for {set k 0} {$k <= 240} {incr k} {
-        set time [expr {0.25e-9*$k}]
-        lappend times $time
-        lappend deviations [expr {min(1e7*$time, 0.25)}]
-        lappend driven [expr {max(min(1e7*($time - $delay), 0.25), 0.0)}]
-    }
+    set truth {threshold 1.5 gain 4e-6 limit 70e-6 firing 2e8 width 0.15 sensitivity 8 recovery 1e7}
+    lassign [fit_path {{25e-9 0.25}} 60e-9] times deviations
+    lassign [fit_path [list [list $delay 0] [list [expr {$delay + 25e-9}] 0.25]] 60e-9] times driven
     return [list $times $deviations [fit::pull_current $truth $times $driven]]
 }
 
@@ -282,8 +330,9 @@ test number-garbled {a value that is no number is an error} -body {
 
 # PARAMETER CHECK
 proc fit_parameters {} {
-    return {gm1_light 4e-6 gm1_heavy 8e-6 iq1_light 1e-7 iq1_heavy 1e-6 tau_bias 3e-7 down_lag 1e-9
-        up_lag 3e-9 down_limit 5e-5 up_limit 2e-5 offset_light -0.001 down_threshold 0.1 cmiller 8e-13}
+    return {gm1_light 4e-6 gm1_heavy 8e-6 iq1_light 1e-7 iq1_heavy 1e-6 tau_bias 3e-7 down_firing 2e8
+        up_firing 1e8 down_limit 5e-5 up_limit 2e-5 down_width 0.15 up_width 0.2 down_sensitivity 8
+        up_sensitivity 10 down_recovery 1e7 up_recovery 2e7 offset_light -0.001 down_threshold 1.5 cmiller 8e-13}
 }
 
 test check-offset {a negative offset is a fit, not an error} -body {
@@ -294,9 +343,9 @@ test check-negative {a negative capacitance is an error} -body {
     fit::check_parameters [dict replace [fit_parameters] cmiller -1e-13]
 } -returnCodes error -result "fitted cmiller is -1e-13, below zero"
 
-test check-zero-lag {a pull with no lag is an error} -body {
-    fit::check_parameters [dict replace [fit_parameters] down_lag 0.0]
-} -returnCodes error -result "fitted down_lag is 0.0"
+test check-zero-firing {a pull whose node never charges is an error} -body {
+    fit::check_parameters [dict replace [fit_parameters] down_firing 0.0]
+} -returnCodes error -result "fitted down_firing is 0.0"
 
 test check-garbled {a parameter that is no number is an error} -body {
     fit::check_parameters [dict replace [fit_parameters] tau_bias nan]
