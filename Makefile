@@ -163,7 +163,7 @@ check: netlists layout build/model/reedrail.osdi test
 # MODEL RECORDS
 # The model bench at 0, 10, 30 and 100 pF at every corner gives the fits and the transistors' load
 # steps. It reruns only when the model, the circuit or the configuration changes, because it takes
-# about 25 minutes of three cores. A failed fit is a result to record, so signoff's verdict is ignored
+# about 20 minutes of three cores. A failed fit is a result to record, so signoff's verdict is ignored
 # and the records name every run that left no figure. A run that was cut short leaves neither its
 # figures nor a reason, so the check fails and the next make runs the bench again.
 .PHONY: model-fits model-loadsweep model-psr

@@ -172,7 +172,7 @@ Electrical characteristics
 --------------------------
 
 Every column comes from one run of ``make check``, the test command that .ci/run calls, on commit
-d775544 on 2026-12-26, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
+7f4297c on 2026-12-26, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
 except where a row names a longer record. In that run the core is simulated as extracted from its
 layout, and the reference buffer, the bias generator and the pass device as schematics. Mismatch
 figures are the worst of the 30 samples that sign-off runs, unless they name a longer record.
@@ -328,23 +328,22 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - extracted core
    * - model against transistors, load-step undershoot
      - 0 and 100 pF
-     - 11.4 % (0 pF), 0.4 % (100 pF)
-     - 26.4 % (ss_cold, 0 pF); the other nine points within 20 %, the nearest ff_hot with 0 pF
-       (19.9 %)
+     - 4.7 % (0 pF), 9.3 % (100 pF)
+     - 11.6 % (ff_cold, 100 pF)
      - not applicable
      - 20 percent
      - model and extracted core
    * - model's load-step undershoot
      - 0 and 100 pF
-     - 150.6 mV (0 pF), 163.7 mV (100 pF)
-     - 219.6 mV (ss_hot, 100 pF)
+     - 162.0 mV (0 pF), 147.9 mV (100 pF)
+     - 193.0 mV (ss_hot, 0 pF)
      - not applicable
      - none
      - model
    * - model's supply rejection
      - 10 mA, at 1 kHz and 100 kHz
-     - -93.9 dB and -53.7 dB (100 pF)
-     - -84.7 dB at 1 kHz and -44.5 dB at 100 kHz (ss_hot, 0 pF)
+     - -94.1 dB and -53.9 dB (100 pF)
+     - -85.4 dB at 1 kHz and -45.2 dB at 100 kHz (ss_hot, 0 pF)
      - not applicable
      - none
      - model
@@ -428,15 +427,16 @@ Behavioural model
 -----------------
 
 model/reedrail.va is a Verilog-A model of the whole regulator, compiled with OpenVAF: an EKV pass
-device with its capacitances, the core's pin capacitances, a class-AB first stage into an
-integrator, the adaptive bias with its lag, and a droop pull-down and a release pull-up on VG as
-laws of their own. The model bench (``tclsh model/fit.tcl``) fits every parameter at each corner
-from the transistors, the extracted core included, and runs the same load step on both (Behavioural
-model, Fit). Its agreement on the undershoot is within 20 percent at nine of ten points and
-misses at ss_cold with 0 pF (table above). The model reads the supply rejection at 100 kHz and
-10 mA 17 to 24 dB better than the transistors in the same run, so its spectrum
-is no design figure (``make model-psr`` records how far it lies off). The load step over 0 to 100 pF
-on the model is recorded by ``make model-loadsweep``.
+device with a mobility loss and its capacitances, the core's pin capacitances, a class-AB first
+stage into an integrator, the adaptive bias with its lag, and a droop pull-down and a release
+pull-up on VG built as the step detectors are: a sense gate held by its diode, a copy set against a
+fixed hold current, and a firing node that crosses a dead zone before the pull acts. The model bench
+(``tclsh model/fit.tcl``) fits every parameter at each corner from the transistors, the extracted
+core included, and runs the same load step on both (Behavioural model, Fit). The model's undershoot
+lies within 4.5 to 11.6 percent of the transistors' at all ten points, and below it at each (table
+above). The model reads the supply rejection at 100 kHz and 10 mA 18 to 24 dB better than the
+transistors in the same run, so its spectrum is no design figure (``make model-psr`` records how far
+it lies off). The load step over 0 to 100 pF on the model is recorded by ``make model-loadsweep``.
 
 Porting note
 ------------
@@ -586,10 +586,6 @@ The rows and parts that stand open in sign-off:
      - Missed on the extracted core at ss_hot, ff_hot, ss_cold and tt. The next attempt is a
        circuit change.
      - 194.0 mV at ss_hot (ff_hot 171.9 mV, ss_cold 170.7 mV, tt 163.2 mV; ff_cold 138.9 mV is met)
-   * - model_agreement
-     - Missed at ss_cold with 0 pF, where the pull-down law fitted on twins with the gate held is
-       weaker than the closed loop's.
-     - 26.4 % at ss_cold with 0 pF, 19.9 % at ff_hot with 0 pF, 0.4 to 15.8 % elsewhere
    * - loop measure
      - The margin assumes a stable open loop, and a test loop whose open and closed loops are both
        unstable reads 117.8 degrees.

@@ -225,3 +225,8 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
      - severe
      - Each detector reads its own edge; M16K, M15K fixed; CGP 0.38 pF; M16 16 fingers; M16K 1.6 uA.
      - quiet_after_release; make release-mismatch (480 at rest)
+   * - G6
+     - Model against transistors, ss_cold, 0 pF: undershoot 26.4 % apart.
+     - moderate
+     - Pull laws built as the detectors (sense diode, hold, dead zone); pass device with mobility loss.
+     - model_agreement at all ten points

@@ -478,6 +478,39 @@ on the circuit of commit f19987e, CI read 27.2 % at ff_cold with 100 pF, 24.6 % 
 commit d775544, with M16K at 1.6 uA and CQ at 0.32 pF, ``make check`` reads 26.4 % at ss_cold with
 0 pF, 19.9 % at ff_hot with 0 pF and 0.4 to 15.8 % elsewhere.
 
+Model laws not built as the detectors
+-------------------------------------
+On commit d775544 the model's undershoot missed the transistors' by 26.4 % at ss_cold with 0 pF.
+Its pull laws still had the form of the detectors before they were rebuilt: a linear memory of the
+deviation, a slew-limited lag and a threshold in volts. Probes in the drains of M16C and M15C, on
+scratch copies of the model bench's load-step deck for nominal dice, showed three causes:
+
+- At 0 pF the first dip lasts some 6 ns, and the old law fired 1 to 2 ns before M16, which waits
+  until N16 has crossed its dead zone.
+- After the dip the rail rises back, and M16 goes on pulling 1 to 4 uA for 100 ns, because GP's
+  diode forgets a fall quickly and the rise after it only at its bias's slew. The old law gave 0.1
+  to 0.4 uA there.
+- Between the dips the rail at 0 pF sits where the pass device carries the load at the gate the loop
+  has reached, and the EKV fit missed the pass current by 5 to 7 % between 1 and 5 mA at ss_cold,
+  which put the model's rail some 70 mV lower at the same gate.
+
+The laws are now built as the detectors are (Behavioural model, "Structure"), and the pass device
+has a mobility loss. Three tries on the way failed:
+
+- A sense gate with a share, a rate and a slope of its own: only two of their ratios reach the
+  current, and the fitted values wandered between corners. The gate is now counted in units of the
+  slope.
+- A clamp written as a floor at 0: in the Verilog-A the firing node rested a few mV above it, and a
+  release law fitted with a width near 1 then held the gate up, so the model never powered up at
+  ss_cold. The clamp is now a diode of the node's own, and the width is bounded.
+- A third twin with a 50 mV/ns rise and a held 60 mV rise at heavy load, for the release law: the
+  gate pin showed no excess on the fast rise and an excess that grew for 120 ns on the held one,
+  and M15 carried at most 2 uA in every twin. The excess on the 10 mV/ns rise is the summing
+  stage's, so the twin was taken out and the release law stays fitted on that rise.
+
+In the model bench of signoff sim over every corner, in a scratch folder, the model then read within
+4.5 to 11.6 % of the transistors at all ten points.
+
 Model's rejection printed from a failed operating point
 -------------------------------------------------------
 The model bench's rejection deck loaded the model with an ideal 10 mA source. At ff_hot the model's

@@ -91,16 +91,21 @@ model rang at light load.
 Limits of the model
 -------------------
 
-- The pulls are fitted on a twin whose gate is held and whose rail is ramped straight. The closed
-  loop's droop is a parabola at 100 pF and a fast dip at 0 pF, and its gate falls by some 0.3 V while
-  the pull-down acts. In the ``make check`` run of d775544 the row misses at one point. The law
-  fitted on the twins is weaker than the closed loop's at ss_cold with 0 pF, where the model's
-  undershoot is the larger (26.4 %), and turns on earlier than the transistors' at ff_hot with
-  0 pF, where it is the smaller and lies just inside the limit (19.9 %) (Design failures, "Model
-  agreement traded between 0 and 100 pF").
-- The model's supply rejection at 100 kHz and 10 mA reads 17 to 24 dB better than the transistors'
-  in the ``make check`` run of d775544. Its gate follows VIN only through the fitted capacitances,
+- The pulls are fitted on twins whose gate is held and whose rail is ramped straight, and the closed
+  loop does neither. In the ``make check`` run of 7f4297c the model's undershoot lies within 4.5 to
+  11.6 % of the transistors' at all ten points, and below it at every one: by 7 to 13 mV at 0 pF
+  and by 14 to 17 mV at 100 pF.
+- The droop law follows M16's current in the closed loop only as far as the twins teach it. Scratch
+  copies of the model bench's load-step deck at six nominal points (tt, ss_cold, ff_hot and ff_cold
+  at 0 pF, ss_cold and ss_hot at 100 pF) read M16's current through a 0 V source in its drain. Fed
+  the same rail, the law of that run's fit peaks 8 % below to 20 % above M16, and its mean over the
+  20 to 120 ns after the step is 1.3 to 2.9 times M16's.
+- The model's supply rejection at 100 kHz and 10 mA reads 18 to 24 dB better than the transistors'
+  in the ``make check`` run of 7f4297c. Its gate follows VIN only through the fitted capacitances,
   and the ripple that the reference buffer and the core's own supply nodes carry has no path in it.
   make model-psr records how far it lies off.
-- The release is fitted at heavy load only, and the overshoot after a release is printed without a
-  bound.
+- The release law is fitted on one rise of 10 mV/ns at heavy load, so its parameters differ widely
+  between corners. What the gate pin shows there beyond the linear path is mostly the summing
+  stage's: on the same kind of probe M15 carries at most 2 uA in the twins at tt, and under 1 uA
+  through the whole load step at the six points above. The overshoot after a release is printed
+  without a bound, and the model's is 7 to 61 mV larger than the transistors' in the same run.

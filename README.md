@@ -78,7 +78,7 @@ is written by `make layout-picture` (tools/layout_picture.py) from the GDS that 
 ## Results
 
 Every figure below comes from one run of `make check`, the test command that .ci/run calls, on
-commit d775544 on 2026-12-26. The core is simulated as extracted from its layout, and the reference
+commit 7f4297c on 2026-12-26. The core is simulated as extracted from its layout, and the reference
 buffer, the bias generator and the pass device as schematics, in every transistor row; the model's
 rows come from the Verilog-A model fitted in the same run. The table is copied from the
 build/signoff/reedrail/spec/table.md that the run leaves, with signoff's status words "on the
@@ -102,7 +102,7 @@ The datasheet, doc/datasheet.rst, carries the same figures with the typical ones
 | time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 4.5679 us | ss_cold cload=100p iload=50u | met |
 | time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 7.7564 us | ss_cold cload=100p iload=10m | met |
 | phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 72.716 deg | ff_hot iload=10m | met |
-| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | 26.39 % | ss_cold cload=0 | missed |
+| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | 11.63 % | ff_cold cload=100p | met |
 | smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 257.57 mV | ss_cold vdd=1.95 | met |
 | peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00196 mV | ff_cold vdd=1.5 | met |
 | peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0015523 mV | tt cload=100p | met |
@@ -128,33 +128,32 @@ The model bench of the same run, the model against the transistors on the load s
 
 | corner | cload | transistors, undershoot | model, undershoot | error | transistors, overshoot | model, overshoot |
 |---|---|---|---|---|---|---|
-| tt | 0 pF | 169.9 mV | 150.6 mV | 11.36 % | 198.8 mV | 254.9 mV |
-| tt | 100 pF | 163.1 mV | 163.7 mV | 0.3936 % | 111.3 mV | 149.5 mV |
-| ss_cold | 0 pF | 155.4 mV | 196.4 mV | 26.39 % | 173.1 mV | 261.6 mV |
-| ss_cold | 100 pF | 171.5 mV | 198.6 mV | 15.84 % | 99.45 mV | 191.3 mV |
-| ss_hot | 0 pF | 206.1 mV | 213.2 mV | 3.434 % | 229.8 mV | 278.7 mV |
-| ss_hot | 100 pF | 193.8 mV | 219.6 mV | 13.32 % | 130.2 mV | 223.3 mV |
-| ff_cold | 0 pF | 141.1 mV | 137.2 mV | 2.771 % | 166.9 mV | 195.7 mV |
-| ff_cold | 100 pF | 138.9 mV | 137 mV | 1.419 % | 97.21 mV | 110.8 mV |
-| ff_hot | 0 pF | 193.5 mV | 155 mV | 19.92 % | 226.3 mV | 271.8 mV |
-| ff_hot | 100 pF | 171.9 mV | 169.3 mV | 1.511 % | 124.3 mV | 158.6 mV |
+| tt | 0 pF | 169.9 mV | 162 mV | 4.683 % | 198.8 mV | 228.8 mV |
+| tt | 100 pF | 163.1 mV | 147.9 mV | 9.334 % | 111.3 mV | 131.7 mV |
+| ss_cold | 0 pF | 155.4 mV | 148.5 mV | 4.473 % | 173.1 mV | 227.3 mV |
+| ss_cold | 100 pF | 171.5 mV | 156.9 mV | 8.49 % | 99.45 mV | 160.4 mV |
+| ss_hot | 0 pF | 206.1 mV | 193 mV | 6.364 % | 229.8 mV | 263.5 mV |
+| ss_hot | 100 pF | 193.8 mV | 179.4 mV | 7.412 % | 130.2 mV | 152.2 mV |
+| ff_cold | 0 pF | 141.1 mV | 130.8 mV | 7.325 % | 166.9 mV | 187.1 mV |
+| ff_cold | 100 pF | 138.9 mV | 122.8 mV | 11.63 % | 97.21 mV | 104.4 mV |
+| ff_hot | 0 pF | 193.5 mV | 182.7 mV | 5.593 % | 226.3 mV | 253.8 mV |
+| ff_hot | 100 pF | 171.9 mV | 155.2 mV | 9.701 % | 124.3 mV | 148.3 mV |
 
-Every row but two is met. The load step misses at four corners on the extracted core, 194.0 mV at
+Every row but one is met. The load step misses at four corners on the extracted core, 194.0 mV at
 ss_hot, 171.9 mV at ff_hot, 170.7 mV at ss_cold and 163.2 mV at tt, and meets at ff_cold with 138.9
 mV. An earlier circuit read 147.0 mV at ss_hot on the schematic, and its extracted core with no
 wiring capacitance at all still read 162.8 mV, because the narrow fingers of M16 are weaker at ss
-than the schematic's single instance (Design failures, "Load step on the extracted core"). The
-droop detector's threshold, which holds the rail out of a cycle after a release on every die, costs
-part of it (Design failures, "Limit cycle after a load release at light load"). The model agrees
-with the transistors within 20 percent at nine of its ten points and misses at ss_cold with 0 pF
-(26.4 %), for the reason given in Behavioural model, "Limits of the model". Both rows stand in
-signoff/pending. The rail rests after a release to 50 uA from an ideal sink at every corner and rail
-capacitance on the nominal die (at most 0.0016 mV peak to peak against 2 mV), and on every one of
-the mismatch samples of make release-mismatch (records below). Ground current over mismatch reads
-5.83 uA against 6 uA and supply rejection over mismatch -26.2 dB against -25 dB on the 30 samples
-of this run; the 300-sample record (make mismatch300) of the circuit before the detector and
-adaptive-share changes counted 7 and 6 samples of 300 outside those limits, and has not been run
-again.
+than the schematic's single instance (Design failures, "Load step on the extracted core"). The droop
+detector's threshold, which holds the rail out of a cycle after a release on every die, costs part
+of it (Design failures, "Limit cycle after a load release at light load"), and the row stands in
+signoff/pending. The model's undershoot lies within 4.5 to 11.6 percent of the transistors' at all
+ten points, below it at each (Behavioural model, "Limits of the model"). The rail rests after a
+release to 50 uA from an ideal sink at every corner and rail capacitance on the nominal die (at most
+0.0016 mV peak to peak against 2 mV), and on every one of the mismatch samples of make
+release-mismatch (records below). Ground current over mismatch reads 5.83 uA against 6 uA and supply
+rejection over mismatch -26.2 dB against -25 dB on the 30 samples of this run; the 300-sample record
+(make mismatch300) of the circuit before the detector and adaptive-share changes counted 7 and 6
+samples of 300 outside those limits, and has not been run again.
 
 ## Corners
 
@@ -187,21 +186,22 @@ make check    # the test command: unit tests, then signoff run on every configur
 
 .ci/run installs the Debian packages that the build uses and calls `make check`. The records below
 are too long for CI and are make targets. make release-mismatch was made on 2026-12-26 on the
-extracted core of commit d775544, the circuit of this release. The others were made before the step
-detectors were last changed (M16K and M15K on fixed bias currents, CGP and CGN resized, M16 at 16
-fingers, M16K at eight fingers), before CQ went from 0.3 to 0.32 pF and before the adaptive share
-into the common-gate cells went from 3/10 to 4/10, and have not been run again on this circuit: make
-crossings and make mismatch300 on 2026-12-25 on the extracted core at commit 1871fff, the model's
-two records on 2026-12-25 from the fits of make model-fits at commit 3c722dd, and make loadsweep,
-make loadstep-sweep and make compensation-share on 2026-12-24 on the schematic of the circuit with
-M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
+extracted core of commit d775544, the circuit of this release, and the model's two records on
+2026-12-26 from the fits of make model-fits at commit 7f4297c, the same circuit with the model of
+this release. The others were made before the step detectors were last changed (M16K and M15K on
+fixed bias currents, CGP and CGN resized, M16 at 16 fingers, M16K at eight fingers), before CQ went
+from 0.3 to 0.32 pF and before the adaptive share into the common-gate cells went from 3/10 to 4/10,
+and have not been run again on this circuit: make crossings and make mismatch300 on 2026-12-25 on
+the extracted core at commit 1871fff, and make loadsweep, make loadstep-sweep and make
+compensation-share on 2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor
+values (commit 2e1da21), before the core was drawn:
 
 | target | record | result |
 |---|---|---|
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
 | make release-mismatch | doc/release_mismatch.md | 40 samples after a release to 50 uA at tt, ss_hot and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, and at ss_hot with 100 pF and through 24 kohm, extracted core of commit d775544: all 480 at rest, at most 0.0030 mV peak to peak against 2 mV |
 | make mismatch300 | doc/mismatch300.md, records/mismatch300_values.csv | 300 samples each, extracted core: VOUT at 10 mA at ss_cold from 1.1834 to 1.2142 V, none outside 1.15 to 1.25 V; ground current at tt 7 of 300 over 6 uA (worst 6.816 uA); rejection at 100 kHz at ss_hot 6 of 300 outside -25 dB (worst -24.682 dB) |
-| make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF with every corner's fit at 100 pF, against the transistors at 0, 10, 30 and 100 pF: undershoot within 20 percent at 17 of 20 points (misses at ss_hot with 100 pF and at ff_hot with 0 and 10 pF), and the model's overshoot larger at all 20 |
+| make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF with every corner's fit at 100 pF, against the transistors at 0, 10, 30 and 100 pF: undershoot within 20 percent at all 20 points (at worst 11.6 percent, ff_cold with 100 pF), and the model's overshoot larger at all 20 |
 | make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, against the transistors at tt and ss_hot: the model reads 18 to 29 dB better at 1 kHz and 100 kHz, so its spectrum is no design figure |
 | make loadsweep | doc/loadsweep.rst | phase margin from 10 uA to 10 mA with 100 pF at tt and ff_cold; 45 degrees from 18.7 uA up, and not at 10 uA |
 | make loadstep-sweep | doc/loadstep_sweep.md | 223.7 mV at ss_hot with 0 pF and 147.0 mV with 100 pF; the rail is quiet at rest at every point |
