@@ -380,13 +380,12 @@ in both decks, an LVS match and 66.9 degrees of margin at 50 uA and 100 pF.
 Typical curves
 --------------
 
-The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit d775544, 2026-12-26,
-each from its bench run through ``signoff sim records/plots.toml``. The transistor curves come from
-the extracted core with the other blocks as schematics. The supply-rejection figure was not redrawn:
-it needs the model's record of ``make model-psr``, which was not run again, and it stands as drawn on
-commit 5b5d2bc, on the circuit before the step detectors, the adaptive share, M16K and CQ were
-changed. The target stops at that figure, so the histogram, which comes from the 300-sample record
-of ``make mismatch300`` (note 1) on the same earlier circuit, stands as drawn on 2026-12-25.
+The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit 3b97237,
+2026-12-26, each from its bench run through ``signoff sim records/plots.toml``, on the circuit of
+this datasheet. The transistor curves come from the extracted core with the other blocks as
+schematics. The model's curves in the supply-rejection figure come from the record of ``make
+model-psr`` on commit 7f4297c, the model of this datasheet. The histogram comes from the 300-sample
+record of ``make mismatch300`` (note 1), made on the earlier circuit of commit 1871fff.
 
 .. figure:: plots/loop_gain.png
 
