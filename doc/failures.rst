@@ -492,7 +492,7 @@ scratch copies of the model bench's load-step deck for nominal dice, showed thre
   to 0.4 uA there.
 - Between the dips the rail at 0 pF sits where the pass device carries the load at the gate the loop
   has reached, and the EKV fit missed the pass current by 5 to 7 % between 1 and 5 mA at ss_cold,
-  which put the model's rail some 70 mV lower at the same gate.
+  which put the model's rail some 70 mV lower at nearly the same gate.
 
 The laws are now built as the detectors are (Behavioural model, "Structure"), and the pass device
 has a mobility loss. Three tries on the way failed:
@@ -505,11 +505,11 @@ has a mobility loss. Three tries on the way failed:
   ss_cold. The clamp is now a diode of the node's own, and the width is bounded.
 - A third twin with a 50 mV/ns rise and a held 60 mV rise at heavy load, for the release law: the
   gate pin showed no excess on the fast rise and an excess that grew for 120 ns on the held one,
-  and M15 carried at most 2 uA in every twin. The excess on the 10 mV/ns rise is the summing
+  and M15 carried at most 2 uA in every twin at tt. The excess on the 10 mV/ns rise is the summing
   stage's, so the twin was taken out and the release law stays fitted on that rise.
 
-In the model bench of signoff sim over every corner, in a scratch folder, the model then read within
-4.5 to 11.6 % of the transistors at all ten points.
+The model bench of signoff sim over every corner, in a scratch folder, and then ``make check`` on
+commit 7f4297c read the model within 4.5 to 11.6 % of the transistors at all ten points.
 
 Model's rejection printed from a failed operating point
 -------------------------------------------------------
