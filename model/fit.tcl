@@ -279,16 +279,21 @@ proc fit::law_of {vector} {
         firing [expr {exp($firing)}] width $width sensitivity [expr {exp($sensitivity)}] recovery [expr {exp($recovery)}]]
 }
 
+# Mean square of the law's miss over one segment {times deviations currents}.
+proc fit::segment_miss {law segment} {
+    lassign $segment times deviations currents
+    set sum 0.0
+    foreach measured $currents predicted [pull_current $law $times $deviations] {
+        set sum [expr {$sum + ($measured - $predicted)**2}]
+    }
+    return [expr {$sum/[llength $currents]}]
+}
+
 # Root mean square of the law's miss over the segments, each segment weighing the same.
 proc fit::law_rms {segments law} {
     set sum 0.0
     foreach segment $segments {
-        lassign $segment times deviations currents
-        set part 0.0
-        foreach measured $currents predicted [pull_current $law $times $deviations] {
-            set part [expr {$part + ($measured - $predicted)**2}]
-        }
-        set sum [expr {$sum + $part/[llength $currents]}]
+        set sum [expr {$sum + [segment_miss $law $segment]}]
     }
     return [expr {sqrt($sum/[llength $segments])}]
 }
@@ -307,13 +312,8 @@ proc fit::law_cost {segments vector} {
     set law [law_of $vector]
     set cost 0.0
     foreach segment $segments {
-        lassign $segment times deviations currents
-        set scale [expr {max([tcl::mathfunc::max {*}$currents], 1e-9)**2}]
-        set part 0.0
-        foreach measured $currents predicted [pull_current $law $times $deviations] {
-            set part [expr {$part + ($measured - $predicted)**2}]
-        }
-        set cost [expr {$cost + $part/[llength $currents]/$scale}]
+        set scale [expr {max([tcl::mathfunc::max {*}[lindex $segment 2]], 1e-9)**2}]
+        set cost [expr {$cost + [segment_miss $law $segment]/$scale}]
     }
     return [expr {$cost/[llength $segments]}]
 }
@@ -431,8 +431,9 @@ proc fit::pass_current {parameters vsg vsd thermal} {
     lassign $parameters log_ispec vth slope dibl lambda theta
     set threshold [expr {$vth - $dibl*abs($vsd)}]
     set scale [expr {2*$slope*$thermal}]
-    set overdrive [expr {$scale*log1p_exp(($vsg - $threshold)/$scale)}]
-    set forward [expr {log1p_exp(($vsg - $threshold)/$scale)**2}]
+    set forward_root [expr {log1p_exp(($vsg - $threshold)/$scale)}]
+    set overdrive [expr {$scale*$forward_root}]
+    set forward [expr {$forward_root**2}]
     set reverse [expr {log1p_exp(($vsg - $threshold - $slope*$vsd)/$scale)**2}]
     return [expr {exp($log_ispec)*($forward - $reverse)*(1 + $lambda*abs($vsd))/(1 + $theta*$overdrive)}]
 }
