@@ -82,7 +82,7 @@ module reedrail(vin, vss, vref, vout);
     parameter real up_gain = 1e-6 from [0:inf);
     parameter real up_limit = 50e-6 from (0:inf);
 
-    real vsg, vsd, threshold, forward_root, overdrive, forward, reverse, ipass;
+    real vsg, vsd, threshold, overdrive, forward, reverse, ipass;
     real cgs_slope, inversion;
     real share, offset, iq1, gm1, gm2, jump, ggate;
     real error, x1, i1, taken;
@@ -106,9 +106,8 @@ module reedrail(vin, vss, vref, vout);
         vsg = V(vin, vg);
         vsd = V(vin, vout);
         threshold = vth - dibl*abs(vsd);
-        forward_root = ln(1 + limexp((vsg - threshold)/(2*slope*thermal)));
-        overdrive = 2*slope*thermal*forward_root;
-        forward = pow(forward_root, 2);
+        overdrive = 2*slope*thermal*ln(1 + limexp((vsg - threshold)/(2*slope*thermal)));
+        forward = pow(ln(1 + limexp((vsg - threshold)/(2*slope*thermal))), 2);
         reverse = pow(ln(1 + limexp((vsg - threshold - slope*vsd)/(2*slope*thermal))), 2);
         ipass = ispec*(forward - reverse)*(1 + lambda*abs(vsd))/(1 + theta*overdrive);
         I(vin, vout) <+ ipass;
