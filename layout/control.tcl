@@ -188,8 +188,8 @@ set outputp {{MGNB "" 0 down} {tap n VIN 2}}
 # the pull-up. The last well tap is longer than the others, which keeps the detector pads of this
 # row clear of those below in the channel between them.
 set cascode {{tap p VSS 2 up} M16C}
-set inputp {{tap n VIN 2 up} M15F {M16P 2 1 down} {MGP "" 1 down} {M16P 3 1 down}
-    {tap n VIN 2 up} {M15 4 1 down} {M15D "" 1 down} {M15 4 1 down} M15C
+set inputp {{tap n VIN 2 up} M15F {M16P 2 1 down} {MGP "" 1 down} {M16P 3 1 down} {M16PC "" 1}
+    {tap n VIN 2 up} {M15 3 1 down} {M15D "" 1 down} {M15 3 1 down} M15C
     {tap n VIN 2 up} {M15K "" 1} {tap n VIN 3.3 up}}
 set inputn {{MGPB "" 1} {tap p VSS 2 up}}
 
@@ -221,15 +221,22 @@ set row2 [without $row2 [concat [bridge_gates $outputrow $row2 1 3 {1 2}] \
 joined_channel $bottom $nets [concat $row1 $row2]
 
 set bottom [parts_top outputs outputp]
-set nets {N16 N15 X16 GN GP X15}
+set nets {N16 N15 X16 GN GP X15 C16}
 set inputrow [list cascode $cascode inputp $inputp inputn $inputn]
 set row3 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right $inputrow]
 set row3 [without $row3 [concat [bridge_gates $inputrow $row3 4 6 {4 5}] \
-    [diode_link $inputrow $row3 5] [bridge_gates $inputrow $row3 8 10 {9 10}]]]
+    [diode_link $inputrow $row3 5] [bridge_gates $inputrow $row3 9 11 {10 11}]]]
+
+# C16 joins the drains of M16P, which face the channel below, to the source of M16PC, which faces
+# the one above, through a short met4 column over M16PC itself.
+foreach terminal $row3 {
+    lassign $terminal side net x
+    if {$side eq "up" && $net eq "C16"} { set ::columns(C16) $x }
+}
 joined_channel $bottom $nets [concat $row2 $row3]
 
 set bottom [parts_top cascode inputp inputn]
-set nets {NCAS PCAS NBIAS PBIAS VIN VSS VG F15 F15S3 N13 N14 V1 VBP VBN SBD}
+set nets {C16 NCAS PCAS NBIAS PBIAS VIN VSS VG F15 F15S3 N13 N14 V1 VBP VBN SBD}
 set row4 [parts_row [expr {$bottom + $pitch * [llength $nets]}] $right \
     [list replica15 $replica15 controln $controln controlp $controlp summing $summing]]
 joined_channel $bottom $nets [concat $row3 $row4]

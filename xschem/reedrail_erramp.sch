@@ -278,184 +278,190 @@ C {lab_pin.sym} 420 2600 0 1 {name=l168 lab=VSS}
 T {GN diode, W=2 fingers for matching} 340 2645 0 0 0.2 0.2 {}
 T {DROOP PULL-DOWN} 360 2770 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2860 0 0 {name=M16P L=0.35 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2890 0 1 {name=l169 lab=N16}
+C {lab_pin.sym} 420 2890 0 1 {name=l169 lab=C16}
 C {lab_pin.sym} 380 2860 0 0 {name=l170 lab=GP}
 C {lab_pin.sym} 420 2830 0 1 {name=l171 lab=VIN}
 C {lab_pin.sym} 420 2860 0 1 {name=l172 lab=VIN}
 T {5x MGP, 1 uA at rest} 340 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2860 0 0 {name=M16K L=4 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 2830 0 1 {name=l173 lab=N16}
-C {lab_pin.sym} 800 2860 0 0 {name=l174 lab=NBIAS}
-C {lab_pin.sym} 840 2890 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 840 2860 0 1 {name=l176 lab=VSS}
-T {8x MGPB, 1.6 uA, outweighs M16P at rest} 760 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 2860 0 0 {name=M16Q L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 2860 0 0 {name=M16PC L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 840 2890 0 1 {name=l173 lab=N16}
+C {lab_pin.sym} 800 2860 0 0 {name=l174 lab=PCAS}
+C {lab_pin.sym} 840 2830 0 1 {name=l175 lab=C16}
+C {lab_pin.sym} 840 2860 0 1 {name=l176 lab=VIN}
+T {cascode, M16P's drain off VIN} 760 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2860 0 0 {name=M16K L=4 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2830 0 1 {name=l177 lab=N16}
-C {lab_pin.sym} 1220 2860 0 0 {name=l178 lab=D2}
+C {lab_pin.sym} 1220 2860 0 0 {name=l178 lab=NBIAS}
 C {lab_pin.sym} 1260 2890 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1260 2860 0 1 {name=l180 lab=VSS}
-T {2x M2, level hold-off, 0.2 uA at rest} 1180 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 2860 0 0 {name=M16H L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {7x MGPB, 1.4 uA, outweighs M16P at rest} 1180 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 2860 0 0 {name=M16Q L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 2830 0 1 {name=l181 lab=N16}
-C {lab_pin.sym} 1640 2860 0 0 {name=l182 lab=V1N}
+C {lab_pin.sym} 1640 2860 0 0 {name=l182 lab=D2}
 C {lab_pin.sym} 1680 2890 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1680 2860 0 1 {name=l184 lab=VSS}
-T {about 4x M14, off-hold while M11 pulls up} 1600 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 2860 0 0 {name=M16BS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 2890 0 1 {name=l185 lab=F16}
-C {lab_pin.sym} 2060 2860 0 0 {name=l186 lab=PBIAS}
-C {lab_pin.sym} 2100 2830 0 1 {name=l187 lab=F16S2}
-C {lab_pin.sym} 2100 2860 0 1 {name=l188 lab=VIN}
-T {25 nA into the clamp stack, 4 in series} 2020 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=M16BS2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3150 0 1 {name=l189 lab=F16S2}
+T {2x M2, level hold-off, 0.2 uA at rest} 1600 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 2860 0 0 {name=M16H L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 2830 0 1 {name=l185 lab=N16}
+C {lab_pin.sym} 2060 2860 0 0 {name=l186 lab=V1N}
+C {lab_pin.sym} 2100 2890 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 2100 2860 0 1 {name=l188 lab=VSS}
+T {about 4x M14, off-hold while M11 pulls up} 2020 2905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=M16BS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3150 0 1 {name=l189 lab=F16}
 C {lab_pin.sym} 380 3120 0 0 {name=l190 lab=PBIAS}
-C {lab_pin.sym} 420 3090 0 1 {name=l191 lab=F16S3}
+C {lab_pin.sym} 420 3090 0 1 {name=l191 lab=F16S2}
 C {lab_pin.sym} 420 3120 0 1 {name=l192 lab=VIN}
 T {25 nA into the clamp stack, 4 in series} 340 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 3120 0 0 {name=M16BS3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3150 0 1 {name=l193 lab=F16S3}
+C {sky130_fd_pr/pfet_01v8.sym} 820 3120 0 0 {name=M16BS2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3150 0 1 {name=l193 lab=F16S2}
 C {lab_pin.sym} 800 3120 0 0 {name=l194 lab=PBIAS}
-C {lab_pin.sym} 840 3090 0 1 {name=l195 lab=F16S4}
+C {lab_pin.sym} 840 3090 0 1 {name=l195 lab=F16S3}
 C {lab_pin.sym} 840 3120 0 1 {name=l196 lab=VIN}
 T {25 nA into the clamp stack, 4 in series} 760 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 3120 0 0 {name=M16BS4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3150 0 1 {name=l197 lab=F16S4}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 3120 0 0 {name=M16BS3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 3150 0 1 {name=l197 lab=F16S3}
 C {lab_pin.sym} 1220 3120 0 0 {name=l198 lab=PBIAS}
-C {lab_pin.sym} 1260 3090 0 1 {name=l199 lab=VIN}
+C {lab_pin.sym} 1260 3090 0 1 {name=l199 lab=F16S4}
 C {lab_pin.sym} 1260 3120 0 1 {name=l200 lab=VIN}
 T {25 nA into the clamp stack, 4 in series} 1180 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 3120 0 0 {name=M16B1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 3090 0 1 {name=l201 lab=F16}
-C {lab_pin.sym} 1640 3120 0 0 {name=l202 lab=F16}
-C {lab_pin.sym} 1680 3150 0 1 {name=l203 lab=B16}
-C {lab_pin.sym} 1680 3120 0 1 {name=l204 lab=VSS}
-T {replica of M16F, one finger pays for M16H's dead zone} 1600 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 3120 0 0 {name=M16B2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 3090 0 1 {name=l205 lab=B16}
-C {lab_pin.sym} 2060 3120 0 0 {name=l206 lab=B16}
-C {lab_pin.sym} 2100 3150 0 1 {name=l207 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 3120 0 0 {name=M16BS4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 3150 0 1 {name=l201 lab=F16S4}
+C {lab_pin.sym} 1640 3120 0 0 {name=l202 lab=PBIAS}
+C {lab_pin.sym} 1680 3090 0 1 {name=l203 lab=VIN}
+C {lab_pin.sym} 1680 3120 0 1 {name=l204 lab=VIN}
+T {25 nA into the clamp stack, 4 in series} 1600 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 3120 0 0 {name=M16B1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 3090 0 1 {name=l205 lab=F16}
+C {lab_pin.sym} 2060 3120 0 0 {name=l206 lab=F16}
+C {lab_pin.sym} 2100 3150 0 1 {name=l207 lab=B16}
 C {lab_pin.sym} 2100 3120 0 1 {name=l208 lab=VSS}
-T {replica of M16D} 2020 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3380 0 0 {name=M16F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3350 0 1 {name=l209 lab=VIN}
-C {lab_pin.sym} 380 3380 0 0 {name=l210 lab=F16}
-C {lab_pin.sym} 420 3410 0 1 {name=l211 lab=N16}
+T {replica of M16F, one finger pays for M16H's dead zone} 2020 3165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3380 0 0 {name=M16B2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3350 0 1 {name=l209 lab=B16}
+C {lab_pin.sym} 380 3380 0 0 {name=l210 lab=B16}
+C {lab_pin.sym} 420 3410 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 420 3380 0 1 {name=l212 lab=VSS}
-T {clamp, feeds M16K's surplus} 340 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 3380 0 0 {name=M16D L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3350 0 1 {name=l213 lab=N16}
-C {lab_pin.sym} 800 3380 0 0 {name=l214 lab=N16}
-C {lab_pin.sym} 840 3410 0 1 {name=l215 lab=VSS}
+T {replica of M16D} 340 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 3380 0 0 {name=M16F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3350 0 1 {name=l213 lab=VIN}
+C {lab_pin.sym} 800 3380 0 0 {name=l214 lab=F16}
+C {lab_pin.sym} 840 3410 0 1 {name=l215 lab=N16}
 C {lab_pin.sym} 840 3380 0 1 {name=l216 lab=VSS}
-T {takes the surplus of M16P} 760 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 3380 0 0 {name=M16C L=0.15 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3350 0 1 {name=l217 lab=VG}
-C {lab_pin.sym} 1220 3380 0 0 {name=l218 lab=NCAS}
-C {lab_pin.sym} 1260 3410 0 1 {name=l219 lab=X16}
+T {clamp, feeds M16K's surplus} 760 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 3380 0 0 {name=M16D L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 3350 0 1 {name=l217 lab=N16}
+C {lab_pin.sym} 1220 3380 0 0 {name=l218 lab=N16}
+C {lab_pin.sym} 1260 3410 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 1260 3380 0 1 {name=l220 lab=VSS}
-T {cascode, holds M16 at its diode's VDS} 1180 3425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 3380 0 0 {name=M16 L=0.15 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 3350 0 1 {name=l221 lab=X16}
-C {lab_pin.sym} 1640 3380 0 0 {name=l222 lab=N16}
-C {lab_pin.sym} 1680 3410 0 1 {name=l223 lab=VSS}
+T {takes the surplus of M16P} 1180 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 3380 0 0 {name=M16C L=0.15 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 3350 0 1 {name=l221 lab=VG}
+C {lab_pin.sym} 1640 3380 0 0 {name=l222 lab=NCAS}
+C {lab_pin.sym} 1680 3410 0 1 {name=l223 lab=X16}
 C {lab_pin.sym} 1680 3380 0 1 {name=l224 lab=VSS}
-T {16x M16D, under 80 nA at rest} 1600 3425 0 0 0.2 0.2 {}
+T {cascode, holds M16 at its diode's VDS} 1600 3425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 3380 0 0 {name=M16 L=0.15 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 3350 0 1 {name=l225 lab=X16}
+C {lab_pin.sym} 2060 3380 0 0 {name=l226 lab=N16}
+C {lab_pin.sym} 2100 3410 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 2100 3380 0 1 {name=l228 lab=VSS}
+T {16x M16D, under 80 nA at rest} 2020 3425 0 0 0.2 0.2 {}
 T {RELEASE PULL-UP} 360 3550 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3640 0 0 {name=M15N L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3610 0 1 {name=l225 lab=N15}
-C {lab_pin.sym} 380 3640 0 0 {name=l226 lab=GN}
-C {lab_pin.sym} 420 3670 0 1 {name=l227 lab=VSS}
-C {lab_pin.sym} 420 3640 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 420 3610 0 1 {name=l229 lab=N15}
+C {lab_pin.sym} 380 3640 0 0 {name=l230 lab=GN}
+C {lab_pin.sym} 420 3670 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 420 3640 0 1 {name=l232 lab=VSS}
 T {copies MGN, 200 nA at rest} 340 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 3640 0 0 {name=M15K L=4 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3670 0 1 {name=l229 lab=N15}
-C {lab_pin.sym} 800 3640 0 0 {name=l230 lab=PBIAS}
-C {lab_pin.sym} 840 3610 0 1 {name=l231 lab=VIN}
-C {lab_pin.sym} 840 3640 0 1 {name=l232 lab=VIN}
+C {lab_pin.sym} 840 3670 0 1 {name=l233 lab=N15}
+C {lab_pin.sym} 800 3640 0 0 {name=l234 lab=PBIAS}
+C {lab_pin.sym} 840 3610 0 1 {name=l235 lab=VIN}
+C {lab_pin.sym} 840 3640 0 1 {name=l236 lab=VIN}
 T {600 nA from PBIAS, outweighs M15N at rest} 760 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 3640 0 0 {name=M15BS1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3610 0 1 {name=l233 lab=F15}
-C {lab_pin.sym} 1220 3640 0 0 {name=l234 lab=NBIAS}
-C {lab_pin.sym} 1260 3670 0 1 {name=l235 lab=F15S2}
-C {lab_pin.sym} 1260 3640 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 1260 3610 0 1 {name=l237 lab=F15}
+C {lab_pin.sym} 1220 3640 0 0 {name=l238 lab=NBIAS}
+C {lab_pin.sym} 1260 3670 0 1 {name=l239 lab=F15S2}
+C {lab_pin.sym} 1260 3640 0 1 {name=l240 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 1180 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 3640 0 0 {name=M15BS2 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 3610 0 1 {name=l237 lab=F15S2}
-C {lab_pin.sym} 1640 3640 0 0 {name=l238 lab=NBIAS}
-C {lab_pin.sym} 1680 3670 0 1 {name=l239 lab=F15S3}
-C {lab_pin.sym} 1680 3640 0 1 {name=l240 lab=VSS}
+C {lab_pin.sym} 1680 3610 0 1 {name=l241 lab=F15S2}
+C {lab_pin.sym} 1640 3640 0 0 {name=l242 lab=NBIAS}
+C {lab_pin.sym} 1680 3670 0 1 {name=l243 lab=F15S3}
+C {lab_pin.sym} 1680 3640 0 1 {name=l244 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 1600 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 3640 0 0 {name=M15BS3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 3610 0 1 {name=l241 lab=F15S3}
-C {lab_pin.sym} 2060 3640 0 0 {name=l242 lab=NBIAS}
-C {lab_pin.sym} 2100 3670 0 1 {name=l243 lab=F15S4}
-C {lab_pin.sym} 2100 3640 0 1 {name=l244 lab=VSS}
+C {lab_pin.sym} 2100 3610 0 1 {name=l245 lab=F15S3}
+C {lab_pin.sym} 2060 3640 0 0 {name=l246 lab=NBIAS}
+C {lab_pin.sym} 2100 3670 0 1 {name=l247 lab=F15S4}
+C {lab_pin.sym} 2100 3640 0 1 {name=l248 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 2020 3685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3900 0 0 {name=M15BS4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3870 0 1 {name=l245 lab=F15S4}
-C {lab_pin.sym} 380 3900 0 0 {name=l246 lab=NBIAS}
-C {lab_pin.sym} 420 3930 0 1 {name=l247 lab=VSS}
-C {lab_pin.sym} 420 3900 0 1 {name=l248 lab=VSS}
+C {lab_pin.sym} 420 3870 0 1 {name=l249 lab=F15S4}
+C {lab_pin.sym} 380 3900 0 0 {name=l250 lab=NBIAS}
+C {lab_pin.sym} 420 3930 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 420 3900 0 1 {name=l252 lab=VSS}
 T {25 nA out of the clamp stack, 4 in series} 340 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 3900 0 0 {name=M15B1 L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 3930 0 1 {name=l249 lab=F15}
-C {lab_pin.sym} 800 3900 0 0 {name=l250 lab=F15}
-C {lab_pin.sym} 840 3870 0 1 {name=l251 lab=B15}
-C {lab_pin.sym} 840 3900 0 1 {name=l252 lab=VIN}
+C {lab_pin.sym} 840 3930 0 1 {name=l253 lab=F15}
+C {lab_pin.sym} 800 3900 0 0 {name=l254 lab=F15}
+C {lab_pin.sym} 840 3870 0 1 {name=l255 lab=B15}
+C {lab_pin.sym} 840 3900 0 1 {name=l256 lab=VIN}
 T {replica of M15F, 2 fingers} 760 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 3900 0 0 {name=M15B2 L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 3930 0 1 {name=l253 lab=B15}
-C {lab_pin.sym} 1220 3900 0 0 {name=l254 lab=B15}
-C {lab_pin.sym} 1260 3870 0 1 {name=l255 lab=VIN}
-C {lab_pin.sym} 1260 3900 0 1 {name=l256 lab=VIN}
+C {lab_pin.sym} 1260 3930 0 1 {name=l257 lab=B15}
+C {lab_pin.sym} 1220 3900 0 0 {name=l258 lab=B15}
+C {lab_pin.sym} 1260 3870 0 1 {name=l259 lab=VIN}
+C {lab_pin.sym} 1260 3900 0 1 {name=l260 lab=VIN}
 T {replica of M15D, 2 fingers} 1180 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 3900 0 0 {name=M15F L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 3930 0 1 {name=l257 lab=VSS}
-C {lab_pin.sym} 1640 3900 0 0 {name=l258 lab=F15}
-C {lab_pin.sym} 1680 3870 0 1 {name=l259 lab=N15}
-C {lab_pin.sym} 1680 3900 0 1 {name=l260 lab=VIN}
+C {lab_pin.sym} 1680 3930 0 1 {name=l261 lab=VSS}
+C {lab_pin.sym} 1640 3900 0 0 {name=l262 lab=F15}
+C {lab_pin.sym} 1680 3870 0 1 {name=l263 lab=N15}
+C {lab_pin.sym} 1680 3900 0 1 {name=l264 lab=VIN}
 T {clamp, sinks M15K's surplus} 1600 3945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 3900 0 0 {name=M15D L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 3930 0 1 {name=l261 lab=N15}
-C {lab_pin.sym} 2060 3900 0 0 {name=l262 lab=N15}
-C {lab_pin.sym} 2100 3870 0 1 {name=l263 lab=VIN}
-C {lab_pin.sym} 2100 3900 0 1 {name=l264 lab=VIN}
+C {lab_pin.sym} 2100 3930 0 1 {name=l265 lab=N15}
+C {lab_pin.sym} 2060 3900 0 0 {name=l266 lab=N15}
+C {lab_pin.sym} 2100 3870 0 1 {name=l267 lab=VIN}
+C {lab_pin.sym} 2100 3900 0 1 {name=l268 lab=VIN}
 T {takes the surplus of M15N} 2020 3945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 4160 0 0 {name=M15C L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 4190 0 1 {name=l265 lab=VG}
-C {lab_pin.sym} 380 4160 0 0 {name=l266 lab=PCAS}
-C {lab_pin.sym} 420 4130 0 1 {name=l267 lab=X15}
-C {lab_pin.sym} 420 4160 0 1 {name=l268 lab=VIN}
-T {cascode} 340 4205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 4160 0 0 {name=M15 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 4190 0 1 {name=l269 lab=X15}
-C {lab_pin.sym} 800 4160 0 0 {name=l270 lab=N15}
-C {lab_pin.sym} 840 4130 0 1 {name=l271 lab=VIN}
-C {lab_pin.sym} 840 4160 0 1 {name=l272 lab=VIN}
-T {8x M15D, under 50 nA at rest} 760 4205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 4160 0 0 {name=M15C L=0.15 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4190 0 1 {name=l269 lab=VG}
+C {lab_pin.sym} 380 4160 0 0 {name=l270 lab=PCAS}
+C {lab_pin.sym} 420 4130 0 1 {name=l271 lab=X15}
+C {lab_pin.sym} 420 4160 0 1 {name=l272 lab=VIN}
+T {cascode, a finger for each of M15} 340 4205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 4160 0 0 {name=M15 L=0.5 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 4190 0 1 {name=l273 lab=X15}
+C {lab_pin.sym} 800 4160 0 0 {name=l274 lab=N15}
+C {lab_pin.sym} 840 4130 0 1 {name=l275 lab=VIN}
+C {lab_pin.sym} 840 4160 0 1 {name=l276 lab=VIN}
+T {6x M15D, under 40 nA at rest, see above} 760 4205 0 0 0.2 0.2 {}
 T {COMPENSATION} 360 4330 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4420 0 0 {name=CMP model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 4390 0 0 {name=l273 lab=V1}
-C {lab_pin.sym} 400 4450 0 0 {name=l274 lab=VOUT}
+C {lab_pin.sym} 400 4390 0 0 {name=l277 lab=V1}
+C {lab_pin.sym} 400 4450 0 0 {name=l278 lab=VOUT}
 T {outer Miller into the M13 gate, 0.5 pF} 340 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 4420 0 0 {name=CMN model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 820 4390 0 0 {name=l275 lab=V1N}
-C {lab_pin.sym} 820 4450 0 0 {name=l276 lab=VOUT}
+C {lab_pin.sym} 820 4390 0 0 {name=l279 lab=V1N}
+C {lab_pin.sym} 820 4450 0 0 {name=l280 lab=VOUT}
 T {outer Miller into the M14 gate, 0.5 pF} 760 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 4420 0 0 {name=CGD model=cap_mim_m3_1 W=18.7 L=18.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1240 4390 0 0 {name=l277 lab=VG}
-C {lab_pin.sym} 1240 4450 0 0 {name=l278 lab=VOUT}
+C {lab_pin.sym} 1240 4390 0 0 {name=l281 lab=VG}
+C {lab_pin.sym} 1240 4450 0 0 {name=l282 lab=VOUT}
 T {inner Miller across the pass device, 0.7 pF} 1180 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 4420 0 0 {name=CA model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1660 4390 0 0 {name=l279 lab=FP}
-C {lab_pin.sym} 1660 4450 0 0 {name=l280 lab=VOUT}
+C {lab_pin.sym} 1660 4390 0 0 {name=l283 lab=FP}
+C {lab_pin.sym} 1660 4450 0 0 {name=l284 lab=VOUT}
 T {0.1 pF into the PMOS cascode} 1600 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4420 0 0 {name=CB model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 4390 0 0 {name=l281 lab=FN}
-C {lab_pin.sym} 2080 4450 0 0 {name=l282 lab=VOUT}
+C {lab_pin.sym} 2080 4390 0 0 {name=l285 lab=FN}
+C {lab_pin.sym} 2080 4450 0 0 {name=l286 lab=VOUT}
 T {0.1 pF into the NMOS cascode} 2020 4465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4680 0 0 {name=CQ model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 4650 0 0 {name=l283 lab=VG}
-C {lab_pin.sym} 400 4710 0 0 {name=l284 lab=Y5}
+C {lab_pin.sym} 400 4650 0 0 {name=l287 lab=VG}
+C {lab_pin.sym} 400 4710 0 0 {name=l288 lab=Y5}
 T {Q reduction, 0.32 pF} 340 4725 0 0 0.2 0.2 {}

@@ -89,9 +89,14 @@ fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for m
 
 # M16K and M15K are fixed currents from NBIAS and PBIAS. M16K is built from fingers of MGPB's
 # size, so that its ratio to M16P holds over the corners. The excess of M16K, M16Q and M16H over
-# M16P, some 0.8 uA at rest, sets the slope of fall at which M16 fires. Mismatch of the MGP mirror
+# M16P, some 0.7 uA at rest, sets the slope of fall at which M16 fires. Mismatch of the MGP mirror
 # spreads that excess with a sigma of about 0.14 uA, and the excess stays far enough above it that
-# no die fires M16 on the fall at the 50 uA light load that follows a release.
+# no die fires M16 on the fall at the 50 uA light load that follows a release. M16PC holds the
+# drain of M16P at a fixed drop below VIN, as the diode MGP has, so that the copy and the excess
+# hardly follow the input: with M16P's drain on N16, its short channel let the excess fall by 15 %
+# from 1.5 to 1.95 V at ss and 85 C, and with M16PC by 5 %. M16PC is a low-threshold device, so
+# that M16P keeps some 0.7 V across it. The cascode raised the excess by 0.12 uA at 1.5 V and by
+# 0.2 uA at 1.95 V, which slowed the load step at ff_cold, so M16K lost a finger.
 
 # M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE sits
 # above VREFB. It sinks from N16 and keeps M16 off on the slow fall after a release, where M16
@@ -103,8 +108,9 @@ fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for m
 # follows it. Its rest current widens the dead zone, so M16B1 has one finger and the clamp sets
 # N16 some 25 mV higher.
 group "DROOP PULL-DOWN"
-fet M16P pfet_01v8 {N16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
-fet M16K nfet_01v8 {N16 NBIAS VSS VSS} -w 16 -l 4 -nf 8 -note "8x MGPB, 1.6 uA, outweighs M16P at rest"
+fet M16P pfet_01v8 {C16 GP VIN VIN} -w 10 -l 0.35 -nf 5 -note "5x MGP, 1 uA at rest"
+fet M16PC pfet_01v8_lvt {N16 PCAS C16 VIN} -w 4 -l 0.35 -nf 2 -note "cascode, M16P's drain off VIN"
+fet M16K nfet_01v8 {N16 NBIAS VSS VSS} -w 14 -l 4 -nf 7 -note "7x MGPB, 1.4 uA, outweighs M16P at rest"
 fet M16Q nfet_01v8 {N16 D2 VSS VSS} -w 4 -l 1 -nf 4 -note "2x M2, level hold-off, 0.2 uA at rest"
 fet M16H nfet_01v8_lvt {N16 V1N VSS VSS} -w 1 -l 0.25 -note "about 4x M14, off-hold while M11 pulls up"
 series_stack M16BS pfet_01v8 F16 PBIAS VIN 4 2 4 "25 nA into the clamp stack, 4 in series"
@@ -115,6 +121,9 @@ fet M16D nfet_01v8 {N16 N16 VSS VSS} -w 1 -l 0.15 -note "takes the surplus of M1
 fet M16C nfet_01v8 {VG NCAS X16 VSS} -w 16 -l 0.15 -nf 16 -note "cascode, holds M16 at its diode's VDS"
 fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 16 -l 0.15 -nf 16 -note "16x M16D, under 80 nA at rest"
 
+# M15 pulls VG up with six fingers. With eight, after a release to a 50 uA sink with 20 or 30 pF,
+# slow dice at 85 C and 1.95 V stayed in a cycle in which each pull-up turned the pass device fully
+# off, the rail fell at the sink's full slope, M16 fired, and the rise that followed fired M15 again.
 group "RELEASE PULL-UP"
 fet M15N nfet_01v8 {N15 GN VSS VSS} -w 2 -l 0.5 -note "copies MGN, 200 nA at rest"
 fet M15K pfet_01v8 {N15 PBIAS VIN VIN} -w 12 -l 4 -nf 3 -note "600 nA from PBIAS, outweighs M15N at rest"
@@ -123,8 +132,8 @@ fet M15B1 pfet_01v8 {F15 F15 B15 VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15F, 
 fet M15B2 pfet_01v8 {B15 B15 VIN VIN} -w 2 -l 0.5 -nf 2 -note "replica of M15D, 2 fingers"
 fet M15F pfet_01v8 {VSS F15 N15 VIN} -w 1 -l 0.5 -note "clamp, sinks M15K's surplus"
 fet M15D pfet_01v8 {N15 N15 VIN VIN} -w 1 -l 0.5 -note "takes the surplus of M15N"
-fet M15C pfet_01v8 {VG PCAS X15 VIN} -w 8 -l 0.15 -nf 8 -note "cascode"
-fet M15 pfet_01v8 {X15 N15 VIN VIN} -w 8 -l 0.5 -nf 8 -note "8x M15D, under 50 nA at rest"
+fet M15C pfet_01v8 {VG PCAS X15 VIN} -w 6 -l 0.15 -nf 6 -note "cascode, a finger for each of M15"
+fet M15 pfet_01v8 {X15 N15 VIN VIN} -w 6 -l 0.5 -nf 6 -note "6x M15D, under 40 nA at rest, see above"
 
 group "COMPENSATION"
 # The outer Miller capacitor is split over both summing-stage gates. With all of it on V1 the
