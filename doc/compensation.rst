@@ -51,9 +51,10 @@ ss_cold, 10 mA and 100 pF, and one mismatch sample at ff_cold read 10.9 degrees 
 impedance peaking by 31 dB at 2.2 MHz, a local loop of CQ through M7, the mirror and M8 that the
 wiring on PCAS and PG made ring. The larger CM, the gate capacitor on PG and the smaller CGD
 brought the worst nominal margin to 59.5 degrees and the worst of 30 samples at ss_cold and
-ff_cold to 56.2 degrees. With 4/10 of the adaptive copy in each Gm cell, M16K at 1.6 uA and CQ at
-0.32 pF, the worst nominal margin is now 56.1 degrees, at ss_cold, 10 mA and 100 pF, and the worst
-of the 30 samples 61.1 degrees (``make check`` on commit d775544). Unless a section says otherwise,
+ff_cold to 56.2 degrees. With 4/10 of the adaptive copy in each Gm cell, M16K at 1.4 uA behind the
+cascode M16PC, M15 at six fingers and CQ at 0.32 pF, the worst nominal margin is now 56.1 degrees,
+at ss_cold, 10 mA and 100 pF, and the worst of the 30 samples 51.3 degrees, at ss_cold, 50 uA and
+100 pF (``make check`` on commit 489c0ae; "Mismatch" below). Unless a section says otherwise,
 the arithmetic and the tables below were made on the schematic of the earlier values and are kept
 as the record of that design.
 
@@ -339,10 +340,13 @@ its own edge.
 * GP is held by the PMOS diode MGP at 200 nA. When the rail falls, CGP draws its current
   through MGP, so GP stays within a few tens of mV of rest and MGP's current follows the slope
   of the fall. GN is the NMOS mirror image and follows the slope of a rise.
-* N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) and drained by M16K, a fixed 1.6 uA from
-  NBIAS in fingers of MGPB's size. At rest M16K wins, and the follower M16F supplies the difference
-  and holds N16 below the level at which M16 conducts. A fall faster than about 0.46 mV/ns at ss_hot
-  (0.17 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H, the surplus flows into
+* N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) through the cascode M16PC and drained by
+  M16K, a fixed 1.4 uA from NBIAS in fingers of MGPB's size. M16PC, a low-threshold PMOS gated by
+  PCAS, holds M16P's drain some 0.7 V below VIN, near MGP's own drop, so that the copy does not
+  follow the input through M16P's short channel. At rest M16K wins, and the follower M16F supplies
+  the difference and holds N16 below the level at which M16 conducts. A fall faster than about
+  0.39 mV/ns at ss_hot (0.15 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H,
+  the surplus flows into
   the diode M16D, and M16 (16 copies of M16D) sinks it from VG. When the rail stops falling, MGP's
   extra current dies away with GP's own time constant of some 20 ns, and M16 lets go without waiting
   for the rail to climb back.
@@ -353,7 +357,8 @@ its own edge.
 * The cascode M16C holds M16's drain near the VDS of M16D, so the rest current does not
   follow VG through the short channel.
 * M15 is the mirror image on N15: M15N, one copy of MGN, against M15K, a fixed 600 nA from
-  PBIAS, with the follower M15F and the diode M15D. It sources into VG through M15C.
+  PBIAS, with the follower M15F and the diode M15D. M15, six copies of M15D, sources into VG
+  through M15C.
 * The follower references (M16B1/M16B2 and M15B1/M15B2) run from stacks of four series
   devices at about 25 nA.
 
@@ -363,18 +368,24 @@ upward. A copy of that gate holds its detector on for some 15 ns after the rail 
 long enough to overshoot the rail at 50 uA, and the pull-up of the summing stage then turns the
 pass device off and lets the rail fall into the next pulse. The quiet_after_release row reads
 the rail 15 to 20 us after a release to 50 uA drawn by an ideal sink at 0 to 100 pF, and make
-release-mismatch runs 40 samples at tt, ss_hot and ff_hot with 20 to 100 pF ("Load release over
-mismatch").
+release-mismatch runs 40 samples at tt, ss_hot and ff_hot with 20 to 100 pF, and at ss_hot with a
+1.95 V input with 20 to 50 pF, 120 of them at 30 pF ("Load release over mismatch").
 
 The ratio of M16K to M16P sets the dead zone and the margin against mismatch. If mismatch
 raises M16P above M16K, M16Q and M16H together, the surplus flows into M16D at rest and M16
 sinks some microamps from VG. M16K is a long-channel copy of the bias, so most of the spread
-comes from the M16P/MGP mirror. The excess that M16F carries at rest, 0.87 uA on the nominal die
-at ss_hot (a 0 V probe in its drain, on a copy of the extracted core outside the project's
-benches), sets the slope of fall at which M16 fires, and that mirror spreads it with a sigma of
-about 0.14 uA. It is kept well above the spread, because a die whose excess falls to about
-0.3 uA fires M16 on the fall at 50 uA that follows a release, and the rail cycles (Design
-failures, "Limit cycle after a load release at light load").
+comes from the M16P/MGP mirror. The excess that M16F carries at rest sets the slope of fall at
+which M16 fires, and that mirror spreads it with a sigma of about 0.14 uA. On the nominal die it
+reads 0.74 uA at ss_hot and 0.71 uA at ss, 85 C and 1.95 V, 0.68 uA at tt and 0.64 uA at ff_cold
+(a 0 V probe in its drain, on a copy of the extracted core of commit 489c0ae outside the
+project's benches). It is kept well above the spread, because a die whose excess falls to about
+0.3 uA fires M16 on the fall at 50 uA that follows a release. A cycle also needs the pull-ups
+after M16's pull, M15's and the summing stage's, to turn the pass device fully off, so that the
+rail falls at the sink's full slope and fires M16 again. M15 has six fingers to make that rarer.
+At ss, 85 C and 1.95 V some dice still cycle with 20 to 50 pF; one of them rested with 0.25 uA
+more excess on a copy of its netlist, which the load step at ff_cold cannot yet pay for (Design
+failures, "Limit cycle after a load release at light load" and "Cycles after a release at the top
+of the input range").
 
 The currents of the pull devices on the load step at 50 uA and 100 pF (the loadstep bench's
 stimulus, run on copies of the extracted core of commit 490b735 with 0 V probes in the drains of
@@ -427,7 +438,7 @@ Supply rejection
 ----------------
 
 The psr bench gives the rejection below at 10 mA and 100 pF, on the extracted core, in the run
-of commit d775544 (``make check``, build/signoff/reedrail/spec/values.csv). At 1 kHz, which the
+of commit 489c0ae (``make check``, build/signoff/reedrail/spec/values.csv). At 1 kHz, which the
 bench reads at tt only, the rail rejects -53.6 dB at 50 uA and -64.8 dB at 10 mA.
 
 .. list-table::
@@ -441,7 +452,7 @@ bench reads at tt only, the rail rejects -53.6 dB at 50 uA and -64.8 dB at 10 mA
      - -58.7 dB
    * - ss_cold
      - -29.4 dB
-     - -52.5 dB
+     - -52.4 dB
    * - ss_hot
      - -27.5 dB
      - -58.1 dB
@@ -464,7 +475,7 @@ Mismatch
 --------
 
 The rows over mismatch use 30 fixed-seed samples. The figures below are from the ``make check`` run
-of commit d775544, on the extracted core. The seeds draw per device in the extracted netlist's
+of commit 489c0ae, on the extracted core. The seeds draw per device in the extracted netlist's
 order, so a change of layout that renumbers the devices draws other dice.
 
 .. list-table::
@@ -476,23 +487,28 @@ order, so a change of layout that renumbers the devices draws other dice.
      - limit
    * - phase_margin_mismatch
      - ss_cold, 50 uA, 100 pF
-     - 61.1 (sample 25) to 76.3 deg, mean 69.1, sigma 4.2 deg
+     - 51.3 (sample 4) to 76.1 deg, mean 66.5, sigma 6.7 deg
      - at least 45 deg
    * - phase_margin_mismatch
      - ff_cold, 50 uA, 100 pF
-     - 66.6 (sample 25) to 77.2 deg, mean 72.5, sigma 3.1 deg
+     - 57.9 (sample 4) to 76.7 deg, mean 70.7, sigma 5.3 deg
      - at least 45 deg
    * - ground_current_mismatch
      - tt, 1.8 V, 50 uA
-     - 4.18 to 5.83 uA (sample 5), mean 4.95, sigma 0.48 uA
+     - 3.98 to 5.48 uA (sample 26), mean 4.66, sigma 0.42 uA
      - at most 6 uA
    * - psr_100k_mismatch
      - ss_hot, 10 mA, 100 pF
-     - -28.64 to -26.16 dB (sample 1), mean -27.51, sigma 0.60 dB
+     - -28.59 to -25.79 dB (sample 1), mean -27.54, sigma 0.62 dB
      - at most -25 dB
 
-The ground-current limit lies 2.2 sigma from the mean of these samples and the rejection limit
-4.2 sigma, and most of the current's spread comes from the step detectors' ratios. The 300-sample
+The ground-current limit lies 3.2 sigma from the mean of these samples and the rejection limit
+4.1 sigma, and most of the current's spread comes from the step detectors' ratios. The phase
+margin at 50 uA spreads wider than in the run of commit d775544 (sigma 4.2 and 3.1 degrees, worst
+61.1 degrees), which drew other dice, and the limit lies 3.2 sigma below the mean at ss_cold.
+Samples 4 and 22, the two worst at both corners, hold the droop detector's excess of the other
+dice (0.57 and 0.77 uA at ss_cold, a 0 V probe in M16F's drain on a copy of their extracted
+netlist), so their margin does not come from the detector's rest; it was not traced further. The 300-sample
 record at ss_cold and 1.5 V ("Mismatch, 300 samples"), made on the circuit before the step
 detectors and the adaptive share were changed, puts VOUT at 10 mA between 1.184 and 1.218 V. That
 run also prints the load regulation of each sample,
@@ -500,7 +516,7 @@ which no row judges over mismatch. It reaches 1.07 mV/mA on its worst sample (sa
 the 1 mV/mA that the specification sets on the nominal die. The cause was not traced.
 
 The sink headroom row holds at ss_cold with 10 mA (257.6 mV at 1.95 V, regulation bench,
-``make check`` on commit d775544).
+``make check`` on commit 489c0ae).
 
 Attempts at the paper's compensation
 ------------------------------------

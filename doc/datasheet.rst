@@ -172,7 +172,7 @@ Electrical characteristics
 --------------------------
 
 Every column comes from one run of ``make check``, the test command that .ci/run calls, on commit
-7f4297c on 2026-12-26, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
+489c0ae on 2026-12-26, the tt column from the same run's table of values (build/signoff/reedrail/spec/values.csv),
 except where a row names a longer record. In that run the core is simulated as extracted from its
 layout, and the reference buffer, the bias generator and the pass device as schematics. Mismatch
 figures are the worst of the 30 samples that sign-off runs, unless they name a longer record.
@@ -198,7 +198,7 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
    * - output error from 1.2 V
      - 50 uA and 10 mA, 1.5 and 1.95 V
      - 1.04 mV
-     - 3.12 mV (ff_hot, 1.5 V)
+     - 3.13 mV (ff_hot, 1.5 V)
      - not recorded
      - 30 mV
      - extracted core
@@ -213,7 +213,7 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - ss_cold, 1.5 V
      - not run at tt
      - ss_cold only
-     - 1.215 V (sample 1), 1.187 V at the low end (sample 9); over 300 samples of the earlier
+     - 1.215 V (sample 16), 1.188 V at the low end (sample 28); over 300 samples of the earlier
        circuit 1.1834 to 1.2142 V (note 1)
      - 1.15 to 1.25 V
      - extracted core
@@ -226,15 +226,15 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - extracted core
    * - ground current
      - 50 uA, 1.8 V
-     - 4.96 uA
+     - 4.73 uA
      - tt only
-     - 5.83 uA (sample 5); over 300 samples of the earlier circuit a mean of 5.07 uA, sigma 0.44
+     - 5.48 uA (sample 26); over 300 samples of the earlier circuit a mean of 5.07 uA, sigma 0.44
        uA, 7 of 300 over 6 uA (note 1)
      - 6 uA
      - extracted core
    * - ground current (stretch)
      - 10 mA, 1.8 V
-     - 22.4 uA
+     - 22.1 uA
      - tt only
      - not recorded
      - 40 uA
@@ -243,7 +243,7 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - 10 mA, 0 and 100 pF
      - -30.1 dB
      - -27.5 dB (ss_hot)
-     - -26.16 dB at ss_hot (sample 1); over 300 samples of the earlier circuit a mean of -26.18 dB,
+     - -25.79 dB at ss_hot (sample 1); over 300 samples of the earlier circuit a mean of -26.18 dB,
        sigma 0.55 dB, 6 of 300 outside -25 dB (note 1)
      - -25 dB
      - extracted core
@@ -263,29 +263,29 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - extracted core
    * - loop phase margin
      - 50 uA and 10 mA, 0 and 100 pF
-     - 65.4 deg (10 mA, 100 pF)
+     - 65.2 deg (10 mA, 100 pF)
      - 56.1 deg (ss_cold, 10 mA, 100 pF)
-     - 61.1 deg at ss_cold, 50 uA, 100 pF (sample 25), and 66.6 deg at ff_cold (sample 25)
+     - 51.3 deg at ss_cold, 50 uA, 100 pF (sample 4), and 57.9 deg at ff_cold (sample 4)
      - at least 45 deg
      - extracted core
    * - unity-gain frequency
      - 100 pF
-     - 0.28 MHz at 50 uA, 1.99 MHz at 10 mA
+     - 0.28 MHz at 50 uA, 2.00 MHz at 10 mA
      - not recorded
      - not recorded
      - none
      - extracted core
    * - closed-loop output impedance over the bare 100 pF, peak
      - 50 uA and 10 mA, 100 pF
-     - 4.7 dB (50 uA)
-     - 5.70 dB (ff_hot, 50 uA)
+     - 4.8 dB (50 uA)
+     - 5.77 dB (ff_hot, 50 uA)
      - not recorded
      - 6 dB
      - extracted core
    * - peak output deviation on a load step
      - 50 uA to 10 mA and back, 200 ns edges, 100 pF
-     - 163.2 mV
-     - 194.0 mV (ss_hot), missed at every corner but ff_cold (138.9 mV)
+     - 165.2 mV
+     - 191.8 mV (ss_hot), missed at every corner but ff_cold (143.4 mV)
      - not measured
      - 150 mV
      - extracted core
@@ -307,43 +307,45 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
      - 0, 10, 20, 30 and 100 pF
      - 0.0016 mV
      - 0.0016 mV (tt, 0 pF)
-     - all 480 samples at rest (note 2): at most 0.0030 mV at ss_hot (20, 30, 50 and 100 pF with
-       the sink, 30 and 100 pF through 24 kohm), 0.0028 mV at tt and 0.0014 mV at ff_hot (20, 30
-       and 50 pF with the sink)
+     - every sample at rest at ss_hot, tt and ff_hot (note 2): at most 0.0027 mV at ss_hot (20, 30,
+       50 and 100 pF with the sink, 30 and 100 pF through 24 kohm), 0.0029 mV at tt and 0.0013 mV
+       at ff_hot (20, 30 and 50 pF with the sink). At ss_hot with a 1.95 V input 1 of 40 samples
+       stays in a cycle with 20 pF (238.6 mV), 3 of 120 with 30 pF (129.1 to 213.8 mV) and 1 of 40
+       with 50 pF (176.2 mV); that point is open
      - 2 mV
      - extracted core
    * - output settling after the input ramp, into 1.17 to 1.23 V
      - 50 uA and 10 mA, 100 pF
-     - 2.00 us
-     - 4.57 us (ss_cold, 50 uA)
+     - 0.78 us
+     - 4.44 us (ss_cold, 50 uA)
      - not measured
      - 20 us
      - extracted core
    * - bias settling after the input ramp, within 10 percent
      - 50 uA and 10 mA, 100 pF
-     - 5.51 us
-     - 7.76 us (ss_cold, 10 mA)
+     - 5.50 us
+     - 7.77 us (ss_cold, 10 mA)
      - not measured
      - 20 us
      - extracted core
    * - model against transistors, load-step undershoot
      - 0 and 100 pF
-     - 4.7 % (0 pF), 9.3 % (100 pF)
-     - 11.6 % (ff_cold, 100 pF)
+     - 5.4 % (0 pF), 9.4 % (100 pF)
+     - 11.9 % (ff_cold, 100 pF)
      - not applicable
      - 20 percent
      - model and extracted core
    * - model's load-step undershoot
      - 0 and 100 pF
-     - 162.0 mV (0 pF), 147.9 mV (100 pF)
-     - 193.0 mV (ss_hot, 0 pF)
+     - 163.0 mV (0 pF), 149.6 mV (100 pF)
+     - 193.3 mV (ss_hot, 0 pF)
      - not applicable
      - none
      - model
    * - model's supply rejection
      - 10 mA, at 1 kHz and 100 kHz
-     - -94.1 dB and -53.9 dB (100 pF)
-     - -85.4 dB at 1 kHz and -45.2 dB at 100 kHz (ss_hot, 0 pF)
+     - -94.1 dB and -54.0 dB (100 pF)
+     - -85.4 dB at 1 kHz and -45.3 dB at 100 kHz (ss_hot, 0 pF)
      - not applicable
      - none
      - model
@@ -356,36 +358,40 @@ Notes to the table:
    had the earlier step detectors and 3/10 of the adaptive copy in each common-gate cell, and the
    record has not been run again on this one.
 #. ``make release-mismatch`` (Load release over mismatch), 40 samples of the release bench at tt,
-   ss_hot and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, and at ss_hot with
-   100 pF and with the 50 uA through 24 kohm, made on 2026-12-26 on the extracted core of commit
-   d775544, the circuit of this datasheet.
+   ss_hot and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, at ss_hot with
+   100 pF and with the 50 uA through 24 kohm, and at ss_hot_1v95 (ss_hot with a 1.95 V input) with
+   20 and 50 pF and the sink, and 120 samples there with 30 pF, made on 2026-12-26 on the extracted
+   core of commit 489c0ae, the circuit of this datasheet.
 
 The yield against the specification is not known to be 100 percent. The 300 samples of note 1, on
 the earlier circuit, had 7 dice over 6 uA at tt (97.7 percent pass) and 6 dice outside -25 dB at
 100 kHz at ss_hot (98.0 percent pass), 2.1 and 2.2 sigma from the means, and the output at ss_cold
 within 1.15 to 1.25 V on all 300, 8.4 sigma inside. On this circuit only the 30 samples of the
-``make check`` run stand: 5.83 uA and -26.16 dB at worst, with the ground-current limit 2.2 sigma
-from their mean. Apart from the release record of note 2, at 40 samples a point, no other row has
-been run over more than 30 samples.
+``make check`` run stand: 5.48 uA and -25.79 dB at worst, with the ground-current limit 3.2 sigma
+and the rejection limit 4.1 sigma from their means, and 51.3 degrees of phase margin at ss_cold,
+50 uA and 100 pF, 3.2 sigma above 45 degrees. Apart from the release record of note 2, at 40 or
+120 samples a point, no other row has been run over more than 30 samples on this circuit.
 
 The inner rows of sign-off are all met in the same run. They hold the common-gate sinks' headroom
 (257.6 mV at ss_cold, 1.95 V, against 100 mV), the reference buffer's headroom (230.4 mV against
-100 mV) and phase margin (72.7 degrees against 45), the ripple on VREFB at 100 kHz (-52.5 dB
-against -33 dB), the rail after the load step (0.0016 mV peak to peak against 2 mV), the start-up
+100 mV) and phase margin (72.7 degrees against 45), the ripple on VREFB at 100 kHz (-52.4 dB
+against -33 dB), the rail after the load step (0.0015 mV peak to peak against 2 mV), the start-up
 branch current (0.0036 nA against 1 nA) and the final bias current (0.784 of its 100 nA design
 value at worst, against 0.7 to 1.5), and the model's fitted gate-to-rail capacitance (0.67 pF at
 ff_cold against at least 0.55 pF). The same run signs off reedrail_core alone with zero DRC errors
-in both decks, an LVS match and 66.9 degrees of margin at 50 uA and 100 pF.
+in both decks, an LVS match and 67.1 degrees of margin at 50 uA and 100 pF.
 
 Typical curves
 --------------
 
 The curves are written by ``make plots`` (tools/plots.tcl over gnuplot) on commit 3b97237,
-2026-12-26, each from its bench run through ``signoff sim records/plots.toml``, on the circuit of
-this datasheet. The transistor curves come from the extracted core with the other blocks as
-schematics. The model's curves in the supply-rejection figure come from the record of ``make
-model-psr`` on commit 7f4297c, the model of this datasheet. The histogram comes from the 300-sample
-record of ``make mismatch300`` (note 1), made on the earlier circuit of commit 1871fff.
+2026-12-26, each from its bench run through ``signoff sim records/plots.toml``, on the circuit
+before M16PC was added, M16K went from 1.6 to 1.4 uA and M15 from eight to six fingers; they have
+not been drawn again on the circuit of this datasheet, whose figures are in the table above. The
+transistor curves come from the extracted core with the other blocks as schematics. The model's
+curves in the supply-rejection figure come from the record of ``make model-psr`` on commit
+7f4297c, the model of this datasheet fitted to that earlier circuit. The histogram comes from the
+300-sample record of ``make mismatch300`` (note 1), made on the earlier circuit of commit 1871fff.
 
 .. figure:: plots/loop_gain.png
 
@@ -419,8 +425,8 @@ record of ``make mismatch300`` (note 1), made on the earlier circuit of commit 1
 
 .. figure:: layout.png
 
-   reedrail_core as drawn (147.7 um by 128.2 um), from the GDS of ``make layout`` by ``make
-   layout-picture`` on 2026-12-26, from the layout scripts and device tables of commit d775544.
+   reedrail_core as drawn (147.7 um by 129.8 um), from the GDS of ``make layout`` by ``make
+   layout-picture`` on 2026-12-26, from the layout scripts and device tables of commit 489c0ae.
 
 Behavioural model
 -----------------
@@ -503,12 +509,13 @@ topology and its three compensation techniques and changed the following.
        summing stage's pull-up.
      - Design failures ("Limit cycle at rest at ss_hot with 10 and 30 pF")
    * - each step detector on the sense gate of its own edge, M16K and M15K from the bias lines,
-       M16 at 16 fingers, M16K at 1.6 uA
+       M16 at 16 fingers, M16P behind the cascode M16PC, M16K at 1.4 uA, M15 at six fingers
      - A copy of the other sense gate held the detector on after the rail had turned, and the rail
-       stayed in a 150 to 260 mV cycle after a release to 50 uA from an ideal sink. With M16K at
-       1.4 uA, mismatch left some dice firing M16 on the fall at 50 uA after a release.
-     - Design review findings G5, Design failures ("Limit cycle after a load release at light
-       load")
+       stayed in a 150 to 260 mV cycle after a release to 50 uA from an ideal sink. With M16P's
+       drain on N16 the droop detector's hold margin fell with the input, and slow dice at 85 C and
+       1.95 V stayed in that cycle; some still do (Limits of use).
+     - Design review findings G5 and G7, Design failures ("Limit cycle after a load release at light
+       load", "Cycles after a release at the top of the input range")
    * - MPG, a 7 um2 gate capacitor on PG
      - On the extracted core the local loop of CQ through M7, the M5/M6 mirror and M8 rang
        (10.9 degrees on one mismatch sample).
@@ -523,7 +530,7 @@ topology and its three compensation techniques and changed the following.
        and 1.5 V.
      - Design review findings R2
 
-The ground current at 50 uA is 4.96 uA at tt against the paper's 1.83 uA at 30 uA. The
+The ground current at 50 uA is 4.73 uA at tt against the paper's 1.83 uA at 30 uA. The
 compensation takes 2.97 pF of cap_mim_m3_1 with the sense capacitors, against the paper's 0.5 pF.
 
 The paper's stability conditions of Section 2.2 were recomputed with SKY130 transconductances in
@@ -559,12 +566,18 @@ Limits of use
   schematic of the circuit with M16H and the earlier capacitor values, commit 2e1da21). It has not
   been run on the extracted core.
 * Less rail capacitance makes the load step worse. With 0 pF the transistors of the model bench
-  in the run above read 229.8 mV at ss_hot and 198.8 mV at tt, both the overshoot on the
-  release, against 193.8 and 163.1 mV with 100 pF. Both are on the extracted core.
+  in the run above read 230.0 mV at ss_hot and 198.9 mV at tt, both the overshoot on the
+  release, against 191.6 and 165.1 mV with 100 pF. Both are on the extracted core.
 * At the crossings of the supply and passive ranges that CI does not run, every row holds but the
   load step, 151.1 to 181.2 mV on the extracted core (Crossings, ``make crossings``, 2026-12-25,
   recorded in commit 3575050, on the circuit before the step detectors and the adaptive share
   were changed).
+* After a release to a light load drawn by an ideal current sink, a slow die at 85 C with an
+  input near 1.95 V can stay in a cycle of 130 to 240 mV with 20 to 50 pF on the rail: 5 of 200
+  runs did, on three dice of the mismatch record (note 2). Every sample rested at tt and ff_hot with
+  20 to 50 pF, and at ss_hot with 1.5 V in, with 20 to 100 pF or with the light load through
+  24 kohm. The cold corners, and 0 and 10 pF, are run on the nominal die only
+  (quiet_after_release).
 * A second step soon after the first was recorded only on the schematic of the earlier circuit, at
   most 140.0 mV with 100 pF and 1 us between the steps (Load step against rail capacitance and
   dwell).
@@ -584,7 +597,12 @@ The rows and parts that stand open in sign-off:
    * - load_step
      - Missed on the extracted core at ss_hot, ff_hot, ss_cold and tt. The next attempt is a
        circuit change.
-     - 194.0 mV at ss_hot (ff_hot 171.9 mV, ss_cold 170.7 mV, tt 163.2 mV; ff_cold 138.9 mV is met)
+     - 191.8 mV at ss_hot (ff_hot 174.4 mV, ss_cold 169.7 mV, tt 165.2 mV; ff_cold 143.4 mV is met)
+   * - release at ss_hot_1v95
+     - Listed in signoff/pending: after a release to a 50 uA sink at ss, 85 C and 1.95 V, some
+       mismatch samples stay in a cycle (note 2). Sample 10 rested with 0.25 uA more hold margin in
+       the droop detector, which the load step at ff_cold does not leave room for.
+     - 5 of 200 runs in a cycle, 129.1 to 238.6 mV
    * - loop measure
      - The margin assumes a stable open loop, and a test loop whose open and closed loops are both
        unstable reads 117.8 degrees.

@@ -184,7 +184,7 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
        rest, which asks for a pull pair on VG that rests at its working point and is driven in
        current mode, with a mirror-image pull-up for the release. It comes with the next circuit
        change of the step detectors.
-     - open: load_step, listed in signoff/pending at 194.0 mV at ss_hot on the extracted core
+     - open: load_step, listed in signoff/pending at 191.8 mV at ss_hot on the extracted core
    * - G2
      - Extracted core, ss_hot, 10 mA, 100 pF, 300 samples. The 30-sample row passes at -25.19 dB,
        but the tail crosses -25 dB. Nominal is -26.17 dB, 1.2 dB inside the limit where F1 asked for
@@ -192,8 +192,8 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
        100 kHz, so the loop has little gain there.
      - severe
      - MAL and MAH copy 4/10 of the replica into each cell instead of 3/10, which raises gm1 at
-       10 mA: nominal -27.52 dB at ss_hot, 30 samples at worst -26.16 dB (``make check`` on
-       commit d775544). The 300-sample record was not run again on this circuit.
+       10 mA: nominal -27.52 dB at ss_hot, 30 samples at worst -25.79 dB (``make check`` on
+       commit 489c0ae). The 300-sample record was not run again on this circuit.
      - make mismatch300 ("Mismatch, 300 samples"): 6 of 300 samples above -25 dB, worst
        -24.68 dB on sample 269, mean -26.18 dB, sigma 0.545 dB, so the limit lies 2.2 sigma from
        the mean; psr_100k_mismatch over 30 samples
@@ -203,9 +203,9 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
        sample the core rises from 3.81 to 5.30 uA, 1.43 uA of it in the GP sense branch (the MGP
        diode, W=2 L=0.35, with its copies M16P and M15K, whose ratio reads 7.3 against 5.6).
      - severe
-     - M15K is now a fixed current from PBIAS (G5), no longer a copy of MGP. M16K at 1.6 uA (G5)
-       adds 0.2 uA: nominal 4.96 uA, 30 samples at worst 5.83 uA (``make check`` on commit
-       d775544). The 300-sample record was not run again on this circuit.
+     - M15K is now a fixed current from PBIAS (G5), no longer a copy of MGP, and M16K is at
+       1.4 uA (G7): nominal 4.73 uA, 30 samples at worst 5.48 uA (``make check`` on commit
+       489c0ae). The 300-sample record was not run again on this circuit.
      - make mismatch300 ("Mismatch, 300 samples"): 7 of 300 samples above 6 uA, worst 6.816 uA on
        sample 212, mean 5.07 uA, sigma 0.436 uA, so the limit lies 2.1 sigma from the mean;
        ground_current_mismatch over 30 samples
@@ -223,10 +223,15 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
    * - G5
      - Release to a 50 uA sink, 10 to 50 pF: 150 to 260 mV cycles.
      - severe
-     - Each detector reads its own edge; M16K, M15K fixed; CGP 0.38 pF; M16 16 fingers; M16K 1.6 uA.
-     - quiet_after_release; make release-mismatch (480 at rest)
+     - Each detector reads its own edge; M16K, M15K fixed; CGP 0.38 pF; M16 16 fingers.
+     - quiet_after_release; make release-mismatch
    * - G6
      - Model against transistors, ss_cold, 0 pF: undershoot 26.4 % apart.
      - moderate
      - Pull laws built as the detectors (sense diode, hold, dead zone); pass device with mobility loss.
      - model_agreement at all ten points
+   * - G7
+     - Release to a 50 uA sink, ss, 85 C, 1.95 V, 20 to 50 pF: 3 of 175 runs cycle.
+     - severe
+     - Cascode M16PC; M16K 1.4 uA; M15 six fingers. Not enough.
+     - open: make release-mismatch, 5 of 200 runs at ss_hot_1v95

@@ -12,7 +12,7 @@ Floorplan
 ---------
 
 The core is three cells stacked bottom to top, 2 um apart, with the columns of the shared nets on
-the right. It measures 147.7 um by 128.2 um.
+the right. It measures 147.7 um by 129.8 um.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,9 @@ left, drains to a met1 bar above, sources to one below. Devices stand in rows, a
 channel holds one met3 track for each net, in an order written by hand. Every terminal reaches its
 track on a met2 stub. A net shared between cells runs on a met4 column at a fixed x
 (``::columnplan`` in lib.tcl), and the top script joins each column over the whole stack. The top
-plates of the capacitors reach their columns on met5. The supply columns are 1.6 um wide. Every
+plates of the capacitors reach their columns on met5. One net inside a cell crosses a row the same
+way: C16, from the drains of M16P in the channel below the GP detector row to the source of M16PC
+in the channel above, on a short met4 column over M16PC. The supply columns are 1.6 um wide. Every
 port is labelled on its column in the top cell. Taps stand among the devices of every row, so that
 no diffusion lies more than 15 um from a tap of its substrate or well (the kit's latch-up rules
 LU.2 and LU.3); a long device such as M16K or M15K has a tap beside it.
@@ -50,7 +52,8 @@ Matching
   is mirrored and not common-centroid, and a gradient across the row gives it an offset. MHC and
   MHN flank the centre tap.
 * M1/M3 and M2/M4 are interdigitated, and M5/M6 interleaved by fingers (M5 M6 M6, tap, M5 M5 M6).
-* MGN stands beside M15N, its only copy, and MGP between the fingers of M16P. M16D stands
+* MGN stands beside M15N, its only copy, and MGP between the fingers of M16P, with the cascode
+  M16PC beside them. M16D stands
   inside M16, and M15D inside M15. M16K and M15K are copies of the bias lines and stand in the
   detector rows beside the devices they feed.
 * The four Ma1 fingers sit together at the top edge, beside the pass device. CMP and CMN sit side

@@ -92,16 +92,16 @@ Limits of the model
 -------------------
 
 - The pulls are fitted on twins whose gate is held and whose rail is ramped straight, and the closed
-  loop does neither. In the ``make check`` run of 7f4297c the model's undershoot lies within 4.5 to
-  11.6 % of the transistors' at all ten points, and below it at every one: by 7 to 13 mV at 0 pF
-  and by 14 to 17 mV at 100 pF.
+  loop does neither. In the ``make check`` run of 489c0ae the model's undershoot lies within 4.7 to
+  11.9 % of the transistors' at all ten points, and below it at every one: by 7 to 14 mV at 0 pF
+  and by 15 to 20 mV at 100 pF.
 - The droop law follows M16's current in the closed loop only as far as the twins teach it. Scratch
   copies of the model bench's load-step deck at six nominal points (tt, ss_cold, ff_hot and ff_cold
   at 0 pF, ss_cold and ss_hot at 100 pF) read M16's current through a 0 V source in its drain. Fed
   the same rail, the law of that run's fit peaks 8 % below to 20 % above M16, and its mean over the
   20 to 120 ns after the step is 1.3 to 2.9 times M16's.
 - The model's supply rejection at 100 kHz and 10 mA reads 18 to 24 dB better than the transistors'
-  in the ``make check`` run of 7f4297c. Its gate follows VIN only through the fitted capacitances,
+  in the ``make check`` run of 489c0ae. Its gate follows VIN only through the fitted capacitances,
   and the ripple that the reference buffer and the core's own supply nodes carry has no path in it.
   make model-psr records how far it lies off.
 - The release law is fitted on one rise of 10 mV/ns at heavy load, so its parameters differ widely

@@ -90,8 +90,10 @@ fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for m
 # M16K and M15K are fixed currents from NBIAS and PBIAS. M16K is built from fingers of MGPB's
 # size, so that its ratio to M16P holds over the corners. The excess of M16K, M16Q and M16H over
 # M16P, some 0.7 uA at rest, sets the slope of fall at which M16 fires. Mismatch of the MGP mirror
-# spreads that excess with a sigma of about 0.14 uA, and the excess stays far enough above it that
-# no die fires M16 on the fall at the 50 uA light load that follows a release. M16PC holds the
+# spreads that excess with a sigma of about 0.14 uA, and the excess is kept well above it, so that
+# M16 does not fire on the slow fall at the 50 uA light load that follows a release; some slow dice
+# at 85 C and 1.95 V still need more of it (Design failures, "Cycles after a release at the top of
+# the input range"). M16PC holds the
 # drain of M16P at a fixed drop below VIN, as the diode MGP has, so that the copy and the excess
 # hardly follow the input: with M16P's drain on N16, its short channel let the excess fall by 15 %
 # from 1.5 to 1.95 V at ss and 85 C, and with M16PC by 5 %. M16PC is a low-threshold device, so
@@ -121,9 +123,9 @@ fet M16D nfet_01v8 {N16 N16 VSS VSS} -w 1 -l 0.15 -note "takes the surplus of M1
 fet M16C nfet_01v8 {VG NCAS X16 VSS} -w 16 -l 0.15 -nf 16 -note "cascode, holds M16 at its diode's VDS"
 fet M16 nfet_01v8 {X16 N16 VSS VSS} -w 16 -l 0.15 -nf 16 -note "16x M16D, under 80 nA at rest"
 
-# M15 pulls VG up with six fingers. With eight, after a release to a 50 uA sink with 20 or 30 pF,
-# slow dice at 85 C and 1.95 V stayed in a cycle in which each pull-up turned the pass device fully
-# off, the rail fell at the sink's full slope, M16 fired, and the rise that followed fired M15 again.
+# M15 pulls VG up with six fingers, so that on the rise after M16's pull at light load it turns the
+# pass device fully off less often. Off, the pass device lets the rail fall at the load's full slope,
+# which fires M16 again. The summing stage's pull-up can still turn it off on its own.
 group "RELEASE PULL-UP"
 fet M15N nfet_01v8 {N15 GN VSS VSS} -w 2 -l 0.5 -note "copies MGN, 200 nA at rest"
 fet M15K pfet_01v8 {N15 PBIAS VIN VIN} -w 12 -l 4 -nf 3 -note "600 nA from PBIAS, outweighs M15N at rest"

@@ -67,7 +67,7 @@ CQ at these transconductances.
 ![reedrail_core](doc/layout.png)
 
 reedrail_core is drawn by the Magic Tcl scripts in layout/ from the device tables, as three cells
-stacked under one top script (doc/layout.rst). It measures 147.7 um by 128.2 um, within the 150 um
+stacked under one top script (doc/layout.rst). It measures 147.7 um by 129.8 um, within the 150 um
 square of the plan, and signoff/reedrail_core.toml holds it to zero DRC errors in the kit's KLayout
 deck and Magic's full rules, an LVS match and its own phase-margin row. Every configuration simulates
 the extracted core, with the other blocks as schematics. In the gm row the GmL pair (MLA, MLB) shares
@@ -78,7 +78,7 @@ is written by `make layout-picture` (tools/layout_picture.py) from the GDS that 
 ## Results
 
 Every figure below comes from one run of `make check`, the test command that .ci/run calls, on
-commit 7f4297c on 2026-12-26. The core is simulated as extracted from its layout, and the reference
+commit 489c0ae on 2026-12-26. The core is simulated as extracted from its layout, and the reference
 buffer, the bias generator and the pass device as schematics, in every transistor row; the model's
 rows come from the Verilog-A model fitted in the same run. The table is copied from the
 build/signoff/reedrail/spec/table.md that the run leaves, with signoff's status words "on the
@@ -88,39 +88,39 @@ The datasheet, doc/datasheet.rst, carries the same figures with the typical ones
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 56.145 deg | ss_cold cload=100p iload=10m | met |
-| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 193.98 mV | ss_hot cload=100p | missed |
-| ground current at 50 uA load and 1.8 V input | at most 6 | 4.9619 uA | tt vdd=1.8 | met |
+| loop phase margin at 50 uA and 10 mA, 0 and 100 pF, on the extracted core | at least 45 | 56.1 deg | ss_cold cload=100p iload=10m | met |
+| peak output deviation for a 50 uA to 10 mA step and back with 200 ns edges, on the extracted core | at most 150 | 191.82 mV | ss_hot cload=100p | missed |
+| ground current at 50 uA load and 1.8 V input | at most 6 | 4.7328 uA | tt vdd=1.8 | met |
 | output at 1.5 V input and 10 mA | at least 1.17 | 1.1994 V | ss_cold vdd=1.5 | met |
-| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.215 V | ss_cold vdd=1.5 sample 1 | met |
-| supply rejection at 100 kHz and 10 mA | at most -25 | -27.524 dB | ss_hot cload=100p iload=10m | met |
-| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 266.83 uV/mA | ff_hot | met |
-| ground current at 10 mA load and 1.8 V input | at most 40 | 22.352 uA | tt vdd=1.8 | met (stretch) |
-| supply rejection at 1 kHz | at most -45 | -53.644 dB | tt cload=0 iload=50u | met (stretch) |
+| every mismatch sample within 50 mV of 1.2 V at 10 mA | at least 1.15, at most 1.25 | 1.2152 V | ss_cold vdd=1.5 sample 16 | met |
+| supply rejection at 100 kHz and 10 mA | at most -25 | -27.519 dB | ss_hot cload=100p iload=10m | met |
+| output change from 50 uA to 10 mA, as a magnitude | at most 1000 | 267.14 uV/mA | ff_hot | met |
+| ground current at 10 mA load and 1.8 V input | at most 40 | 22.122 uA | tt vdd=1.8 | met (stretch) |
+| supply rejection at 1 kHz | at most -45 | -53.653 dB | tt cload=0 iload=50u | met (stretch) |
 | largest output error from 1.2 V at 50 uA and at 10 mA, whole circuit on transistors | at most 18 | 0.865 mV | tt vdd=1.8 | met |
-| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.116 mV | ff_hot vdd=1.5 | met |
-| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 4.5679 us | ss_cold cload=100p iload=50u | met |
-| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 7.7564 us | ss_cold cload=100p iload=10m | met |
-| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 72.716 deg | ff_hot iload=10m | met |
-| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | 11.63 % | ff_cold cload=100p | met |
+| largest output error from 1.2 V at 50 uA and at 10 mA, at both ends of the input range | at most 30 | 3.127 mV | ff_hot vdd=1.5 | met |
+| time from the end of a 10 us input ramp until the output stays within 1.17 to 1.23 V | at most 20 | 4.4444 us | ss_cold cload=100p iload=50u | met |
+| time from the end of the input ramp until the bias current stays within 10 percent of its final value | at most 20 | 7.7676 us | ss_cold cload=100p iload=10m | met |
+| phase margin of the reference buffer loop, loaded by the error amplifier's common-gate cells | at least 45 | 72.715 deg | ff_hot iload=10m | met |
+| Verilog-A model against the transistors on load-step undershoot, at both ends of the load capacitance range | at most 20 | 11.87 % | ff_cold cload=100p | met |
 | smallest drain-source voltage of the common-gate cells' sinks at 10 mA | at least 100 | 257.57 mV | ss_cold vdd=1.95 | met |
-| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.00196 mV | ff_cold vdd=1.5 | met |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0015523 mV | tt cload=100p | met |
-| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA drawn by an ideal current sink, across the rail capacitance | at most 2 | 0.0016252 mV | tt cload=0 isink=50u | met |
-| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 0.0010255 mV | ss_cold cload=100p | met |
+| peak-to-peak output at a steady 50 uA and 10 mA with 100 pF, the transient's view of stability | at most 2 | 0.0019648 mV | ff_cold vdd=1.5 | met |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA, the large-signal view of stability | at most 2 | 0.0015355 mV | tt cload=100p | met |
+| peak-to-peak output from 15 to 20 us after the load falls back to 50 uA drawn by an ideal current sink, across the rail capacitance | at most 2 | 0.0016061 mV | tt cload=0 isink=50u | met |
+| peak-to-peak output at 50 uA in the 10 us before the first load step, after the power-up, across the rail capacitance | at most 2 | 0.0010357 mV | ss_cold cload=100p | met |
 | first-stage output of the reference buffer above its tail node at 10 mA | at least 100 | 230.39 mV | ss_cold iload=10m | met |
-| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -52.463 dB | ss_cold cload=100p iload=10m | met |
+| supply ripple on the buffered reference at 100 kHz, the buffer's share of the rejection budget | at most -33 | -52.445 dB | ss_cold cload=100p iload=10m | met |
 | start-up branch current at the end of the power-up | at most 1 | 0.0035505 nA | ff_hot cload=100p iload=50u | met |
-| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.78412 | ss_cold cload=100p iload=10m | met |
-| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 61.074 deg | ss_cold cload=100p iload=50u sample 25 | met |
-| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.8304 uA | tt vdd=1.8 sample 5 | met |
-| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -26.155 dB | ss_hot cload=100p iload=10m sample 1 | met |
-| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.6956 dB | ff_hot cload=100p iload=50u | met |
+| final bias current over its 100 nA design value; a start-up branch left on doubles it | at least 0.7, at most 1.5 | 0.78411 | ss_cold cload=100p iload=10m | met |
+| loop phase margin at 50 uA and 100 pF over mismatch samples | at least 45 | 51.278 deg | ss_cold cload=100p iload=50u sample 4 | met |
+| ground current at 50 uA load and 1.8 V input over mismatch samples | at most 6 | 5.4824 uA | tt vdd=1.8 sample 26 | met |
+| supply rejection at 100 kHz, 10 mA and 100 pF over mismatch samples | at most -25 | -25.787 dB | ss_hot cload=100p iload=10m sample 1 | met |
+| peak of the closed-loop output impedance over the bare 100 pF, which sees the inner Miller loops that the loop break cannot | at most 6 | 5.77 dB | ff_hot cload=100p iload=50u | met |
 | gate-to-rail capacitance of the core as the model fits it, mostly CGD, which sets how far the gate follows a falling rail | at least 0.55 | 0.6713 pF | ff_cold cload=100p | met |
 
 The same run signs off reedrail_core alone (signoff/reedrail_core.toml, SIGNOFF PASS): zero DRC
-errors in both decks, an LVS match, 18945 um2 of area, 1261 fF of wiring capacitance, and a phase
-margin of 66.9 degrees at 50 uA and 100 pF at its worst corner (ss_hot). All four planted circuit
+errors in both decks, an LVS match, 19182 um2 of area, 1265 fF of wiring capacitance, and a phase
+margin of 67.1 degrees at 50 uA and 100 pF at its worst corner (ss_hot). All four planted circuit
 faults of signoff/reedrail.toml are caught, among them cgd_at_cq_size, which the model's row on its
 fitted gate-to-rail capacitance catches, and the layout fault of the core is caught by LVS.
 
@@ -128,32 +128,34 @@ The model bench of the same run, the model against the transistors on the load s
 
 | corner | cload | transistors, undershoot | model, undershoot | error | transistors, overshoot | model, overshoot |
 |---|---|---|---|---|---|---|
-| tt | 0 pF | 169.9 mV | 162 mV | 4.683 % | 198.8 mV | 228.8 mV |
-| tt | 100 pF | 163.1 mV | 147.9 mV | 9.334 % | 111.3 mV | 131.7 mV |
-| ss_cold | 0 pF | 155.4 mV | 148.5 mV | 4.473 % | 173.1 mV | 227.3 mV |
-| ss_cold | 100 pF | 171.5 mV | 156.9 mV | 8.49 % | 99.45 mV | 160.4 mV |
-| ss_hot | 0 pF | 206.1 mV | 193 mV | 6.364 % | 229.8 mV | 263.5 mV |
-| ss_hot | 100 pF | 193.8 mV | 179.4 mV | 7.412 % | 130.2 mV | 152.2 mV |
-| ff_cold | 0 pF | 141.1 mV | 130.8 mV | 7.325 % | 166.9 mV | 187.1 mV |
-| ff_cold | 100 pF | 138.9 mV | 122.8 mV | 11.63 % | 97.21 mV | 104.4 mV |
-| ff_hot | 0 pF | 193.5 mV | 182.7 mV | 5.593 % | 226.3 mV | 253.8 mV |
-| ff_hot | 100 pF | 171.9 mV | 155.2 mV | 9.701 % | 124.3 mV | 148.3 mV |
+| tt | 0 pF | 172.2 mV | 163 mV | 5.354 % | 198.9 mV | 227.6 mV |
+| tt | 100 pF | 165.1 mV | 149.6 mV | 9.411 % | 111.4 mV | 129.4 mV |
+| ss_cold | 0 pF | 155.9 mV | 148.5 mV | 4.709 % | 173.4 mV | 221.2 mV |
+| ss_cold | 100 pF | 170.6 mV | 150.5 mV | 11.74 % | 99.64 mV | 118.5 mV |
+| ss_hot | 0 pF | 207.3 mV | 193.3 mV | 6.759 % | 230 mV | 257.9 mV |
+| ss_hot | 100 pF | 191.6 mV | 176.4 mV | 7.912 % | 130.4 mV | 175.2 mV |
+| ff_cold | 0 pF | 143.3 mV | 132.5 mV | 7.568 % | 167 mV | 184.7 mV |
+| ff_cold | 100 pF | 143.4 mV | 126.4 mV | 11.87 % | 97.27 mV | 105.8 mV |
+| ff_hot | 0 pF | 196 mV | 185.5 mV | 5.361 % | 226.4 mV | 255.9 mV |
+| ff_hot | 100 pF | 174.4 mV | 156.8 mV | 10.08 % | 124.5 mV | 143.5 mV |
 
-Every row but one is met. The load step misses at four corners on the extracted core, 194.0 mV at
-ss_hot, 171.9 mV at ff_hot, 170.7 mV at ss_cold and 163.2 mV at tt, and meets at ff_cold with 138.9
+Every row but one is met. The load step misses at four corners on the extracted core, 191.8 mV at
+ss_hot, 174.4 mV at ff_hot, 169.7 mV at ss_cold and 165.2 mV at tt, and meets at ff_cold with 143.4
 mV. An earlier circuit read 147.0 mV at ss_hot on the schematic, and its extracted core with no
 wiring capacitance at all still read 162.8 mV, because the narrow fingers of M16 are weaker at ss
 than the schematic's single instance (Design failures, "Load step on the extracted core"). The droop
-detector's threshold, which holds the rail out of a cycle after a release on every die, costs part
-of it (Design failures, "Limit cycle after a load release at light load"), and the row stands in
-signoff/pending. The model's undershoot lies within 4.5 to 11.6 percent of the transistors' at all
-ten points, below it at each (Behavioural model, "Limits of the model"). The rail rests after a
-release to 50 uA from an ideal sink at every corner and rail capacitance on the nominal die (at most
-0.0016 mV peak to peak against 2 mV), and on every one of the mismatch samples of make
-release-mismatch (records below). Ground current over mismatch reads 5.83 uA against 6 uA and supply
-rejection over mismatch -26.2 dB against -25 dB on the 30 samples of this run; the 300-sample record
-(make mismatch300) of the circuit before the detector and adaptive-share changes counted 7 and 6
-samples of 300 outside those limits, and has not been run again.
+detector's threshold, which holds the rail out of a cycle after a release, costs part of it
+(Design failures, "Limit cycle after a load release at light load" and "Cycles after a release
+at the top of the input range"), and the row stands in signoff/pending. The model's undershoot lies
+within 4.7 to 11.9 percent of the transistors' at all ten points, below it at each (Behavioural
+model, "Limits of the model"). The rail rests after a release to 50 uA from an ideal sink at every
+corner and rail capacitance on the nominal die (at most 0.0016 mV peak to peak against 2 mV), and
+on every mismatch sample of make release-mismatch at tt, ff_hot and ss_hot, but not at ss_hot with a
+1.95 V input, where sample 10 stays in a cycle with 20, 30 and 50 pF and samples 56 and 62 with 30 pF (129 to 239 mV) (records below, and signoff/pending). Ground current over
+mismatch reads 5.48 uA against 6 uA, supply rejection over mismatch -25.8 dB against -25 dB and
+phase margin over mismatch 51.3 degrees against 45 on the 30 samples of this run; the 300-sample
+record (make mismatch300) of the circuit before the detector and adaptive-share changes counted 7
+and 6 samples of 300 outside the first two limits, and has not been run again.
 
 ## Corners
 
@@ -186,20 +188,21 @@ make check    # the test command: unit tests, then signoff run on every configur
 
 .ci/run installs the Debian packages that the build uses and calls `make check`. The records below
 are too long for CI and are make targets. make release-mismatch was made on 2026-12-26 on the
-extracted core of commit d775544, the circuit of this release, and the model's two records on
-2026-12-26 from the fits of make model-fits at commit 7f4297c, the same circuit with the model of
-this release. The others were made before the step detectors were last changed (M16K and M15K on
-fixed bias currents, CGP and CGN resized, M16 at 16 fingers, M16K at eight fingers), before CQ went
-from 0.3 to 0.32 pF and before the adaptive share into the common-gate cells went from 3/10 to 4/10,
-and have not been run again on this circuit: make crossings and make mismatch300 on 2026-12-25 on
-the extracted core at commit 1871fff, and make loadsweep, make loadstep-sweep and make
-compensation-share on 2026-12-24 on the schematic of the circuit with M16H and the earlier capacitor
-values (commit 2e1da21), before the core was drawn:
+extracted core of commit 489c0ae, the circuit of this release. The others were made on earlier
+circuits and have not been run again on this one. The model's two records were made on 2026-12-26
+from the fits of make model-fits at commit 7f4297c, the model of this release fitted to the circuit
+before M16PC was added, M16K went from 1.6 to 1.4 uA and M15 from eight to six fingers. make
+crossings and make mismatch300 were made on 2026-12-25 on the extracted core at commit 1871fff,
+before the step detectors were changed (M16K and M15K on fixed bias currents, CGP and CGN resized,
+M16 at 16 fingers, and the changes above), before CQ went from 0.3 to 0.32 pF and before the
+adaptive share into the common-gate cells went from 3/10 to 4/10. make loadsweep, make
+loadstep-sweep and make compensation-share were made on 2026-12-24 on the schematic of the circuit
+with M16H and the earlier capacitor values (commit 2e1da21), before the core was drawn:
 
 | target | record | result |
 |---|---|---|
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
-| make release-mismatch | doc/release_mismatch.md | 40 samples after a release to 50 uA at tt, ss_hot and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, and at ss_hot with 100 pF and through 24 kohm, extracted core of commit d775544: all 480 at rest, at most 0.0030 mV peak to peak against 2 mV |
+| make release-mismatch | doc/release_mismatch.md | 40 samples after a release to 50 uA at tt, ss_hot, ss_hot_1v95 (ss_hot with a 1.95 V input) and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, 120 at ss_hot_1v95 with 30 pF, and 40 at ss_hot with 100 pF and through 24 kohm, extracted core of commit 489c0ae: every sample at rest (at most 0.0029 mV peak to peak against 2 mV) but 5 of the 200 runs at ss_hot_1v95, which stay in cycles of 129 to 239 mV (sample 10 with 20, 30 and 50 pF, samples 56 and 62 with 30 pF) |
 | make mismatch300 | doc/mismatch300.md, records/mismatch300_values.csv | 300 samples each, extracted core: VOUT at 10 mA at ss_cold from 1.1834 to 1.2142 V, none outside 1.15 to 1.25 V; ground current at tt 7 of 300 over 6 uA (worst 6.816 uA); rejection at 100 kHz at ss_hot 6 of 300 outside -25 dB (worst -24.682 dB) |
 | make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF with every corner's fit at 100 pF, against the transistors at 0, 10, 30 and 100 pF: undershoot within 20 percent at all 20 points (at worst 11.6 percent, ff_cold with 100 pF), and the model's overshoot larger at all 20 |
 | make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, against the transistors at tt and ss_hot: the model reads 18 to 29 dB better at 1 kHz and 100 kHz, so its spectrum is no design figure |
