@@ -342,8 +342,8 @@ its own edge.
   of the fall. GN is the NMOS mirror image and follows the slope of a rise.
 * N16 is fed by M16P (five copies of MGP, 1.0 uA at rest) through the cascode M16PC and drained by
   M16K, a fixed 1.4 uA from NBIAS in fingers of MGPB's size. M16PC, a low-threshold PMOS gated by
-  PCAS, holds M16P's drain some 0.7 V below VIN, near MGP's own drop, so that the copy does not
-  follow the input through M16P's short channel. At rest M16K wins, and the follower M16F supplies
+  PCAS, holds M16P's drain some 0.7 V below VIN, near MGP's own drop, so that the copy hardly
+  follows the input through M16P's short channel. At rest M16K wins, and the follower M16F supplies
   the difference and holds N16 below the level at which M16 conducts. A fall faster than about
   0.39 mV/ns at ss_hot (0.15 uA more in MGP through 0.38 pF) raises M16P past M16K, M16Q and M16H,
   the surplus flows into
@@ -502,18 +502,18 @@ order, so a change of layout that renumbers the devices draws other dice.
      - -28.59 to -25.79 dB (sample 1), mean -27.54, sigma 0.62 dB
      - at most -25 dB
 
-The ground-current limit lies 3.2 sigma from the mean of these samples and the rejection limit
-4.1 sigma, and most of the current's spread comes from the step detectors' ratios. The phase
-margin at 50 uA spreads wider than in the run of commit d775544 (sigma 4.2 and 3.1 degrees, worst
-61.1 degrees), which drew other dice, and the limit lies 3.2 sigma below the mean at ss_cold.
-Samples 4 and 22, the two worst at both corners, hold the droop detector's excess of the other
-dice (0.57 and 0.77 uA at ss_cold, a 0 V probe in M16F's drain on a copy of their extracted
-netlist), so their margin does not come from the detector's rest; it was not traced further. The 300-sample
-record at ss_cold and 1.5 V ("Mismatch, 300 samples"), made on the circuit before the step
-detectors and the adaptive share were changed, puts VOUT at 10 mA between 1.184 and 1.218 V. That
-run also prints the load regulation of each sample,
-which no row judges over mismatch. It reaches 1.07 mV/mA on its worst sample (sample 13) against
-the 1 mV/mA that the specification sets on the nominal die. The cause was not traced.
+The ground-current limit lies 3.2 sigma from the mean of these samples and the rejection limit 4.1
+sigma, and most of the current's spread comes from the step detectors' ratios. The phase margin at
+50 uA spreads wider than in the run of commit d775544 (sigma 4.2 and 3.1 degrees, worst 61.1
+degrees), which drew other dice, and the limit lies 3.2 sigma below the mean at ss_cold. Samples 4
+and 22, the two worst at both corners, hold the droop detector's excess of the other dice (0.57 and
+0.77 uA at ss_cold, a 0 V probe in M16F's drain on a copy of their extracted netlist), so a low
+excess does not explain their margin; it was not traced further. The 300-sample record at ss_cold
+and 1.5 V ("Mismatch, 300 samples"), made on the circuit before the step detectors and the adaptive
+share were changed, puts VOUT at 10 mA between 1.184 and 1.218 V. That run also prints the load
+regulation of each sample, which no row judges over mismatch. It reaches 1.07 mV/mA on its worst
+sample (sample 13) against the 1 mV/mA that the specification sets on the nominal die. The cause was
+not traced.
 
 The sink headroom row holds at ss_cold with 10 mA (257.6 mV at 1.95 V, regulation bench,
 ``make check`` on commit 489c0ae).

@@ -634,15 +634,16 @@ make release-mismatch ran the slow corner only at 1.5 V, so no record saw the sl
 50 uA sink left dice of the circuit of commit c5dff6c in cycles of 204 to 232 mV: signoff sim on the
 three ss_hot_1v95 rows of records/release_mismatch.toml (commit 7b28975) found sample 18 at
 232.4 mV of 40 with 20 pF, and samples 18 and 50 at 204.4 and 203.6 mV among the first 95 of 120
-with 30 pF, where the run was stopped to free the machine. The 40 samples with 50 pF, run afterwards on their own row, all rested.
+with 30 pF, where the run was stopped to free the machine. The 40 samples with 50 pF, run
+afterwards on their own row, all rested.
 
 The hold margin of the droop detector, the excess that M16F carries at rest, fell with the input:
 M16P (L = 0.35 um) copies the diode MGP at a drain-source voltage that grows with VIN, while M16K
 is long. On the nominal die at ss and 85 C it read 0.87 uA at 1.5 V and 0.74 uA at 1.95 V, and on
 sample 119 0.44 and 0.28 uA (0 V probes on copies of the extracted core, outside the project's
-benches). In a cycle every pull-up by M15 turned the pass device fully off, the rail fell at the
-sink's full 1.7 mV/ns with 30 pF, which fires M16 whatever its margin, and the steep rise after
-M16's pull fired M15 again. A larger margin shortens M16's pull, but on copies of the extracted
+benches). In the cycles of samples 18 and 119 every pull-up by M15 turned the pass device fully
+off, the rail fell at the sink's full 1.7 mV/ns with 30 pF, which fires M16 whatever its margin,
+and the steep rise after M16's pull fired M15 again. A larger margin shortens M16's pull, but on copies of the extracted
 netlist, in the release bench at 30 pF and 1.95 V and the loadstep bench at 100 pF (an added device
 shifts the seeds' draws of the devices after it, so the dice named are near but not always the
 same):
@@ -665,8 +666,8 @@ same):
 
 The circuit now has the cascode M16PC, M16K at seven fingers (1.4 uA) and M15 and M15C at six
 fingers. On its extracted core the nominal margin reads 0.74 and 0.71 uA at ss and 85 C, 1.5 and
-1.95 V, and 0.69 and 0.64 uA at ff and -20 C. In ``make check`` on commit 489c0ae
-every row met before is still met, and the load step at 100 pF reads 191.8 mV at ss_hot and
+1.95 V, and 0.69 and 0.64 uA at ff and -20 C. In ``make check`` on commit 489c0ae every row met
+before is still met, and the load step at 100 pF reads 191.8 mV at ss_hot and
 143.4 mV at ff_cold (194.0 and 138.9 mV on d775544); the ground current reads 4.73 uA nominal and
 5.48 uA at worst over 30 samples.
 
@@ -677,13 +678,14 @@ with 20, 30 and 50 pF (238.6, 213.8 and 176.2 mV), and samples 56 and 62 with 30
 netlist order, so the two counts tell only that the rate has not fallen. Sample 10 carries an excess
 of 0.53 uA at 1.95 V, about 1.3 sigma under the mean; on a copy of its netlist at 30 pF an ideal
 0.25 uA sink on N16 rested it, while M15 at four or three fingers (the others' gates tied to VIN,
-which keeps the draw order) left the cycle at 213.6 mV, and V1N rose on every period, so the summing
-stage's pull-up seems to turn the pass device off there on its own. So the dice at the top of the input range need some 0.25 uA more excess than the
-circuit gives them at 1.95 V, 0.71 uA nominal at ss and 85 C, against 0.74 uA before the change.
+which keeps the draw order) left the cycle at 213.6 mV, and V1N rose on every period, so the
+summing stage's pull-up seems to turn the pass device off there on its own. So the dice at the top
+of the input range need some 0.25 uA more excess than the circuit gives them at 1.95 V, 0.71 uA
+nominal at ss and 85 C, against 0.74 uA before the change.
 The cascode did flatten the excess, but paying for its rise with M16K's eighth finger left the level
 at 1.95 V where it was, and an excess of 0.96 uA there (M16K at eight fingers with an ideal cascode)
 read 149.4 mV of load step at ff_cold, at the limit, because ff_cold also runs at 1.95 V. At the same
 excess at ff_cold (0.64 uA) the circuit with the cascode reads 4.5 mV more load step there than the
-one without; the cause of that was not traced. The next
-attempt has to raise the excess at ss and 85 C without raising it at ff and -20 C, or speed the
-load step at ff_cold by other means; the cycle stays listed in signoff/pending.
+one without; the cause of that was not traced. The next attempt has to raise the excess at ss and
+85 C without raising it at ff and -20 C, or speed the load step at ff_cold by other means; the
+cycle stays listed in signoff/pending.
