@@ -93,12 +93,10 @@ fet MGN nfet_01v8 {GN GN VSS VSS} -w 2 -l 0.5 -note "GN diode, W=2 fingers for m
 # spreads that excess with a sigma of about 0.14 uA, and the excess is kept well above it, so that
 # M16 does not fire on the slow fall at the 50 uA light load that follows a release; some slow dice
 # at 85 C and 1.95 V still need more of it (Design failures, "Cycles after a release at the top of
-# the input range"). M16PC holds the
-# drain of M16P at a fixed drop below VIN, as the diode MGP has, so that the copy and the excess
-# hardly follow the input: with M16P's drain on N16, its short channel let the excess fall by 15 %
-# from 1.5 to 1.95 V at ss and 85 C, and with M16PC by 5 %. M16PC is a low-threshold device, so
-# that M16P keeps some 0.7 V across it. The cascode raised the excess by 0.12 uA at 1.5 V and by
-# 0.2 uA at 1.95 V, which slowed the load step at ff_cold, so M16K lost a finger.
+# the input range"). M16PC holds the drain of M16P some 0.7 V below VIN, near the drop of the diode
+# MGP, so that the copy and the excess hardly follow the input through M16P's short channel; a
+# low-threshold device leaves M16P that much. M16K has seven fingers, because with the cascode an
+# eighth slows the load step at ff_cold to the limit.
 
 # M16Q copies the GmH output, whose current grows about e-fold for every 26 mV that VSENSE sits
 # above VREFB. It sinks from N16 and keeps M16 off on the slow fall after a release, where M16
