@@ -108,9 +108,10 @@ mismatch300: netlists layout
 	  printf '\n## Ground current at tt and 1.8 V input\n\n'; cat $(MISMATCH300)/tt/spec/table.md; \
 	  printf '\n## Supply rejection at ss_hot, 10 mA and 100 pF\n\n'; cat $(MISMATCH300)/ss_hot/spec/table.md; } > doc/mismatch300.md
 
-# Mismatch samples of the rail after a load release, 40 at each point: ss_hot, ss_hot_1v95, tt and
-# ff_hot with 20, 30 and 50 pF and the light load drawn by an ideal sink, and ss_hot with 100 pF and
-# with the 24 kohm light load; 120 at ss_hot_1v95 with 30 pF (records/release_mismatch.toml). A
+# Mismatch samples of the rail after a load release, 40 at each point: ss_hot, ss_hot_1v95,
+# ss_hot_1v8, tt, tt_hot, tt_hot_1v95 and ff_hot with 20, 30 and 50 pF and the light load drawn by an
+# ideal sink, tt_55 with 30 pF, and ss_hot with 100 pF and with the 24 kohm light load; 120 at
+# ss_hot_1v95 with 30 pF (records/release_mismatch.toml). A
 # sample left in a cycle is a result to record, so only a missing or incomplete table stops the target.
 RELEASE_MISMATCH := build/release_mismatch
 
@@ -126,9 +127,19 @@ release-mismatch: netlists layout
 	  $(RELEASE_MISMATCH)/spec/values.csv release_ss_hot_100p_resistor "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_ss_hot_1v95_20p_sink "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_ss_hot_1v95_50p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_ss_hot_1v8_20p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_ss_hot_1v8_30p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_ss_hot_1v8_50p_sink "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_20p_sink "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_30p_sink "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_50p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_55_30p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_hot_20p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_hot_30p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_hot_50p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_hot_1v95_20p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_hot_1v95_30p_sink "max 2" \
+	  $(RELEASE_MISMATCH)/spec/values.csv release_tt_hot_1v95_50p_sink "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_ff_hot_20p_sink "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_ff_hot_30p_sink "max 2" \
 	  $(RELEASE_MISMATCH)/spec/values.csv release_ff_hot_50p_sink "max 2" > $(RELEASE_MISMATCH)/counts40.md
@@ -140,7 +151,7 @@ release-mismatch: netlists layout
 	  printf 'with the circuit and benches of commit %s and signoff'"'"'s fixed seeds, 1 to 40 at each point and 1 to 120\n' '$(MISMATCH300_COMMIT)'; \
 	  printf 'at ss_hot_1v95 with 30 pF. The bench is benches/release.sp at the corners of records/release_mismatch.toml:\n'; \
 	  printf '50 uA to 10 mA and back with 200 ns edges, 20 us at 10 mA, and the rail read from 15 to 20 us after the\n'; \
-	  printf 'release. ss_hot_1v95 is ss_hot with a 1.95 V input. Every figure comes from the extracted core with the\n'; \
+	  printf 'release. The corners are named in records/release_mismatch.toml. Every figure comes from the extracted core with the\n'; \
 	  printf 'other blocks as schematics, although signoff'"'"'s status words say "on the schematic" for every row. A rail\n'; \
 	  printf 'at rest reads a few microvolts, and one left in a cycle reads 100 mV or more.\n\n'; \
 	  cat $(RELEASE_MISMATCH)/counts.md; \

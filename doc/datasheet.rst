@@ -311,7 +311,8 @@ figures are the worst of the 30 samples that sign-off runs, unless they name a l
        50 and 100 pF with the sink, 30 and 100 pF through 24 kohm), 0.0029 mV at tt and 0.0013 mV
        at ff_hot (20, 30 and 50 pF with the sink). At ss_hot with a 1.95 V input 1 of 40 samples
        stays in a cycle with 20 pF (238.6 mV), 3 of 120 with 30 pF (129.1 to 213.8 mV) and 1 of 40
-       with 50 pF (176.2 mV); that point is open
+       with 50 pF (176.2 mV), and sample 10 also cycles at 55 and 85 C on typical dice and at 85 C
+       with 1.8 V on slow ones (Limits of use); those points are open
      - 2 mV
      - extracted core
    * - output settling after the input ramp, into 1.17 to 1.23 V
@@ -361,7 +362,10 @@ Notes to the table:
    ss_hot and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, at ss_hot with
    100 pF and with the 50 uA through 24 kohm, and at ss_hot_1v95 (ss_hot with a 1.95 V input) with
    20 and 50 pF and the sink, and 120 samples there with 30 pF, made on 2026-12-26 on the extracted
-   core of commit 489c0ae, the circuit of this datasheet.
+   core of commit 489c0ae, the circuit of this datasheet. The record now also holds ss_hot_1v8,
+   tt_55, tt_hot and tt_hot_1v95; of those, only samples 1 to 12 have been run (``signoff sim`` on
+   their rows with ``--samples 12``, 2026-12-30, the same circuit), and the whole record has not been
+   run again.
 
 The yield against the specification is not known to be 100 percent. The 300 samples of note 1, on
 the earlier circuit, had 7 dice over 6 uA at tt (97.7 percent pass) and 6 dice outside -25 dB at
@@ -513,7 +517,7 @@ topology and its three compensation techniques and changed the following.
      - A copy of the other sense gate held the detector on after the rail had turned, and the rail
        stayed in a 150 to 260 mV cycle after a release to 50 uA from an ideal sink. With M16P's
        drain on N16 the droop detector's hold margin fell with the input, and slow dice at 85 C and
-       1.95 V stayed in that cycle; some still do (Limits of use).
+       1.95 V stayed in that cycle. Some dice at 55 and 85 C still do (Limits of use).
      - Design review findings G5 and G7, Design failures ("Limit cycle after a load release at light
        load", "Cycles after a release at the top of the input range")
    * - MPG, a 7 um2 gate capacitor on PG
@@ -572,12 +576,15 @@ Limits of use
   load step, 151.1 to 181.2 mV on the extracted core (Crossings, ``make crossings``, 2026-12-25,
   recorded in commit 3575050, on the circuit before the step detectors and the adaptive share
   were changed).
-* After a release to a light load drawn by an ideal current sink, a slow die at 85 C with an
-  input near 1.95 V can stay in a cycle of 130 to 240 mV with 20 to 50 pF on the rail: 5 of 200
-  runs did, on three dice of the mismatch record (note 2). Every sample rested at tt and ff_hot with
-  20 to 50 pF, and at ss_hot with 1.5 V in, with 20 to 100 pF or with the light load through
-  24 kohm. The cold corners, and 0 and 10 pF, are run on the nominal die only
-  (quiet_after_release).
+* After a release to a light load drawn by an ideal current sink, a die at 55 or 85 C can stay in
+  a cycle of 130 to 240 mV with 20 to 50 pF on the rail: typical dice at 55 and 85 C with the
+  nominal 1.8 V input and at 85 C with 1.95 V, and slow dice at 85 C with 1.8 and 1.95 V. The
+  mismatch record (note 2) found 5 of 200 runs in a cycle at ss_hot_1v95, and samples 1 to 12 of
+  its warm points found sample 10 in a cycle at tt_55 (197.8 mV), tt_hot (200.9 mV) and ss_hot_1v8
+  (212.8 mV) with 30 pF and at tt_hot_1v95 with 20 and 30 pF (228.1 and 197.6 mV). Every sample
+  rested at tt and 27 C and at ff_hot with 20 to 50 pF, and at ss_hot with 1.5 V in, with 20 to
+  100 pF or with the light load through 24 kohm. The cold corners, and 0 and 10 pF, are run on the
+  nominal die only (quiet_after_release).
 * A second step soon after the first was recorded only on the schematic of the earlier circuit, at
   most 140.0 mV with 100 pF and 1 us between the steps (Load step against rail capacitance and
   dwell).
@@ -598,11 +605,13 @@ The rows and parts that stand open in sign-off:
      - Missed on the extracted core at ss_hot, ff_hot, ss_cold and tt. The next attempt is a
        circuit change.
      - 191.8 mV at ss_hot (ff_hot 174.4 mV, ss_cold 169.7 mV, tt 165.2 mV; ff_cold 143.4 mV is met)
-   * - release at ss_hot_1v95
-     - Listed in signoff/pending: after a release to a 50 uA sink at ss, 85 C and 1.95 V, some
-       mismatch samples stay in a cycle (note 2). Sample 10 rested with 0.25 uA more hold margin in
-       the droop detector, which the load step at ff_cold does not leave room for.
-     - 5 of 200 runs in a cycle, 129.1 to 238.6 mV
+   * - release at 55 and 85 C
+     - Listed in signoff/pending: after a release to a 50 uA sink, some mismatch samples stay in a
+       cycle on typical dice at 55 and 85 C with 1.8 and 1.95 V in and on slow dice at 85 C with
+       1.8 and 1.95 V in (note 2, Limits of use). A hold-off that grows with temperature was drawn
+       and left a die cycling at ss_hot_1v95 and 14 to 19 mV more load step at ss_hot and ff_hot.
+     - 5 of 200 runs at ss_hot_1v95, 129.1 to 238.6 mV; sample 10 at tt_55, tt_hot, tt_hot_1v95
+       and ss_hot_1v8, 197.6 to 228.1 mV
    * - loop measure
      - The margin assumes a stable open loop, and a test loop whose open and closed loops are both
        unstable reads 117.8 degrees.

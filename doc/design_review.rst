@@ -231,7 +231,7 @@ are covered by 300-sample records that state their yield, and G1 and G4 are open
      - Pull laws built as the detectors (sense diode, hold, dead zone); pass device with mobility loss.
      - model_agreement at all ten points
    * - G7
-     - Release to a 50 uA sink, ss, 85 C, 1.95 V, 20 to 50 pF: 3 of 175 runs cycle.
+     - Release to a 50 uA sink, 20 to 50 pF: dice cycle at ss, 85 C, 1.8 and 1.95 V, and at tt, 55 and 85 C.
      - severe
-     - Cascode M16PC; M16K 1.4 uA; M15 six fingers. Not enough.
-     - open: make release-mismatch, 5 of 200 runs at ss_hot_1v95
+     - Cascode M16PC; M16K 1.4 uA; M15 six fingers. A hold-off growing with temperature was tried. Not enough.
+     - open: make release-mismatch rows at ss_hot_1v95, ss_hot_1v8, tt_55, tt_hot, tt_hot_1v95

@@ -689,3 +689,64 @@ excess at ff_cold (0.64 uA) the circuit with the cascode reads 4.5 mV more load 
 one without; the cause of that was not traced. The next attempt has to raise the excess at ss and
 85 C without raising it at ff and -20 C, or speed the load step at ff_cold by other means; the
 cycle stays listed in signoff/pending.
+
+Cycles after a release on typical dice at 55 and 85 C
+-----------------------------------------------------
+The release record ran tt only at 27 C and 1.8 V, and hot dice only at ss with 1.5 and 1.95 V and at
+ff with 1.95 V. The die of sample 10, which cycled at ss_hot_1v95, also cycled after a release to a
+50 uA sink on typical transistors at 55 and 85 C with the nominal 1.8 V input, and on slow ones at
+85 C and 1.8 V. records/release_mismatch.toml now runs ss_hot_1v8, tt_55, tt_hot and tt_hot_1v95
+as well. On the extracted core of commit fa73f3d, ``signoff sim`` on the new rows with
+``--samples 12`` found sample 10 in a cycle at ss_hot_1v8 with 30 pF (212.8 mV), tt_55 with 30 pF
+(197.8 mV), tt_hot with 30 pF (200.9 mV) and tt_hot_1v95 with 20 and 30 pF (228.1 and 197.6 mV); the
+other 115 runs rested.
+
+In the cycle the pass device goes fully off after each overshoot, the rail falls at the sink's full
+slope, and M16 fires near the reference level, pulls VG 0.15 V past its rest and starts the next
+overshoot, about every 0.2 us. While the rail falls, M16Q's level hold-off and the rest excess hold
+M16 off; M16Q's current grows e-fold per n kT/q of VSENSE over VREFB, so when hot it holds M16 off
+only while the rail stands higher, and M16 fires earlier on the fall. Sample 10 rested at 27 C with
+less rest excess (0.50 uA, 0 V probe on M16F at tt and 1.8 V) than it cycled with at 85 C
+(0.55 uA), so no single excess divides resting dice from cycling ones over temperature; a hot die
+needs more of it than a cold one.
+
+Tried on copies of the extracted netlist of fa73f3d (release bench at 30 pF, loadstep bench at
+100 pF on the nominal die at ff_cold, 143.4 mV before; added devices come after the draws of the
+core's own):
+
+- M16H doubled rested sample 10 at tt_55, tt_hot, tt_hot_1v95 and ss_hot_1v8 with 30 pF and at
+  ss_hot_1v95 with 20 pF for 0.4 mV at ff_cold, but left it cycling at ss_hot_1v95 with 30 pF
+  (215.1 mV), and samples 56 and 62 there too. M16H at three and four times left sample 62 cycling.
+- M16Q doubled with one finger less in M16K (the same rest excess) read 143.9 mV at ff_cold, but
+  left samples 10 and 62 cycling at ss_hot_1v95 with 30 pF. M16Q at six fingers (146.2 mV) did
+  not rest sample 62 either, and M16K at eight fingers read 148.7 mV.
+- MGP and M16P at L = 0.7 um, against mismatch of the mirror, left sample 62 cycling and read
+  147.8 mV at ff_cold.
+- Sample 62 rested with an ideal sink of 0.75 uA on N16 but not with 0.5 uA.
+- A regular-threshold sink on BNX, the low-threshold diode of the class-AB stack, grows with
+  temperature and rested samples 10, 56 and 62, but BNX follows the adaptive bias, so it grew
+  during the load step: 160.3 mV at ff_cold. On its own 100 nA low-threshold diode, a 66 um wide
+  sink rested them too but read 157.9 mV, from its drain capacitance on N16.
+- With a long, narrow diode (MTD, W/L 0.42/4) the same current needs a sink a few um wide. At
+  3.5 um it carried 0.10 uA at ff and -20 C, 0.24 uA at tt and 27 C, 0.45 uA at tt and 85 C and
+  0.56 uA at ss, 85 C and 1.95 V on the nominal die, rested samples 10 and 56 at ss_hot_1v95 and
+  read 146.8 mV at ff_cold, but left sample 62 cycling. At 4.7 um with M16K at six fingers, which
+  takes 0.2 uA away at every corner, it rested samples 10 and 56 at ss_hot_1v95 and sample 10 at
+  tt_hot and at tt and 27 C, and read 143.2 mV at ff_cold and 210.2 mV at ss_hot (191.8 mV
+  before), but left sample 62 at 216.9 mV.
+
+That attempt was drawn: MTP (100 nA from PBIAS), MTD and MT (W = 4.8 um in three fingers) beside
+M16H, and M16K at six fingers. Its core passed DRC and LVS in signoff run
+signoff/reedrail_core.toml. On its extracted core MT carried 0.13 uA at ff and -20 C, 0.29 uA at tt
+and 27 C, 0.41 uA at 55 C, 0.56 uA at 85 C and 0.66 uA at ss, 85 C and 1.95 V on the nominal die,
+and the excess read 0.55, 0.74, 1.02 and 1.10 uA at ff and -20 C, tt and 27 C, tt and 85 C and ss,
+85 C and 1.95 V (0 V probes on copies of the netlist). ``make check`` was stopped before its end,
+with these load steps at 100 pF: 142.6 mV at ff_cold, 169.5 at tt, 171.1 at ss_cold, 184.2 at ff_hot
+and 206.1 at ss_hot, and 4.90 uA of ground current at tt; the rows after them were not read. The
+row of the extended record at ss_hot_1v95 with 20 pF, samples 1 to 12 in the new netlist order,
+found sample 5 in a cycle of 254.8 mV; no other row of the record was run on it. With a die still
+cycling at the top of the input range, 14 to 19 mV more load step at ss_hot and ff_hot, and
+neither make check nor the record complete, the circuit of commit fa73f3d stands, and the cycles
+stay listed in signoff/pending at every point where the record found them. The next attempt can
+start from MT, whose rise with temperature the load step at ff_cold does not pay for, and has to
+win back the load step at ss_hot and ff_hot, where MT adds most.

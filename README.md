@@ -150,8 +150,11 @@ at the top of the input range"), and the row stands in signoff/pending. The mode
 within 4.7 to 11.9 percent of the transistors' at all ten points, below it at each (Behavioural
 model, "Limits of the model"). The rail rests after a release to 50 uA from an ideal sink at every
 corner and rail capacitance on the nominal die (at most 0.0016 mV peak to peak against 2 mV), and
-on every mismatch sample of make release-mismatch at tt, ff_hot and ss_hot, but not at ss_hot with a
-1.95 V input, where sample 10 stays in a cycle with 20, 30 and 50 pF and samples 56 and 62 with 30 pF (129 to 239 mV) (records below, and signoff/pending). Ground current over
+on every mismatch sample of make release-mismatch at tt and 27 C, ff_hot and ss_hot, but not on
+every die at 55 and 85 C: at ss_hot with a 1.95 V input sample 10 stays in a cycle with 20, 30 and
+50 pF and samples 56 and 62 with 30 pF (129 to 239 mV), and sample 10 also cycles on typical dice at
+55 and 85 C with the nominal 1.8 V input and at 85 C with 1.95 V, and on slow dice at 85 C with
+1.8 V (198 to 228 mV, samples 1 to 12 of those points) (records below, and signoff/pending). Ground current over
 mismatch reads 5.48 uA against 6 uA, supply rejection over mismatch -25.8 dB against -25 dB and
 phase margin over mismatch 51.3 degrees against 45 on the 30 samples of this run; the 300-sample
 record (make mismatch300) of the circuit before the detector and adaptive-share changes counted 7
@@ -202,7 +205,7 @@ with M16H and the earlier capacitor values (commit 2e1da21), before the core was
 | target | record | result |
 |---|---|---|
 | make crossings | doc/crossings.md | every bench at the supply and passive crossings of records/crossings.toml, extracted core; every row holds but the load step, 151.1 to 181.2 mV (worst at ff_hot with 1.5 V) |
-| make release-mismatch | doc/release_mismatch.md | 40 samples after a release to 50 uA at tt, ss_hot, ss_hot_1v95 (ss_hot with a 1.95 V input) and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, 120 at ss_hot_1v95 with 30 pF, and 40 at ss_hot with 100 pF and through 24 kohm, extracted core of commit 489c0ae: every sample at rest (at most 0.0029 mV peak to peak against 2 mV) but 5 of the 200 runs at ss_hot_1v95, which stay in cycles of 129 to 239 mV (sample 10 with 20, 30 and 50 pF, samples 56 and 62 with 30 pF) |
+| make release-mismatch | doc/release_mismatch.md | 40 samples after a release to 50 uA at tt, ss_hot, ss_hot_1v95 (ss_hot with a 1.95 V input) and ff_hot with 20, 30 and 50 pF and the 50 uA from an ideal sink, 120 at ss_hot_1v95 with 30 pF, and 40 at ss_hot with 100 pF and through 24 kohm, extracted core of commit 489c0ae: every sample at rest (at most 0.0029 mV peak to peak against 2 mV) but 5 of the 200 runs at ss_hot_1v95, which stay in cycles of 129 to 239 mV (sample 10 with 20, 30 and 50 pF, samples 56 and 62 with 30 pF). The record's points at ss_hot_1v8, tt_55, tt_hot and tt_hot_1v95 were run over samples 1 to 12 only (signoff sim --samples 12 on their rows, same circuit): sample 10 cycles at tt_55, tt_hot and ss_hot_1v8 with 30 pF and at tt_hot_1v95 with 20 and 30 pF (197.6 to 228.1 mV), the other 115 runs rest |
 | make mismatch300 | doc/mismatch300.md, records/mismatch300_values.csv | 300 samples each, extracted core: VOUT at 10 mA at ss_cold from 1.1834 to 1.2142 V, none outside 1.15 to 1.25 V; ground current at tt 7 of 300 over 6 uA (worst 6.816 uA); rejection at 100 kHz at ss_hot 6 of 300 outside -25 dB (worst -24.682 dB) |
 | make model-loadsweep | doc/model_loadsweep.md | the model's load step at eleven rail capacitances from 0 to 100 pF with every corner's fit at 100 pF, against the transistors at 0, 10, 30 and 100 pF: undershoot within 20 percent at all 20 points (at worst 11.6 percent, ff_cold with 100 pF), and the model's overshoot larger at all 20 |
 | make model-psr | doc/model_psr.md | the model's supply rejection from 10 Hz to 100 MHz at 50 uA and 10 mA, 0 and 100 pF, against the transistors at tt and ss_hot: the model reads 18 to 29 dB better at 1 kHz and 100 kHz, so its spectrum is no design figure |
