@@ -608,8 +608,7 @@ The rows and parts that stand open in sign-off:
    * - release at 55 and 85 C
      - Listed in signoff/pending: after a release to a 50 uA sink, some mismatch samples stay in a
        cycle on typical dice at 55 and 85 C with 1.8 and 1.95 V in and on slow dice at 85 C with
-       1.8 and 1.95 V in (note 2, Limits of use). A hold-off that grows with temperature was drawn
-       and left a die cycling at ss_hot_1v95 and 14 to 19 mV more load step at ss_hot and ff_hot.
+       1.8 and 1.95 V in (note 2, Limits of use).
      - 5 of 200 runs at ss_hot_1v95, 129.1 to 238.6 mV; sample 10 at tt_55, tt_hot, tt_hot_1v95
        and ss_hot_1v8, 197.6 to 228.1 mV
    * - loop measure
